@@ -1,0 +1,95 @@
+# ============================================================================
+# __main__.py: command line of the generator
+# ============================================================================
+import argparse
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from . import layout, magic, recipes
+from .cells import CELLS
+from .netlist import NetlistError, read_netlist
+
+
+def xschem_netlist(cell, schematic_dir, out_dir):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set")
+    rc = os.path.join(root, "sky130A", "libs.tech", "xschem", "xschemrc")
+    os.makedirs(os.path.expanduser("~/.xschem"), exist_ok=True)
+    command = ["xschem", "-n", "-s", "-q", "-x", "--tcl", "set lvs_netlist 1; set undo_type memory",
+               "--rcfile", rc, "-o", os.path.abspath(out_dir), "-N", f"{cell}.spice",
+               os.path.join(schematic_dir, f"{cell}.sch")]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    path = os.path.join(out_dir, f"{cell}.spice")
+    if result.returncode != 0 or not os.path.isfile(path):
+        raise SystemExit(f"{cell}: xschem wrote no netlist\n{result.stdout}{result.stderr}")
+    return path
+
+
+def command_netlist(args):
+    os.makedirs(args.out, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        list(pool.map(lambda cell: xschem_netlist(cell, args.schematics, args.out), args.cells or CELLS))
+
+
+def command_layout(args):
+    os.makedirs(args.out, exist_ok=True)
+    failed = False
+    for cell in args.cells or CELLS:
+        try:
+            netlist = read_netlist(os.path.join(args.netlists, f"{cell}.spice"), cell)
+            drawn = layout.draw(cell, recipes.recipe_for(cell), netlist)
+            layout.write_mag(drawn, os.path.join(args.out, f"{cell}.mag"))
+            print(f"{cell:32s} {drawn.width / 1000:6.2f} um  {drawn.area_um2:7.4f} um2")
+        except (NetlistError, layout.LayoutError, KeyError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            failed = True
+    if failed:
+        raise SystemExit(1)
+
+
+def command_views(args):
+    magic.write_views(args.cells or CELLS, args.mag, args.gds, args.lef, args.work)
+
+
+def command_site(args):
+    with open(args.out, "w") as handle:
+        handle.write(magic.SITE_LEF)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dimple_sync")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    netlist = commands.add_parser("netlist", help="xschem netlists of the schematics")
+    netlist.add_argument("cells", nargs="*")
+    netlist.add_argument("--schematics", default="schematics")
+    netlist.add_argument("--out", default="build/netlist")
+    netlist.set_defaults(run=command_netlist)
+
+    draw = commands.add_parser("layout", help="Magic layouts from netlists and recipes")
+    draw.add_argument("cells", nargs="*")
+    draw.add_argument("--netlists", default="build/netlist")
+    draw.add_argument("--out", default="build/mag")
+    draw.set_defaults(run=command_layout)
+
+    views = commands.add_parser("views", help="GDS and LEF through Magic")
+    views.add_argument("cells", nargs="*")
+    views.add_argument("--mag", default="build/mag")
+    views.add_argument("--gds", default="build/gds")
+    views.add_argument("--lef", default="build/lef")
+    views.add_argument("--work", default="build/magic")
+    views.set_defaults(run=command_views)
+
+    site = commands.add_parser("site", help="the site LEF")
+    site.add_argument("--out", default="build/lef/sky130_ds_sc_7t.site.lef")
+    site.set_defaults(run=command_site)
+
+    args = parser.parse_args(argv)
+    args.run(args)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,18 @@
+# ============================================================================
+# cells.py: the cells built in this release
+# ============================================================================
+from .template import LIBRARY
+
+FUNCTIONS = {
+    "inv":  (1, 2, 4),
+    "c2":   (1, 2, 4),
+    "tap":  (1,),
+    "fill": (1, 2, 4, 8),
+}
+
+
+def full_name(function, variant):
+    return f"{LIBRARY}__{function}_{variant}"
+
+
+CELLS = [full_name(function, variant) for function, variants in FUNCTIONS.items() for variant in variants]

@@ -1,0 +1,607 @@
+# ============================================================================
+# layout.py: cell geometry and the Magic .mag writer
+# ============================================================================
+from dataclasses import dataclass, field
+
+from . import template as tp
+
+# Magic's sky130A technology writes .mag with magscale 1 2, one unit = 5 nm
+MAG_UNIT = 5
+
+# paint order: contacts after the layers they join, so nothing erases them
+LAYER_ORDER = (
+    "nwell", "pwell",
+    "ndiff", "pdiff", "psubdiff", "nsubdiff",
+    "nmos", "pmos", "pmoshvt",
+    "poly",
+    "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont",
+    "locali", "viali", "metal1",
+)
+
+PORT_CLASS = {
+    "VPWR": ("power", "inout"),
+    "VPB":  ("power", "inout"),
+    "VGND": ("ground", "inout"),
+    "VNB":  ("ground", "inout"),
+}
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+
+    def __post_init__(self):
+        if self.x2 <= self.x1 or self.y2 <= self.y1:
+            raise LayoutError(f"empty {self.layer} rectangle {self}")
+        for value in (self.x1, self.y1, self.x2, self.y2):
+            if value % MAG_UNIT:
+                raise LayoutError(f"{self.layer} rectangle off the 5 nm grid: {self}")
+
+
+@dataclass(frozen=True)
+class Label:
+    net: str
+    layer: str
+    rect: tuple
+    direction: str = "inout"
+    use: str = "signal"
+
+
+@dataclass
+class Cell:
+    name: str
+    width: int
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    ports: list = field(default_factory=list)
+    properties: dict = field(default_factory=dict)
+    mask_hints: dict = field(default_factory=dict)
+
+    def add(self, layer, x1, y1, x2, y2):
+        self.rects.append(Rect(layer, x1, y1, x2, y2))
+
+    def label(self, net, layer, x1, y1, x2, y2, direction="inout", use="signal"):
+        self.labels.append(Label(net, layer, (x1, y1, x2, y2), direction, use))
+
+    def hint(self, mask, y1, y2):
+        self.mask_hints.setdefault(mask, []).append((0, y1, self.width, y2))
+
+    @property
+    def area_um2(self):
+        return tp.um(self.width) * tp.um(tp.ROW_HEIGHT)
+
+
+# ----------------------------------------------------------------------------
+# .mag writer
+# ----------------------------------------------------------------------------
+def _units(value):
+    return value // MAG_UNIT
+
+
+def write_mag(cell, path):
+    lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+
+    by_layer = {}
+    for rect in cell.rects:
+        by_layer.setdefault(rect.layer, set()).add((rect.x1, rect.y1, rect.x2, rect.y2))
+    unknown = set(by_layer) - set(LAYER_ORDER)
+    if unknown:
+        raise LayoutError(f"{cell.name}: unknown layers {sorted(unknown)}")
+    for layer in LAYER_ORDER:
+        if layer not in by_layer:
+            continue
+        lines.append(f"<< {layer} >>")
+        for x1, y1, x2, y2 in sorted(by_layer[layer]):
+            lines.append(f"rect {_units(x1)} {_units(y1)} {_units(x2)} {_units(y2)}")
+
+    # labels
+    lines.append("<< labels >>")
+    order = {net: index + 1 for index, net in enumerate(cell.ports)}
+    for label in sorted(cell.labels, key=lambda item: (order.get(item.net, 0), item.rect)):
+        x1, y1, x2, y2 = (_units(value) for value in label.rect)
+        lines.append(f"flabel {label.layer} s {x1} {y1} {x2} {y2} 0 FreeSans 100 0 0 0 {label.net}")
+        if label.net in order:
+            use, direction = PORT_CLASS.get(label.net, (label.use, label.direction))
+            extra = " abutment" if label.net in ("VPWR", "VGND") else ""
+            lines.append(f"port {order[label.net]} nsew {use} {direction}{extra}")
+
+    # properties
+    lines.append("<< properties >>")
+    properties = dict(cell.properties)
+    properties["FIXED_BBOX"] = f"0 0 {_units(cell.width)} {_units(tp.ROW_HEIGHT)}"
+    for mask, boxes in sorted(cell.mask_hints.items()):
+        coords = " ".join(" ".join(str(_units(v)) for v in box) for box in boxes)
+        properties[f"MASKHINTS_{mask}"] = coords
+    for key in sorted(properties):
+        lines.append(f"string {key} {properties[key]}")
+    lines.append("<< end >>")
+
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+# ============================================================================
+# Drawing from a recipe and a netlist
+# ============================================================================
+from . import rules as r  # noqa: E402
+from .recipes import Break, Contact, Gap, Gate  # noqa: E402
+
+# a rail column's contact sits low; any other keeps its li1 0.17 off the rail
+N_CONTACT      = (tp.NDIFF_BOTTOM + r.LICON_5C, tp.NDIFF_BOTTOM + r.LICON_5C + r.LICON_1)
+N_CONTACT_HIGH = (tp.RAIL_LI_WIDTH // 2 + r.LI_3 + r.LI_5, tp.RAIL_LI_WIDTH // 2 + r.LI_3 + r.LI_5 + r.LICON_1)
+P_CONTACTS  = {
+    "both":  ((1410, 1580), (1750, 1920)),
+    "upper": ((1750, 1920),),
+    "top":   ((1915, 2085),),
+}
+PAD_Y       = (tp.POLYCONT_BOTTOM - r.LICON_8A, tp.POLYCONT_TOP + r.LICON_8A)
+LANE_Y      = (tp.POLYCONT_BOTTOM, tp.POLYCONT_TOP)
+PIN_REACH   = (-150, 35)
+HALF        = r.LICON_1 // 2
+
+
+def _terminal(netlist, reference, cell):
+    device, _, which = reference.partition(".")
+    if device not in netlist.devices:
+        raise LayoutError(f"{cell}: recipe device {device} is not in the netlist")
+    return netlist.devices[device].terminal(which)
+
+
+def _round_up(value, step):
+    return -(-value // step) * step
+
+
+class _Column:
+    """One contacted or uncontacted diffusion column of the recipe."""
+
+    def __init__(self, slot, index):
+        self.slot = slot
+        self.index = index
+        self.x = None
+        self.n_net = None
+        self.p_net = None
+        self.pad = None
+        self.pin_net = None
+        self.pin_x = None
+        self.chan = None
+        self.n_extra = []
+        self.p_extra = []
+        self.mcons = []
+
+
+def draw(cell_name, recipe, netlist):
+    if recipe.kind in ("tap", "fill"):
+        return _draw_plain(cell_name, recipe, netlist)
+
+    # every device placed exactly once
+    placed = [slot for slot in recipe.slots if isinstance(slot, Gate)]
+    names = [name for slot in placed for name in (slot.n, slot.p)]
+    for name in names:
+        if name not in netlist.devices:
+            raise LayoutError(f"{cell_name}: recipe device {name} is not in the netlist")
+    duplicates = {name for name in names if names.count(name) > 1}
+    if duplicates:
+        raise LayoutError(f"{cell_name}: recipe places {sorted(duplicates)} twice")
+    missing = sorted(set(netlist.devices) - set(names))
+    if missing:
+        raise LayoutError(f"{cell_name}: netlist device {missing[0]} is not placed by the recipe")
+    for slot in placed:
+        if netlist.devices[slot.n].gate != netlist.devices[slot.p].gate:
+            raise LayoutError(f"{cell_name}: {slot.n} and {slot.p} share a gate column but not a gate net")
+
+    columns, gates = _place(cell_name, recipe, netlist)
+    width = _round_up(max(c.x + HALF for c in columns if c.x is not None) + r.LICON_5A + tp.EDGE_DIFF,
+                      tp.SITE_WIDTH)
+    width = max(width, _round_up(max(g[1] + tp.GATE_L for g in gates.values()) + tp.EDGE_DIFF, tp.SITE_WIDTH))
+    cell = Cell(cell_name, width, ports=list(netlist.ports))
+    _draw_devices(cell, recipe, netlist, columns, gates)
+    _draw_wiring(cell, recipe, netlist, columns, gates)
+    _draw_frame(cell, netlist)
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# Placement along x
+# ----------------------------------------------------------------------------
+def _place(cell_name, recipe, netlist):
+    columns = []
+    gates = {}
+    cursor = tp.EDGE_DIFF
+    previous = None
+    li_right = -tp.SITE_WIDTH
+
+    for index, slot in enumerate(recipe.slots):
+        if isinstance(slot, (Contact, Gap)):
+            column = _Column(slot, index)
+            if isinstance(slot, Gap):
+                if slot.poly:
+                    # poly contact clear of the left gate, touching the right one
+                    centre = cursor + r.POLY_2 + r.LICON_8 + HALF
+                else:
+                    centre = cursor + r.POLY_2 // 2
+            elif previous is None or isinstance(previous, Break):
+                centre = cursor + r.LICON_5A + HALF
+            else:
+                centre = cursor + r.LICON_11 + HALF
+            if slot.poly:
+                centre = max(centre, tp.EDGE_POLY + r.LICON_8 + HALF)
+            if slot.pin:
+                centre, column.pin_x = _pin_track(centre, li_right)
+            column.x = centre
+            has_li = isinstance(slot, Contact) or slot.poly or slot.pin
+            if has_li:
+                li_right = max(centre + HALF, (column.pin_x or centre) + HALF)
+            if isinstance(slot, Gap) and not slot.poly:
+                cursor = cursor + r.POLY_2
+            else:
+                cursor = centre + HALF
+            columns.append(column)
+        elif isinstance(slot, Gate):
+            if isinstance(previous, Gap):
+                left = cursor
+            elif isinstance(previous, Contact):
+                left = cursor + r.LICON_11
+            else:
+                raise LayoutError(f"{cell_name}: gate {slot.n} must follow a column")
+            gates[slot.n] = (index, left)
+            gates[slot.p] = (index, left)
+            cursor = left + tp.GATE_L
+        elif isinstance(slot, Break):
+            cursor = cursor + r.LICON_5A + r.DIFFTAP_3
+        previous = slot
+
+    for column in columns:
+        column.n_net = _shared_net(cell_name, netlist, column.slot.n)
+        column.p_net = _shared_net(cell_name, netlist, column.slot.p)
+    return columns, gates
+
+
+def _pin_track(centre, li_right):
+    """Nearest pin track whose strip merges with the column's li1 and clears
+    the li1 to its left; the column moves right onto a track if none does."""
+    lowest = li_right + r.LI_3 + HALF
+    first = tp.PIN_TRACK_OFFSET + tp.SITE_WIDTH * ((centre - r.LI_1 - tp.PIN_TRACK_OFFSET) // tp.SITE_WIDTH)
+    candidates = [first + tp.SITE_WIDTH * k for k in range(4)]
+    usable = [t for t in candidates
+              if PIN_REACH[0] <= t - centre <= PIN_REACH[1] and t >= lowest]
+    if usable:
+        return centre, min(usable, key=lambda t: (abs(t - centre), t))
+    track = min(t for t in candidates + [candidates[-1] + tp.SITE_WIDTH] if t >= max(centre, lowest))
+    return track, track
+
+
+def _shared_net(cell_name, netlist, references):
+    nets = {_terminal(netlist, reference, cell_name) for reference in references}
+    if len(nets) > 1:
+        raise LayoutError(f"{cell_name}: terminals {list(references)} share diffusion but not a net")
+    return nets.pop() if nets else None
+
+
+# ----------------------------------------------------------------------------
+# Devices: diffusion, gates, contacts
+# ----------------------------------------------------------------------------
+def _device_rows(netlist, name):
+    device = netlist.devices[name]
+    return device
+
+
+def _draw_devices(cell, recipe, netlist, columns, gates):
+    islands = []
+    current = []
+    for slot in recipe.slots:
+        if isinstance(slot, Break):
+            islands.append(current)
+            current = []
+        else:
+            current.append(slot)
+    islands.append(current)
+
+    by_index = {column.index: column for column in columns}
+    for island in islands:
+        indices = [recipe.slots.index(slot) for slot in island]
+        xs = []
+        for index in indices:
+            if index in by_index:
+                xs.append(by_index[index].x)
+        left = min(xs) - HALF - r.LICON_5A
+        right = max(xs) + HALF + r.LICON_5A
+        n_width = max(netlist.devices[s.n].w for s in island if isinstance(s, Gate))
+        p_width = max(netlist.devices[s.p].w for s in island if isinstance(s, Gate))
+        n_top = tp.NDIFF_BOTTOM + _nm(n_width)
+        p_bottom = tp.PDIFF_TOP - _nm(p_width)
+        if n_top > tp.NDIFF_TOP or p_bottom < tp.PDIFF_BOTTOM:
+            raise LayoutError(f"{cell.name}: a finger is wider than its row")
+        edges = [left]
+        for slot in island:
+            if isinstance(slot, Gate):
+                gate_left = gates[slot.n][1]
+                edges += [gate_left, gate_left + tp.GATE_L]
+        edges.append(right)
+        for start, stop in zip(edges[0::2], edges[1::2]):
+            cell.add("ndiff", start, tp.NDIFF_BOTTOM, stop, n_top)
+            cell.add("pdiff", start, p_bottom, stop, tp.PDIFF_TOP)
+        for slot in island:
+            if isinstance(slot, Gate):
+                gate_left = gates[slot.n][1]
+                cell.add("nmos", gate_left, tp.NDIFF_BOTTOM, gate_left + tp.GATE_L, n_top)
+                cell.add(_pmos_layer(netlist.devices[slot.p].model), gate_left, p_bottom,
+                         gate_left + tp.GATE_L, tp.PDIFF_TOP)
+                cell.add("poly", gate_left, tp.NDIFF_BOTTOM - r.POLY_8, gate_left + tp.GATE_L, tp.NDIFF_BOTTOM)
+                cell.add("poly", gate_left, n_top, gate_left + tp.GATE_L, p_bottom)
+                cell.add("poly", gate_left, tp.PDIFF_TOP, gate_left + tp.GATE_L, tp.PDIFF_TOP + r.POLY_8)
+        cell.n_top = n_top
+        cell.p_bottom = p_bottom
+
+
+def _pmos_layer(model):
+    if model.endswith("pfet_01v8_hvt"):
+        return "pmoshvt"
+    if model.endswith("pfet_01v8"):
+        return "pmos"
+    raise LayoutError(f"no layer for PMOS model {model}")
+
+
+def _nm(value_um):
+    return int(round(value_um * 1000))
+
+
+# ----------------------------------------------------------------------------
+# Wiring: poly contacts, li1 columns, channel runs, met1 and pins
+# ----------------------------------------------------------------------------
+def _span(a, b):
+    return (min(a[0], b[0]), max(a[1], b[1]))
+
+
+def _draw_wiring(cell, recipe, netlist, columns, gates):
+    name = cell.name
+    by_poly = {}
+    by_terminal = {}
+    for column in columns:
+        for reference in column.slot.n + column.slot.p:
+            by_terminal[reference] = column
+        if column.slot.poly:
+            if column.slot.poly in by_poly:
+                raise LayoutError(f"{name}: {column.slot.poly} has two poly contacts")
+            by_poly[column.slot.poly] = column
+            column.pad = netlist.devices[column.slot.poly].gate
+
+    def anchor(reference):
+        device, _, which = reference.partition(".")
+        if device not in netlist.devices:
+            raise LayoutError(f"{name}: recipe device {device} is not in the netlist")
+        if which == "g":
+            if device not in by_poly:
+                raise LayoutError(f"{name}: {reference} has no poly contact")
+            return by_poly[device], "chan"
+        if reference not in by_terminal:
+            raise LayoutError(f"{name}: {reference} is not on any diffusion column")
+        column = by_terminal[reference]
+        return column, ("n" if reference in column.slot.n else "p")
+
+    # poly contacts and bars
+    for device, column in by_poly.items():
+        gate_left = gates[device][1]
+        x = column.x
+        cell.add("polycont", x - HALF, tp.POLYCONT_BOTTOM, x + HALF, tp.POLYCONT_TOP)
+        _poly_bridge(cell, gates, x - HALF - r.LICON_8, x + HALF + r.LICON_8, gate_left)
+        column.chan = PAD_Y
+    for first, second in recipe.bars:
+        a, b = sorted((gates[first][1], gates[second][1]))
+        between = [left for _, left in gates.values() if a < left < b]
+        if between:
+            raise LayoutError(f"{name}: poly bar {first}-{second} crosses another gate")
+        cell.add("poly", a, PAD_Y[0], b + tp.GATE_L, PAD_Y[1])
+
+    # pins in the channel
+    for column in columns:
+        if column.slot.pin and not _crosses(column):
+            if column.pad is None:
+                raise LayoutError(f"{name}: pin column {column.index} has neither a strap nor a gate")
+            tracks = column.slot.pin_tracks
+            column.chan = _span(column.chan, (tp.track_y(tracks[0]) - HALF, tp.track_y(tracks[-1]) + HALF))
+
+    # channel runs
+    lanes = []
+    for run in recipe.channel:
+        anchors = [anchor(reference) for reference in run]
+        nets = {_net_at(column, side) for column, side in anchors}
+        if len(nets) != 1:
+            raise LayoutError(f"{name}: channel run {run} joins nets {sorted(nets)}")
+        xs = [column.x for column, _ in anchors]
+        left, right = min(xs), max(xs)
+        for column in columns:
+            if left < column.x < right and (column.pad or _crosses(column)) and _net_at(column, "chan") not in nets:
+                raise LayoutError(f"{name}: channel run {run} passes column {column.index}")
+        lanes.append((left, right))
+        cell.add("locali", left - HALF, LANE_Y[0], right + HALF, LANE_Y[1])
+        for column in columns:
+            if left <= column.x <= right and not _crosses(column):
+                column.lane = True
+
+    # met1 across the cell
+    for metal in recipe.metal:
+        y = tp.track_y(metal.track)
+        anchors = [anchor(reference) for reference in metal.anchors]
+        nets = {_net_at(column, side) for column, side in anchors}
+        if len(nets) != 1:
+            raise LayoutError(f"{name}: met1 track {metal.track} joins nets {sorted(nets)}")
+        xs = sorted(column.x for column, _ in anchors)
+        cell.add("metal1", xs[0], y - r.M1_1 // 2, xs[-1], y + r.M1_1 // 2)
+        for column, side in anchors:
+            x = column.x
+            left = right = HALF + r.M1_5
+            cell.add("viali", x - HALF, y - HALF, x + HALF, y + HALF)
+            cell.add("metal1", x - left, y - HALF - r.M1_4, x + right, y + HALF + r.M1_4)
+            column.mcons.append((side, (y - HALF, y + HALF)))
+            if side == "chan":
+                column.chan = _span(column.chan, (y - HALF, y + HALF))
+
+    # li1 of every column
+    for column in columns:
+        _draw_column(cell, column)
+
+
+def _crosses(column):
+    return column.n_net is not None and column.n_net == column.p_net
+
+
+def _net_at(column, side):
+    if side == "chan":
+        return column.pad if column.pad else column.n_net
+    if _crosses(column):
+        return column.n_net
+    return column.n_net if side == "n" else column.p_net
+
+
+def _poly_bridge(cell, gates, left, right, gate_left):
+    a = min(left, gate_left)
+    b = max(right, gate_left + tp.GATE_L)
+    for _, other in gates.values():
+        if other != gate_left and a < other + tp.GATE_L and other < b:
+            raise LayoutError(f"{cell.name}: poly contact at {left} touches another gate")
+    cell.add("poly", a, PAD_Y[0], b, PAD_Y[1])
+
+
+def _draw_column(cell, column):
+    x = column.x
+    strip = (x - HALF, x + HALF)
+    if column.pin_x is not None:
+        strip_pin = (column.pin_x - HALF, column.pin_x + HALF)
+    else:
+        strip_pin = None
+    has_n = bool(column.slot.n) and isinstance(column.slot, Contact)
+    has_p = bool(column.slot.p) and isinstance(column.slot, Contact)
+    chan = getattr(column, "chan", None)
+    lane = getattr(column, "lane", False)
+    n_mcons = [span for side, span in column.mcons if side == "n"]
+    p_mcons = [span for side, span in column.mcons if side == "p"]
+
+    # p contacts clear of whatever li1 this column has in the channel
+    chan_top = chan[1] if chan else (LANE_Y[1] if lane else None)
+    choice = "both"
+    if has_p and chan_top is not None and not _crosses(column):
+        options = ("both", "upper", "top") if column.p_net == "VPWR" else ("both", "upper")
+        for option in options:
+            bottom = min([P_CONTACTS[option][0][0] - r.LI_5] + [s[0] for s in p_mcons])
+            if bottom >= chan_top + r.LI_3:
+                choice = option
+                break
+        else:
+            raise LayoutError(f"{cell.name}: column {column.index} has no room for its PMOS contact")
+
+    n_contact = N_CONTACT if column.n_net == "VGND" else N_CONTACT_HIGH
+    if has_n:
+        cell.add("ndiffc", x - HALF, n_contact[0], x + HALF, n_contact[1])
+    if has_p:
+        for low, high in P_CONTACTS[choice]:
+            cell.add("pdiffc", x - HALF, low, x + HALF, high)
+
+    n_li = (n_contact[0] - r.LI_5, n_contact[1] + r.LI_5)
+    for span in n_mcons:
+        n_li = _span(n_li, span)
+    if column.n_net == "VGND":
+        n_li = (tp.VGND_Y, n_li[1])
+    contacts = P_CONTACTS[choice]
+    p_li = (contacts[0][0] - r.LI_5, contacts[-1][1] + r.LI_5)
+    for span in p_mcons:
+        p_li = _span(p_li, span)
+    if column.p_net == "VPWR":
+        p_li = (p_li[0], tp.VPWR_Y)
+
+    if _crosses(column):
+        span = _span(n_li, p_li)
+        xs = _span(strip, strip_pin) if strip_pin else strip
+        cell.add("locali", xs[0], span[0], xs[1], span[1])
+        if chan:
+            cell.add("locali", strip[0], chan[0], strip[1], chan[1])
+    else:
+        if has_n:
+            cell.add("locali", strip[0], n_li[0], strip[1], n_li[1])
+        if has_p:
+            cell.add("locali", strip[0], p_li[0], strip[1], p_li[1])
+        if chan:
+            cell.add("locali", strip[0], chan[0], strip[1], chan[1])
+            if strip_pin:
+                tracks = column.slot.pin_tracks
+                cell.add("locali", min(strip[0], strip_pin[0]), max(chan[0], tp.track_y(tracks[0]) - HALF),
+                         max(strip[1], strip_pin[1]), min(chan[1], tp.track_y(tracks[-1]) + HALF))
+                cell.add("locali", strip_pin[0], tp.track_y(tracks[0]) - HALF,
+                         strip_pin[1], tp.track_y(tracks[-1]) + HALF)
+
+    if column.slot.pin:
+        net = column.n_net if _crosses(column) else column.pad
+        tracks = column.slot.pin_tracks
+        cell.label(net, "locali", strip_pin[0], tp.track_y(tracks[0]) - HALF,
+                   strip_pin[1], tp.track_y(tracks[-1]) + HALF)
+
+
+# ----------------------------------------------------------------------------
+# Rails, wells, bands and properties
+# ----------------------------------------------------------------------------
+def _draw_frame(cell, netlist, kind="logic"):
+    width = cell.width
+    half_rail = tp.RAIL_MET1_WIDTH // 2
+    half_li = tp.RAIL_LI_WIDTH // 2
+    for y in (tp.VGND_Y, tp.VPWR_Y):
+        cell.add("metal1", 0, y - half_rail, width, y + half_rail)
+        cell.add("locali", 0, y - half_li, width, y + half_li)
+        for x in range(tp.RAIL_MCON_X0, width, tp.RAIL_MCON_PITCH):
+            cell.add("viali", x - HALF, y - HALF, x + HALF, y + HALF)
+    cell.add("nwell", -tp.NWELL_SIDE, tp.NWELL_BOTTOM, width + tp.NWELL_SIDE, tp.NWELL_TOP)
+    x0 = tp.RAIL_MCON_X0
+    cell.add("pwell", x0 - HALF, -HALF, x0 + HALF, HALF)
+
+    ports = set(netlist.ports)
+    if "VGND" in ports:
+        cell.label("VGND", "metal1", x0 - HALF, -HALF, x0 + HALF, HALF)
+    if "VPWR" in ports:
+        cell.label("VPWR", "metal1", x0 - HALF, tp.VPWR_Y - HALF, x0 + HALF, tp.VPWR_Y + HALF)
+    if "VNB" in ports:
+        cell.label("VNB", "pwell", x0 - HALF, -HALF, x0 + HALF, HALF)
+    if "VPB" in ports:
+        cell.label("VPB", "nwell", x0 - HALF, tp.VPWR_Y - HALF, x0 + HALF, tp.VPWR_Y + HALF)
+
+    if kind == "tap":
+        cell.hint("NSDM", *tp.TAP_EDGE_NSDM)
+        cell.hint("PSDM", *tp.TAP_PSDM_BAND)
+        cell.hint("NSDM", *tp.TAP_NSDM_BAND)
+        cell.hint("PSDM", *tp.TAP_EDGE_PSDM)
+        cell.hint("HVTP", *tp.HVTP_BAND)
+        cell.properties["LEFclass"] = "CORE WELLTAP"
+    else:
+        cell.hint("NSDM", *tp.NSDM_BAND)
+        cell.hint("PSDM", *tp.PSDM_BAND)
+        cell.hint("HVTP", *tp.HVTP_BAND)
+        cell.hint("NPC", *tp.NPC_BAND)
+        cell.properties["LEFclass"] = "CORE SPACER" if kind == "fill" else "CORE"
+    cell.properties["LEFsite"] = tp.SITE
+    cell.properties["LEFsymmetry"] = "X Y"
+
+
+def _draw_plain(cell_name, recipe, netlist):
+    if netlist.devices:
+        raise LayoutError(f"{cell_name}: a {recipe.kind} cell holds no devices, the netlist has "
+                          f"{sorted(netlist.devices)[0]}")
+    cell = Cell(cell_name, tp.SITE_WIDTH * recipe.sites, ports=list(netlist.ports))
+    if recipe.kind == "tap":
+        x = tp.SITE_WIDTH // 2
+        left, right = x - HALF - 10, x + HALF + 10
+        for layer, contact, (y1, y2), rail in (
+            ("psubdiff", "psubdiffcont", tp.PTAP_SPAN, tp.VGND_Y),
+            ("nsubdiff", "nsubdiffcont", tp.NTAP_SPAN, tp.VPWR_Y),
+        ):
+            cell.add(layer, left, y1, right, y2)
+            middle = (y1 + y2) // 2 // MAG_UNIT * MAG_UNIT
+            cell.add(contact, x - HALF, middle - HALF, x + HALF, middle + HALF)
+            low, high = (rail, middle + HALF + r.LI_5) if rail == tp.VGND_Y else (middle - HALF - r.LI_5, rail)
+            cell.add("locali", x - HALF, low, x + HALF, high)
+    _draw_frame(cell, netlist, recipe.kind)
+    return cell

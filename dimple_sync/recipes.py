@@ -1,0 +1,161 @@
+# ============================================================================
+# recipes.py: device order and wiring for each cell function
+# ============================================================================
+# A recipe names device instances and their terminals (MN0.d, MPQ.g), never
+# nets. The drawing module looks the nets up in the cell's netlist, so a pin
+# swapped in a schematic moves labels and leaves the geometry alone.
+
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Contact:
+    n: tuple = ()
+    p: tuple = ()
+    poly: str = None
+    pin: bool = False
+    pin_tracks: tuple = (2, 3)
+
+
+@dataclass(frozen=True)
+class Gap:
+    n: tuple = ()
+    p: tuple = ()
+    poly: str = None
+    pin: bool = False
+    pin_tracks: tuple = (2, 3)
+
+
+@dataclass(frozen=True)
+class Gate:
+    n: str
+    p: str
+
+
+@dataclass(frozen=True)
+class Break:
+    pass
+
+
+@dataclass(frozen=True)
+class Metal:
+    track: int
+    anchors: tuple
+
+
+@dataclass
+class Recipe:
+    function: str
+    slots: list
+    bars: list = field(default_factory=list)
+    channel: list = field(default_factory=list)
+    metal: list = field(default_factory=list)
+    kind: str = "logic"
+    sites: int = 0
+
+
+# ----------------------------------------------------------------------------
+# Inverter: fingers share sources, A enters at the left column
+# ----------------------------------------------------------------------------
+def inv(drive):
+    def left(finger):
+        return "s" if finger % 2 == 0 else "d"
+
+    def right(finger):
+        return "d" if finger % 2 == 0 else "s"
+
+    slots = [Contact(n=("MN0.s",), p=("MP0.s",), poly="MN0", pin=True)]
+    for finger in range(drive):
+        slots.append(Gate(f"MN{finger}", f"MP{finger}"))
+        n = [f"MN{finger}.{right(finger)}"]
+        p = [f"MP{finger}.{right(finger)}"]
+        if finger + 1 < drive:
+            n.append(f"MN{finger + 1}.{left(finger + 1)}")
+            p.append(f"MP{finger + 1}.{left(finger + 1)}")
+        slots.append(Contact(n=tuple(n), p=tuple(p), pin=(finger == 0)))
+
+    bars = [(f"MN{finger}", f"MN{finger + 1}") for finger in range(drive - 1)]
+    drains = tuple(f"MN{finger}.d" for finger in range(0, drive, 2))
+    channel = [drains] if len(drains) > 1 else []
+    return Recipe("inv", slots, bars=bars, channel=channel)
+
+
+# ----------------------------------------------------------------------------
+# C-element, majority form
+# ----------------------------------------------------------------------------
+# NMOS row, left to right (the PMOS row mirrors it with VPWR):
+#   VGND [B2] k [A2] VGND [A] j [B] zb [Q] k | Q [I] VGND [I] Q ...
+# A2 and A share a poly bar over the middle ground column, which holds the A
+# pin. B enters in the widened j gap and reaches B2 in met1. The output stage
+# sits in its own island so that the feedback gate meets Q in the channel.
+def c2(drive):
+    slots = [
+        Contact(n=("MNB2.s",), p=("MPB2.s",), poly="MNB2"),
+        Gate("MNB2", "MPB2"),
+        Contact(n=("MNB2.d", "MNA2.d"), p=("MPB2.d", "MPA2.d")),
+        Gate("MNA2", "MPA2"),
+        Contact(n=("MNA2.s", "MNA.s"), p=("MPA2.s", "MPA.s"), poly="MNA", pin=True),
+        Gate("MNA", "MPA"),
+        Gap(n=("MNA.d", "MNB.s"), p=("MPA.d", "MPB.s"), poly="MNB", pin=True),
+        Gate("MNB", "MPB"),
+        Contact(n=("MNB.d", "MNQ.d"), p=("MPB.d", "MPQ.d")),
+        Gate("MNQ", "MPQ"),
+        Contact(n=("MNQ.s",), p=("MPQ.s",), poly="MNQ"),
+        Break(),
+    ]
+
+    # output stage: Q [I0] VGND [I1] Q [I2] VGND [I3] Q
+    slots.append(Contact(n=("MNI0.d",), p=("MPI0.d",), pin=True))
+    for finger in range(drive):
+        inner = "s" if finger % 2 == 0 else "d"
+        slots.append(Gate(f"MNI{finger}", f"MPI{finger}"))
+        n = [f"MNI{finger}.{inner}"]
+        p = [f"MPI{finger}.{inner}"]
+        if finger + 1 < drive:
+            n.append(f"MNI{finger + 1}.{inner}")
+            p.append(f"MPI{finger + 1}.{inner}")
+        poly = f"MNI{finger}" if inner == "s" else None
+        slots.append(Contact(n=tuple(n), p=tuple(p), poly=poly))
+
+    bars = [("MNA2", "MNA")]
+    bars += [(f"MNI{finger}", f"MNI{finger + 1}") for finger in range(0, drive - 1, 2)]
+
+    channel = [("MNQ.g", "MNI0.d")]
+    metal = [
+        Metal(1, ("MNA2.d", "MNQ.s")),
+        Metal(5, ("MPA2.d", "MPQ.s")),
+        Metal(4, ("MNB2.g", "MNB.g")),
+        Metal(2, ("MNB.d",) + tuple(f"MNI{finger}.g" for finger in range(0, drive, 2))),
+    ]
+    if drive > 1:
+        outputs = ("MNI0.d",) + tuple(f"MNI{finger}.d" for finger in range(1, drive, 2))
+        metal.append(Metal(3, outputs))
+    return Recipe("c2", slots, bars=bars, channel=channel, metal=metal)
+
+
+# ----------------------------------------------------------------------------
+# Cells with no devices
+# ----------------------------------------------------------------------------
+def tap():
+    return Recipe("tap", [], kind="tap", sites=1)
+
+
+def fill(sites):
+    return Recipe("fill", [], kind="fill", sites=sites)
+
+
+FUNCTIONS = {"inv": inv, "c2": c2}
+
+
+def recipe_for(cell):
+    base = cell.split("__", 1)[-1]
+    function, _, drive = base.rpartition("_")
+    if not drive.isdigit():
+        raise KeyError(f"{cell}: no drive in the cell name")
+    if function == "tap":
+        return tap()
+    if function == "fill":
+        return fill(int(drive))
+    if function not in FUNCTIONS:
+        raise KeyError(f"{cell}: no recipe for function {function}")
+    return FUNCTIONS[function](int(drive))

@@ -1,0 +1,255 @@
+=============================
+sky130_ds_sc_7t design review
+=============================
+
+This document records the reviews of the plan for sky130_ds_sc_7t and shows
+how each finding is covered. It describes release 1 as first delivered: the
+template, the generator (netlist reader, recipes, layout and the Magic Tcl for
+GDS and LEF), the cells ``inv_1``, ``inv_2``, ``inv_4``, ``c2_1``, ``c2_2``,
+``c2_4`` (majority form), ``tap_1``, ``fill_1``, ``fill_2``, ``fill_4`` and
+``fill_8``, the sign-off configuration run in CI, and the tests.
+
+Not built yet: ``c2r``, ``sync2``, ``sync3``, ``mhdfrtp``, ``buf``, ``tie``,
+``c3``, ``c4``, ``or2``, ``drlatch``, Liberty, Verilog, the energy,
+metastability, tap and fill benches, the routed block and the planted faults.
+
+
+How findings are kept
+=====================
+
+Every finding names a test or a run in this project that would fail if the
+failing case came back. Some findings concern a part that is built later. For
+these, the table names the part that will carry the test, and the rule is
+written into that part's description in the architecture. While the part is
+missing, its rows stay on signoff's pending list, which CI prints on every run.
+The library is not released while that list holds any row (the architecture,
+section 10).
+
+In the tables below, **Runs now** names a test or signoff check that runs in
+this delivery. **Not built yet** names the part that will carry the test. The
+documents cited are the architecture ("the architecture, section N") and the
+first review, "Design review of the architecture". The second review is issue
+4, "Cases from a second review of the plan".
+
+
+First review: Design review of the architecture
+===============================================
+
+Three reviewers, none of whom had worked on the plan, reviewed it before any
+design work. Each finding below held for the plan, and the architecture now
+contains its fix.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - Magic grows implants, hvtp and npc only a short way around each
+       device. Cells placed beside their mirror image or across a rail
+       therefore leave gaps that break nsdm.1, psdm.1 and hvtp.2. Magic also
+       cannot paint hvtp.
+     - high
+     - Every cell carries full-width mask-hint bands that run past the rails
+       (the architecture, section 2). In the template, NSDM runs from
+       y = -0.19 to 0.92, PSDM from 1.225 to 2.57, HVTP from 1.17 to 2.38 and
+       NPC from 0.845 to 1.215. A ``pfet_01v8`` sits only in an opening of the
+       hvtp band inside the cell. ``tap_1`` reverses the implants inside the
+       row only (second review, case 3).
+     - Runs now: ``tests/test_layout.py::test_bands_reach_both_edges``, and
+       signoff's abutment check over every pair and flip of the eleven cells.
+       Both PMOS flavours are not covered yet, because every PMOS in this
+       delivery is ``pfet_01v8_hvt``. The first cell with a ``pfet_01v8``
+       group will carry the abutment check for mixed flavours.
+   * - 2
+     - A gate channel of 0.55 um cannot hold a poly contact, which needs
+       0.595 um beside p-diffusion. ``inv_2`` and ``inv_4`` have no room for
+       the contact beside the diffusion either.
+     - high
+     - The PMOS row starts at y = 1.35, so the channel holds exactly one row
+       of contacts and one p-finger is at most 0.795 um (the architecture,
+       section 2).
+     - Runs now: ``tests/test_template.py`` (the channel arithmetic), and
+       signoff's drc check with Magic's full rules on every cell.
+   * - 3
+     - The planned metastability bench needs about 51 minutes on two cores,
+       against a budget of 20 minutes for all of signoff.
+     - high
+     - Tau comes from one kicked transient per cell and corner, and T_w from
+       a bisection at the default tolerance. Only the x1 cells get tau and
+       MTBF rows. Each cell and corner is one job. The budget was redrawn
+       for two cores (the architecture, sections 8.2 and 11).
+     - Not built yet: the metastability bench and its offset-method pytest,
+       which come with ``sync2``. The two-core stage times that CI prints
+       will cover the budget once that bench runs.
+   * - 4
+     - ``signoff run --release`` cannot pass at release 1 or 2, because the
+       rows of later cells fail until those cells exist.
+     - high
+     - None. Releases 1 and 2 are milestones, reached as SIGNOFF OPEN with
+       only later rows pending. The library is released after release 3
+       (the architecture, section 14).
+     - Runs now: the pending list printed by CI.
+   * - 5
+     - The netlist that xschem writes by default comments out the top-level
+       ``.subckt`` line, so LVS and ``signoff extract`` find no cell.
+     - medium
+     - Netlists are written with ``lvs_netlist`` set, which gives a live
+       ``.subckt`` (the architecture, section 5).
+     - Runs now: ``tests/test_netlist.py`` checks that each netlist holds one
+       live ``.subckt`` with the cell's ports.
+   * - 6
+     - A locked row needs the clock energy of ``sync2_1`` with D held, but
+       the bench did not print it, so the row failed on every run.
+     - medium
+     - The energy bench prints the ratio with D toggling, and the clock
+       energy and clock ratio with D held (the architecture, section 8.1).
+     - Not built yet: the energy bench and the energy rows of
+       ``signoff run``.
+   * - 7
+     - The stock OpenROAD flow removes and adds buffers, so buffer instances
+       of the block vanish and the routed check fails.
+     - medium
+     - Every block instance is set dont_touch before floorplanning, port
+       buffering is off and incremental repair is skipped (the architecture,
+       section 9).
+     - Not built yet: the routed block. It will carry a test that counts each
+       cell in the final database against the block's netlist, and signoff's
+       routed check.
+   * - 8
+     - The planned operating-point check of tau cannot run inside a signoff
+       bench, and it is 41 % off for an unbalanced latch.
+     - medium
+     - The second method is the offset bisection, run as a pytest on the
+       schematic netlist of ``sync2_1`` at tt and compared within 30 % (the
+       architecture, section 8.2).
+     - Not built yet: the offset-method pytest, which comes with ``sync2``.
+   * - 9
+     - A pin swapped in a schematic only renames nets. A recipe that places
+       pins by net name then either stops or keeps the old geometry, so the
+       planted fault is never judged.
+     - medium
+     - Recipes name device terminals only, never nets. Nets and pin labels
+       come from the netlist (the architecture, sections 5 and 10).
+     - Runs now: ``tests/test_faults_build.py`` builds a copy of ``c2_1``
+       with A and B exchanged in its schematic through ``signoff extract``.
+       Not built yet: signoff's faults check, which waits for the first
+       asymmetric cell with a planted fault (``tie`` or ``c2r``).
+   * - 10
+     - ``tie_2`` and ``tie_4`` cannot meet their planned areas, because of
+       two gate nets per column.
+     - medium
+     - A tie of drive N is bounded by the area of N ``conb_1`` cells, whose
+       loads it ties (the architecture, section 3).
+     - The area rows of signoff. Not built yet: ``tie``.
+   * - 11
+     - At ss, a ``sync2`` whose loop uses ``pfet_01v8_hvt`` reaches only
+       thousands of years MTBF, and choosing one PMOS flavour per cell for
+       least energy pushes the loop to hvt.
+     - medium
+     - ss binds the MTBF rows. The PMOS flavour is chosen for each group of
+       devices, and ``pfet_01v8`` is expected in regenerative loops. The MTBF
+       of ``sync2`` must be at least 1e9 years (the architecture, section 4).
+     - Not built yet: the metastability rows at ss, which come with
+       ``sync2``.
+   * - 12
+     - The planned stretch areas of ``inv_1``, ``tap_1`` and ``fill_1``
+       cannot be drawn.
+     - low
+     - Stretch rows apply only where a narrower whole-site width can hold the
+       cell. The small cells gain the row height alone (0.875 of the kit's
+       area).
+     - Runs now: the area rows of signoff, in which ``inv_1``, ``tap_1`` and
+       ``fill_1`` are held to the gain of the row height alone.
+
+The first review also gave two estimates without showing them: ``sync2_1``
+may need about 46 sites, and hvtp openings may widen it further. ``sync2_1`` is
+therefore drawn early, and its area row is 1.1 times the area of two
+``dfrtp_1``. Neither estimate can be checked until ``sync2`` is built.
+
+
+Second review: Cases from a second review of the plan
+=====================================================
+
+The second review read the plan and the specification and ran no
+simulations. Each of its five cases held for the plan. The status uses the
+terms of issue 4. For parts not built yet, the rule goes into the part's
+description and the case's key goes on signoff's pending list.
+
+.. list-table:: Cases of the second review (issue 4)
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - No.
+     - Case
+     - Status
+     - Rule or fix, and what covers it
+   * - 1
+     - MTBF uses the tau of the master latch for the whole cycle, so a slow
+       slave latch, which least-energy sizing favours, is never seen.
+     - not built yet
+     - The metastability bench measures tau for the master and slave latch
+       of each resolving stage. It computes MTBF from the sum, over the
+       phases, of each phase's time divided by its own tau, and it reports
+       the larger tau. Pending as ``review:mtbf_slave_tau``.
+   * - 2
+     - T_w taken at the synchroniser's Q shrinks to the bisection step,
+       because Q moves only after the next edge. This overstates MTBF by
+       orders of magnitude.
+     - not built yet
+     - T_w is measured from the sampling edge to the first stage's own
+       output, on a labelled internal net that is kept through extraction.
+       The bench fails if that delay does not grow near the capture
+       boundary. Pending as ``review:tw_first_stage``.
+   * - 3
+     - Taps placed under the rails are covered by the neighbouring row's
+       implant band, so the ptap also gets NSDM and the ntap also gets PSDM.
+     - fixed
+     - ``tap_1`` places both taps inside the row, joins them to the rails in
+       li1, and reverses the implants only around the taps. The normal bands
+       stay at the row edges. The positions are listed in the next table.
+       Covered now by signoff's abutment and drc checks, with ``tap_1``
+       beside every cell in every flip.
+   * - 4
+     - In reset, the single reset device fights the driver of the first
+       latch's D input. The cell then draws DC current, and no check or row
+       would see it.
+     - not built yet
+     - The synchroniser's description carries the rule that RESET_B cuts the
+       first stage's D input driver, outside the regenerative loop. The
+       supply current in reset is checked for every state of D and CLK at
+       every corner. Pending as ``review:sync_reset_current``.
+   * - 5
+     - Least-energy sizing has no delay or drive limit, so it picks the
+       weakest devices. An ``inv_4`` sized this way would be nearly twice as
+       slow as the template allows.
+     - still open (listed)
+     - Rule: sizing picks the least energy only among sizings whose rise and
+       fall delays, at a stated load for each drive, stay within a stated
+       ratio of the nearest kit cell at every corner. In this delivery, every
+       finger is drawn at the template's full height (NMOS 0.52 um, PMOS
+       0.795 um), and no sizing study has been run yet. Pending as
+       ``review:sizing_delay_bound``.
+
+.. list-table:: tap_1 in this delivery (second review, case 3; y in um from the cell origin)
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - ptap
+     - y = 0.315 to 0.76, joined to VGND in li1
+   * - ntap
+     - y = 1.425 to 2.065, joined to VPWR in li1
+   * - PSDM, reversed
+     - y = 0.19 to 1.3
+   * - NSDM, reversed
+     - y = 1.3 to 2.19
+   * - Normal bands kept at the row edges
+     - NSDM below y = 0.19, PSDM above y = 2.19
+   * - Gap to a neighbour's band of the same implant
+     - at least 0.38 um

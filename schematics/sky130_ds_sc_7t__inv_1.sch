@@ -1,0 +1,50 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sky130_ds_sc_7t__inv_1
+written by tools/draw_schematics.py -- do not edit by hand} -340 -120 0 0 0.4 0.4 {}
+C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=A}
+C {devices/opin.sym} -300 40 0 0 {name=p2 lab=Y}
+C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=VGND}
+C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VNB}
+C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VPB}
+C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=VPWR}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN0
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l1 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MP0
+L=0.15
+W=0.795
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l5 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=VPB}

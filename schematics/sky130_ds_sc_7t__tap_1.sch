@@ -1,0 +1,10 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sky130_ds_sc_7t__tap_1
+written by tools/draw_schematics.py -- do not edit by hand} -340 -120 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VGND}
+C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VPWR}
