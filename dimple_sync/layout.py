@@ -19,11 +19,12 @@ LAYER_ORDER = (
 )
 
 PORT_CLASS = {
-    "VPWR": ("power", "inout"),
-    "VPB":  ("power", "inout"),
-    "VGND": ("ground", "inout"),
-    "VNB":  ("ground", "inout"),
+    "VPWR": ("power", "bidirectional"),
+    "VPB":  ("power", "bidirectional"),
+    "VGND": ("ground", "bidirectional"),
+    "VNB":  ("ground", "bidirectional"),
 }
+DIRECTIONS = {"I": "input", "O": "output", "B": "bidirectional"}
 
 
 class LayoutError(ValueError):
@@ -62,6 +63,7 @@ class Cell:
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    directions: dict = field(default_factory=dict)
     properties: dict = field(default_factory=dict)
     mask_hints: dict = field(default_factory=dict)
 
@@ -109,7 +111,8 @@ def write_mag(cell, path):
         x1, y1, x2, y2 = (_units(value) for value in label.rect)
         lines.append(f"flabel {label.layer} s {x1} {y1} {x2} {y2} 0 FreeSans 100 0 0 0 {label.net}")
         if label.net in order:
-            use, direction = PORT_CLASS.get(label.net, (label.use, label.direction))
+            direction = DIRECTIONS.get(cell.directions.get(label.net, "B"), "bidirectional")
+            use, direction = PORT_CLASS.get(label.net, ("signal", direction))
             extra = " abutment" if label.net in ("VPWR", "VGND") else ""
             lines.append(f"port {order[label.net]} nsew {use} {direction}{extra}")
 
@@ -138,8 +141,8 @@ from .recipes import Break, Contact, Gap, Gate  # noqa: E402
 N_CONTACT      = (tp.NDIFF_BOTTOM + r.LICON_5C, tp.NDIFF_BOTTOM + r.LICON_5C + r.LICON_1)
 N_CONTACT_HIGH = (tp.RAIL_LI_WIDTH // 2 + r.LI_3 + r.LI_5, tp.RAIL_LI_WIDTH // 2 + r.LI_3 + r.LI_5 + r.LICON_1)
 P_CONTACTS  = {
-    "both":  ((1410, 1580), (1750, 1920)),
-    "upper": ((1750, 1920),),
+    "both":  ((1415, 1585), (1755, 1925)),
+    "upper": ((1755, 1925),),
     "top":   ((1915, 2085),),
 }
 PAD_Y       = (tp.POLYCONT_BOTTOM - r.LICON_8A, tp.POLYCONT_TOP + r.LICON_8A)
@@ -201,7 +204,7 @@ def draw(cell_name, recipe, netlist):
     width = _round_up(max(c.x + HALF for c in columns if c.x is not None) + r.LICON_5A + tp.EDGE_DIFF,
                       tp.SITE_WIDTH)
     width = max(width, _round_up(max(g[1] + tp.GATE_L for g in gates.values()) + tp.EDGE_DIFF, tp.SITE_WIDTH))
-    cell = Cell(cell_name, width, ports=list(netlist.ports))
+    cell = Cell(cell_name, width, ports=list(netlist.ports), directions=dict(netlist.pin_dirs))
     _draw_devices(cell, recipe, netlist, columns, gates)
     _draw_wiring(cell, recipe, netlist, columns, gates)
     _draw_frame(cell, netlist)
@@ -590,7 +593,8 @@ def _draw_plain(cell_name, recipe, netlist):
     if netlist.devices:
         raise LayoutError(f"{cell_name}: a {recipe.kind} cell holds no devices, the netlist has "
                           f"{sorted(netlist.devices)[0]}")
-    cell = Cell(cell_name, tp.SITE_WIDTH * recipe.sites, ports=list(netlist.ports))
+    cell = Cell(cell_name, tp.SITE_WIDTH * recipe.sites, ports=list(netlist.ports),
+                directions=dict(netlist.pin_dirs))
     if recipe.kind == "tap":
         x = tp.SITE_WIDTH // 2
         left, right = x - HALF - 10, x + HALF + 10

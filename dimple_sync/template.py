@@ -52,7 +52,7 @@ VPWR_Y          = ROW_HEIGHT
 # ----------------------------------------------------------------------------
 NDIFF_BOTTOM = 235
 NDIFF_TOP    = 755
-PDIFF_BOTTOM = 1350
+PDIFF_BOTTOM = 1355
 PDIFF_TOP    = 2145
 NMOS_MAX_W   = NDIFF_TOP - NDIFF_BOTTOM
 PMOS_MAX_W   = PDIFF_TOP - PDIFF_BOTTOM
@@ -71,21 +71,21 @@ NWELL_TOP    = ROW_HEIGHT + 190
 NWELL_SIDE   = 190
 
 # full-width mask hints; NSDM and PSDM leave the channel open around the
-# poly contacts, which must stay 0.11 from PSDM
+# poly contacts, which must stay 0.11 from PSDM. The gap is what lets tap_1
+# keep 0.38 between its reversed implants and the neighbours' bands.
 NSDM_BAND = (-190, 920)
-PSDM_BAND = (1225, ROW_HEIGHT + 190)
+PSDM_BAND = (1230, ROW_HEIGHT + 190)
 HVTP_BAND = (1170, ROW_HEIGHT)
 NPC_BAND  = (POLYCONT_BOTTOM - 100, POLYCONT_TOP + 100)
 
 # tap_1 reverses the implants inside the row only, so the neighbouring rows'
 # bands, which reach 0.19 past the rails, never cover a tap
-TAP_SPLIT      = 1300
-TAP_PSDM_BAND  = (190, TAP_SPLIT)
-TAP_NSDM_BAND  = (TAP_SPLIT, ROW_HEIGHT - 190)
+TAP_PSDM_BAND  = (190, PSDM_BAND[0] - 380)
+TAP_NSDM_BAND  = (NSDM_BAND[1] + 380, ROW_HEIGHT - 190)
 TAP_EDGE_NSDM  = (-190, 190)
 TAP_EDGE_PSDM  = (ROW_HEIGHT - 190, ROW_HEIGHT + 190)
-PTAP_SPAN      = (315, 760)
-NTAP_SPAN      = (1425, ROW_HEIGHT - 315)
+PTAP_SPAN      = (315, TAP_PSDM_BAND[1] - 125)
+NTAP_SPAN      = (TAP_NSDM_BAND[0] + 125, ROW_HEIGHT - 315)
 
 # ----------------------------------------------------------------------------
 # Side edges: every layer keeps half its own spacing from a side edge

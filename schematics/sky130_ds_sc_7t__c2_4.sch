@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 1620 230 0 1 {name=l35 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 1620 200 0 1 {name=l36 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MPA
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l39 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l40 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=MPB
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l43 sig_type=std_logic lab=jp}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l44 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=MPQ
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -231,7 +231,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l47 sig_type=std_logic lab=kp}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l48 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MPA2
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l51 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l52 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 0 0 0 {name=MPB2
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -267,7 +267,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l55 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l56 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 0 0 0 {name=MPI0
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -285,7 +285,7 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=l59 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l60 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 0 0 0 {name=MPI1
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -303,7 +303,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l63 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l64 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 0 0 0 {name=MPI2
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -321,7 +321,7 @@ C {devices/lab_pin.sym} 1420 -30 0 1 {name=l67 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l68 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 0 0 0 {name=MPI3
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MP0
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 220 230 0 1 {name=l7 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l8 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MP0
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=MP1
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

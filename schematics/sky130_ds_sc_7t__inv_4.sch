@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 620 230 0 1 {name=l15 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l16 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MP0
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l19 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l20 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=MP1
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l23 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l24 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=MP2
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l27 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l28 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MP3
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

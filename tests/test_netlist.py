@@ -20,7 +20,7 @@ LIB = "sky130_ds_sc_7t"
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
-NFET_W, PFET_W, L = 0.52, 0.795, 0.15
+NFET_W, PFET_W, L = 0.52, 0.79, 0.15
 
 INV_PORTS = ["A", "Y", "VGND", "VNB", "VPB", "VPWR"]
 C2_PORTS = ["A", "B", "Q", "VGND", "VNB", "VPB", "VPWR"]

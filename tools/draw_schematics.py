@@ -25,7 +25,7 @@ PFET_SYM = "sky130_fd_pr/pfet_01v8_hvt.sym"
 NFET_MODEL = "nfet_01v8"          # the symbol prefixes sky130_fd_pr__
 PFET_MODEL = "pfet_01v8_hvt"
 NFET_W = 0.52
-PFET_W = 0.795
+PFET_W = 0.79
 L = 0.15
 
 # Pin points relative to the symbol origin (rotation 0, no flip).
