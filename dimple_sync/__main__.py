@@ -7,7 +7,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import layout, magic, recipes
+from . import area, layout, magic, recipes
 from .cells import CELLS
 from .netlist import NetlistError, read_netlist
 
@@ -59,6 +59,16 @@ def command_site(args):
         handle.write(magic.SITE_LEF)
 
 
+def command_area(args):
+    try:
+        results = area.check(args.cells or CELLS, args.lef, args.limits)
+    except area.AreaError as error:
+        raise SystemExit(f"error: {error}")
+    print(area.report(results))
+    if not all(result[-1] for result in results):
+        raise SystemExit(1)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dimple_sync")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -86,6 +96,12 @@ def main(argv=None):
     site = commands.add_parser("site", help="the site LEF")
     site.add_argument("--out", default="build/lef/sky130_ds_sc_7t.site.lef")
     site.set_defaults(run=command_site)
+
+    areas = commands.add_parser("area", help="LEF areas against the area rows")
+    areas.add_argument("cells", nargs="*")
+    areas.add_argument("--lef", default="lef/{cell}.lef")
+    areas.add_argument("--limits", default="signoff/library.limits.toml")
+    areas.set_defaults(run=command_area)
 
     args = parser.parse_args(argv)
     args.run(args)
