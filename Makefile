@@ -48,9 +48,11 @@ test: views
 signoff: views
 	signoff run signoff/library.toml
 
-check: views
-	$(PYTHON) -m pytest -q
-	signoff run signoff/library.toml
+check:
+	tools/stage.sh views $(MAKE) views
+	tools/stage.sh tests $(PYTHON) -m pytest -q
+	tools/stage.sh area $(PYTHON) -m dimple_sync area
+	tools/stage.sh signoff signoff run signoff/library.toml
 
 clean:
 	rm -rf build

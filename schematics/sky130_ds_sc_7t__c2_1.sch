@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {sky130_ds_sc_7t__c2_1
-written by tools/draw_schematics.py -- do not edit by hand} -340 -120 0 0 0.4 0.4 {}
+Written by tools/draw_schematics.py} -340 -120 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=B}
 C {devices/opin.sym} -300 80 0 0 {name=p3 lab=Q}

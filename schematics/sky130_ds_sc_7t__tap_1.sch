@@ -5,6 +5,6 @@ V {}
 S {}
 E {}
 T {sky130_ds_sc_7t__tap_1
-written by tools/draw_schematics.py -- do not edit by hand} -340 -120 0 0 0.4 0.4 {}
+Written by tools/draw_schematics.py} -340 -120 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VGND}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VPWR}

@@ -193,7 +193,7 @@ def test_schematics_are_the_cell_list():
     found = sorted(p.stem for p in SCHEMATICS.glob("*.sch"))
     assert found == sorted(f"{LIB}__{c}" for c in PORTS)
     for path in SCHEMATICS.glob("*.sch"):
-        assert "written by tools/draw_schematics.py" in path.read_text()
+        assert "Written by tools/draw_schematics.py" in path.read_text()
 
 
 def test_schematics_are_up_to_date(tmp_path):

@@ -147,7 +147,7 @@ def render(cell: Cell) -> str:
     lines = [XSCHEM_VERSION, "G {}", "K {}", "V {}", "S {}", "E {}"]
     lines.append(
         f"T {{{cell.full}\n"
-        "written by tools/draw_schematics.py -- do not edit by hand} "
+        "Written by tools/draw_schematics.py} "
         f"{fmt(PORT_X - 40)} {fmt(P_ROW - 120)} 0 0 0.4 0.4 {{}}"
     )
     # ports, in .subckt order
