@@ -20,7 +20,7 @@ How findings are kept
 Every finding names a test or a run in this project that would fail if the
 failing case came back. Some findings concern a part that is built later. For
 these, the table names the part that will carry the test, and the rule is
-written into that part's description in the architecture. While the part is
+written into that part's description in the datasheet, section 5. While the part is
 missing, its rows stay on signoff's pending list, which CI prints on every run.
 The library is not released while that list holds any row (the architecture,
 section 10).
@@ -28,8 +28,8 @@ section 10).
 In the tables below, **Runs now** names a test or signoff check that runs in
 this delivery. **Not built yet** names the part that will carry the test. The
 documents cited are the architecture ("the architecture, section N") and the
-first review, "Design review of the architecture". The second review is issue
-4, "Cases from a second review of the plan".
+first review, "Design review of the architecture". The second review is
+"Cases from a second review of the plan".
 
 
 First review: Design review of the architecture
@@ -56,7 +56,7 @@ contains its fix.
      - high
      - Every cell carries full-width mask-hint bands that run past the rails
        (the architecture, section 2). In the template, NSDM runs from
-       y = -0.19 to 0.92, PSDM from 1.225 to 2.57, HVTP from 1.17 to 2.38 and
+       y = -0.19 to 0.92, PSDM from 1.23 to 2.57, HVTP from 1.17 to 2.38 and
        NPC from 0.845 to 1.215. A ``pfet_01v8`` sits only in an opening of the
        hvtp band inside the cell. ``tap_1`` reverses the implants inside the
        row only (second review, case 3).
@@ -70,9 +70,10 @@ contains its fix.
        0.595 um beside p-diffusion. ``inv_2`` and ``inv_4`` have no room for
        the contact beside the diffusion either.
      - high
-     - The PMOS row starts at y = 1.35, so the channel holds exactly one row
-       of contacts and one p-finger is at most 0.795 um (the architecture,
-       section 2).
+     - The PMOS row starts at y = 1.355, so the channel holds exactly one
+       row of contacts. The architecture gives 1.35; the extra 0.005 um
+       leaves ``tap_1`` the implant gap of the second review's case 3, and
+       one p-finger is at most 0.79 um (datasheet, section 2).
      - Runs now: ``tests/test_template.py`` (the channel arithmetic), and
        signoff's drc check with Magic's full rules on every cell.
    * - 3
@@ -135,7 +136,7 @@ contains its fix.
      - medium
      - Recipes name device terminals only, never nets. Nets and pin labels
        come from the netlist (the architecture, sections 5 and 10).
-     - Runs now: ``tests/test_faults_build.py`` builds a copy of ``c2_1``
+     - Runs now: ``tests/test_fault_build.py`` builds a copy of ``c2_1``
        with A and B exchanged in its schematic through ``signoff extract``.
        Not built yet: signoff's faults check, which waits for the first
        asymmetric cell with a planted fault (``tie`` or ``c2r``).
@@ -177,10 +178,10 @@ Second review: Cases from a second review of the plan
 
 The second review read the plan and the specification and ran no
 simulations. Each of its five cases held for the plan. The status uses the
-terms of issue 4. For parts not built yet, the rule goes into the part's
+terms of that review. For parts not built yet, the rule goes into the part's
 description and the case's key goes on signoff's pending list.
 
-.. list-table:: Cases of the second review (issue 4)
+.. list-table:: Cases of the second review
    :header-rows: 1
    :widths: 4 30 12 54
 
@@ -232,7 +233,7 @@ description and the case's key goes on signoff's pending list.
        fall delays, at a stated load for each drive, stay within a stated
        ratio of the nearest kit cell at every corner. In this delivery, every
        finger is drawn at the template's full height (NMOS 0.52 um, PMOS
-       0.795 um), and no sizing study has been run yet. Pending as
+       0.79 um), and no sizing study has been run yet. Pending as
        ``review:sizing_delay_bound``.
 
 .. list-table:: tap_1 in this delivery (second review, case 3; y in um from the cell origin)
@@ -242,13 +243,13 @@ description and the case's key goes on signoff's pending list.
    * - Item
      - Value
    * - ptap
-     - y = 0.315 to 0.76, joined to VGND in li1
+     - y = 0.315 to 0.725, joined to VGND in li1
    * - ntap
      - y = 1.425 to 2.065, joined to VPWR in li1
    * - PSDM, reversed
-     - y = 0.19 to 1.3
+     - y = 0.19 to 0.85
    * - NSDM, reversed
-     - y = 1.3 to 2.19
+     - y = 1.30 to 2.19
    * - Normal bands kept at the row edges
      - NSDM below y = 0.19, PSDM above y = 2.19
    * - Gap to a neighbour's band of the same implant

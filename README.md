@@ -1,0 +1,44 @@
+# dimple-sync
+
+dimple-sync generates sky130_ds_sc_7t, a SKY130 standard-cell library on a
+7-track row of 2.38 um. The cells serve the boundary between a four-phase
+dual-rail QDI pipeline and a clocked domain: C-elements, synchronisers, a
+hardened flip-flop, and the row's own inverter, buffer, tie, tap and fill
+cells.
+
+Each cell starts as an xschem schematic. The generator reads the netlist that
+xschem writes, places the devices by a recipe for the cell's function and
+writes the Magic layout, from which Magic writes GDS and LEF. The datasheet is
+doc/datasheet.rst.
+
+## Commands
+
+| Command      | Does                                                                 |
+|--------------|----------------------------------------------------------------------|
+| `make`       | builds every view from the schematics (netlists, layouts, GDS, LEF)  |
+| `make check` | builds, runs the tests and the area check, then `signoff run signoff/library.toml` |
+
+`make check` is the test command. CI runs it through `.ci/run`, which first
+installs what the build needs into `.venv`.
+
+## Required tools
+
+The build uses xschem, Magic, netgen, ngspice and KLayout, the SKY130 PDK in
+`$PDK_ROOT` (sky130A) and Python 3.11 or newer. Sign-off needs `signoff`,
+the project's sign-off command. Its last line is the verdict, and only
+`SIGNOFF PASS` signs the library off. `SIGNOFF OPEN` means that every failing
+item stands in signoff/pending with its reason.
+
+## Layout of the repository
+
+| Folder or file          | Contents                                                      |
+|-------------------------|---------------------------------------------------------------|
+| `dimple_sync/`          | the generator: template, rules, netlist reader, recipes, layout, Magic scripts, area check |
+| `schematics/`           | one xschem schematic for each cell and drive                  |
+| `symbols/`              | xschem symbols of the cell functions                          |
+| `lef/`                  | committed LEF of every cell and the site `unitds`             |
+| `signoff/`              | sign-off configuration, locked limits and the pending list    |
+| `tests/`                | pytest; `cases/` inputs, `fixtures/` files from elsewhere, `faults/` planted-bug patches |
+| `tools/`                | schematic writer and the stage timer of `make check`          |
+| `doc/`                  | datasheet and design review                                   |
+| `build/`                | everything built; never committed                             |
