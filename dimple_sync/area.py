@@ -16,9 +16,9 @@ SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;\s*$")
 
 def lef_area(path, cell):
     try:
-        with open(path) as handle:
+        with open(path, encoding="utf-8") as handle:
             text = handle.read()
-    except OSError as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise AreaError(f"{cell}: cannot read {path}: {error}") from error
     inside = False
     sizes = []
@@ -43,7 +43,7 @@ def area_rows(limits_path):
     try:
         with open(limits_path, "rb") as handle:
             limits = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise AreaError(f"cannot read {limits_path}: {error}") from error
     rows = {}
     for spec in limits.get("spec", []):

@@ -1,34 +1,10 @@
 # ============================================================================
 # netlist.py: reader of the cell netlists that xschem writes
 # ============================================================================
-"""Read the SPICE netlist of one cell, as xschem writes it.
-
-The netlists are written with ``lvs_netlist`` set, so the top-level
-``.subckt`` line is live and the devices use the symbols' ``lvs_format``::
-
-    xschem -n -s -q -x \\
-        --tcl 'set lvs_netlist 1; set undo_type memory' \\
-        --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \\
-        -o build/netlist -N CELL.spice schematics/CELL.sch
-
-(xschem keeps only the last ``--tcl`` option, so both settings go into one.)
-A netlist then looks like::
-
-    ** sch_path: /work/main/schematics/sky130_ds_sc_7t__inv_1.sch
-    .subckt sky130_ds_sc_7t__inv_1 A Y VGND VNB VPB VPWR
-    *.PININFO A:I Y:O VGND:B VNB:B VPB:B VPWR:B
-    XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.52 nf=1 m=1
-    XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.795 nf=1 m=1
-    .ends
-
-The reader is strict: it accepts comments, blank lines, ``.subckt``,
-``.ends``, ``.end``, the ``*.PININFO`` comment, ``+`` continuation lines and
-X/M device lines of a known sky130_fd_pr fet model with W and L. Anything
-else raises NetlistError, whose message names the cell (and the line).
-The "*  NAME -  SYMBOL  IS MISSING !!!!" comment that xschem writes (with
-exit code 0) for a symbol it cannot find is an error too.
-W and L are in um, as the sky130 models are scaled.
-"""
+# Netlists come from xschem with lvs_netlist set, so the .subckt line is live.
+# xschem keeps only the last --tcl option, so every setting goes into one.
+# Anything the reader does not know is an error, including the "IS MISSING"
+# comment that xschem writes, with exit code 0, for a symbol it cannot find.
 from __future__ import annotations
 
 import os

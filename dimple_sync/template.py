@@ -59,7 +59,8 @@ PMOS_MAX_W   = PDIFF_TOP - PDIFF_BOTTOM
 MIN_W        = 420
 GATE_L       = 150
 
-# the one row of poly contacts, 190 above n-diffusion and 235 below p-diffusion
+# the one row of poly contacts, 190 above n-diffusion and at least 235 below
+# p-diffusion
 POLYCONT_BOTTOM = NDIFF_TOP + 190
 POLYCONT_TOP    = POLYCONT_BOTTOM + 170
 

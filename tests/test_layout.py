@@ -21,7 +21,7 @@ LIB   = tp.LIBRARY
 
 SUPPLIES = {"VGND", "VNB", "VPB", "VPWR"}
 
-# side-edge distance of each layer, in nm
+# side-edge distance of each layer in nm; contacts keep half their own spacing
 EDGES = {
     "ndiff":        tp.EDGE_DIFF,
     "pdiff":        tp.EDGE_DIFF,
@@ -47,10 +47,9 @@ def short(cell):
     return cell.removeprefix(f"{LIB}__")
 
 
-def run(*args, cwd=ROOT):
-    result = subprocess.run([sys.executable, "-m", "dimple_sync", *map(str, args)], cwd=cwd,
-                            capture_output=True, text=True, timeout=300)
-    return result
+def run(*args):
+    return subprocess.run([sys.executable, "-m", "dimple_sync", *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
 
 
 def build_netlists(folder):
@@ -283,3 +282,48 @@ def test_builds_are_identical(tmp_path):
             one = (first / view / f"{cell}{suffix}").read_bytes()
             two = (second / view / f"{cell}{suffix}").read_bytes()
             assert one == two, f"{cell}{suffix} differs between two builds"
+
+
+# ----------------------------------------------------------------------------
+# Taps under a flipped neighbouring row
+# ----------------------------------------------------------------------------
+def mirrored(span, axis):
+    return (2 * axis - span[1], 2 * axis - span[0])
+
+
+def overlaps(a, b):
+    return a[0] < b[1] and b[0] < a[1]
+
+
+def tap_spans(cell):
+    spans = {}
+    for rect in cell.rects:
+        if rect.layer in ("psubdiff", "nsubdiff"):
+            spans[rect.layer] = (rect.y1, rect.y2)
+    return spans
+
+
+@pytest.mark.parametrize("neighbour", [cell for cell in CELLS if not short(cell).startswith("tap")])
+def test_neighbour_bands_miss_the_taps(neighbour, drawn):
+    tap = drawn[f"{LIB}__tap_1"][1]
+    spans = tap_spans(tap)
+    assert set(spans) == {"psubdiff", "nsubdiff"}
+    hints = drawn[neighbour][1].mask_hints
+    below = [mirrored((y1, y2), tp.VGND_Y) for _, y1, _, y2 in hints["NSDM"]]
+    above = [mirrored((y1, y2), tp.VPWR_Y) for _, y1, _, y2 in hints["PSDM"]]
+    for band in below:
+        assert band[1] + 125 <= spans["psubdiff"][0], f"{neighbour} NSDM {band} reaches the ptap"
+    for band in above:
+        assert spans["nsubdiff"][1] + 125 <= band[0], f"{neighbour} PSDM {band} reaches the ntap"
+
+
+def test_tap_implants_enclose_their_taps(drawn):
+    tap = drawn[f"{LIB}__tap_1"][1]
+    spans = tap_spans(tap)
+    psdm = [(y1, y2) for _, y1, _, y2 in tap.mask_hints["PSDM"]]
+    nsdm = [(y1, y2) for _, y1, _, y2 in tap.mask_hints["NSDM"]]
+    ptap, ntap = spans["psubdiff"], spans["nsubdiff"]
+    assert any(low + 125 <= ptap[0] and ptap[1] + 125 <= high for low, high in psdm)
+    assert any(low + 125 <= ntap[0] and ntap[1] + 125 <= high for low, high in nsdm)
+    assert not any(overlaps(ptap, band) for band in nsdm)
+    assert not any(overlaps(ntap, band) for band in psdm)

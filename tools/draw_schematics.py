@@ -1,16 +1,9 @@
 #!/usr/bin/env python3
-"""Write the xschem schematics of the sky130_ds_sc_7t cells.
-
-Usage:  python tools/draw_schematics.py [OUTDIR]      (default: schematics/)
-
-Every cell is drawn as a set of unconnected device symbols (the kit's
-sky130_fd_pr/nfet_01v8.sym and sky130_fd_pr/pfet_01v8_hvt.sym) whose pins
-carry net labels (devices/lab_pin.sym) placed exactly on the pin points,
-plus one ipin/opin/iopin per port.  The port instances are written in the
-order of the cell's port list, which is the order xschem uses for the
-.subckt line.  The output is deterministic: no timestamps, no dict-order
-dependence, fixed coordinates.
-"""
+# ============================================================================
+# draw_schematics.py: writes the xschem schematics of the cells
+# ============================================================================
+# Usage: python tools/draw_schematics.py [FOLDER]   (default: schematics/)
+# Ports are written in port-list order, which xschem keeps for the .subckt.
 from __future__ import annotations
 
 import sys
