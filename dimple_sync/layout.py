@@ -3,7 +3,9 @@
 # ============================================================================
 from dataclasses import dataclass, field
 
+from . import rules as r
 from . import template as tp
+from .recipes import Break, Contact, Gap, Gate
 
 # Magic's sky130A technology writes .mag with magscale 1 2, one unit = 5 nm
 MAG_UNIT = 5
@@ -134,8 +136,6 @@ def write_mag(cell, path):
 # ============================================================================
 # Drawing from a recipe and a netlist
 # ============================================================================
-from . import rules as r  # noqa: E402
-from .recipes import Break, Contact, Gap, Gate  # noqa: E402
 
 # a rail column's contact sits low; any other keeps its li1 0.17 off the rail
 N_CONTACT      = (tp.NDIFF_BOTTOM + r.LICON_5C, tp.NDIFF_BOTTOM + r.LICON_5C + r.LICON_1)
@@ -175,8 +175,7 @@ class _Column:
         self.pin_net = None
         self.pin_x = None
         self.chan = None
-        self.n_extra = []
-        self.p_extra = []
+        self.lane = False
         self.mcons = []
 
 
@@ -291,11 +290,6 @@ def _shared_net(cell_name, netlist, references):
 # ----------------------------------------------------------------------------
 # Devices: diffusion, gates, contacts
 # ----------------------------------------------------------------------------
-def _device_rows(netlist, name):
-    device = netlist.devices[name]
-    return device
-
-
 def _draw_devices(cell, recipe, netlist, columns, gates):
     islands = []
     current = []
@@ -340,8 +334,6 @@ def _draw_devices(cell, recipe, netlist, columns, gates):
                 cell.add("poly", gate_left, tp.NDIFF_BOTTOM - r.POLY_8, gate_left + tp.GATE_L, tp.NDIFF_BOTTOM)
                 cell.add("poly", gate_left, n_top, gate_left + tp.GATE_L, p_bottom)
                 cell.add("poly", gate_left, tp.PDIFF_TOP, gate_left + tp.GATE_L, tp.PDIFF_TOP + r.POLY_8)
-        cell.n_top = n_top
-        cell.p_bottom = p_bottom
 
 
 def _pmos_layer(model):
@@ -482,8 +474,8 @@ def _draw_column(cell, column):
         strip_pin = None
     has_n = bool(column.slot.n) and isinstance(column.slot, Contact)
     has_p = bool(column.slot.p) and isinstance(column.slot, Contact)
-    chan = getattr(column, "chan", None)
-    lane = getattr(column, "lane", False)
+    chan = column.chan
+    lane = column.lane
     n_mcons = [span for side, span in column.mcons if side == "n"]
     p_mcons = [span for side, span in column.mcons if side == "p"]
 

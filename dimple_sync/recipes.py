@@ -8,8 +8,11 @@
 from dataclasses import dataclass, field
 
 
+# ----------------------------------------------------------------------------
+# Slots along the row
+# ----------------------------------------------------------------------------
 @dataclass(frozen=True)
-class Contact:
+class Column:
     n: tuple = ()
     p: tuple = ()
     poly: str = None
@@ -18,12 +21,13 @@ class Contact:
 
 
 @dataclass(frozen=True)
-class Gap:
-    n: tuple = ()
-    p: tuple = ()
-    poly: str = None
-    pin: bool = False
-    pin_tracks: tuple = (2, 3)
+class Contact(Column):
+    """A contacted diffusion column."""
+
+
+@dataclass(frozen=True)
+class Gap(Column):
+    """Diffusion shared by two series gates, with no contact."""
 
 
 @dataclass(frozen=True)
