@@ -35,9 +35,9 @@ first review, "Design review of the architecture". The second review is
 First review: Design review of the architecture
 ===============================================
 
-Three reviewers, none of whom had worked on the plan, reviewed it before any
-design work. Each finding below held for the plan, and the architecture now
-contains its fix.
+The first review was made before any design work by three reviewers who had
+no part in the plan. Each finding below held for the plan, and the
+architecture now contains its fix.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
