@@ -146,7 +146,7 @@ architecture now contains its fix.
      - medium
      - A tie of drive N is bounded by the area of N ``conb_1`` cells, whose
        loads it ties (the architecture, section 3).
-     - The area rows of signoff. Not built yet: ``tie``.
+     - The area rows. Not built yet: ``tie``.
    * - 11
      - At ss, a ``sync2`` whose loop uses ``pfet_01v8_hvt`` reaches only
        thousands of years MTBF, and choosing one PMOS flavour per cell for
@@ -164,8 +164,12 @@ architecture now contains its fix.
      - Stretch rows apply only where a narrower whole-site width can hold the
        cell. The small cells gain the row height alone (0.875 of the kit's
        area).
-     - Runs now: the area rows of signoff, in which ``inv_1``, ``tap_1`` and
-       ``fill_1`` are held to the gain of the row height alone.
+     - Runs now: ``python -m dimple_sync area`` and ``tests/test_area.py``
+       hold ``inv_1``, ``tap_1`` and ``fill_1`` to their area rows, which
+       give the gain of the row height alone. They stand in for signoff's
+       area rows, whose figure is the bounding box of every shape, rails and
+       N-well overhang included; those rows stay open in signoff's pending
+       list with a reason that starts with "tool:".
 
 The first review also gave two estimates without showing them: ``sync2_1``
 may need about 46 sites, and hvtp openings may widen it further. ``sync2_1`` is
