@@ -115,9 +115,9 @@ The pull-up network mirrors it. The gate is static and ratioless, so no
 keeper fights a stack.
 
 The majority form was drawn because it is expected to use less energy per
-handshake than the symmetric form. Its feedback reaches the stack through one
-device in each network (gate Q), so the output loads the feedback with one
-gate pair only, and each stack is two devices high. The inner nodes j and jp
+handshake than the symmetric form. Q drives one gate pair inside the cell
+(MNQ and MPQ), so the output carries little more than its load, and every
+stack is two devices high. The inner nodes j and jp
 sit between series devices in one diffusion strip and carry no contact. The
 energy bench of release 1 will measure the form against the kit's maj3
 construct. The symmetric form is to be drawn if the majority form misses its
