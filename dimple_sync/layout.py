@@ -293,25 +293,29 @@ def _shared_net(cell_name, netlist, references):
 def _draw_devices(cell, recipe, netlist, columns, gates):
     islands = []
     current = []
-    for slot in recipe.slots:
+    for index, slot in enumerate(recipe.slots):
         if isinstance(slot, Break):
             islands.append(current)
             current = []
         else:
-            current.append(slot)
+            current.append((index, slot))
     islands.append(current)
 
     by_index = {column.index: column for column in columns}
     for island in islands:
-        indices = [recipe.slots.index(slot) for slot in island]
-        xs = []
-        for index in indices:
-            if index in by_index:
-                xs.append(by_index[index].x)
+        xs = [by_index[index].x for index, _ in island if index in by_index]
         left = min(xs) - HALF - r.LICON_5A
         right = max(xs) + HALF + r.LICON_5A
-        n_width = max(netlist.devices[s.n].w for s in island if isinstance(s, Gate))
-        p_width = max(netlist.devices[s.p].w for s in island if isinstance(s, Gate))
+        placed = [slot for _, slot in island if isinstance(slot, Gate)]
+        island = [slot for _, slot in island]
+
+        # one finger height for each row of an island
+        n_widths = {netlist.devices[slot.n].w for slot in placed}
+        p_widths = {netlist.devices[slot.p].w for slot in placed}
+        if len(n_widths) > 1 or len(p_widths) > 1:
+            raise LayoutError(f"{cell.name}: devices {[slot.n for slot in placed]} share diffusion "
+                              "but differ in width")
+        n_width, p_width = n_widths.pop(), p_widths.pop()
         n_top = tp.NDIFF_BOTTOM + _nm(n_width)
         p_bottom = tp.PDIFF_TOP - _nm(p_width)
         if n_top > tp.NDIFF_TOP or p_bottom < tp.PDIFF_BOTTOM:

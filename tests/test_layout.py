@@ -327,3 +327,11 @@ def test_tap_implants_enclose_their_taps(drawn):
     assert any(low + 125 <= ntap[0] and ntap[1] + 125 <= high for low, high in nsdm)
     assert not any(overlaps(ptap, band) for band in nsdm)
     assert not any(overlaps(ntap, band) for band in psdm)
+
+
+def test_fingers_of_unequal_width_in_one_island():
+    name = f"{LIB}__inv_2"
+    netlist = read_netlist(CASES / "mixed_width_inv_2.spice", name)
+    with pytest.raises(layout.LayoutError) as error:
+        layout.draw(name, recipes.recipe_for(name), netlist)
+    check_message(error.value, name, "MN1")
