@@ -140,10 +140,13 @@ def write_mag(cell, path):
 # a rail column's contact sits low; any other keeps its li1 0.17 off the rail
 N_CONTACT      = (tp.NDIFF_BOTTOM + r.LICON_5C, tp.NDIFF_BOTTOM + r.LICON_5C + r.LICON_1)
 N_CONTACT_HIGH = (tp.RAIL_LI_WIDTH // 2 + r.LI_3 + r.LI_5, tp.RAIL_LI_WIDTH // 2 + r.LI_3 + r.LI_5 + r.LICON_1)
+_P_LOW      = tp.PDIFF_BOTTOM + r.LICON_5C
+_P_HIGH     = _P_LOW + r.LICON_1 + r.LICON_2
+_P_TOP      = tp.PDIFF_TOP - r.LICON_5C - r.LICON_1
 P_CONTACTS  = {
-    "both":  ((1415, 1585), (1755, 1925)),
-    "upper": ((1755, 1925),),
-    "top":   ((1915, 2085),),
+    "both":  ((_P_LOW, _P_LOW + r.LICON_1), (_P_HIGH, _P_HIGH + r.LICON_1)),
+    "upper": ((_P_HIGH, _P_HIGH + r.LICON_1),),
+    "top":   ((_P_TOP, _P_TOP + r.LICON_1),),
 }
 PAD_Y       = (tp.POLYCONT_BOTTOM - r.LICON_8A, tp.POLYCONT_TOP + r.LICON_8A)
 LANE_Y      = (tp.POLYCONT_BOTTOM, tp.POLYCONT_TOP)
@@ -172,7 +175,6 @@ class _Column:
         self.n_net = None
         self.p_net = None
         self.pad = None
-        self.pin_net = None
         self.pin_x = None
         self.chan = None
         self.lane = False
