@@ -54,8 +54,6 @@ class Label:
     net: str
     layer: str
     rect: tuple
-    direction: str = "inout"
-    use: str = "signal"
 
 
 @dataclass
@@ -72,8 +70,8 @@ class Cell:
     def add(self, layer, x1, y1, x2, y2):
         self.rects.append(Rect(layer, x1, y1, x2, y2))
 
-    def label(self, net, layer, x1, y1, x2, y2, direction="inout", use="signal"):
-        self.labels.append(Label(net, layer, (x1, y1, x2, y2), direction, use))
+    def label(self, net, layer, x1, y1, x2, y2):
+        self.labels.append(Label(net, layer, (x1, y1, x2, y2)))
 
     def hint(self, mask, y1, y2):
         self.mask_hints.setdefault(mask, []).append((0, y1, self.width, y2))
@@ -410,7 +408,6 @@ def _draw_wiring(cell, recipe, netlist, columns, gates):
             column.chan = _span(column.chan, (tp.track_y(tracks[0]) - HALF, tp.track_y(tracks[-1]) + HALF))
 
     # channel runs
-    lanes = []
     for run in recipe.channel:
         anchors = [anchor(reference) for reference in run]
         nets = {_net_at(column, side) for column, side in anchors}
@@ -421,7 +418,6 @@ def _draw_wiring(cell, recipe, netlist, columns, gates):
         for column in columns:
             if left < column.x < right and (column.pad or _crosses(column)) and _net_at(column, "chan") not in nets:
                 raise LayoutError(f"{name}: channel run {run} passes column {column.index}")
-        lanes.append((left, right))
         cell.add("locali", left - HALF, LANE_Y[0], right + HALF, LANE_Y[1])
         for column in columns:
             if left <= column.x <= right and not _crosses(column):
@@ -438,9 +434,9 @@ def _draw_wiring(cell, recipe, netlist, columns, gates):
         cell.add("metal1", xs[0], y - r.M1_1 // 2, xs[-1], y + r.M1_1 // 2)
         for column, side in anchors:
             x = column.x
-            left = right = HALF + r.M1_5
+            reach = HALF + r.M1_5
             cell.add("viali", x - HALF, y - HALF, x + HALF, y + HALF)
-            cell.add("metal1", x - left, y - HALF - r.M1_4, x + right, y + HALF + r.M1_4)
+            cell.add("metal1", x - reach, y - HALF - r.M1_4, x + reach, y + HALF + r.M1_4)
             column.mcons.append((side, (y - HALF, y + HALF)))
             if side == "chan":
                 column.chan = _span(column.chan, (y - HALF, y + HALF))
@@ -474,10 +470,11 @@ def _poly_bridge(cell, gates, left, right, gate_left):
 def _draw_column(cell, column):
     x = column.x
     strip = (x - HALF, x + HALF)
+    strip_pin = None
     if column.pin_x is not None:
         strip_pin = (column.pin_x - HALF, column.pin_x + HALF)
-    else:
-        strip_pin = None
+        tracks = column.slot.pin_tracks
+        pin_y = (tp.track_y(tracks[0]) - HALF, tp.track_y(tracks[-1]) + HALF)
     has_n = bool(column.slot.n) and isinstance(column.slot, Contact)
     has_p = bool(column.slot.p) and isinstance(column.slot, Contact)
     chan = column.chan
@@ -531,17 +528,12 @@ def _draw_column(cell, column):
         if chan:
             cell.add("locali", strip[0], chan[0], strip[1], chan[1])
             if strip_pin:
-                tracks = column.slot.pin_tracks
-                cell.add("locali", min(strip[0], strip_pin[0]), max(chan[0], tp.track_y(tracks[0]) - HALF),
-                         max(strip[1], strip_pin[1]), min(chan[1], tp.track_y(tracks[-1]) + HALF))
-                cell.add("locali", strip_pin[0], tp.track_y(tracks[0]) - HALF,
-                         strip_pin[1], tp.track_y(tracks[-1]) + HALF)
+                xs = _span(strip, strip_pin)
+                cell.add("locali", xs[0], pin_y[0], xs[1], pin_y[1])
 
-    if column.slot.pin:
+    if strip_pin:
         net = column.n_net if _crosses(column) else column.pad
-        tracks = column.slot.pin_tracks
-        cell.label(net, "locali", strip_pin[0], tp.track_y(tracks[0]) - HALF,
-                   strip_pin[1], tp.track_y(tracks[-1]) + HALF)
+        cell.label(net, "locali", strip_pin[0], pin_y[0], strip_pin[1], pin_y[1])
 
 
 # ----------------------------------------------------------------------------
