@@ -51,6 +51,12 @@ def views_script(cells, mag_dir, gds_dir, lef_dir):
 def write_views(cells, mag_dir, gds_dir, lef_dir, work_dir):
     for folder in (gds_dir, lef_dir, work_dir):
         os.makedirs(folder, exist_ok=True)
+
+    # old views must not pass for new ones if Magic stops early
+    for cell in cells:
+        for path in (os.path.join(gds_dir, f"{cell}.gds"), os.path.join(lef_dir, f"{cell}.lef")):
+            if os.path.exists(path):
+                os.remove(path)
     script = os.path.join(work_dir, "views.tcl")
     with open(script, "w") as handle:
         handle.write(views_script(cells, os.path.abspath(mag_dir), os.path.abspath(gds_dir),
