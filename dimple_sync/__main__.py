@@ -7,8 +7,11 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import area, layout, magic, recipes
-from .cells import CELLS
+from . import area, layout, magic, recipes, verilog
+from .cells import CELLS, LOGIC_CELLS
+from .characterise import CharacteriseError
+from .characterise import liberty, runner
+from .template import LIBRARY
 from .netlist import NetlistError, read_netlist
 
 
@@ -69,6 +72,29 @@ def command_area(args):
         raise SystemExit(1)
 
 
+def command_characterise(args):
+    cells = args.cells or LOGIC_CELLS
+    try:
+        areas = {cell: area.lef_area(args.lef.format(cell=cell), cell) for cell in cells}
+        results = runner.run_all(cells, args.corners, args.extracted, args.work, args.jobs)
+        os.makedirs(args.lib, exist_ok=True)
+        for corner in args.corners:
+            path = os.path.join(args.lib, f"{liberty.library_name(LIBRARY, corner)}.lib")
+            liberty.write_library(path, LIBRARY, corner, [results[(cell, corner)] for cell in cells], areas,
+                                  "python -m dimple_sync characterise")
+            print(f"wrote {path}")
+    except (CharacteriseError, area.AreaError) as error:
+        raise SystemExit(f"error: {error}")
+
+
+def command_verilog(args):
+    try:
+        for path in verilog.write_models(args.cells or LOGIC_CELLS, args.liberty, args.out):
+            print(f"wrote {path}")
+    except verilog.VerilogError as error:
+        raise SystemExit(f"error: {error}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dimple_sync")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -102,6 +128,22 @@ def main(argv=None):
     areas.add_argument("--lef", default="lef/{cell}.lef")
     areas.add_argument("--limits", default="signoff/library.limits.toml")
     areas.set_defaults(run=command_area)
+
+    characterise = commands.add_parser("characterise", help="Liberty from ngspice runs on extracted netlists")
+    characterise.add_argument("cells", nargs="*")
+    characterise.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    characterise.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    characterise.add_argument("--extracted", default="build/extracted/{cell}.spice")
+    characterise.add_argument("--lef", default="lef/{cell}.lef")
+    characterise.add_argument("--work", default="build/characterise")
+    characterise.add_argument("--lib", default="build/lib")
+    characterise.set_defaults(run=command_characterise)
+
+    models = commands.add_parser("verilog", help="Verilog models with specify delays from Liberty")
+    models.add_argument("cells", nargs="*")
+    models.add_argument("--liberty", default=f"build/lib/{LIBRARY}__tt_025C_1v80.lib")
+    models.add_argument("--out", default="build/verilog")
+    models.set_defaults(run=command_verilog)
 
     args = parser.parse_args(argv)
     args.run(args)

@@ -16,3 +16,7 @@ def full_name(function, variant):
 
 
 CELLS = [full_name(function, variant) for function, variants in FUNCTIONS.items() for variant in variants]
+
+# cells with logic, which the characteriser takes to Liberty
+LOGIC_FUNCTIONS = ("inv", "c2")
+LOGIC_CELLS = [full_name(function, variant) for function in LOGIC_FUNCTIONS for variant in FUNCTIONS[function]]

@@ -1,0 +1,173 @@
+# ============================================================================
+# verilog.py: Verilog models with specify delays from Liberty
+# ============================================================================
+# Each specify delay is read off the typical Liberty at a 50 ps input slew
+# and a load of 5 fF per unit of drive, by bilinear interpolation.
+import os
+import re
+
+import numpy as np
+
+from .characterise.functions import function_of
+
+SPECIFY_SLEW = 0.05
+LOAD_PER_DRIVE = 0.005
+
+
+class VerilogError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Liberty tables of one cell
+# ----------------------------------------------------------------------------
+def numbers(text):
+    return [float(value) for value in re.findall(r"-?\d+\.\d+(?:[eE][-+]?\d+)?|-?\d+", text)]
+
+
+def block(text, start):
+    """Text of the brace group that opens at or after start."""
+    opening = text.index("{", start)
+    depth = 0
+    for position in range(opening, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[opening + 1:position]
+    raise VerilogError("unbalanced braces")
+
+
+def cell_arcs(liberty_text, cell):
+    """Timing groups of a cell: [(related pin, when, {"rise": table, "fall": table})]."""
+    found = re.search(rf'^\s*cell \("{re.escape(cell)}"\)', liberty_text, re.MULTILINE)
+    if not found:
+        raise VerilogError(f"{cell}: not in the Liberty file")
+    body = block(liberty_text, found.start())
+    arcs = []
+    for timing in re.finditer(r"\btiming \(\)", body):
+        group = block(body, timing.start())
+        pin = re.search(r'related_pin : "(\w+)";', group)
+        when = re.search(r'\bwhen : "([^"]*)";', group)
+        if not pin:
+            raise VerilogError(f"{cell}: timing group without related_pin")
+        tables = {}
+        for edge in ("rise", "fall"):
+            table = re.search(rf'cell_{edge} \("\w+"\)', group)
+            if not table:
+                continue
+            content = block(group, table.start())
+            index_1 = re.search(r"index_1 \(([^)]*)\)", content)
+            index_2 = re.search(r"index_2 \(([^)]*)\)", content)
+            values = re.search(r"values \(([^)]*)\)", content)
+            if not (index_1 and index_2 and values):
+                raise VerilogError(f"{cell}: cell_{edge} from {pin.group(1)} is incomplete")
+            slews, loads = numbers(index_1.group(1)), numbers(index_2.group(1))
+            grid = numbers(values.group(1))
+            if len(grid) != len(slews) * len(loads):
+                raise VerilogError(f"{cell}: cell_{edge} from {pin.group(1)} holds {len(grid)} values, "
+                                   f"not {len(slews)} by {len(loads)}")
+            tables[edge] = (slews, loads, np.array(grid).reshape(len(slews), len(loads)))
+        if not tables:
+            raise VerilogError(f"{cell}: timing group from {pin.group(1)} has no delay table")
+        arcs.append((pin.group(1), when.group(1) if when else "", tables))
+    if not arcs:
+        raise VerilogError(f"{cell}: no timing group")
+    return arcs
+
+
+def lookup(table, slew, load):
+    """Bilinear interpolation inside the table, clamped to its index range."""
+    slews, loads, values = table
+    slew = min(max(slew, slews[0]), slews[-1])
+    load = min(max(load, loads[0]), loads[-1])
+    row = min(np.searchsorted(slews, slew, side="right") - 1, len(slews) - 2)
+    column = min(np.searchsorted(loads, load, side="right") - 1, len(loads) - 2)
+    x = (slew - slews[row]) / (slews[row + 1] - slews[row])
+    y = (load - loads[column]) / (loads[column + 1] - loads[column])
+    corner = values[row:row + 2, column:column + 2]
+    return float((1 - x) * (1 - y) * corner[0, 0] + x * (1 - y) * corner[1, 0]
+                 + (1 - x) * y * corner[0, 1] + x * y * corner[1, 1])
+
+
+# ----------------------------------------------------------------------------
+# Models
+# ----------------------------------------------------------------------------
+C2_PRIMITIVE = """`ifndef SKY130_DS_SC_7T__UDP_C2
+`define SKY130_DS_SC_7T__UDP_C2
+primitive sky130_ds_sc_7t__udp_c2 (Q, A, B);
+    output Q;
+    input  A, B;
+    reg    Q;
+    table
+    //  A  B  :  Q  :  Q+
+        0  0  :  ?  :  0 ;
+        1  1  :  ?  :  1 ;
+        0  1  :  ?  :  - ;
+        1  0  :  ?  :  - ;
+        x  0  :  0  :  0 ;
+        0  x  :  0  :  0 ;
+        x  1  :  1  :  1 ;
+        1  x  :  1  :  1 ;
+    endtable
+endprimitive
+`endif
+"""
+
+
+def delay_text(value):
+    return f"{value:.4f}"
+
+
+def model(cell, liberty_text, liberty_name):
+    function, drive = function_of(cell)
+    load = LOAD_PER_DRIVE * drive
+    arcs = cell_arcs(liberty_text, cell)
+    ports = (function.output,) + function.inputs
+
+    lines = [f"// {cell}: written by python -m dimple_sync verilog from {liberty_name}; "
+             "edits are lost on the next run.",
+             "`timescale 1ns / 1ps", ""]
+    if function.name == "c2":
+        lines += C2_PRIMITIVE.splitlines() + [""]
+    lines += ["`celldefine",
+              f"module {cell} ({', '.join(ports)});",
+              f"    output {function.output};",
+              f"    input  {', '.join(function.inputs)};",
+              ""]
+    if function.name == "inv":
+        lines.append(f"    not ({function.output}, {function.inputs[0]});")
+    elif function.name == "c2":
+        lines.append(f"    sky130_ds_sc_7t__udp_c2 state ({function.output}, {', '.join(function.inputs)});")
+    else:
+        raise VerilogError(f"{cell}: no Verilog model for function {function.name}")
+
+    lines += ["", "    specify"]
+    for pin, when, tables in arcs:
+        delays = {edge: lookup(table, SPECIFY_SLEW, load) for edge, table in tables.items()}
+        if set(delays) == {"rise", "fall"}:
+            value = f"({delay_text(delays['rise'])}, {delay_text(delays['fall'])})"
+        else:
+            # one edge per condition: a single delay covers it
+            value = delay_text(next(iter(delays.values())))
+        condition = f"if ({when.replace('&', ' && ')}) " if when else ""
+        lines.append(f"        {condition}({pin} => {function.output}) = {value};")
+    lines += ["    endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+def write_models(cells, liberty_path, folder):
+    try:
+        with open(liberty_path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise VerilogError(f"cannot read {liberty_path}: {error}") from error
+    os.makedirs(folder, exist_ok=True)
+    written = []
+    for cell in cells:
+        path = os.path.join(folder, f"{cell}.v")
+        with open(path, "w") as handle:
+            handle.write(model(cell, text, os.path.basename(liberty_path)))
+        written.append(path)
+    return written
