@@ -1,0 +1,162 @@
+=====================================
+sky130_ds_sc_7t characterisation
+=====================================
+
+1. Method
+=========
+
+The Liberty files of sky130_ds_sc_7t are written by the characteriser of the
+generator, ``python -m dimple_sync characterise``, from ngspice runs on the
+netlists that ``signoff extract`` writes (build/extracted/CELL.spice). signoff
+simulates the same netlists with the same models, so the tables and signoff's
+own runs differ only by the simulator settings. The models are the kit's
+``libs.tech/combined`` models, included as the section of the corner in
+``sky130.lib.spice`` lists them.
+
+The characteriser runs one job per cell and corner. A job drives a single
+ngspice process in pipe mode from its own folder under build/characterise,
+with one thread (``num_threads=1`` in the folder's .spiceinit). Every sweep of
+the job runs in that process, so the models are read once for the sweeps. The
+leakage states form a second circuit, which is read into the same process at
+the end of the job. Jobs run on as many workers as the process may use cores
+(``-j`` sets fewer). The ss jobs run first, because every corner takes its
+largest loads from ss.
+
+Each job writes result.json in its folder. The Liberty writer then collects
+the results of one corner into lib/sky130_ds_sc_7t__CORNER.lib, and
+``python -m dimple_sync verilog`` writes the Verilog models from the tt
+Liberty. ``make models`` runs both into build/lib and build/verilog, and
+``make lib`` copies them to the committed lib/ and verilog/, which signoff
+compares with a fresh build.
+
+2. Corners
+==========
+
+The corners below are characterised. The Liberty files carry the kit's corner
+names.
+
+======  =======  ======  ===========  ==================================
+Corner  Process  Supply  Temperature  Liberty file
+======  =======  ======  ===========  ==================================
+tt      tt       1.80 V  25 C         sky130_ds_sc_7t__tt_025C_1v80.lib
+ss      ss       1.60 V  100 C        sky130_ds_sc_7t__ss_100C_1v60.lib
+======  =======  ======  ===========  ==================================
+
+3. Stimulus and thresholds
+==========================
+
+Delays are taken at 50 % of the supply on input and output. Slews are the
+time from 20 % to 80 % of the supply. An input edge is a straight ramp from
+rail to rail whose 20 % to 80 % time is the table's slew, so the ramp lasts
+the slew divided by 0.6. The Liberty header states these thresholds and no
+driver waveform, which is also signoff's default.
+
+The inputs of the cell under test are driven by PWL sources, and its output
+carries one capacitor. Every transient walks a tour of the cell's states by
+single-input toggles. The tour reaches the start state of every arc by the
+shortest path from where it stands, so a C-element enters its held states as
+it does in use. The tour of ``c2`` holds eight toggles, of which four switch
+Q. Each toggle opens a window of its own, which is given in the table below.
+
+=======================  ==================================================
+Part of a window         Length
+=======================  ==================================================
+quiet start              0.3 ns
+input ramp               slew / 0.6
+settling                 5 times (0.05 ns + 1.5 ns x load / largest load)
+=======================  ==================================================
+
+A job stops with an error that names the cell, corner, edge, state, slew and
+load if an output does not cross its threshold in its window, if the output
+has not settled to within 2 % of its rail at the end of the window, if a
+transient ends before its stop time, or if ngspice prints an error. No table
+entry is ever filled in by a default.
+
+The transients use ``method=gear``, ``reltol=1e-4`` and ``chgtol=1e-16``. The
+largest time step is a tenth of the shorter of the input ramp and the settling
+estimate, and never below 0.5 ps. Crossings are interpolated linearly between
+time points.
+
+4. Tables
+=========
+
+Delay, transition and internal energy tables are 5 by 5. Input slews are
+0.01, 0.035, 0.1225, 0.4287 and 1.5 ns. Loads run from 0.5 fF to the drive's
+largest load in five steps evenly spaced on a log scale, rounded to 0.01 fF.
+
+The largest load is the load at which the slower output edge has a 1.5 ns
+transition at ss with a 1.5 ns input slew. The ss job finds it by a secant
+search of four transients (20 fF and 60 fF per unit of drive, then two secant
+steps), takes a last secant step and rounds down to 0.1 fF. Every corner uses
+that load as its last index and writes it as ``max_capacitance``. Inputs and
+outputs carry ``max_transition`` of 1.5 ns.
+
+5. Measurements
+===============
+
+The figures of each table and pin are measured as listed below.
+
+=======================  ==================================================================
+Figure                   Measurement
+=======================  ==================================================================
+Delay                    output at 50 % less input at 50 %, over the event's window; under a
+                         slow ramp the output can cross first, so a delay can be negative
+Transition               output from 20 % to 80 % of the supply
+Internal energy          energy from VPWR and VPB over the window, less the leakage power of
+                         the state reached times the window, less the load's C V^2 on a
+                         rising output
+Input (hidden) energy    the same for toggles that leave the output unchanged, as
+                         ``rise_power`` and ``fall_power`` of the input pin against its slew,
+                         the mean over loads and states
+Pin capacitance          charge drawn from the input's source over the window, divided by
+                         the supply; ``rise_capacitance`` and ``fall_capacitance`` are the
+                         means over every toggle of the pin, ``capacitance`` their mean
+Leakage                  power of all sources, supplies and inputs, at an operating point of
+                         each state with ``gmin`` of 1e-15 S; held outputs are set by
+                         ``.nodeset``; ``cell_leakage_power`` is the mean over the states
+=======================  ==================================================================
+
+The leakage of a held C-element state is taken from an operating point, not
+from the end of a transient. The nodes between series devices settle through
+leakage alone, so a transient that stops nanoseconds after the last edge still
+shows a charging current far above the leakage.
+
+6. Functions and arcs
+=====================
+
+The inverter is written with ``function : "(!A)"`` and one timing arc from A
+with both edges.
+
+The C-element is written as a ``statetable`` on inputs A and B with the
+internal node IQ, which Q follows through ``internal_node`` and
+``state_function``. signoff's liberty check reads it in OpenSTA and Yosys
+without a warning. Each arc runs from one input to
+Q under a ``when`` on the other input, and carries one edge: from A with B at
+1 Q rises, from A with B at 0 Q falls, and B likewise. The energy of each arc
+is an ``internal_power`` group of Q with the same ``related_pin`` and
+``when``.
+
+Where a ``when`` admits more than one side state, the delay table is the
+slowest state's at every grid point, and the transition at that point is the
+same state's. The energy table takes the largest value over the states. With
+the conditions above, each arc of ``inv`` and ``c2`` has exactly one side
+state.
+
+7. Verilog models
+=================
+
+verilog/CELL.v holds a functional model of each cell with logic. The
+C-element is the user-defined primitive ``sky130_ds_sc_7t__udp_c2``, which
+holds Q while A and B differ. The ``specify`` delays are read from the tt
+Liberty at an input slew of 50 ps and a load of 5 fF per unit of drive, by
+bilinear interpolation in the tables. The inverter has one path with rise and
+fall delays. The C-element has one conditional path for each arc, with the
+single delay of its one edge.
+
+8. Energy bench
+===============
+
+The energy bench is benches/energy.sp, a [[bench]] of signoff/library.toml
+that signoff runs at tt and ss on the extracted netlists of the cells and of
+the nearest sky130_fd_sc_hd constructs. Section 9 of this document gives its
+definition.

@@ -8,15 +8,19 @@ cells.
 
 Each cell starts as an xschem schematic. The generator reads the netlist that
 xschem writes, places the devices by a recipe for the cell's function and
-writes the Magic layout, from which Magic writes GDS and LEF. The datasheet is
-doc/datasheet.rst.
+writes the Magic layout, from which Magic writes GDS and LEF. `signoff extract`
+writes the extracted netlists, the characteriser writes Liberty at tt and ss
+from ngspice runs on them, and the Verilog models take their delays from the
+tt Liberty. The datasheet is doc/datasheet.rst and the characterisation
+methods are in doc/characterisation.rst.
 
 ## Commands
 
 | Command      | Does                                                                 |
 |--------------|----------------------------------------------------------------------|
-| `make`       | builds every view from the schematics (netlists, layouts, GDS, LEF)  |
+| `make`       | builds every view from the schematics (netlists, layouts, GDS, LEF, extracted netlists, Liberty, Verilog) |
 | `make check` | builds, runs the tests and the area check, then `signoff run signoff/library.toml` |
+| `make lef lib` | copies the built LEF, Liberty and Verilog to the committed folders |
 
 `make check` is the test command. CI runs it through `.ci/run`, which first
 installs what the build needs into `.venv`.
@@ -24,7 +28,8 @@ installs what the build needs into `.venv`.
 ## Required tools
 
 The build uses xschem, Magic, netgen, ngspice and KLayout, the SKY130 PDK in
-`$PDK_ROOT` (sky130A) and Python 3.11 or newer. Sign-off needs `signoff`,
+`$PDK_ROOT` (sky130A) and Python 3.11 or newer with NumPy, which
+`.ci/run` installs into `.venv` from pyproject.toml. Sign-off needs `signoff`,
 the project's sign-off command. Its last line is the verdict, and only
 `SIGNOFF PASS` signs the library off. `SIGNOFF OPEN` means that every failing
 item stands in signoff/pending with its reason.
@@ -33,12 +38,15 @@ item stands in signoff/pending with its reason.
 
 | Folder or file          | Contents                                                      |
 |-------------------------|---------------------------------------------------------------|
-| `dimple_sync/`          | the generator: template, rules, netlist reader, recipes, layout, Magic scripts, area check |
+| `dimple_sync/`          | the generator: template, rules, netlist reader, recipes, layout, Magic scripts, area check, characteriser, Verilog writer |
 | `schematics/`           | one xschem schematic for each cell and drive                  |
 | `symbols/`              | xschem symbols of the cell functions                          |
 | `lef/`                  | committed LEF of every cell and the site `unitds`             |
+| `lib/`                  | committed Liberty at tt and ss                                |
+| `verilog/`              | committed Verilog model of every cell with logic              |
+| `benches/`              | ngspice benches that signoff runs (energy)                    |
 | `signoff/`              | sign-off configuration, locked limits and the pending list    |
 | `tests/`                | pytest; `cases/` inputs, `fixtures/` files from elsewhere, `faults/` planted-bug patches |
 | `tools/`                | schematic writer and the stage timer of `make check`          |
-| `doc/`                  | datasheet and design review                                   |
+| `doc/`                  | datasheet, characterisation methods and design review         |
 | `build/`                | everything built; never committed                             |
