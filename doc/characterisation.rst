@@ -158,5 +158,57 @@ single delay of its one edge.
 
 The energy bench is benches/energy.sp, a [[bench]] of signoff/library.toml
 that signoff runs at tt and ss on the extracted netlists of the cells and of
-the nearest sky130_fd_sc_hd constructs. Section 9 of this document gives its
-definition.
+the nearest sky130_fd_sc_hd constructs, all in one transient. The constructs
+are ``sky130_fd_sc_hd__inv_N`` for ``inv_N`` and ``sky130_fd_sc_hd__maj3_N``
+with X fed back to input C for ``c2_N``. Every instance has its own 0 V sense
+sources on its supply (VPWR and VPB together) and on each input, so the
+energies of the instances separate.
+
+Inputs are 50 ps ramps from rail to rail. A rises at 2 ns, B at 4 ns, A falls
+at 6 ns and B at 8 ns, so the inverters see one rise and one fall of A and the
+C-elements one four-phase handshake. The energy instances carry 5 fF. The
+figures are defined below.
+
+=====================  ===========================================================================
+Figure                 Definition
+=====================  ===========================================================================
+``CELL_fj``            supply energy from 1 ns to 11 ns, less the leakage current before 1 ns
+                       times that window, plus the supply voltage times the charge into each input
+                       from 0.5 ns before its rising edge to 0.5 ns before the next input edge
+``CELL_ratio``         ``CELL_fj`` over the construct's figure
+``CELL_rise_ps``,      delay at 50 % from the input edge that switches the output (A for the
+``CELL_fall_ps``       inverter, B for the C-element), on separate instances loaded with 5 fF per
+                       unit of drive
+``CELL_delay_ratio``   the larger of the rise and fall delay ratios to the construct
+=====================  ===========================================================================
+
+The construct's figures are printed as ``ref_CELL_fj``, ``ref_CELL_rise_ps``
+and ``ref_CELL_fall_ps``. The input windows open 0.5 ns before each edge,
+because a window that opened on the edge lost 1 % of the charge into a known
+capacitor. The locked rows bind ``CELL_ratio`` at 1.0 and
+``CELL_delay_ratio`` at 1.2.
+
+9. Tests
+========
+
+The measurements are compared with hand calculations and with second
+simulations by the tests listed below.
+
+===================================================  ==========================================================
+Test                                                 Comparison
+===================================================  ==========================================================
+test_energy_of_a_charged_capacitor                   supply energy of a cycle of inv_1 grows by C V^2 within
+                                                     2 % when its load grows from 0.5 fF to 200 fF, and only
+                                                     the rising output draws it
+test_pin_capacitance_of_a_known_capacitor            a 10 fF capacitor on A raises the rise and fall
+                                                     capacitance by 10 fF within 1 %
+test_largest_load_gives_the_target_slew              the slower edge at the largest load has a 1.5 ns slew
+                                                     within 1 %, and 5 % more load exceeds it
+test_output_load_adds_c_v_squared                    ``inv_1_fj`` grows by C V^2 within 1 % for 45 fF more load
+test_input_load_adds_c_v_squared                     ``inv_2_fj`` grows by C V^2 within 0.2 % for 50 fF on A
+===================================================  ==========================================================
+
+signoff's arcs check compares the delay, slew, capacitance, leakage and
+energy of the Liberty files with its own ngspice runs at every corner. The
+energy bench figures are not simulated again by signoff, so the last two tests
+stand for them.

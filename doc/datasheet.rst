@@ -86,8 +86,9 @@ feedback device, the two-input stacks and the output stage need the channel
 for four poly contacts and two output straps, so B and the inner nodes use
 met1 and the output stage sits in a diffusion island of its own.
 
-Delay, energy and leakage figures are not measured yet. They come with the
-characteriser and the energy bench, and their rows stand in signoff/pending.
+Delay and energy are given in section 3.3. Timing, power and leakage tables
+of every cell with logic are in the Liberty files lib/sky130_ds_sc_7t__tt_025C_1v80.lib
+and lib/sky130_ds_sc_7t__ss_100C_1v60.lib.
 
 3.1 Pins
 --------
@@ -119,9 +120,10 @@ handshake than the symmetric form. Q drives one gate pair inside the cell
 (MNQ and MPQ), so the output carries little more than its load, and every
 stack is two devices high. The inner nodes j and jp
 sit between series devices in one diffusion strip and carry no contact. The
-energy bench of release 1 will measure the form against the kit's maj3
-construct. The symmetric form is to be drawn if the majority form misses its
-energy row.
+energy bench measures the form against the kit's maj3 construct (section
+3.3): ``c2_2`` and ``c2_4`` use less energy than the construct and ``c2_1``
+uses 1.04 times as much, through its inputs. The symmetric form is to be drawn
+if the sizing study cannot bring ``c2_1`` under its energy row.
 
 The devices of ``c2_1`` are placed in this order along the row:
 
@@ -138,6 +140,61 @@ track y = 1.53. k and kp use met1 tracks y = 0.51 and y = 1.87, and zb
 reaches the output gates on track y = 0.85. In ``c2_2`` and ``c2_4`` the output
 straps join on track y = 1.19. The pin columns of A, B and Q keep two free
 met1 tracks or more.
+
+3.3 Delay and energy
+--------------------
+
+The figures below come from the energy bench (benches/energy.sp) in the run of
+``signoff run signoff/library.toml`` made by ``make check`` on 2026-12-19 on
+the views of this release, whose logs are build/signoff/library/spec/energy/CORNER/run.log.
+Each cell is simulated in the same transient as its nearest sky130_fd_sc_hd
+construct, both extracted by ``signoff extract``. Delays are at 50 % with a
+50 ps input ramp and a load of 5 fF per unit of drive, from A for the
+inverter and from B, the last input, for the C-element. Energy is one
+operation with a 5 fF load and the inputs counted (characterisation, section 8).
+The bounds are a delay ratio of 1.2 and an energy ratio of 1.0.
+
+=========  ======  ==============  ==============  ===========  =========  ===========  ============
+Cell       Corner  Rise ps         Fall ps         Delay ratio  Energy fJ  Kit fJ       Energy ratio
+=========  ======  ==============  ==============  ===========  =========  ===========  ============
+inv_1      tt      77.5 (67.9)     40.9 (36.0)     1.141        27.75      30.43        0.912
+inv_2      tt      74.2 (64.7)     39.4 (34.6)     1.148        36.03      40.73        0.885
+inv_4      tt      74.4 (65.3)     39.5 (34.9)     1.139        54.61      65.37        0.835
+c2_1       tt      174.1 (191.2)   228.0 (372.8)   0.911        76.81      74.05        1.037
+c2_2       tt      184.7 (216.8)   269.7 (331.7)   0.852        87.06      90.44        0.963
+c2_4       tt      219.5 (216.3)   357.8 (350.0)   1.022        106.09     133.40       0.795
+inv_1      ss      106.1 (91.4)    59.3 (50.7)     1.171        22.12      24.31        0.910
+inv_2      ss      101.1 (86.6)    56.8 (48.3)     1.176        28.75      32.58        0.882
+inv_4      ss      101.3 (87.5)    56.9 (48.9)     1.165        43.78      52.48        0.834
+c2_1       ss      269.1 (309.0)   349.0 (638.9)   0.871        60.62      58.16        1.042
+c2_2       ss      289.6 (362.3)   411.9 (516.2)   0.799        68.85      71.07        0.969
+c2_4       ss      349.4 (344.4)   545.5 (533.3)   1.023        83.62      105.17       0.795
+=========  ======  ==============  ==============  ===========  =========  ===========  ============
+
+The construct's delay is given in parentheses. ``c2_1`` misses its energy row.
+Its supply energy is lower than the construct's, but its inputs, with every
+finger at full height, draw more charge, and the row stands in signoff/pending
+until the sizing study. The inverters meet the delay bound with the least
+margin, at ss.
+
+The input capacitance of each cell is listed below, from the Liberty files of
+this release (charge over swing on the extracted netlist) beside the kit's own
+Liberty files, in parentheses. For the construct, the figures are those of
+pins A and B of maj3_N.
+
+=========  ===========  ===========  ===============================
+Cell       Pin          tt fF        ss fF
+=========  ===========  ===========  ===============================
+inv_1      A            2.00 (2.30)  1.96 (2.24)
+inv_2      A            3.84 (4.46)  3.75 (4.46)
+inv_4      A            7.56 (9.00)  7.38 (8.97)
+c2_1       A            3.43 (2.75)  3.35 (2.63)
+c2_1       B            3.94 (2.54)  3.87 (2.45)
+c2_2       A            3.43 (3.25)  3.35 (3.20)
+c2_2       B            3.94 (2.99)  3.87 (2.96)
+c2_4       A            3.43 (4.38)  3.34 (4.42)
+c2_4       B            3.94 (4.14)  3.86 (4.18)
+=========  ===========  ===========  ===============================
 
 4. Devices
 ==========

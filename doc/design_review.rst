@@ -3,15 +3,17 @@ sky130_ds_sc_7t design review
 =============================
 
 This document records the reviews of the plan for sky130_ds_sc_7t and shows
-how each finding is covered. It describes release 1 as first delivered: the
+how each finding is covered. It describes release 1 as delivered so far: the
 template, the generator (netlist reader, recipes, layout and the Magic Tcl for
 GDS and LEF), the cells ``inv_1``, ``inv_2``, ``inv_4``, ``c2_1``, ``c2_2``,
 ``c2_4`` (majority form), ``tap_1``, ``fill_1``, ``fill_2``, ``fill_4`` and
-``fill_8``, the sign-off configuration run in CI, and the tests.
+``fill_8``, the characteriser with the Liberty and Verilog views of the cells
+with logic, the energy bench, the sign-off configuration run in CI, and the
+tests.
 
 Not built yet: ``c2r``, ``sync2``, ``sync3``, ``mhdfrtp``, ``buf``, ``tie``,
-``c3``, ``c4``, ``or2``, ``drlatch``, Liberty, Verilog, the energy,
-metastability, tap and fill benches, the routed block and the planted faults.
+``c3``, ``c4``, ``or2``, ``drlatch``, the metastability, tap and fill benches,
+the sizing study, the routed block and the planted faults.
 
 
 How findings are kept
@@ -84,9 +86,13 @@ architecture now contains its fix.
        a bisection at the default tolerance. Only the x1 cells get tau and
        MTBF rows. Each cell and corner is one job. The budget was redrawn
        for two cores (the architecture, sections 8.2 and 11).
-     - Not built yet: the metastability bench and its offset-method pytest,
-       which come with ``sync2``. The two-core stage times that CI prints
-       will cover the budget once that bench runs.
+     - Runs now: the characteriser runs one job per cell and corner, each
+       in one ngspice process with one thread and its own folder, and CI
+       prints the time of its stage (``characterisation``) and of every
+       other stage. tests/test_characterise.py runs whole jobs of
+       ``inv_1``. Not built yet: the metastability bench and its
+       offset-method pytest, which come with ``sync2``; the two-core stage
+       times will cover them once that bench runs.
    * - 4
      - ``signoff run --release`` cannot pass at release 1 or 2, because the
        rows of later cells fail until those cells exist.
@@ -109,8 +115,12 @@ architecture now contains its fix.
      - medium
      - The energy bench prints the ratio with D toggling, and the clock
        energy and clock ratio with D held (the architecture, section 8.1).
-     - Not built yet: the energy bench and the energy rows of
-       ``signoff run``.
+     - Runs now: the energy bench (benches/energy.sp) prints ``CELL_fj``,
+       ``CELL_ratio`` and ``CELL_delay_ratio`` for ``inv`` and ``c2``, and
+       the energy and delay rows of these cells are judged by ``signoff run``
+       in CI. tests/test_energy_bench.py checks that the printed ratios are
+       exactly the locked rows. Not built yet: ``CELL_clock_fj`` and
+       ``CELL_clock_ratio`` with D held, which come with ``sync2``.
    * - 7
      - The stock OpenROAD flow removes and adds buffers, so buffer instances
        of the block vanish and the routed check fails.
