@@ -29,15 +29,15 @@ TAIL         = 1e-12
 # ngspice reports these and still carries on, so each one stops the job
 FAILURES = re.compile(r"error|timestep too small|aborted|singular matrix|not converge|no such vector",
                       re.IGNORECASE)
+PROMPT = re.compile(r"^ngspice \d+ -> ")
 
 
 class Session:
     """One ngspice process in pipe mode, fed one command block at a time."""
 
-    def __init__(self, deck, folder, cell, timeout=600):
+    def __init__(self, deck, folder, cell):
         self.cell = cell
         self.folder = folder
-        self.timeout = timeout
         self.count = 0
         self.log = open(os.path.join(folder, "ngspice.log"), "w")
         self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
@@ -66,7 +66,8 @@ class Session:
         self.log.write(output)
         self.log.flush()
         for line in lines:
-            if FAILURES.search(line) and "echo" not in line:
+            # ngspice echoes each command after its prompt; only its answers count
+            if FAILURES.search(line) and not PROMPT.match(line):
                 raise CharacteriseError(f"{self.cell}: ngspice: {line.strip()} (see {self.log.name})")
         return output
 
