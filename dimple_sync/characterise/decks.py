@@ -14,7 +14,6 @@ RAMP_PER_SLEW = 1.0 / 0.6
 FIRST_EDGE  = 0.2e-9
 QUIET       = 0.3e-9
 SETTLE_TAUS = 5.0
-MAX_SLEW    = 1.5e-9
 
 OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-16"
 LEAKAGE_OPTIONS = ".option gmin=1e-15 abstol=1e-15 itl1=1000"
@@ -101,7 +100,7 @@ def leakage_deck(cell, function, ports, netlist, corner, header):
     return "\n".join(lines) + "\n"
 
 
-def leakage_power(function, ports, corner, number):
+def leakage_power(function, corner, number):
     """ngspice expression of the power that all sources of one state deliver."""
     levels, _ = function.states()[number]
     volts = {pin: corner.vdd * level for pin, level in SUPPLIES.items()}

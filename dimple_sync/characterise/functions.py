@@ -7,7 +7,6 @@
 # does in use.
 from collections import deque
 from dataclasses import dataclass
-from itertools import product
 
 from . import CharacteriseError
 
@@ -136,7 +135,3 @@ def function_of(cell):
         return FUNCTIONS[name], int(drive)
     except (ValueError, KeyError):
         raise CharacteriseError(f"{cell}: not a cell with logic that the characteriser knows") from None
-
-
-def all_levels(count):
-    return list(product((0, 1), repeat=count))

@@ -8,7 +8,6 @@ from . import CharacteriseError
 DELAY_LEVEL = 0.5
 SLEW_LOW    = 0.2
 SLEW_HIGH   = 0.8
-SLEW_SPAN   = SLEW_HIGH - SLEW_LOW
 SETTLED     = 0.02
 
 

@@ -230,7 +230,7 @@ class Job:
         states = self.function.states()
         lines = ["source leakage.sp", "op"]
         for number in range(len(states)):
-            lines.append(f"let leak{number} = {decks.leakage_power(self.function, self.ports, self.corner, number)}")
+            lines.append(f"let leak{number} = {decks.leakage_power(self.function, self.corner, number)}")
             lines.append(f"let level{number} = v(x{number}.{decks.node(self.function.output)})")
         lines.append("print " + " ".join(f"leak{n} level{n}" for n in range(len(states))))
         printed = self.session.command("\n".join(lines))
