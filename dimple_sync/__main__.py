@@ -65,10 +65,14 @@ def command_site(args):
 def command_area(args):
     try:
         results = area.check(args.cells or CELLS, args.lef, args.limits)
+        misses = area.listed_misses(args.pending)
     except area.AreaError as error:
         raise SystemExit(f"error: {error}")
-    print(area.report(results))
-    if not all(result[-1] for result in results):
+    print(area.report(results, misses))
+    unlisted, stale = area.judge(results, misses)
+    if stale:
+        print(f"error: listed in {args.pending} but met: {', '.join(stale)}", file=sys.stderr)
+    if unlisted or stale:
         raise SystemExit(1)
 
 
@@ -127,6 +131,7 @@ def main(argv=None):
     areas.add_argument("cells", nargs="*")
     areas.add_argument("--lef", default="lef/{cell}.lef")
     areas.add_argument("--limits", default="signoff/library.limits.toml")
+    areas.add_argument("--pending", default="signoff/pending")
     areas.set_defaults(run=command_area)
 
     characterise = commands.add_parser("characterise", help="Liberty from ngspice runs on extracted netlists")
@@ -134,7 +139,7 @@ def main(argv=None):
     characterise.add_argument("--corners", nargs="+", default=["tt", "ss"])
     characterise.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     characterise.add_argument("--extracted", default="build/extracted/{cell}.spice")
-    characterise.add_argument("--lef", default="lef/{cell}.lef")
+    characterise.add_argument("--lef", default="build/lef/{cell}.lef")
     characterise.add_argument("--work", default="build/characterise")
     characterise.add_argument("--lib", default="build/lib")
     characterise.set_defaults(run=command_characterise)

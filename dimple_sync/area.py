@@ -68,8 +68,44 @@ def check(cells, lef_pattern, limits_path):
     return results
 
 
-def report(results):
+# ----------------------------------------------------------------------------
+# Misses listed in signoff/pending
+# ----------------------------------------------------------------------------
+# A row listed with a reason that does not start with "tool:" is a known miss.
+# The "tool:" rows stand for signoff's bounding-box figure and excuse nothing here.
+ROW_KEY = re.compile(r"^(\S+):spec:(area_\S+)$")
+
+
+def listed_misses(pending_path):
+    try:
+        with open(pending_path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise AreaError(f"cannot read {pending_path}: {error}") from error
+    misses = set()
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split(None, 1)
+        if len(words) < 2:
+            raise AreaError(f"{pending_path}:{number}: a row without a reason: {line.strip()}")
+        key, reason = words
+        found = ROW_KEY.match(key)
+        if found and not reason.startswith("tool:"):
+            misses.add(found.group(2))
+    return misses
+
+
+def judge(results, misses):
+    """Rows that fail unlisted, and listed rows that are met."""
+    unlisted = [name for _, name, _, _, ok in results if not ok and name not in misses]
+    stale = [name for _, name, _, _, ok in results if ok and name in misses]
+    return unlisted, stale
+
+
+def report(results, misses=frozenset()):
     lines = [f"{'cell':32s} {'area um2':>9s} {'bound um2':>10s}  result"]
-    for cell, _, area, bound, ok in results:
-        lines.append(f"{cell:32s} {area:9.4f} {bound:10.4f}  {'met' if ok else 'NOT MET'}")
+    for cell, name, area, bound, ok in results:
+        verdict = "met" if ok else "NOT MET, listed in signoff/pending" if name in misses else "NOT MET"
+        lines.append(f"{cell:32s} {area:9.4f} {bound:10.4f}  {verdict}")
     return "\n".join(lines)

@@ -5,7 +5,10 @@ from .template import LIBRARY
 
 FUNCTIONS = {
     "inv":  (1, 2, 4),
+    "buf":  (1, 2, 4),
+    "tie":  (1, 2, 4),
     "c2":   (1, 2, 4),
+    "c2r":  (1, 2, 4),
     "tap":  (1,),
     "fill": (1, 2, 4, 8),
 }
@@ -18,5 +21,5 @@ def full_name(function, variant):
 CELLS = [full_name(function, variant) for function, variants in FUNCTIONS.items() for variant in variants]
 
 # cells with logic, which the characteriser takes to Liberty
-LOGIC_FUNCTIONS = ("inv", "c2")
+LOGIC_FUNCTIONS = ("inv", "buf", "tie", "c2", "c2r")
 LOGIC_CELLS = [full_name(function, variant) for function in LOGIC_FUNCTIONS for variant in FUNCTIONS[function]]

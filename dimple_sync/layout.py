@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from . import rules as r
 from . import template as tp
-from .recipes import Break, Contact, Gap, Gate
+from .recipes import Break, Contact, Gap, Gate, Pad
 
 # Magic's sky130A technology writes .mag with magscale 1 2, one unit = 5 nm
 MAG_UNIT = 5
@@ -182,6 +182,10 @@ class _Column:
 def draw(cell_name, recipe, netlist):
     if recipe.kind in ("tap", "fill"):
         return _draw_plain(cell_name, recipe, netlist)
+    if recipe.kind in ("buf", "tie"):
+        from . import compact
+        drawer = compact.draw_buf if recipe.kind == "buf" else compact.draw_tie
+        return drawer(cell_name, recipe.drive, netlist)
 
     # every device placed exactly once
     placed = [slot for slot in recipe.slots if isinstance(slot, Gate)]
@@ -221,9 +225,11 @@ def _place(cell_name, recipe, netlist):
     li_right = -tp.SITE_WIDTH
 
     for index, slot in enumerate(recipe.slots):
-        if isinstance(slot, (Contact, Gap)):
+        if isinstance(slot, (Contact, Gap, Pad)):
             column = _Column(slot, index)
-            if isinstance(slot, Gap):
+            if isinstance(slot, Pad):
+                centre = _pad_centre(cell_name, slot, previous, cursor, li_right)
+            elif isinstance(slot, Gap):
                 if slot.poly:
                     # poly contact clear of the left gate, touching the right one
                     centre = cursor + r.POLY_2 + r.LICON_8 + HALF
@@ -231,8 +237,13 @@ def _place(cell_name, recipe, netlist):
                     centre = cursor + r.POLY_2 // 2
             elif previous is None or isinstance(previous, Break):
                 centre = cursor + r.LICON_5A + HALF
+            elif isinstance(previous, Pad):
+                # clear of the pad's li1 and of its poly
+                centre = max(li_right + r.LI_3 + HALF,
+                             cursor + r.LICON_8 + r.POLY_4 + r.LICON_5A + HALF)
             else:
                 centre = cursor + r.LICON_11 + HALF
+            centre += slot.space
             if slot.poly:
                 centre = max(centre, tp.EDGE_POLY + r.LICON_8 + HALF)
             if slot.pin:
@@ -264,6 +275,17 @@ def _place(cell_name, recipe, netlist):
         column.n_net = _shared_net(cell_name, netlist, column.slot.n)
         column.p_net = _shared_net(cell_name, netlist, column.slot.p)
     return columns, gates
+
+
+def _pad_centre(cell_name, slot, previous, cursor, li_right):
+    if not slot.poly:
+        raise LayoutError(f"{cell_name}: a pad names no gate")
+    if previous is None:
+        return tp.EDGE_POLY + r.LICON_8 + HALF
+    if not isinstance(previous, Contact):
+        raise LayoutError(f"{cell_name}: the pad of {slot.poly} must start the row or follow a contact")
+    # poly clear of the diffusion, li1 clear of the column's strip
+    return max(li_right + r.LI_3 + HALF, cursor + r.LICON_5A + r.POLY_4 + r.LICON_8 + HALF)
 
 
 def _pin_track(centre, li_right):
@@ -303,7 +325,9 @@ def _draw_devices(cell, recipe, netlist, columns, gates):
 
     by_index = {column.index: column for column in columns}
     for island in islands:
-        xs = [by_index[index].x for index, _ in island if index in by_index]
+        xs = [by_index[index].x for index, slot in island if index in by_index and not isinstance(slot, Pad)]
+        if not xs:
+            continue
         left = min(xs) - HALF - r.LICON_5A
         right = max(xs) + HALF + r.LICON_5A
         placed = [slot for _, slot in island if isinstance(slot, Gate)]

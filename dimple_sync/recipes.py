@@ -18,6 +18,7 @@ class Column:
     poly: str = None
     pin: bool = False
     pin_tracks: tuple = (2, 3)
+    space: int = 0
 
 
 @dataclass(frozen=True)
@@ -28,6 +29,11 @@ class Contact(Column):
 @dataclass(frozen=True)
 class Gap(Column):
     """Diffusion shared by two series gates, with no contact."""
+
+
+@dataclass(frozen=True)
+class Pad(Column):
+    """A poly contact with no diffusion, bridged in poly to its gate."""
 
 
 @dataclass(frozen=True)
@@ -56,6 +62,7 @@ class Recipe:
     metal: list = field(default_factory=list)
     kind: str = "logic"
     sites: int = 0
+    drive: int = 1
 
 
 # ----------------------------------------------------------------------------
@@ -85,6 +92,24 @@ def inv(drive):
 
 
 # ----------------------------------------------------------------------------
+# Output stage of the C-elements: Q [I0] VGND [I1] Q [I2] VGND [I3] Q
+# ----------------------------------------------------------------------------
+def _output_stage(drive):
+    slots = [Contact(n=("MNI0.d",), p=("MPI0.d",), pin=True)]
+    for finger in range(drive):
+        inner = "s" if finger % 2 == 0 else "d"
+        slots.append(Gate(f"MNI{finger}", f"MPI{finger}"))
+        n = [f"MNI{finger}.{inner}"]
+        p = [f"MPI{finger}.{inner}"]
+        if finger + 1 < drive:
+            n.append(f"MNI{finger + 1}.{inner}")
+            p.append(f"MPI{finger + 1}.{inner}")
+        poly = f"MNI{finger}" if inner == "s" else None
+        slots.append(Contact(n=tuple(n), p=tuple(p), poly=poly))
+    return slots
+
+
+# ----------------------------------------------------------------------------
 # C-element, majority form
 # ----------------------------------------------------------------------------
 # NMOS row, left to right (the PMOS row mirrors it with VPWR):
@@ -108,18 +133,7 @@ def c2(drive):
         Break(),
     ]
 
-    # output stage: Q [I0] VGND [I1] Q [I2] VGND [I3] Q
-    slots.append(Contact(n=("MNI0.d",), p=("MPI0.d",), pin=True))
-    for finger in range(drive):
-        inner = "s" if finger % 2 == 0 else "d"
-        slots.append(Gate(f"MNI{finger}", f"MPI{finger}"))
-        n = [f"MNI{finger}.{inner}"]
-        p = [f"MPI{finger}.{inner}"]
-        if finger + 1 < drive:
-            n.append(f"MNI{finger + 1}.{inner}")
-            p.append(f"MPI{finger + 1}.{inner}")
-        poly = f"MNI{finger}" if inner == "s" else None
-        slots.append(Contact(n=tuple(n), p=tuple(p), poly=poly))
+    slots += _output_stage(drive)
 
     bars = [("MNA2", "MNA")]
     bars += [(f"MNI{finger}", f"MNI{finger + 1}") for finger in range(0, drive - 1, 2)]
@@ -138,8 +152,64 @@ def c2(drive):
 
 
 # ----------------------------------------------------------------------------
+# C-element with reset
+# ----------------------------------------------------------------------------
+# The majority network of c2 ends in zn, and MNR joins zn to zb. The reset
+# pair sits in its own island between the network and the output stage, with
+# the RESET_B pad beyond it, so Q reaches the feedback gate in met1:
+#   ... [B] zn [Q] k | zn [R] zb (RESET_B) | Q [I] VGND ...
+# c4 stands off the B gap so that the zn met1 clears a via on the B pin.
+def c2r(drive):
+    slots = [
+        Contact(n=("MNB2.s",), p=("MPB2.s",), poly="MNB2"),
+        Gate("MNB2", "MPB2"),
+        Contact(n=("MNB2.d", "MNA2.d"), p=("MPB2.d", "MPA2.d")),
+        Gate("MNA2", "MPA2"),
+        Contact(n=("MNA2.s", "MNA.s"), p=("MPA2.s", "MPA.s"), poly="MNA", pin=True),
+        Gate("MNA", "MPA"),
+        Gap(n=("MNA.d", "MNB.s"), p=("MPA.d", "MPB.s"), poly="MNB", pin=True),
+        Gate("MNB", "MPB"),
+        Contact(n=("MNB.d", "MNQ.d"), p=("MPB.d", "MPQ.d"), space=60),
+        Gate("MNQ", "MPQ"),
+        Contact(n=("MNQ.s",), p=("MPQ.s",), poly="MNQ"),
+        Break(),
+        Contact(n=("MNR.s",), p=("MPR.s",)),
+        Gate("MNR", "MPR"),
+        Contact(n=("MNR.d",), p=("MPR.d",)),
+        Pad(poly="MNR", pin=True),
+        Break(),
+    ]
+    slots += _output_stage(drive)
+
+    bars = [("MNA2", "MNA")]
+    bars += [(f"MNI{finger}", f"MNI{finger + 1}") for finger in range(0, drive - 1, 2)]
+
+    outputs = ("MNI0.d",) + tuple(f"MNI{finger}.d" for finger in range(1, drive, 2))
+    metal = [
+        Metal(1, ("MNA2.d", "MNQ.s")),
+        Metal(5, ("MPA2.d", "MPQ.s")),
+        Metal(3, ("MNB2.g", "MNB.g")),
+        Metal(2, ("MNB.d", "MNR.s")),
+        Metal(4, ("MPB.d", "MPR.d") + tuple(f"MNI{finger}.g" for finger in range(0, drive, 2))),
+        Metal(3, ("MNQ.g",) + outputs),
+    ]
+    return Recipe("c2r", slots, bars=bars, metal=metal)
+
+
+# ----------------------------------------------------------------------------
 # Cells with no devices
 # ----------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# Buffer and tie, placed by the compact module
+# ----------------------------------------------------------------------------
+def buf(drive):
+    return Recipe("buf", [], kind="buf", drive=drive)
+
+
+def tie(drive):
+    return Recipe("tie", [], kind="tie", drive=drive)
+
+
 def tap():
     return Recipe("tap", [], kind="tap", sites=1)
 
@@ -148,7 +218,7 @@ def fill(sites):
     return Recipe("fill", [], kind="fill", sites=sites)
 
 
-FUNCTIONS = {"inv": inv, "c2": c2}
+FUNCTIONS = {"inv": inv, "buf": buf, "tie": tie, "c2": c2, "c2r": c2r}
 
 
 def recipe_for(cell):

@@ -116,12 +116,39 @@ endprimitive
 """
 
 
+C2R_PRIMITIVE = """`ifndef SKY130_DS_SC_7T__UDP_C2R
+`define SKY130_DS_SC_7T__UDP_C2R
+primitive sky130_ds_sc_7t__udp_c2r (Q, A, B, RESET_B);
+    output Q;
+    input  A, B, RESET_B;
+    reg    Q;
+    table
+    //  A  B  RESET_B  :  Q  :  Q+
+        ?  ?  0        :  ?  :  0 ;
+        0  0  1        :  ?  :  0 ;
+        1  1  1        :  ?  :  1 ;
+        0  1  1        :  ?  :  - ;
+        1  0  1        :  ?  :  - ;
+        x  0  1        :  0  :  0 ;
+        0  x  1        :  0  :  0 ;
+        x  1  1        :  1  :  1 ;
+        1  x  1        :  1  :  1 ;
+        0  ?  x        :  0  :  0 ;
+        ?  0  x        :  0  :  0 ;
+    endtable
+endprimitive
+`endif
+"""
+
+
 def delay_text(value):
     return f"{value:.4f}"
 
 
 def model(cell, liberty_text, liberty_name):
     function, drive = function_of(cell)
+    if function.constants:
+        return constant_model(cell, function, liberty_name)
     load = LOAD_PER_DRIVE * drive
     arcs = cell_arcs(liberty_text, cell)
     ports = (function.output,) + function.inputs
@@ -131,6 +158,8 @@ def model(cell, liberty_text, liberty_name):
              "`timescale 1ns / 1ps", ""]
     if function.name == "c2":
         lines += C2_PRIMITIVE.splitlines() + [""]
+    elif function.name == "c2r":
+        lines += C2R_PRIMITIVE.splitlines() + [""]
     lines += ["`celldefine",
               f"module {cell} ({', '.join(ports)});",
               f"    output {function.output};",
@@ -138,8 +167,11 @@ def model(cell, liberty_text, liberty_name):
               ""]
     if function.name == "inv":
         lines.append(f"    not ({function.output}, {function.inputs[0]});")
-    elif function.name == "c2":
-        lines.append(f"    sky130_ds_sc_7t__udp_c2 state ({function.output}, {', '.join(function.inputs)});")
+    elif function.name == "buf":
+        lines.append(f"    buf ({function.output}, {function.inputs[0]});")
+    elif function.name in ("c2", "c2r"):
+        lines.append(f"    sky130_ds_sc_7t__udp_{function.name} state ({function.output}, "
+                     f"{', '.join(function.inputs)});")
     else:
         raise VerilogError(f"{cell}: no Verilog model for function {function.name}")
 
@@ -154,6 +186,20 @@ def model(cell, liberty_text, liberty_name):
         condition = f"if ({when.replace('&', ' && ')}) " if when else ""
         lines.append(f"        {condition}({pin} => {function.output}) = {value};")
     lines += ["    endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+def constant_model(cell, function, liberty_name):
+    pins = [pin for pin, _ in function.constants]
+    lines = [f"// {cell}: written by python -m dimple_sync verilog from {liberty_name}; "
+             "edits are lost on the next run.",
+             "`timescale 1ns / 1ps", "",
+             "`celldefine",
+             f"module {cell} ({', '.join(pins)});",
+             f"    output {', '.join(pins)};", ""]
+    for pin, level in function.constants:
+        lines.append(f"    assign {pin} = 1'b{level};")
+    lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
 

@@ -5,15 +5,15 @@ V {}
 S {}
 E {}
 T {sky130_ds_sc_7t__c2_4
-Written by tools/draw_schematics.py} -340 -120 0 0 0.4 0.4 {}
-C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=A}
-C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=B}
-C {devices/opin.sym} -300 80 0 0 {name=p3 lab=Q}
-C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VGND}
-C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VNB}
-C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=VPB}
-C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=VPWR}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNA
+Written by tools/draw_schematics.py} -180 -400 0 0 0.4 0.4 {}
+C {devices/ipin.sym} -180 -80 0 0 {name=p1 lab=A}
+C {devices/ipin.sym} -180 -50 0 0 {name=p2 lab=B}
+C {devices/opin.sym} 1300 40 0 0 {name=p3 lab=Q}
+C {devices/iopin.sym} -180 280 0 1 {name=p4 lab=VGND}
+C {devices/iopin.sym} -180 320 0 1 {name=p5 lab=VNB}
+C {devices/iopin.sym} -180 -320 0 1 {name=p6 lab=VPB}
+C {devices/iopin.sym} -180 -280 0 1 {name=p7 lab=VPWR}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MNA
 L=0.15
 W=0.52
 nf=1
@@ -27,11 +27,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 170 0 1 {name=l1 sig_type=std_logic lab=j}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNB
+C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MNB
 L=0.15
 W=0.52
 nf=1
@@ -45,11 +41,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 170 0 1 {name=l5 sig_type=std_logic lab=zb}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l6 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l7 sig_type=std_logic lab=j}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l8 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNQ
+C {sky130_fd_pr/nfet_01v8.sym} 220 120 0 0 {name=MNQ
 L=0.15
 W=0.52
 nf=1
@@ -63,11 +55,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 170 0 1 {name=l9 sig_type=std_logic lab=zb}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l10 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 420 230 0 1 {name=l11 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} 420 200 0 1 {name=l12 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MNA2
+C {sky130_fd_pr/nfet_01v8.sym} 220 220 0 0 {name=MNA2
 L=0.15
 W=0.52
 nf=1
@@ -81,11 +69,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 170 0 1 {name=l13 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l14 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l15 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l16 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNB2
+C {sky130_fd_pr/nfet_01v8.sym} 380 220 0 0 {name=MNB2
 L=0.15
 W=0.52
 nf=1
@@ -99,11 +83,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 170 0 1 {name=l17 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l18 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 820 230 0 1 {name=l19 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l20 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MNI0
+C {sky130_fd_pr/nfet_01v8.sym} 600 120 0 0 {name=MNI0
 L=0.15
 W=0.52
 nf=1
@@ -117,11 +97,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l21 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l22 sig_type=std_logic lab=zb}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l23 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l24 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MNI1
+C {sky130_fd_pr/nfet_01v8.sym} 760 120 0 0 {name=MNI1
 L=0.15
 W=0.52
 nf=1
@@ -135,11 +111,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l25 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l26 sig_type=std_logic lab=zb}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l27 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l28 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MNI2
+C {sky130_fd_pr/nfet_01v8.sym} 920 120 0 0 {name=MNI2
 L=0.15
 W=0.52
 nf=1
@@ -153,11 +125,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 170 0 1 {name=l29 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l30 sig_type=std_logic lab=zb}
-C {devices/lab_pin.sym} 1420 230 0 1 {name=l31 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 1420 200 0 1 {name=l32 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MNI3
+C {sky130_fd_pr/nfet_01v8.sym} 1080 120 0 0 {name=MNI3
 L=0.15
 W=0.52
 nf=1
@@ -171,11 +139,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 170 0 1 {name=l33 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 1580 200 0 0 {name=l34 sig_type=std_logic lab=zb}
-C {devices/lab_pin.sym} 1620 230 0 1 {name=l35 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 1620 200 0 1 {name=l36 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MPA
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -220 0 0 {name=MPA
 L=0.15
 W=0.79
 nf=1
@@ -189,11 +153,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 30 0 1 {name=l37 sig_type=std_logic lab=jp}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l38 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l39 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l40 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=MPB
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -120 0 0 {name=MPB
 L=0.15
 W=0.79
 nf=1
@@ -207,11 +167,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 30 0 1 {name=l41 sig_type=std_logic lab=zb}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l42 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l43 sig_type=std_logic lab=jp}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l44 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=MPQ
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 220 -120 0 0 {name=MPQ
 L=0.15
 W=0.79
 nf=1
@@ -225,11 +181,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 30 0 1 {name=l45 sig_type=std_logic lab=zb}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l46 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l47 sig_type=std_logic lab=kp}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l48 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MPA2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 220 -220 0 0 {name=MPA2
 L=0.15
 W=0.79
 nf=1
@@ -243,11 +195,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 30 0 1 {name=l49 sig_type=std_logic lab=kp}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l50 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l51 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l52 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 0 0 0 {name=MPB2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 380 -220 0 0 {name=MPB2
 L=0.15
 W=0.79
 nf=1
@@ -261,11 +209,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 30 0 1 {name=l53 sig_type=std_logic lab=kp}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l54 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l55 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l56 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 0 0 0 {name=MPI0
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -120 0 0 {name=MPI0
 L=0.15
 W=0.79
 nf=1
@@ -279,11 +223,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l57 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l58 sig_type=std_logic lab=zb}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l59 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l60 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 0 0 0 {name=MPI1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 760 -120 0 0 {name=MPI1
 L=0.15
 W=0.79
 nf=1
@@ -297,11 +237,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l61 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l62 sig_type=std_logic lab=zb}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l63 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l64 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 0 0 0 {name=MPI2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 920 -120 0 0 {name=MPI2
 L=0.15
 W=0.79
 nf=1
@@ -315,11 +251,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 30 0 1 {name=l65 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l66 sig_type=std_logic lab=zb}
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l67 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 1420 0 0 1 {name=l68 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 0 0 0 {name=MPI3
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 -120 0 0 {name=MPI3
 L=0.15
 W=0.79
 nf=1
@@ -333,7 +265,101 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l69 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l70 sig_type=std_logic lab=zb}
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=l71 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 1620 0 0 1 {name=l72 sig_type=std_logic lab=VPB}
+N -180 -80 -60 -80 {lab=A}
+N -180 -50 -20 -50 {lab=B}
+N 1100 40 1300 40 {lab=Q}
+N -180 -280 1140 -280 {lab=VPWR}
+N -180 280 1140 280 {lab=VGND}
+N 20 220 60 220 {lab=VNB}
+N 20 120 60 120 {lab=VNB}
+N 240 120 280 120 {lab=VNB}
+N 240 220 280 220 {lab=VNB}
+N 400 220 440 220 {lab=VNB}
+N 620 120 660 120 {lab=VNB}
+N 780 120 820 120 {lab=VNB}
+N 940 120 980 120 {lab=VNB}
+N 1100 120 1140 120 {lab=VNB}
+N 20 -220 60 -220 {lab=VPB}
+N 20 -120 60 -120 {lab=VPB}
+N 240 -120 280 -120 {lab=VPB}
+N 240 -220 280 -220 {lab=VPB}
+N 400 -220 440 -220 {lab=VPB}
+N 620 -120 660 -120 {lab=VPB}
+N 780 -120 820 -120 {lab=VPB}
+N 940 -120 980 -120 {lab=VPB}
+N 1100 -120 1140 -120 {lab=VPB}
+N 20 -250 20 -280 {lab=VPWR}
+N 20 250 20 280 {lab=VGND}
+N 20 -190 20 -150 {lab=jp}
+N 20 150 20 190 {lab=j}
+N -20 -120 -20 120 {lab=B}
+N -20 -220 -60 -220 {lab=A}
+N -60 -220 -60 220 {lab=A}
+N -60 220 -20 220 {lab=A}
+N 240 -250 240 -280 {lab=VPWR}
+N 400 -250 400 -280 {lab=VPWR}
+N 240 250 240 280 {lab=VGND}
+N 400 250 400 280 {lab=VGND}
+N 240 -190 240 -150 {lab=kp}
+N 240 150 240 190 {lab=k}
+N 400 -190 400 -170 {lab=kp}
+N 400 -170 240 -170 {lab=kp}
+N 400 190 400 170 {lab=k}
+N 400 170 240 170 {lab=k}
+N 200 -120 200 120 {lab=Q}
+N 200 -220 160 -220 {lab=A}
+N 160 -220 160 220 {lab=A}
+N 160 220 200 220 {lab=A}
+N 360 -220 360 220 {lab=B}
+N -60 -80 160 -80 {lab=A}
+N -20 -50 360 -50 {lab=B}
+N 20 -90 20 90 {lab=zb}
+N 240 -90 240 90 {lab=zb}
+N 20 0 240 0 {lab=zb}
+N 620 -150 620 -280 {lab=VPWR}
+N 620 150 620 280 {lab=VGND}
+N 580 -120 580 120 {lab=zb}
+N 620 -90 620 90 {lab=Q}
+N 780 -150 780 -280 {lab=VPWR}
+N 780 150 780 280 {lab=VGND}
+N 740 -120 740 120 {lab=zb}
+N 780 -90 780 90 {lab=Q}
+N 580 0 740 0 {lab=zb}
+N 620 40 780 40 {lab=Q}
+N 940 -150 940 -280 {lab=VPWR}
+N 940 150 940 280 {lab=VGND}
+N 900 -120 900 120 {lab=zb}
+N 940 -90 940 90 {lab=Q}
+N 740 0 900 0 {lab=zb}
+N 780 40 940 40 {lab=Q}
+N 1100 -150 1100 -280 {lab=VPWR}
+N 1100 150 1100 280 {lab=VGND}
+N 1060 -120 1060 120 {lab=zb}
+N 1100 -90 1100 90 {lab=Q}
+N 900 0 1060 0 {lab=zb}
+N 940 40 1100 40 {lab=Q}
+N 240 0 580 0 {lab=zb}
+N 200 40 620 40 {lab=Q}
+C {devices/lab_pin.sym} 60 220 0 1 {name=l1 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 60 120 0 1 {name=l2 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 280 120 0 1 {name=l3 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 280 220 0 1 {name=l4 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 440 220 0 1 {name=l5 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 660 120 0 1 {name=l6 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 820 120 0 1 {name=l7 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 980 120 0 1 {name=l8 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 1140 120 0 1 {name=l9 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 60 -220 0 1 {name=l10 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 60 -120 0 1 {name=l11 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 280 -120 0 1 {name=l12 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 280 -220 0 1 {name=l13 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 440 -220 0 1 {name=l14 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 660 -120 0 1 {name=l15 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 820 -120 0 1 {name=l16 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 980 -120 0 1 {name=l17 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 1140 -120 0 1 {name=l18 sig_type=std_logic lab=VPB}
+C {devices/lab_wire.sym} 20 -170 0 0 {name=l19 sig_type=std_logic lab=jp}
+C {devices/lab_wire.sym} 20 170 0 0 {name=l20 sig_type=std_logic lab=j}
+C {devices/lab_wire.sym} 280 -170 0 0 {name=l21 sig_type=std_logic lab=kp}
+C {devices/lab_wire.sym} 280 170 0 0 {name=l22 sig_type=std_logic lab=k}
+C {devices/lab_wire.sym} 80 0 0 0 {name=l23 sig_type=std_logic lab=zb}

@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {sky130_ds_sc_7t__inv_2
-Written by tools/draw_schematics.py} -340 -120 0 0 0.4 0.4 {}
-C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=A}
-C {devices/opin.sym} -300 40 0 0 {name=p2 lab=Y}
-C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=VGND}
-C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VNB}
-C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VPB}
-C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=VPWR}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN0
+Written by tools/draw_schematics.py} -180 -320 0 0 0.4 0.4 {}
+C {devices/ipin.sym} -180 0 0 0 {name=p1 lab=A}
+C {devices/opin.sym} 380 40 0 0 {name=p2 lab=Y}
+C {devices/iopin.sym} -180 200 0 1 {name=p3 lab=VGND}
+C {devices/iopin.sym} -180 240 0 1 {name=p4 lab=VNB}
+C {devices/iopin.sym} -180 -240 0 1 {name=p5 lab=VPB}
+C {devices/iopin.sym} -180 -200 0 1 {name=p6 lab=VPWR}
+C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MN0
 L=0.15
 W=0.52
 nf=1
@@ -26,11 +26,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 170 0 1 {name=l1 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8.sym} 160 120 0 0 {name=MN1
 L=0.15
 W=0.52
 nf=1
@@ -44,11 +40,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 170 0 1 {name=l5 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l6 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l7 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l8 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MP0
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -120 0 0 {name=MP0
 L=0.15
 W=0.79
 nf=1
@@ -62,11 +54,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 30 0 1 {name=l9 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 160 -120 0 0 {name=MP1
 L=0.15
 W=0.79
 nf=1
@@ -80,7 +68,25 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 30 0 1 {name=l13 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l14 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l15 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l16 sig_type=std_logic lab=VPB}
+N -180 0 -20 0 {lab=A}
+N 180 40 380 40 {lab=Y}
+N -180 -200 220 -200 {lab=VPWR}
+N -180 200 220 200 {lab=VGND}
+N 20 120 60 120 {lab=VNB}
+N 180 120 220 120 {lab=VNB}
+N 20 -120 60 -120 {lab=VPB}
+N 180 -120 220 -120 {lab=VPB}
+N 20 -150 20 -200 {lab=VPWR}
+N 20 150 20 200 {lab=VGND}
+N -20 -120 -20 120 {lab=A}
+N 20 -90 20 90 {lab=Y}
+N 180 -150 180 -200 {lab=VPWR}
+N 180 150 180 200 {lab=VGND}
+N 140 -120 140 120 {lab=A}
+N 180 -90 180 90 {lab=Y}
+N -20 0 140 0 {lab=A}
+N 20 40 180 40 {lab=Y}
+C {devices/lab_pin.sym} 60 120 0 1 {name=l1 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 220 120 0 1 {name=l2 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 60 -120 0 1 {name=l3 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 220 -120 0 1 {name=l4 sig_type=std_logic lab=VPB}

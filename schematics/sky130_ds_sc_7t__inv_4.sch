@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {sky130_ds_sc_7t__inv_4
-Written by tools/draw_schematics.py} -340 -120 0 0 0.4 0.4 {}
-C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=A}
-C {devices/opin.sym} -300 40 0 0 {name=p2 lab=Y}
-C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=VGND}
-C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VNB}
-C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VPB}
-C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=VPWR}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN0
+Written by tools/draw_schematics.py} -180 -320 0 0 0.4 0.4 {}
+C {devices/ipin.sym} -180 0 0 0 {name=p1 lab=A}
+C {devices/opin.sym} 700 40 0 0 {name=p2 lab=Y}
+C {devices/iopin.sym} -180 200 0 1 {name=p3 lab=VGND}
+C {devices/iopin.sym} -180 240 0 1 {name=p4 lab=VNB}
+C {devices/iopin.sym} -180 -240 0 1 {name=p5 lab=VPB}
+C {devices/iopin.sym} -180 -200 0 1 {name=p6 lab=VPWR}
+C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MN0
 L=0.15
 W=0.52
 nf=1
@@ -26,11 +26,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 170 0 1 {name=l1 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8.sym} 160 120 0 0 {name=MN1
 L=0.15
 W=0.52
 nf=1
@@ -44,11 +40,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 170 0 1 {name=l5 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l6 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l7 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l8 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8.sym} 320 120 0 0 {name=MN2
 L=0.15
 W=0.52
 nf=1
@@ -62,11 +54,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 170 0 1 {name=l9 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l10 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 420 230 0 1 {name=l11 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 420 200 0 1 {name=l12 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MN3
+C {sky130_fd_pr/nfet_01v8.sym} 480 120 0 0 {name=MN3
 L=0.15
 W=0.52
 nf=1
@@ -80,11 +68,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 170 0 1 {name=l13 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l14 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l15 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l16 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MP0
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -120 0 0 {name=MP0
 L=0.15
 W=0.79
 nf=1
@@ -98,11 +82,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 30 0 1 {name=l17 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l18 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l19 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l20 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 160 -120 0 0 {name=MP1
 L=0.15
 W=0.79
 nf=1
@@ -116,11 +96,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 30 0 1 {name=l21 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l22 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l23 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l24 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 -120 0 0 {name=MP2
 L=0.15
 W=0.79
 nf=1
@@ -134,11 +110,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 30 0 1 {name=l25 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l26 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l27 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l28 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MP3
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 -120 0 0 {name=MP3
 L=0.15
 W=0.79
 nf=1
@@ -152,7 +124,45 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 30 0 1 {name=l29 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l30 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l31 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l32 sig_type=std_logic lab=VPB}
+N -180 0 -20 0 {lab=A}
+N 500 40 700 40 {lab=Y}
+N -180 -200 540 -200 {lab=VPWR}
+N -180 200 540 200 {lab=VGND}
+N 20 120 60 120 {lab=VNB}
+N 180 120 220 120 {lab=VNB}
+N 340 120 380 120 {lab=VNB}
+N 500 120 540 120 {lab=VNB}
+N 20 -120 60 -120 {lab=VPB}
+N 180 -120 220 -120 {lab=VPB}
+N 340 -120 380 -120 {lab=VPB}
+N 500 -120 540 -120 {lab=VPB}
+N 20 -150 20 -200 {lab=VPWR}
+N 20 150 20 200 {lab=VGND}
+N -20 -120 -20 120 {lab=A}
+N 20 -90 20 90 {lab=Y}
+N 180 -150 180 -200 {lab=VPWR}
+N 180 150 180 200 {lab=VGND}
+N 140 -120 140 120 {lab=A}
+N 180 -90 180 90 {lab=Y}
+N -20 0 140 0 {lab=A}
+N 20 40 180 40 {lab=Y}
+N 340 -150 340 -200 {lab=VPWR}
+N 340 150 340 200 {lab=VGND}
+N 300 -120 300 120 {lab=A}
+N 340 -90 340 90 {lab=Y}
+N 140 0 300 0 {lab=A}
+N 180 40 340 40 {lab=Y}
+N 500 -150 500 -200 {lab=VPWR}
+N 500 150 500 200 {lab=VGND}
+N 460 -120 460 120 {lab=A}
+N 500 -90 500 90 {lab=Y}
+N 300 0 460 0 {lab=A}
+N 340 40 500 40 {lab=Y}
+C {devices/lab_pin.sym} 60 120 0 1 {name=l1 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 220 120 0 1 {name=l2 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 380 120 0 1 {name=l3 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 540 120 0 1 {name=l4 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 60 -120 0 1 {name=l5 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 220 -120 0 1 {name=l6 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 380 -120 0 1 {name=l7 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 540 -120 0 1 {name=l8 sig_type=std_logic lab=VPB}

@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {sky130_ds_sc_7t__tap_1
-Written by tools/draw_schematics.py} -340 -120 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VGND}
-C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VPWR}
+Written by tools/draw_schematics.py} -180 -320 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -180 200 0 1 {name=p1 lab=VGND}
+C {devices/iopin.sym} -180 -200 0 1 {name=p2 lab=VPWR}
+N -180 -200 60 -200 {lab=VPWR}
+N -180 200 60 200 {lab=VGND}

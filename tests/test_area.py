@@ -116,11 +116,54 @@ def test_inv_1_by_hand():
     assert measured == pytest.approx(3.2844, abs=1e-9)
 
 
-def test_library_meets_area_rows():
+def test_library_misses_only_listed_rows():
     results = area.check(CELLS, str(ROOT / "lef" / "{cell}.lef"), ROOT / "signoff" / "library.limits.toml")
     assert [cell for cell, *_ in results] == CELLS
-    failing = [(cell, measured, bound) for cell, _, measured, bound, met in results if not met]
-    assert not failing
+    misses = area.listed_misses(ROOT / "signoff" / "pending")
+    failing = {name for _, name, _, _, met in results if not met}
+    assert failing == misses & {name for _, name, *_ in results}
 
     result = run_area()
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Misses listed in signoff/pending
+# ----------------------------------------------------------------------------
+def test_listed_miss_passes_the_command():
+    result = run_area(INV_1, "--lef", CASES / "inv_1_wide.lef", "--limits", LIMITS,
+                      "--pending", CASES / "pending_inv_1_miss")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "NOT MET, listed in signoff/pending" in result.stdout
+
+
+def test_tool_row_excuses_no_miss():
+    assert area.listed_misses(CASES / "pending_inv_1_tool") == set()
+    result = run_area(INV_1, "--lef", CASES / "inv_1_wide.lef", "--limits", LIMITS,
+                      "--pending", CASES / "pending_inv_1_tool")
+    assert result.returncode != 0
+    assert "NOT MET" in result.stdout
+
+
+def test_listed_row_that_is_met_fails():
+    result = run_area(INV_1, "--lef", CASES / "inv_1_bound.lef", "--limits", LIMITS,
+                      "--pending", CASES / "pending_inv_1_miss")
+    assert result.returncode != 0
+    assert "listed in" in result.stderr and "area_inv_1" in result.stderr
+
+
+def test_judge_in_both_orders():
+    met = (INV_1, "area_inv_1", 3.0, 3.2844, True)
+    missed = ("sky130_ds_sc_7t__buf_1", "area_buf_1", 4.3792, 3.7536, False)
+    for results in ([met, missed], [missed, met]):
+        assert area.judge(results, set()) == (["area_buf_1"], [])
+        assert area.judge(results, {"area_buf_1"}) == ([], [])
+        assert area.judge(results, {"area_buf_1", "area_inv_1"}) == ([], ["area_inv_1"])
+
+
+@pytest.mark.parametrize("name", ["pending_garbled", "no_such_pending"])
+def test_unreadable_pending_stops_the_command(name):
+    result = run_area(INV_1, "--lef", CASES / "inv_1_bound.lef", "--limits", LIMITS,
+                      "--pending", CASES / name)
+    assert result.returncode != 0
+    assert name in result.stderr

@@ -239,3 +239,80 @@ def test_leakage_deck_sets_every_held_state():
     nodesets = re.findall(r"^\.nodeset v\(x(\d)\.q\)=(\S+)$", text, re.MULTILINE)
     assert [(int(number), float(level)) for number, level in nodesets] == \
         [(number, VDD * output) for number, (_, output) in enumerate(c2.states())]
+
+
+# ----------------------------------------------------------------------------
+# Buffer, tie and C-element with reset
+# ----------------------------------------------------------------------------
+def test_c2r_reset_wins_over_the_inputs():
+    c2r = FUNCTIONS["c2r"]
+    for a in (0, 1):
+        for b in (0, 1):
+            for held in (0, 1):
+                assert c2r.next_output((a, b, 0), held) == 0
+    assert c2r.next_output((1, 1, 1), 0) == 1
+    assert c2r.next_output((0, 1, 1), 1) == 1
+    assert c2r.next_output((1, 0, 1), 0) == 0
+
+
+def test_c2r_tour_visits_every_arc():
+    c2r = FUNCTIONS["c2r"]
+    switching = [(state, index) for index, state in c2r.tour() if c2r.toggle(state, index)[1] != state[1]]
+    # the walk to a state may itself switch Q, so an arc can come twice
+    assert set(switching) == set(c2r.arcs())
+    assert len(c2r.states()) == 10
+
+
+def test_c2r_arc_conditions():
+    c2r = FUNCTIONS["c2r"]
+    found = {(c2r.inputs[index], c2r.when(state, index), c2r.toggle(state, index)[1]) for state, index in c2r.arcs()}
+    assert found == {("A", "B&RESET_B", 1), ("A", "!B&RESET_B", 0), ("B", "A&RESET_B", 1), ("B", "!A&RESET_B", 0),
+                     ("RESET_B", "A&B", 0), ("RESET_B", "A&B", 1), ("RESET_B", "!A&B", 0), ("RESET_B", "A&!B", 0)}
+
+
+def test_buf_follows_its_input():
+    buf = FUNCTIONS["buf"]
+    assert [buf.next_output((level,), 1 - level) for level in (0, 1)] == [0, 1]
+    assert buf.liberty_function == "(A)"
+
+
+def test_tie_has_no_arc_and_two_levels():
+    tie = FUNCTIONS["tie"]
+    assert tie.arcs() == [] and tie.tour() == []
+    assert tie.outputs == ["HI", "LO"]
+    assert tie.output_levels(tie.initial_state()) == [("HI", 1), ("LO", 0)]
+
+
+def test_tie_leakage_deck_sets_both_outputs():
+    tie = FUNCTIONS["tie"]
+    ports = ["HI", "LO", "VGND", "VNB", "VPB", "VPWR"]
+    text = decks.leakage_deck("sky130_ds_sc_7t__tie_1", tie, ports, "tie.spice", corners.corner("tt"), "")
+    assert re.findall(r"^\.nodeset v\(x0\.(\w+)\)=(\S+)$", text, re.MULTILINE) == [("hi", "1.8"), ("lo", "0.0")]
+
+
+def test_tie_job_gives_levels_and_no_arc(tmp_path):
+    netlist = ROOT / "build" / "extracted" / "sky130_ds_sc_7t__tie_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run signoff extract signoff/library.toml")
+    result = runner.Job("sky130_ds_sc_7t__tie_1", "tt", str(netlist), str(tmp_path / "tie"), None).run()
+    assert result["timing"] == [] and result["capacitance"] == {}
+    [state] = result["leakage"]
+    assert state["when"] == "" and 0 <= state["power"] < 1e-12
+
+    writer = liberty.Writer()
+    liberty.write_cell(writer, result, 3.2844)
+    text = "\n".join(writer.lines)
+    assert re.search(r'pin \("HI"\) \{\s*direction : "output";\s*function : "1";', text)
+    assert re.search(r'pin \("LO"\) \{\s*direction : "output";\s*function : "0";', text)
+    assert "timing" not in text and "leakage_power ()" not in text
+
+
+def test_swapped_tie_is_refused(tmp_path):
+    netlist = ROOT / "build" / "extracted" / "sky130_ds_sc_7t__tie_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run signoff extract signoff/library.toml")
+    names = {"HI": "LO", "LO": "HI"}
+    swapped = tmp_path / "tie_1_swapped.spice"
+    swapped.write_text(re.sub(r"\b(HI|LO)\b", lambda found: names[found.group(1)], netlist.read_text()))
+    with pytest.raises(CharacteriseError, match="settled with (HI|LO)"):
+        runner.Job("sky130_ds_sc_7t__tie_1", "tt", str(swapped), str(tmp_path / "swapped"), None).run()

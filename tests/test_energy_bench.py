@@ -22,7 +22,7 @@ LOAD = 5e-15
 # which is all the window leaves it.
 BIG = 50e-15
 
-CELLS = ("inv_1", "inv_2", "inv_4", "c2_1", "c2_2", "c2_4")
+CELLS = ("inv_1", "inv_2", "inv_4", "buf_1", "buf_2", "buf_4", "c2_1", "c2_2", "c2_4", "c2r_1", "c2r_2", "c2r_4")
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 PRINTED   = re.compile(r"^(\w+)\s+=\s+(\S+)", re.MULTILINE)

@@ -25,12 +25,18 @@ NFET_W, PFET_W, L = 0.52, 0.79, 0.15
 INV_PORTS = ["A", "Y", "VGND", "VNB", "VPB", "VPWR"]
 C2_PORTS = ["A", "B", "Q", "VGND", "VNB", "VPB", "VPWR"]
 TAP_PORTS = ["VGND", "VPWR"]
+BUF_PORTS = ["A", "X", "VGND", "VNB", "VPB", "VPWR"]
+TIE_PORTS = ["HI", "LO", "VGND", "VNB", "VPB", "VPWR"]
+C2R_PORTS = ["A", "B", "RESET_B", "Q", "VGND", "VNB", "VPB", "VPWR"]
 FILL_PORTS = ["VGND", "VNB", "VPB", "VPWR"]
 
 # cell -> port list, in .subckt order
 PORTS = {
     **{f"inv_{n}": INV_PORTS for n in (1, 2, 4)},
     **{f"c2_{n}": C2_PORTS for n in (1, 2, 4)},
+    **{f"buf_{n}": BUF_PORTS for n in (1, 2, 4)},
+    **{f"tie_{n}": TIE_PORTS for n in (1, 2, 4)},
+    **{f"c2r_{n}": C2R_PORTS for n in (1, 2, 4)},
     "tap_1": TAP_PORTS,
     **{f"fill_{n}": FILL_PORTS for n in (1, 2, 4, 8)},
 }
@@ -60,6 +66,24 @@ def expected_devices(cell):
             pfet("MPA", "jp", "A", "VPWR"), pfet("MPB", "zb", "B", "jp"),
             pfet("MPQ", "zb", "Q", "kp"), pfet("MPA2", "kp", "A", "VPWR"),
             pfet("MPB2", "kp", "B", "VPWR"),
+        ]
+        devs += [nfet(f"MNI{i}", "Q", "zb", "VGND") for i in range(n)]
+        devs += [pfet(f"MPI{i}", "Q", "zb", "VPWR") for i in range(n)]
+    elif kind == "buf":
+        devs += [nfet("MNA", "ab", "A", "VGND"), pfet("MPA", "ab", "A", "VPWR")]
+        devs += [nfet(f"MNI{i}", "X", "ab", "VGND") for i in range(n)]
+        devs += [pfet(f"MPI{i}", "X", "ab", "VPWR") for i in range(n)]
+    elif kind == "tie":
+        devs += [pfet(f"MPH{i}", "HI", "LO", "VPWR") for i in range(n)]
+        devs += [nfet(f"MNL{i}", "LO", "HI", "VGND") for i in range(n)]
+    elif kind == "c2r":
+        devs += [
+            nfet("MNA", "j", "A", "VGND"), nfet("MNB", "zn", "B", "j"),
+            nfet("MNQ", "zn", "Q", "k"), nfet("MNA2", "k", "A", "VGND"),
+            nfet("MNB2", "k", "B", "VGND"), nfet("MNR", "zb", "RESET_B", "zn"),
+            pfet("MPA", "jp", "A", "VPWR"), pfet("MPB", "zb", "B", "jp"),
+            pfet("MPQ", "zb", "Q", "kp"), pfet("MPA2", "kp", "A", "VPWR"),
+            pfet("MPB2", "kp", "B", "VPWR"), pfet("MPR", "zb", "RESET_B", "VPWR"),
         ]
         devs += [nfet(f"MNI{i}", "Q", "zb", "VGND") for i in range(n)]
         devs += [pfet(f"MPI{i}", "Q", "zb", "VPWR") for i in range(n)]

@@ -56,3 +56,22 @@ def test_garbled_table_fails():
 def test_missing_liberty_file_fails(tmp_path):
     with pytest.raises(VerilogError, match="cannot read"):
         verilog.write_models([INV_2], str(tmp_path / "none.lib"), str(tmp_path))
+
+
+def test_tie_model_needs_no_timing():
+    text = verilog.model("sky130_ds_sc_7t__tie_1", read("small.lib"), "small.lib")
+    assert "module sky130_ds_sc_7t__tie_1 (HI, LO);" in text
+    assert "assign HI = 1'b1;" in text and "assign LO = 1'b0;" in text
+    assert "specify" not in text
+
+
+def test_reset_c_element_uses_its_primitive():
+    text = verilog.C2R_PRIMITIVE
+    rows = [line.split("//")[0].split() for line in text.splitlines() if line.strip().endswith(";")
+            and ":" in line]
+    table = [row for row in rows if len(row) == 8]
+    # RESET_B low clears whatever A, B and Q hold
+    assert ["?", "?", "0", ":", "?", ":", "0", ";"] in table
+    # the C-element part only while RESET_B is high
+    assert ["1", "1", "1", ":", "?", ":", "1", ";"] in table
+    assert not [row for row in table if row[2] == "0" and row[6] != "0"]

@@ -29,7 +29,7 @@ module sky130_ds_sc_7t__c2_1 (Q, A, B);
     sky130_ds_sc_7t__udp_c2 state (Q, A, B);
 
     specify
-        if (!B) (A => Q) = 0.2344;
+        if (!B) (A => Q) = 0.2346;
         if (B) (A => Q) = 0.1748;
         if (!A) (B => Q) = 0.2336;
         if (A) (B => Q) = 0.1804;

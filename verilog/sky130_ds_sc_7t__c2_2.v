@@ -29,7 +29,7 @@ module sky130_ds_sc_7t__c2_2 (Q, A, B);
     sky130_ds_sc_7t__udp_c2 state (Q, A, B);
 
     specify
-        if (!B) (A => Q) = 0.2746;
+        if (!B) (A => Q) = 0.2749;
         if (B) (A => Q) = 0.1854;
         if (!A) (B => Q) = 0.2753;
         if (A) (B => Q) = 0.1912;

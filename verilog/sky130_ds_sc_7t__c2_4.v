@@ -29,9 +29,9 @@ module sky130_ds_sc_7t__c2_4 (Q, A, B);
     sky130_ds_sc_7t__udp_c2 state (Q, A, B);
 
     specify
-        if (!B) (A => Q) = 0.3576;
-        if (B) (A => Q) = 0.2184;
-        if (!A) (B => Q) = 0.3603;
+        if (!B) (A => Q) = 0.3579;
+        if (B) (A => Q) = 0.2185;
+        if (!A) (B => Q) = 0.3602;
         if (A) (B => Q) = 0.2246;
     endspecify
 endmodule

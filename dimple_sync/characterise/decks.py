@@ -45,7 +45,7 @@ def read_ports(path, cell, function):
     if name != cell:
         raise CharacteriseError(f"{cell}: {path} defines {name}")
     ports = rest.split()
-    expected = set(function.inputs) | {function.output} | set(SUPPLIES)
+    expected = set(function.inputs) | set(function.outputs) | set(SUPPLIES)
     if set(ports) != expected or len(ports) != len(expected):
         raise CharacteriseError(f"{cell}: ports {' '.join(ports)} in {path} are not {' '.join(sorted(expected))}")
     devices = re.findall(r"^X\S*\s.*sky130_fd_pr__[np]fet_\S+", text, re.MULTILINE)
@@ -86,7 +86,8 @@ def leakage_deck(cell, function, ports, netlist, corner, header):
              header,
              f".temp {corner.temp}",
              f".include {os.path.abspath(netlist)}"]
-    for number, (levels, output) in enumerate(function.states()):
+    for number, state in enumerate(function.states()):
+        levels = state[0]
         lines.append(f".subckt state{number}")
         lines.append(f"xdut {' '.join(node(pin) for pin in ports)} {cell}")
         for pin, level in SUPPLIES.items():
@@ -95,7 +96,8 @@ def leakage_deck(cell, function, ports, netlist, corner, header):
             lines.append(f"{source(pin)} {node(pin)} 0 {corner.vdd * level}")
         lines.append(".ends")
         lines.append(f"x{number} state{number}")
-        lines.append(f".nodeset v(x{number}.{node(function.output)})={corner.vdd * output}")
+        for pin, level in function.output_levels(state):
+            lines.append(f".nodeset v(x{number}.{node(pin)})={corner.vdd * level}")
     lines += [LEAKAGE_OPTIONS, ".end"]
     return "\n".join(lines) + "\n"
 

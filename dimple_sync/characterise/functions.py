@@ -19,14 +19,31 @@ class Function:
     sequential: bool
     liberty_function: str = ""
     statetable: tuple = ()
+    constants: tuple = ()
 
     def next_output(self, levels, output):
         values = dict(zip(self.inputs, levels))
         if self.name == "inv":
             return 1 - values["A"]
+        if self.name == "buf":
+            return values["A"]
         if self.name == "c2":
             return values["A"] if values["A"] == values["B"] else output
+        if self.name == "c2r":
+            if not values["RESET_B"]:
+                return 0
+            return values["A"] if values["A"] == values["B"] else output
         raise CharacteriseError(f"no logic for function {self.name}")
+
+    @property
+    def outputs(self):
+        """Output pins with the level each holds in a state: [(pin, level)]."""
+        return [pin for pin, _ in self.constants] if self.constants else [self.output]
+
+    def output_levels(self, state):
+        if self.constants:
+            return list(self.constants)
+        return [(self.output, state[1])]
 
     def settle(self, levels, output=0):
         """Output after the inputs have been at these levels long enough."""
@@ -37,6 +54,8 @@ class Function:
     # ------------------------------------------------------------------------
     def initial_state(self):
         levels = (0,) * len(self.inputs)
+        if self.constants:
+            return levels, None
         return levels, self.settle(levels)
 
     def states(self):
@@ -122,8 +141,13 @@ class Function:
 
 FUNCTIONS = {
     "inv": Function("inv", ("A",), "Y", False, liberty_function="(!A)"),
+    "buf": Function("buf", ("A",), "X", False, liberty_function="(A)"),
+    "tie": Function("tie", (), "HI", False, constants=(("HI", 1), ("LO", 0))),
     "c2": Function("c2", ("A", "B"), "Q", True,
                    statetable=("A B", "IQ", ("L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N"))),
+    "c2r": Function("c2r", ("A", "B", "RESET_B"), "Q", True,
+                    statetable=("A B RESET_B", "IQ", ("- - L : - : L", "L L H : - : L", "H H H : - : H",
+                                                      "L H H : - : N", "H L H : - : N"))),
 }
 
 

@@ -120,7 +120,7 @@ def write_cell(writer, result, area):
     cell = result["cell"]
     function, _ = function_of(cell)
     slews, loads = result["slews"], result["loads"]
-    if len(slews) != 5 or len(loads) != 5:
+    if not function.constants and (len(slews) != 5 or len(loads) != 5):
         raise CharacteriseError(f"{cell}: tables must be 5 by 5")
 
     writer.open(f'cell ("{cell}")')
@@ -130,6 +130,8 @@ def write_cell(writer, result, area):
         raise CharacteriseError(f"{cell}: no leakage state")
     writer.attribute("cell_leakage_power", number(sum(state["power"] for state in leakage) / len(leakage) * NW))
     for state in leakage:
+        if not state["when"]:
+            continue
         writer.open("leakage_power ()")
         writer.attribute("value", number(state["power"] * NW))
         writer.attribute("when", f'"{state["when"]}"')
@@ -173,6 +175,19 @@ def write_cell(writer, result, area):
                     writer.table(f"{edge}_power", "energy_template_5", slews, hidden[edge], PJ)
             writer.close()
         writer.close()
+
+    # constant outputs of a tie
+    if function.constants:
+        for pin, level in function.constants:
+            writer.open(f'pin ("{pin}")')
+            writer.attribute("direction", '"output"')
+            writer.attribute("function", f'"{level}"')
+            writer.attribute("max_transition", number(MAX_TRANSITION))
+            writer.attribute("related_ground_pin", '"VGND"')
+            writer.attribute("related_power_pin", '"VPWR"')
+            writer.close()
+        writer.close()
+        return
 
     # output
     writer.open(f'pin ("{function.output}")')

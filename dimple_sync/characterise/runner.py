@@ -23,6 +23,7 @@ MIN_LOAD     = 0.5e-15
 LOAD_POINTS  = 5
 SEARCH_STEPS = 4
 TARGET_SLEW  = 1.5e-9
+SETTLE_BASE  = 0.15e-9      # covers the slowest stack at the smallest load (c2r_4 at ss)
 LIMIT_CORNER = "ss"
 TAIL         = 1e-12
 
@@ -130,6 +131,13 @@ class Job:
 
     def run(self):
         self.start()
+        if self.function.constants:
+            # a tie has no input to sweep: leakage and output levels only
+            try:
+                leakage = self.leakage()
+            finally:
+                self.stop()
+            return self.collect([], [], leakage)
         try:
             if self.max_load is None:
                 if self.corner.name != LIMIT_CORNER:
@@ -151,7 +159,7 @@ class Job:
     def tour(self, slew, load, settle=None):
         vdd = self.corner.vdd
         if settle is None:
-            settle = 0.05e-9 + TARGET_SLEW * load / self.max_load
+            settle = SETTLE_BASE + TARGET_SLEW * load / self.max_load
         events, points = decks.schedule(self.function, slew, settle)
         # the run goes on a little past the last window, which rounding must not cut
         stop = float(f"{events[-1][1] + TAIL:.6e}")
@@ -229,22 +237,28 @@ class Job:
     def leakage(self):
         states = self.function.states()
         lines = ["source leakage.sp", "op"]
-        for number in range(len(states)):
+        names = []
+        for number, state in enumerate(states):
             lines.append(f"let leak{number} = {decks.leakage_power(self.function, self.corner, number)}")
-            lines.append(f"let level{number} = v(x{number}.{decks.node(self.function.output)})")
-        lines.append("print " + " ".join(f"leak{n} level{n}" for n in range(len(states))))
+            names.append(f"leak{number}")
+            for pin, _ in self.function.output_levels(state):
+                lines.append(f"let level{number}_{decks.node(pin)} = v(x{number}.{decks.node(pin)})")
+                names.append(f"level{number}_{decks.node(pin)}")
+        lines.append("print " + " ".join(names))
         printed = self.session.command("\n".join(lines))
         values = dict(re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", printed, re.MULTILINE))
         powers = []
-        for number, (_, output) in enumerate(states):
+        for number, state in enumerate(states):
             try:
                 power = float(values[f"leak{number}"])
-                level = float(values[f"level{number}"])
+                levels = [(pin, want, float(values[f"level{number}_{decks.node(pin)}"]))
+                          for pin, want in self.function.output_levels(state)]
             except (KeyError, ValueError):
                 raise CharacteriseError(f"{self.cell}: no leakage figure for state {number}") from None
-            if abs(level - output * self.corner.vdd) > measure.SETTLED * self.corner.vdd:
-                raise CharacteriseError(f"{self.cell}: leakage state {self.function.state_condition(states[number])} "
-                                        f"settled with {self.function.output} at {level:.4g} V")
+            for pin, want, level in levels:
+                if abs(level - want * self.corner.vdd) > measure.SETTLED * self.corner.vdd:
+                    raise CharacteriseError(f"{self.cell}: leakage state {self.function.state_condition(state)} "
+                                            f"settled with {pin} at {level:.4g} V")
             powers.append(power)
         return powers
 

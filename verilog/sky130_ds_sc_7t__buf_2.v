@@ -1,0 +1,15 @@
+// sky130_ds_sc_7t__buf_2: written by python -m dimple_sync verilog from sky130_ds_sc_7t__tt_025C_1v80.lib; edits are lost on the next run.
+`timescale 1ns / 1ps
+
+`celldefine
+module sky130_ds_sc_7t__buf_2 (X, A);
+    output X;
+    input  A;
+
+    buf (X, A);
+
+    specify
+        (A => X) = (0.1191, 0.1324);
+    endspecify
+endmodule
+`endcelldefine
