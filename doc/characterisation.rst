@@ -63,7 +63,7 @@ Part of a window         Length
 =======================  ==================================================
 quiet start              0.3 ns
 input ramp               slew / 0.6
-settling                 5 times (0.05 ns + 1.5 ns x load / largest load)
+settling                 5 times (0.15 ns + 1.5 ns x load / largest load)
 =======================  ==================================================
 
 A job stops with an error that names the cell, corner, edge, state, slew and
@@ -125,7 +125,12 @@ shows a charging current far above the leakage.
 =====================
 
 The inverter is written with ``function : "(!A)"`` and one timing arc from A
-with both edges.
+with both edges, and the buffer likewise with ``function : "(A)"``.
+
+The tie has no input and no arc. Its job is one operating point of the cell
+with ``.nodeset`` on HI at the supply and LO at 0, which checks that each
+output settles within 2 % of its rail and gives the cell's leakage. Its pins
+are written with ``function : "1"`` and ``function : "0"``.
 
 The C-element is written as a ``statetable`` on inputs A and B with the
 internal node IQ, which Q follows through ``internal_node`` and
@@ -139,15 +144,33 @@ is an ``internal_power`` group of Q with the same ``related_pin`` and
 Where a ``when`` admits more than one side state, the delay table is the
 slowest state's at every grid point, and the transition at that point is the
 same state's. The energy table takes the largest value over the states. With
-the conditions above, each arc of ``inv`` and ``c2`` has exactly one side
-state.
+the conditions above, each arc of ``inv``, ``buf``, ``c2`` and ``c2r`` has
+exactly one side state.
+
+The C-element with reset is a ``statetable`` on A, B and RESET_B, in which
+RESET_B at L sets IQ to L whatever A and B are, and the C-element rows apply
+while RESET_B is H. Its arcs from A and B carry RESET_B in their ``when``
+(``B&RESET_B`` and so on). The arcs from RESET_B are one fall of Q under each
+of ``A&B``, ``!A&B`` and ``A&!B`` (the states where Q is 1) and one rise under
+``A&B``, where releasing the reset lets the C-element set Q. They are written
+as combinational arcs under ``when``, as for ``c2``, because the cell has no
+clock to time a recovery or removal against. signoff notes the energy of
+RESET_B as not simulated, because no sequence toggles RESET_B without a
+change of Q in the states it allows.
+
+A tour to an arc's start state may itself switch Q. In ``c2r`` some arcs are
+therefore met more than once in a transient, and each meeting writes the same
+table entry.
 
 7. Verilog models
 =================
 
 verilog/CELL.v holds a functional model of each cell with logic. The
 C-element is the user-defined primitive ``sky130_ds_sc_7t__udp_c2``, which
-holds Q while A and B differ. The ``specify`` delays are read from the tt
+holds Q while A and B differ, and the C-element with reset is
+``sky130_ds_sc_7t__udp_c2r``, which clears Q while RESET_B is 0 and acts as
+``udp_c2`` while it is 1. The buffer is a ``buf`` primitive and the tie two
+continuous assignments with no ``specify``. The ``specify`` delays are read from the tt
 Liberty at an input slew of 50 ps and a load of 5 fF per unit of drive, by
 bilinear interpolation in the tables. The inverter has one path with rise and
 fall delays. The C-element has one conditional path for each arc, with the
@@ -159,8 +182,11 @@ single delay of its one edge.
 The energy bench is benches/energy.sp, a [[bench]] of signoff/library.toml
 that signoff runs at tt and ss on the extracted netlists of the cells and of
 the nearest sky130_fd_sc_hd constructs, all in one transient. The constructs
-are ``sky130_fd_sc_hd__inv_N`` for ``inv_N`` and ``sky130_fd_sc_hd__maj3_N``
-with X fed back to input C for ``c2_N``. Every instance has its own 0 V sense
+are ``sky130_fd_sc_hd__inv_N`` for ``inv_N``, ``sky130_fd_sc_hd__buf_N`` for
+``buf_N``, ``sky130_fd_sc_hd__maj3_N`` with X fed back to input C for
+``c2_N``, and ``sky130_fd_sc_hd__maj3_N`` whose X drives
+``sky130_fd_sc_hd__and2_N`` with RESET_B and whose C takes the and2 output
+for ``c2r_N``. RESET_B is held at 1 in both. Every instance has its own 0 V sense
 sources on its supply (VPWR and VPB together) and on each input, so the
 energies of the instances separate.
 
@@ -177,8 +203,8 @@ Figure                 Definition
                        from 0.5 ns before its rising edge to 0.5 ns before the next input edge
 ``CELL_ratio``         ``CELL_fj`` over the construct's figure
 ``CELL_rise_ps``,      delay at 50 % from the input edge that switches the output (A for the
-``CELL_fall_ps``       inverter, B for the C-element), on separate instances loaded with 5 fF per
-                       unit of drive
+``CELL_fall_ps``       inverter and buffer, B for the C-elements), on separate instances loaded
+                       with 5 fF per unit of drive
 ``CELL_delay_ratio``   the larger of the rise and fall delay ratios to the construct
 =====================  ===========================================================================
 
@@ -188,8 +214,33 @@ because a window that opened on the edge lost 1 % of the charge into a known
 capacitor. The locked rows bind ``CELL_ratio`` at 1.0 and
 ``CELL_delay_ratio`` at 1.2.
 
-9. Tests
-========
+9. Reset, tap and fill benches
+==============================
+
+Three more benches of signoff/library.toml bind rows of the project's own
+configuration at tt and ss.
+
+=============  ==============================================================================
+Bench          Method
+=============  ==============================================================================
+reset          benches/reset.sp holds each ``c2r_N`` with RESET_B at 0 in four copies, one
+               for each state of A and B, with ``gmin`` at 1e-15. Each copy draws VPWR and
+               VPB through its own sense source, and ``c2r_N_reset_pa`` is the largest mean
+               current from 2 ns to 4 ns, at most 50 pA.
+tap            benches/tap.py places ``tap_1`` beside ``inv_1`` from their GDS, extracts the
+               pair with Magic, and solves its operating point with VPWR and VGND driven and
+               every other net held through 1 GOhm to VDD/2. ``vpb_drop_mv`` and
+               ``vnb_rise_mv`` are the distances of the inverter's PMOS and NMOS bodies
+               from their rails, at most 1 mV. A well with no tie reads about VDD/2.
+fill           benches/fill.sp feeds each fill cell through its own sense source, and
+               ``fill_N_pa`` is the current between the rails, at most 1 pA.
+=============  ==============================================================================
+
+The tap and fill benches stand in for the logic and arcs checks of their
+cells, through the ``bench`` key of each cell's [[cell]] entry.
+
+10. Tests
+=========
 
 The measurements are compared with hand calculations and with second
 simulations by the tests listed below.
@@ -206,9 +257,16 @@ test_largest_load_gives_the_target_slew              the slower edge at the larg
                                                      within 1 %, and 5 % more load exceeds it
 test_output_load_adds_c_v_squared                    ``inv_1_fj`` grows by C V^2 within 1 % for 45 fF more load
 test_input_load_adds_c_v_squared                     ``inv_2_fj`` grows by C V^2 within 0.2 % for 50 fF on A
+test_state_00_matches_the_liberty_leakage            ``c2r_1_reset_00_pa`` at tt equals the Liberty leakage of
+                                                     state !A&!B&!RESET_B&!Q over 1.8 V within 5 %
+test_planted_path_against_the_row                    a resistor of 1.8 V over 1.05 and 0.9 times the row adds
+                                                     its current to ``c2r_1_reset_00_pa`` within 2 %
+test_fill_current_is_v_over_r                        a fill netlist with 3.6 TOhm between the rails reads
+                                                     V/R within 1 %
 ===================================================  ==========================================================
 
 signoff's arcs check compares the delay, slew, capacitance, leakage and
 energy of the Liberty files with its own ngspice runs at every corner. The
-energy bench figures are not simulated again by signoff, so the last two tests
-stand for them.
+energy bench figures are not simulated again by signoff, so the two energy
+bench tests stand for them, and the reset and fill tests stand for the figures
+of their benches.

@@ -5,15 +5,15 @@ sky130_ds_sc_7t design review
 This document records the reviews of the plan for sky130_ds_sc_7t and shows
 how each finding is covered. It describes release 1 as delivered so far: the
 template, the generator (netlist reader, recipes, layout and the Magic Tcl for
-GDS and LEF), the cells ``inv_1``, ``inv_2``, ``inv_4``, ``c2_1``, ``c2_2``,
-``c2_4`` (majority form), ``tap_1``, ``fill_1``, ``fill_2``, ``fill_4`` and
-``fill_8``, the characteriser with the Liberty and Verilog views of the cells
-with logic, the energy bench, the sign-off configuration run in CI, and the
-tests.
+GDS and LEF), the cells ``inv``, ``buf``, ``tie``, ``c2`` (majority form) and
+``c2r`` in drives 1, 2 and 4, ``tap_1``, ``fill_1``, ``fill_2``, ``fill_4``
+and ``fill_8``, the characteriser with the Liberty and Verilog views of the
+cells with logic, the energy, reset, tap and fill benches, the planted faults
+of ``c2r`` and ``tie``, the sign-off configuration run in CI, and the tests.
 
-Not built yet: ``c2r``, ``sync2``, ``sync3``, ``mhdfrtp``, ``buf``, ``tie``,
-``c3``, ``c4``, ``or2``, ``drlatch``, the metastability, tap and fill benches,
-the sizing study, the routed block and the planted faults.
+Not built yet: ``sync2``, ``sync3``, ``mhdfrtp``, ``c3``, ``c4``, ``or2``,
+``drlatch``, the metastability bench, the sizing study, the routed block and
+the planted faults of those cells.
 
 
 How findings are kept
@@ -146,17 +146,26 @@ architecture now contains its fix.
      - medium
      - Recipes name device terminals only, never nets. Nets and pin labels
        come from the netlist (the architecture, sections 5 and 10).
-     - Runs now: ``tests/test_fault_build.py`` builds a copy of ``c2_1``
-       with A and B exchanged in its schematic through ``signoff extract``.
-       Not built yet: signoff's faults check, which waits for the first
-       asymmetric cell with a planted fault (``tie`` or ``c2r``).
+     - Runs now: ``tests/test_fault_build.py`` applies each patch of
+       tests/faults (A and B in ``c2_1``, RESET_B and A in ``c2r_1``, HI and
+       LO in ``tie_1``) to a copy, builds it through ``signoff extract``, and
+       checks that only the two labels moved and that the devices are those
+       of the clean cell with the two nets renamed. signoff's faults check
+       plants ``c2r_reset_swap`` and ``tie_swap`` ([[fault]] entries of
+       signoff/library.toml) and counted both caught by the logic check in
+       the run of ``signoff run signoff/library.toml`` on 2026-12-20.
    * - 10
      - ``tie_2`` and ``tie_4`` cannot meet their planned areas, because of
        two gate nets per column.
      - medium
      - A tie of drive N is bounded by the area of N ``conb_1`` cells, whose
        loads it ties (the architecture, section 3).
-     - The area rows. Not built yet: ``tie``.
+     - Runs now: ``python -m dimple_sync area`` (stage ``area`` of ``make
+       check``) and ``tests/test_area.py`` hold the LEF sizes of ``tie_1``,
+       ``tie_2`` and ``tie_4`` (3, 6 and 12 sites, 3.2844, 6.5688 and
+       13.1376 um2) to the rows of 3.7536, 7.5072 and 15.0144 um2. Each
+       unit of three sites cuts both gates in the channel, which the datasheet
+       describes in section 3.4.
    * - 11
      - At ss, a ``sync2`` whose loop uses ``pfet_01v8_hvt`` reaches only
        thousands of years MTBF, and choosing one PMOS flavour per cell for

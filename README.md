@@ -32,19 +32,22 @@ The build uses xschem, Magic, netgen, ngspice and KLayout, the SKY130 PDK in
 `.ci/run` installs into `.venv` from pyproject.toml. Sign-off needs `signoff`,
 the project's sign-off command. Its last line is the verdict, and only
 `SIGNOFF PASS` signs the library off. `SIGNOFF OPEN` means that every failing
-item stands in signoff/pending with its reason.
+item stands in signoff/pending with its reason. The area check of `make check`
+(`python -m dimple_sync area`) fails on any area row that the LEF misses,
+unless signoff/pending lists that row with a reason that does not start with
+`tool:`.
 
 ## Layout of the repository
 
 | Folder or file          | Contents                                                      |
 |-------------------------|---------------------------------------------------------------|
-| `dimple_sync/`          | the generator: template, rules, netlist reader, recipes, layout, Magic scripts, area check, characteriser, Verilog writer |
+| `dimple_sync/`          | the generator: template, rules, netlist reader, recipes, layout (with the buffer and tie placement), Magic scripts, area check, characteriser, Verilog writer |
 | `schematics/`           | one xschem schematic for each cell and drive                  |
 | `symbols/`              | xschem symbols of the cell functions                          |
 | `lef/`                  | committed LEF of every cell and the site `unitds`             |
 | `lib/`                  | committed Liberty at tt and ss                                |
 | `verilog/`              | committed Verilog model of every cell with logic              |
-| `benches/`              | ngspice benches that signoff runs (energy)                    |
+| `benches/`              | benches that signoff runs (energy, reset, tap, fill)          |
 | `signoff/`              | sign-off configuration, locked limits and the pending list    |
 | `tests/`                | pytest; `cases/` inputs, `fixtures/` files from elsewhere, `faults/` planted-bug patches |
 | `tools/`                | schematic writer and the stage timer of `make check`          |
