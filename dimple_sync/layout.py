@@ -183,6 +183,7 @@ def draw(cell_name, recipe, netlist):
     if recipe.kind in ("tap", "fill"):
         return _draw_plain(cell_name, recipe, netlist)
     if recipe.kind in ("buf", "tie"):
+        # imported here because compact builds on this module
         from . import compact
         drawer = compact.draw_buf if recipe.kind == "buf" else compact.draw_tie
         return drawer(cell_name, recipe.drive, netlist)

@@ -117,8 +117,8 @@ def _output_stage(drive):
 # A2 and A share a poly bar over the middle ground column, which holds the A
 # pin. B enters in the widened j gap and reaches B2 in met1. The output stage
 # sits in its own island so that the feedback gate meets Q in the channel.
-def c2(drive):
-    slots = [
+def _majority_network(stand_off=0):
+    return [
         Contact(n=("MNB2.s",), p=("MPB2.s",), poly="MNB2"),
         Gate("MNB2", "MPB2"),
         Contact(n=("MNB2.d", "MNA2.d"), p=("MPB2.d", "MPA2.d")),
@@ -127,28 +127,36 @@ def c2(drive):
         Gate("MNA", "MPA"),
         Gap(n=("MNA.d", "MNB.s"), p=("MPA.d", "MPB.s"), poly="MNB", pin=True),
         Gate("MNB", "MPB"),
-        Contact(n=("MNB.d", "MNQ.d"), p=("MPB.d", "MPQ.d")),
+        Contact(n=("MNB.d", "MNQ.d"), p=("MPB.d", "MPQ.d"), space=stand_off),
         Gate("MNQ", "MPQ"),
         Contact(n=("MNQ.s",), p=("MPQ.s",), poly="MNQ"),
-        Break(),
     ]
 
-    slots += _output_stage(drive)
 
-    bars = [("MNA2", "MNA")]
-    bars += [(f"MNI{finger}", f"MNI{finger + 1}") for finger in range(0, drive - 1, 2)]
+def _c_element_bars(drive):
+    return [("MNA2", "MNA")] + [(f"MNI{finger}", f"MNI{finger + 1}") for finger in range(0, drive - 1, 2)]
 
+
+def _output_gates(drive):
+    return tuple(f"MNI{finger}.g" for finger in range(0, drive, 2))
+
+
+def _outputs(drive):
+    return ("MNI0.d",) + tuple(f"MNI{finger}.d" for finger in range(1, drive, 2))
+
+
+def c2(drive):
+    slots = _majority_network() + [Break()] + _output_stage(drive)
     channel = [("MNQ.g", "MNI0.d")]
     metal = [
         Metal(1, ("MNA2.d", "MNQ.s")),
         Metal(5, ("MPA2.d", "MPQ.s")),
         Metal(4, ("MNB2.g", "MNB.g")),
-        Metal(2, ("MNB.d",) + tuple(f"MNI{finger}.g" for finger in range(0, drive, 2))),
+        Metal(2, ("MNB.d",) + _output_gates(drive)),
     ]
     if drive > 1:
-        outputs = ("MNI0.d",) + tuple(f"MNI{finger}.d" for finger in range(1, drive, 2))
-        metal.append(Metal(3, outputs))
-    return Recipe("c2", slots, bars=bars, channel=channel, metal=metal)
+        metal.append(Metal(3, _outputs(drive)))
+    return Recipe("c2", slots, bars=_c_element_bars(drive), channel=channel, metal=metal)
 
 
 # ----------------------------------------------------------------------------
@@ -160,40 +168,22 @@ def c2(drive):
 #   ... [B] zn [Q] k | zn [R] zb (RESET_B) | Q [I] VGND ...
 # c4 stands off the B gap so that the zn met1 clears a via on the B pin.
 def c2r(drive):
-    slots = [
-        Contact(n=("MNB2.s",), p=("MPB2.s",), poly="MNB2"),
-        Gate("MNB2", "MPB2"),
-        Contact(n=("MNB2.d", "MNA2.d"), p=("MPB2.d", "MPA2.d")),
-        Gate("MNA2", "MPA2"),
-        Contact(n=("MNA2.s", "MNA.s"), p=("MPA2.s", "MPA.s"), poly="MNA", pin=True),
-        Gate("MNA", "MPA"),
-        Gap(n=("MNA.d", "MNB.s"), p=("MPA.d", "MPB.s"), poly="MNB", pin=True),
-        Gate("MNB", "MPB"),
-        Contact(n=("MNB.d", "MNQ.d"), p=("MPB.d", "MPQ.d"), space=60),
-        Gate("MNQ", "MPQ"),
-        Contact(n=("MNQ.s",), p=("MPQ.s",), poly="MNQ"),
-        Break(),
+    reset = [
         Contact(n=("MNR.s",), p=("MPR.s",)),
         Gate("MNR", "MPR"),
         Contact(n=("MNR.d",), p=("MPR.d",)),
         Pad(poly="MNR", pin=True),
-        Break(),
     ]
-    slots += _output_stage(drive)
-
-    bars = [("MNA2", "MNA")]
-    bars += [(f"MNI{finger}", f"MNI{finger + 1}") for finger in range(0, drive - 1, 2)]
-
-    outputs = ("MNI0.d",) + tuple(f"MNI{finger}.d" for finger in range(1, drive, 2))
+    slots = _majority_network(stand_off=60) + [Break()] + reset + [Break()] + _output_stage(drive)
     metal = [
         Metal(1, ("MNA2.d", "MNQ.s")),
         Metal(5, ("MPA2.d", "MPQ.s")),
         Metal(3, ("MNB2.g", "MNB.g")),
         Metal(2, ("MNB.d", "MNR.s")),
-        Metal(4, ("MPB.d", "MPR.d") + tuple(f"MNI{finger}.g" for finger in range(0, drive, 2))),
-        Metal(3, ("MNQ.g",) + outputs),
+        Metal(4, ("MPB.d", "MPR.d") + _output_gates(drive)),
+        Metal(3, ("MNQ.g",) + _outputs(drive)),
     ]
-    return Recipe("c2r", slots, bars=bars, metal=metal)
+    return Recipe("c2r", slots, bars=_c_element_bars(drive), metal=metal)
 
 
 # ----------------------------------------------------------------------------
