@@ -9,10 +9,13 @@ JOBS    ?= $(shell nproc)
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 MAG     := $(CELLS:%=build/mag/%.mag)
 SITE    := build/lef/$(PREFIX).site.lef
+FLOW    := build/block/flow
+RESULTS := $(FLOW)/results/sky130ds/bridge/base
+BLOCK_CORES ?= $(shell echo $$(( ($(JOBS) + 1) / 2 )))
 
-.PHONY: all netlists layouts views lef extract models lib test signoff check clean
+.PHONY: all netlists layouts views lef extract models lib platform block block-report test signoff check clean
 
-all: models
+all: models block
 
 # ----------------------------------------------------------------------------
 # Netlists, layouts, GDS and LEF
@@ -65,18 +68,48 @@ lib: models
 	cp build/verilog/*.v verilog/
 
 # ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+# The platform takes the committed Liberty, so the block can run beside the
+# characterisation; signoff's rebuilt check holds lib/ to the fresh build.
+platform: build/platform/config.mk
+
+build/platform/config.mk: build/views.stamp $(SITE) block/platform/* lib/*.lib dimple_sync/block.py
+	$(PYTHON) -m dimple_sync platform
+
+block: build/block/6_final.odb
+
+build/block/6_final.odb: build/platform/config.mk block/*.v block/*.sdc block/*.tcl block/config.mk
+	$(PYTHON) -m dimple_sync block-cells block/bridge.v
+	rm -rf $(FLOW)
+	mkdir -p $(FLOW)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		WORK_HOME=$(CURDIR)/$(FLOW) NUM_CORES=$(BLOCK_CORES) > $(FLOW)/flow.log 2>&1 \
+		|| { tail -40 $(FLOW)/flow.log; exit 1; }
+	cp $(RESULTS)/6_final.odb $(RESULTS)/6_final.gds build/block/
+	$(PYTHON) -m dimple_sync block-cells block/bridge.v --odb $@
+
+# doc/block.rst, written on request and committed
+block-report: block models
+	$(PYTHON) -m dimple_sync block-report --made-by "$(MADE_BY)"
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: models
+test: models block
 	$(PYTHON) -m pytest -q
 
-signoff: models
+signoff: models block
 	signoff run signoff/library.toml
 
 check:
 	tools/stage.sh views $(MAKE) views
 	tools/stage.sh extraction $(MAKE) extract
-	tools/stage.sh characterisation $(MAKE) models
+	tools/stage.sh platform $(MAKE) platform
+	tools/stage.sh characterisation $(MAKE) models & models=$$!; \
+	tools/stage.sh block $(MAKE) block & block=$$!; \
+	wait $$models; models_status=$$?; wait $$block; block_status=$$?; \
+	test $$models_status -eq 0 && test $$block_status -eq 0
 	tools/stage.sh tests $(PYTHON) -m pytest -q
 	tools/stage.sh area $(PYTHON) -m dimple_sync area
 	tools/stage.sh signoff signoff run signoff/library.toml

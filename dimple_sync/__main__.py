@@ -2,12 +2,13 @@
 # __main__.py: command line of the generator
 # ============================================================================
 import argparse
+import glob
 import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import area, layout, magic, recipes, verilog
+from . import area, block, layout, magic, recipes, verilog
 from .cells import CELLS, LOGIC_CELLS
 from .characterise import CharacteriseError
 from .characterise import liberty, runner
@@ -99,6 +100,58 @@ def command_verilog(args):
         raise SystemExit(f"error: {error}")
 
 
+def command_platform(args):
+    try:
+        block.assemble_platform(args.out, args.flow_home, args.own, args.lef, args.lib, args.gds, args.cells or CELLS)
+    except (block.BlockError, OSError) as error:
+        raise SystemExit(f"error: {error}")
+    print(f"wrote {args.out}")
+
+
+def command_block_cells(args):
+    try:
+        counts = block.check_netlist(args.netlist, CELLS)
+        if args.odb:
+            problems = block.compare_counts(counts, block.odb_cells(args.odb))
+            if problems:
+                raise block.BlockError("routed block differs from the netlist:\n  " + "\n  ".join(problems))
+    except block.BlockError as error:
+        raise SystemExit(f"error: {error}")
+    for cell, count in sorted(counts.items()):
+        print(f"{cell:32s} {count:4d}")
+
+
+def command_block_report(args):
+    results = os.path.join(args.flow, "results", block.PLATFORM, "bridge", "base")
+    logs = os.path.join(args.flow, "logs", block.PLATFORM, "bridge", "base")
+    try:
+        netlist = block.check_netlist(args.netlist, CELLS)
+        routed = block.odb_cells(args.odb)
+        problems = block.compare_counts(netlist, routed)
+        metrics = block.flow_metrics(logs)
+        own_area = block.cell_area(routed, args.lef)
+        if abs(own_area - metrics["cells_um2"]) > 0.01:
+            problems.append(f"cell area {metrics['cells_um2']:.2f} um2 from the flow, {own_area:.2f} from the LEF sizes")
+        wire = block.def_wire_length(os.path.join(results, "6_final.def"))
+        if abs(wire - metrics["wire_um"]) > 1 + 0.01 * wire:
+            problems.append(f"wire length {metrics['wire_um']:.0f} um from the router, {wire:.1f} from the DEF")
+        paths = {}
+        for corner in ("tt", "ss"):
+            liberty_path = glob.glob(os.path.join(args.lib, f"{LIBRARY}__{corner}_*.lib"))
+            if len(liberty_path) != 1:
+                raise block.BlockError(f"{args.lib}: not one {corner} Liberty")
+            text = block.run_sta(args.odb, os.path.join(results, "6_final.spef"), args.sdc, liberty_path[0])
+            paths[corner] = block.parse_path(text)
+            with open(liberty_path[0]) as handle:
+                problems += [f"{corner}: {problem}" for problem in block.check_stages(paths[corner]["stages"], handle.read())]
+        if problems:
+            raise block.BlockError("\n  ".join(["block report refused:"] + problems))
+        block.write_report(args.out, args.made_by, metrics, netlist, routed, paths, block.sdc_budget(args.sdc))
+    except block.BlockError as error:
+        raise SystemExit(f"error: {error}")
+    print(f"wrote {args.out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dimple_sync")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -149,6 +202,32 @@ def main(argv=None):
     models.add_argument("--liberty", default=f"build/lib/{LIBRARY}__tt_025C_1v80.lib")
     models.add_argument("--out", default="build/verilog")
     models.set_defaults(run=command_verilog)
+
+    platform = commands.add_parser("platform", help="flow platform of the library in build/platform")
+    platform.add_argument("cells", nargs="*")
+    platform.add_argument("--out", default="build/platform")
+    platform.add_argument("--flow-home", default=os.environ.get("FLOW_HOME", ""))
+    platform.add_argument("--own", default="block/platform")
+    platform.add_argument("--lef", default="build/lef")
+    platform.add_argument("--lib", default="lib")
+    platform.add_argument("--gds", default="build/gds")
+    platform.set_defaults(run=command_platform)
+
+    cells = commands.add_parser("block-cells", help="cells of a block netlist, against the routed block")
+    cells.add_argument("netlist")
+    cells.add_argument("--odb", help="routed database whose cell counts must equal the netlist's")
+    cells.set_defaults(run=command_block_cells)
+
+    report = commands.add_parser("block-report", help="figures and worst paths of the routed block")
+    report.add_argument("--netlist", default="block/bridge.v")
+    report.add_argument("--sdc", default="block/bridge.sdc")
+    report.add_argument("--odb", default="build/block/6_final.odb")
+    report.add_argument("--flow", default="build/block/flow")
+    report.add_argument("--lib", default="build/lib")
+    report.add_argument("--lef", default="build/lef/{cell}.lef")
+    report.add_argument("--out", default="doc/block.rst")
+    report.add_argument("--made-by", required=True, help="the run that made the figures, as the report names it")
+    report.set_defaults(run=command_block_report)
 
     args = parser.parse_args(argv)
     args.run(args)

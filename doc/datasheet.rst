@@ -379,3 +379,48 @@ Metastability bench          T_w is taken from the sampling edge to the first st
 Sizing                       Least energy is chosen only among sizings that meet a delay bound
                              against the nearest kit cell at every corner.
 ===========================  ================================================================
+
+6. Routed block
+===============
+
+The block ``bridge`` (block/bridge.v) shows the library in a routed design.
+Three request channels are joined by a tree of ``c2`` cells into a
+three-stage Muller pipeline of ``c2r`` cells with ``inv`` on the
+acknowledges. The pipeline output is forked through ``buf`` cells to two
+sinks, whose acknowledges are joined by a ``c2``. A ``c2r`` with one input
+tied high records the first token, and two ties drive a constant revision
+code. Every drive of every row cell is used at least once. The synchroniser
+side towards the clocked domain is added with ``sync2``.
+
+``make block`` assembles an OpenROAD-flow-scripts platform in build/platform
+(``make platform``) and runs the flow on it. The platform takes the
+technology LEF, the tracks, the RC values and the KLayout technology of the
+stock sky130hd platform, and this library's LEF, committed Liberty, GDS and
+site. The settings that differ from the stock platform are given in the
+table below.
+
+=============================  ==================================================
+Setting                        Value
+=============================  ==================================================
+Site                           ``unitds``
+Tap cell                       ``tap_1``, at most 14 um apart (``tapcell -distance 14``)
+Fill cells                     ``fill_8``, ``fill_4``, ``fill_2``, ``fill_1``
+Tie cells                      ``tie_1`` (HI and LO)
+met1 followpins                0.48 um, on the cell rails
+Kept instances                 every instance dont_touch before floorplanning
+Port buffers                   none (DONT_BUFFER_PORTS = 1)
+Incremental repair             skipped (SKIP_INCREMENTAL_REPAIR = 1)
+Constraints                    block/bridge.sdc: 3.0 ns from every input to every output
+Seed                           OR_SEED = 42
+=============================  ==================================================
+
+dont_touch keeps the flow from removing, resizing or adding buffers, but
+OpenROAD's ``global_connect`` also skips the supply pins of such instances.
+block/dont_touch.tcl therefore joins the supplies before it marks the
+instances. ``make block`` refuses a netlist that names a cell missing from
+the library before the flow starts, and it compares the count of each cell in
+the routed database with the netlist afterwards. signoff's routed check then
+judges the block in DRC and LVS.
+
+The figures of the block (areas, cell counts, wire length and the worst path
+at tt and ss) are in doc/block.rst, which ``make block-report`` writes.

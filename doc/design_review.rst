@@ -9,11 +9,12 @@ GDS and LEF), the cells ``inv``, ``buf``, ``tie``, ``c2`` (majority form) and
 ``c2r`` in drives 1, 2 and 4, ``tap_1``, ``fill_1``, ``fill_2``, ``fill_4``
 and ``fill_8``, the characteriser with the Liberty and Verilog views of the
 cells with logic, the energy, reset, tap and fill benches, the planted faults
-of ``c2r`` and ``tie``, the sign-off configuration run in CI, and the tests.
+of ``c2r`` and ``tie``, the routed block ``bridge``, the sign-off
+configuration run in CI, and the tests.
 
 Not built yet: ``sync2``, ``sync3``, ``mhdfrtp``, ``c3``, ``c4``, ``or2``,
-``drlatch``, the metastability bench, the sizing study, the routed block and
-the planted faults of those cells.
+``drlatch``, the metastability bench, the sizing study, the synchroniser side
+of the routed block and the planted faults of those cells.
 
 
 How findings are kept
@@ -128,9 +129,13 @@ architecture now contains its fix.
      - Every block instance is set dont_touch before floorplanning, port
        buffering is off and incremental repair is skipped (the architecture,
        section 9).
-     - Not built yet: the routed block. It will carry a test that counts each
-       cell in the final database against the block's netlist, and signoff's
-       routed check.
+     - Runs now: ``tests/test_block.py`` counts each cell in
+       build/block/6_final.odb against block/bridge.v
+       (``test_routed_block_holds_each_cell_as_often_as_the_netlist``), and
+       ``make block`` stops when they differ. signoff's routed check runs in
+       CI on the same database. dont_touch also makes the flow skip the
+       supply pins of the kept instances in ``global_connect``, so
+       block/dont_touch.tcl joins the supplies first (datasheet, section 6).
    * - 8
      - The planned operating-point check of tau cannot run inside a signoff
        bench, and it is 41 % off for an unbalanced latch.

@@ -1,0 +1,35 @@
+# ============================================================================
+# config.mk: flow settings of the block bridge
+# ============================================================================
+BLOCK_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+
+export DESIGN_NAME     = bridge
+export DESIGN_NICKNAME = bridge
+export PLATFORM        = sky130ds
+export PLATFORM_DIR    = $(abspath $(BLOCK_DIR)/../build/platform)
+
+# ----------------------------------------------------------------------------
+# Netlist and constraints
+# ----------------------------------------------------------------------------
+# The netlist is structural, so synthesis is not run.
+export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/bridge.v
+export SDC_FILE            = $(BLOCK_DIR)/bridge.sdc
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+export CORE_UTILIZATION  = 15
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.50
+
+# The stock flow unbuffers, resizes and buffers ports, which would change
+# the cells of the netlist. Every instance is kept as written.
+export PRE_FLOORPLAN_TCL       = $(BLOCK_DIR)/dont_touch.tcl
+export DONT_BUFFER_PORTS       = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# ----------------------------------------------------------------------------
+# Repeatable runs
+# ----------------------------------------------------------------------------
+export OR_SEED = 42

@@ -1,0 +1,8 @@
+# ============================================================================
+# dont_touch.tcl: keeps every instance of the netlist before floorplanning
+# ============================================================================
+# global_connect skips instances marked dont_touch, so the supplies are
+# joined first.
+source $::env(PLATFORM_DIR)/global_connect.tcl
+set_dont_touch [get_cells *]
+puts "dont_touch set on [llength [get_cells *]] instances"

@@ -1,0 +1,447 @@
+# ============================================================================
+# block.py: flow platform, netlist and cell counts of the routed block
+# ============================================================================
+import collections
+import glob
+import os
+import re
+import shutil
+import subprocess
+
+from .template import LIBRARY
+
+STOCK_PLATFORM = "sky130hd"
+PLATFORM       = "sky130ds"
+PHYSICAL       = ("tap", "fill")
+
+# files taken unchanged from the stock platform
+STOCK_FILES = {
+    "lef/sky130_fd_sc_hd.tlef": "lef/sky130_fd_sc_hd.tlef",
+    "make_tracks.tcl":          "make_tracks.tcl",
+    "setRC.tcl":                "setRC.tcl",
+    "fastroute.tcl":            "fastroute.tcl",
+    "rcx_patterns.rules":       "rcx_patterns.rules",
+    "fill.json":                "fill.json",
+    "sky130hd.lyp":             "sky130hd.lyp",
+    f"{STOCK_PLATFORM}.lyt":    f"{PLATFORM}.lyt",
+}
+
+OWN_FILES = ("config.mk", "global_connect.tcl", "pdn.tcl", "tapcell.tcl")
+
+
+class BlockError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Platform
+# ----------------------------------------------------------------------------
+def merged_lef(site_lef, cell_lefs):
+    """One LEF of the site and every macro, as the flow reads a library."""
+    site = _lef_body(site_lef, "SITE")
+    macros = [_lef_body(path, "MACRO") for path in cell_lefs]
+    lines = ["# Written by dimple_sync (python -m dimple_sync platform).",
+             "VERSION 5.7 ;", "NOWIREEXTENSIONATPIN ON ;", 'DIVIDERCHAR "/" ;',
+             'BUSBITCHARS "[]" ;', "", site, ""]
+    for macro in macros:
+        lines += [macro, ""]
+    lines.append("END LIBRARY")
+    return "\n".join(lines) + "\n"
+
+
+def _lef_body(path, keyword):
+    with open(path) as handle:
+        text = handle.read()
+    match = re.search(rf"^\s*{keyword} (\S+).*?^\s*END \1\s*$", text, re.M | re.S)
+    if not match:
+        raise BlockError(f"{path}: no {keyword} found")
+    return match.group(0).strip("\n")
+
+
+def assemble_platform(out, flow_home, own_dir, lef_dir, lib_dir, gds_dir, cells):
+    stock = os.path.join(flow_home, "platforms", STOCK_PLATFORM)
+    if not os.path.isdir(stock):
+        raise BlockError(f"{stock}: no stock platform")
+    if os.path.isdir(out):
+        shutil.rmtree(out)
+    for folder in ("lef", "lib", "gds"):
+        os.makedirs(os.path.join(out, folder))
+
+    # stock technology
+    for source, target in STOCK_FILES.items():
+        path = os.path.join(stock, source)
+        if not os.path.isfile(path):
+            raise BlockError(f"{path}: missing from the stock platform")
+        shutil.copyfile(path, os.path.join(out, target))
+
+    # own settings
+    for name in OWN_FILES:
+        shutil.copyfile(os.path.join(own_dir, name), os.path.join(out, name))
+
+    # library views
+    site_lef = os.path.join(lef_dir, f"{LIBRARY}.site.lef")
+    cell_lefs = [os.path.join(lef_dir, f"{cell}.lef") for cell in cells]
+    with open(os.path.join(out, "lef", f"{LIBRARY}.lef"), "w") as handle:
+        handle.write(merged_lef(site_lef, cell_lefs))
+    libs = sorted(glob.glob(os.path.join(lib_dir, f"{LIBRARY}__*.lib")))
+    if not libs:
+        raise BlockError(f"{lib_dir}: no Liberty of {LIBRARY}")
+    for path in libs:
+        shutil.copy(path, os.path.join(out, "lib"))
+    for cell in cells:
+        path = os.path.join(gds_dir, f"{cell}.gds")
+        if not os.path.isfile(path):
+            raise BlockError(f"{path}: no GDS")
+        shutil.copy(path, os.path.join(out, "gds"))
+
+
+# ----------------------------------------------------------------------------
+# Structural netlist
+# ----------------------------------------------------------------------------
+_INSTANCE = re.compile(r"^(\w+)\s+(\w+)\s*\((.*)\)$", re.S)
+_DECLARATION = re.compile(r"^(input|output|inout|wire)\b")
+
+
+def netlist_cells(path):
+    """Count each cell of a structural Verilog module; any other statement fails."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BlockError(f"{path}: {error}")
+    text = re.sub(r"//[^\n]*", "", text)
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    module = re.search(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, re.S)
+    if not module:
+        raise BlockError(f"{path}: no module")
+    counts = collections.Counter()
+    for statement in module.group(3).split(";"):
+        statement = " ".join(statement.split())
+        if not statement or _DECLARATION.match(statement):
+            continue
+        match = _INSTANCE.match(statement)
+        if not match:
+            raise BlockError(f"{path}: not a cell instance: {statement[:60]}")
+        counts[match.group(1)] += 1
+    if not counts:
+        raise BlockError(f"{path}: no cell instance")
+    return counts
+
+
+def unknown_cells(counts, library):
+    return sorted(set(counts) - set(library))
+
+
+def check_netlist(path, library):
+    counts = netlist_cells(path)
+    missing = unknown_cells(counts, library)
+    if missing:
+        raise BlockError(f"{path}: cells not in the library: {', '.join(missing)}")
+    return counts
+
+
+# ----------------------------------------------------------------------------
+# Routed database
+# ----------------------------------------------------------------------------
+_ODB_SCRIPT = """
+read_db {odb}
+foreach inst [[ord::get_db_block] getInsts] {{
+    puts "master [[$inst getMaster] getName]"
+}}
+puts "end of instances"
+"""
+
+
+def odb_cells(odb, openroad="openroad", timeout=120):
+    """Count each master placed in an OpenROAD database."""
+    if not os.path.isfile(odb):
+        raise BlockError(f"{odb}: no database")
+    script = _ODB_SCRIPT.format(odb=os.path.abspath(odb))
+    try:
+        result = subprocess.run([openroad, "-no_init", "-no_splash", "-exit"],
+                                input=script, capture_output=True, text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BlockError(f"openroad did not read {odb}: {error}")
+    return parse_masters(result.stdout, odb, result.returncode)
+
+
+def parse_masters(text, odb="database", returncode=0):
+    if returncode != 0 or "end of instances" not in text:
+        raise BlockError(f"openroad did not finish reading {odb}")
+    counts = collections.Counter()
+    for line in text.splitlines():
+        if line.startswith("master "):
+            counts[line.split()[1]] += 1
+    if not counts:
+        raise BlockError(f"{odb}: no instance")
+    return counts
+
+
+def is_physical(cell):
+    function = cell.rsplit("__", 1)[-1].rsplit("_", 1)[0]
+    return function in PHYSICAL
+
+
+def compare_counts(netlist, routed):
+    """Differences between the netlist's cells and the routed block's.
+
+    The flow adds taps and fills, so only those may appear in the routed
+    block alone. Every other cell must have the netlist's count exactly."""
+    problems = []
+    for cell in sorted(set(netlist) | set(routed)):
+        written, placed = netlist.get(cell, 0), routed.get(cell, 0)
+        if written == placed:
+            continue
+        if written == 0 and is_physical(cell):
+            continue
+        problems.append(f"{cell}: {written} in the netlist, {placed} in the routed block")
+    return problems
+
+
+# ----------------------------------------------------------------------------
+# Worst path
+# ----------------------------------------------------------------------------
+_STA_SCRIPT = """
+read_liberty {liberty}
+read_db {odb}
+read_sdc {sdc}
+read_spef {spef}
+report_checks -path_delay max -fields {{slew cap input_pins}} -digits 4
+puts "end of report"
+"""
+
+# one line of report_checks: cap, slew, delay, time, edge, pin, (cell)
+_PATH_LINE = re.compile(r"^\s*(?:(?P<cap>\d+\.\d+)\s+)?(?P<slew>\d+\.\d+)\s+(?P<delay>-?\d+\.\d+)\s+"
+                        r"(?P<time>-?\d+\.\d+)\s+(?P<edge>[v^])\s+(?P<pin>\S+)\s+\((?P<cell>[^)]+)\)\s*$")
+_SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)", re.M)
+
+
+def run_sta(odb, spef, sdc, liberty, openroad="openroad", timeout=300):
+    for path in (odb, spef, sdc, liberty):
+        if not os.path.isfile(path):
+            raise BlockError(f"{path}: missing")
+    script = _STA_SCRIPT.format(**{name: os.path.abspath(path) for name, path in
+                                   (("liberty", liberty), ("odb", odb), ("sdc", sdc), ("spef", spef))})
+    try:
+        result = subprocess.run([openroad, "-no_init", "-no_splash", "-exit"],
+                                input=script, capture_output=True, text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BlockError(f"openroad did not time {odb}: {error}")
+    if result.returncode != 0 or "end of report" not in result.stdout:
+        raise BlockError(f"openroad did not finish timing {odb}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return result.stdout
+
+
+def parse_path(text):
+    """Stages, arrival and slack of the first path of report_checks."""
+    start = re.search(r"^Startpoint: (\S+)", text, re.M)
+    end = re.search(r"^Endpoint: (\S+)", text, re.M)
+    arrival = re.search(r"^\s*(-?\d+\.\d+)\s+data arrival time", text, re.M)
+    slack = _SLACK.search(text)
+    if not (start and end and arrival and slack):
+        raise BlockError("timing report has no complete path")
+    pins = []
+    for line in text[start.end():arrival.start()].splitlines():
+        match = _PATH_LINE.match(line)
+        if match:
+            pins.append(match.groupdict())
+    stages = []
+    for before, after in zip(pins, pins[1:]):
+        if "/" not in after["pin"] or before["pin"].split("/")[0] != after["pin"].split("/")[0]:
+            continue
+        if after["cap"] is None:
+            raise BlockError(f"timing report gives no load on {after['pin']}")
+        stages.append({
+            "instance": after["pin"].split("/")[0],
+            "cell":     after["cell"],
+            "input":    before["pin"].split("/")[1],
+            "output":   after["pin"].split("/")[1],
+            "edge":     "rise" if after["edge"] == "^" else "fall",
+            "slew_in":  float(before["slew"]),
+            "load":     float(after["cap"]),
+            "delay":    float(after["delay"]),
+        })
+    if not stages:
+        raise BlockError("timing report path passes through no cell")
+    return {"start": start.group(1), "end": end.group(1), "arrival": float(arrival.group(1)),
+            "slack": float(slack.group(1)), "stages": stages}
+
+
+def liberty_delay(liberty_text, cell, input_pin, edge, slew, load):
+    """Largest table delay of one arc, over its conditions, in the Liberty units (ns, pF)."""
+    from .verilog import VerilogError, cell_arcs, lookup
+    try:
+        arcs = [tables for pin, _, tables in cell_arcs(liberty_text, cell) if pin == input_pin]
+    except VerilogError as error:
+        raise BlockError(str(error))
+    delays = [lookup(tables[edge], slew, load) for tables in arcs if edge in tables]
+    if not delays:
+        raise BlockError(f"{cell}: no {edge} arc from {input_pin}")
+    return max(delays)
+
+
+def check_stages(stages, liberty_text, tolerance=0.02):
+    """Each stage's delay against a lookup of its lumped load in the Liberty tables.
+
+    The timer uses the routed RC network, so the two differ by the wire's
+    shielding only; a wrong table, edge or unit lands far outside."""
+    problems = []
+    for stage in stages:
+        table = liberty_delay(liberty_text, stage["cell"], stage["input"], stage["edge"],
+                              stage["slew_in"], stage["load"])
+        stage["table"] = table
+        if abs(stage["delay"] - table) > tolerance * table:
+            problems.append(f"{stage['instance']}: timer {stage['delay']:.4f} ns, "
+                            f"table {table:.4f} ns")
+    return problems
+
+
+# ----------------------------------------------------------------------------
+# Flow metrics
+# ----------------------------------------------------------------------------
+METRICS = {
+    "die_um2":       ("6_report.json", "finish__design__die__area"),
+    "core_um2":      ("6_report.json", "finish__design__core__area"),
+    "cells_um2":     ("6_report.json", "finish__design__instance__area__stdcell"),
+    "utilisation":   ("6_report.json", "finish__design__instance__utilization__stdcell"),
+    "wire_um":       ("5_2_route.json", "detailedroute__route__wirelength"),
+    "route_errors":  ("5_2_route.json", "detailedroute__route__drc_errors"),
+}
+
+
+def flow_metrics(log_dir):
+    import json
+    figures = {}
+    for name, (filename, key) in METRICS.items():
+        path = os.path.join(log_dir, filename)
+        try:
+            with open(path) as handle:
+                figures[name] = float(json.load(handle)[key])
+        except (OSError, ValueError, KeyError) as error:
+            raise BlockError(f"{path}: no {key} ({error})")
+    return figures
+
+
+def cell_area(counts, lef_pattern):
+    """Placed area of the cells, from the LEF sizes, as a hand check of the flow's."""
+    from .area import AreaError, lef_area
+    total = 0.0
+    for cell, count in counts.items():
+        if cell.rsplit("__", 1)[-1].startswith("fill"):
+            continue
+        try:
+            total += count * lef_area(lef_pattern.format(cell=cell), cell)
+        except AreaError as error:
+            raise BlockError(str(error))
+    return total
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+def _table(header, rows):
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda row: "  ".join(str(value).ljust(width) for value, width in zip(row, widths)).rstrip()
+    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
+
+
+def write_report(path, run, metrics, netlist, routed, paths, budget_ns):
+    """The block's figures as a reStructuredText page."""
+    placed = sum(count for cell, count in routed.items() if not is_physical(cell))
+    figures = [
+        ("Die area", f"{metrics['die_um2']:.1f} um2"),
+        ("Core area", f"{metrics['core_um2']:.1f} um2"),
+        ("Cell area, taps included", f"{metrics['cells_um2']:.2f} um2"),
+        ("Utilisation", f"{100 * metrics['utilisation']:.1f} %"),
+        ("Logic instances", f"{placed}"),
+        ("Taps and fills", f"{sum(routed.values()) - placed}"),
+        ("Wire length", f"{metrics['wire_um']:.0f} um"),
+        ("Router violations at the end", f"{metrics['route_errors']:.0f}"),
+    ]
+    counts = [(f"``{cell}``", netlist.get(cell, 0), routed.get(cell, 0)) for cell in sorted(set(netlist) | set(routed))]
+    text = [
+        ".. Written by python -m dimple_sync block-report; do not edit.",
+        "",
+        "=======================",
+        "Routed block ``bridge``",
+        "=======================",
+        "",
+        "The block joins three request channels into a three-stage Muller pipeline of",
+        "C-elements with reset, forks its output to two sinks and joins their",
+        "acknowledges. Its netlist is ``block/bridge.v`` and its flow settings are in",
+        "``block/``. It was placed and routed by OpenROAD-flow-scripts on the platform",
+        f"that ``make platform`` assembles. The figures below come from {run}.",
+        "",
+        "1. Figures",
+        "==========",
+        "",
+        "The areas and the utilisation are the flow's own; the cell area equals the",
+        "sum of the LEF sizes of the placed cells.",
+        "",
+        _table(("Figure", "Value"), figures),
+        "",
+        "2. Cells",
+        "========",
+        "",
+        "Each cell of the netlist is placed exactly as often as it is written.",
+        "Taps and fills are added by the flow.",
+        "",
+        _table(("Cell", "Netlist", "Routed"), counts),
+        "",
+        "3. Worst path",
+        "=============",
+        "",
+        f"Each path from an input to an output is held to {budget_ns:.1f} ns. OpenSTA times the",
+        "routed netlist with the parasitics that the flow extracted at its nominal",
+        "corner, so the ss figures use nominal wires with ss cells. The table",
+        "column is a lookup of the stage's input slew and lumped load in this",
+        "library's Liberty, as a check of the timer's figure.",
+        "",
+    ]
+    for corner, worst in paths.items():
+        text += [f"At {corner}, the worst path runs from ``{worst['start']}`` to ``{worst['end']}``. "
+                 f"It arrives at {worst['arrival']:.3f} ns, with {worst['slack']:.3f} ns of slack.", ""]
+        rows = [(stage["instance"], stage["cell"].rsplit("__", 1)[-1], f"{stage['input']} {stage['edge']}",
+                 f"{1000 * stage['load']:.1f}", f"{1000 * stage['slew_in']:.0f}", f"{1000 * stage['delay']:.1f}",
+                 f"{1000 * stage['table']:.1f}") for stage in worst["stages"]]
+        text += [_table(("Instance", "Cell", "Arc", "Load fF", "Slew in ps", "Delay ps", "Table ps"), rows), ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(text))
+
+
+def sdc_budget(sdc):
+    try:
+        with open(sdc) as handle:
+            match = re.search(r"^set budget_ns\s+(\d+(?:\.\d+)?)", handle.read(), re.M)
+    except OSError as error:
+        raise BlockError(f"{sdc}: {error}")
+    if not match:
+        raise BlockError(f"{sdc}: no budget_ns")
+    return float(match.group(1))
+
+
+def def_wire_length(def_path):
+    """Centre-line length of the routed signal wires of a DEF, in um."""
+    try:
+        with open(def_path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BlockError(f"{def_path}: {error}")
+    units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
+    nets = re.search(r"^NETS \d+ ;(.*?)^END NETS", text, re.M | re.S)
+    if not (units and nets):
+        raise BlockError(f"{def_path}: no units or no NETS section")
+    total = 0
+    for piece in re.split(r"\b(?:ROUTED|NEW)\s+\w+", nets.group(1))[1:]:
+        piece = piece.split("+")[0].split(";")[0]
+        points = re.findall(r"\(\s*(\S+)\s+(\S+)(?:\s+\S+)?\s*\)", piece)
+        previous = None
+        for x, y in points:
+            if previous is None:
+                current = (int(x), int(y))
+            else:
+                current = (previous[0] if x == "*" else int(x), previous[1] if y == "*" else int(y))
+                total += abs(current[0] - previous[0]) + abs(current[1] - previous[1])
+            previous = current
+    return total / int(units.group(1))

@@ -11,8 +11,10 @@ xschem writes, places the devices by a recipe for the cell's function and
 writes the Magic layout, from which Magic writes GDS and LEF. `signoff extract`
 writes the extracted netlists, the characteriser writes Liberty at tt and ss
 from ngspice runs on them, and the Verilog models take their delays from the
-tt Liberty. The datasheet is doc/datasheet.rst and the characterisation
-methods are in doc/characterisation.rst.
+tt Liberty. The block `bridge` is placed and routed with these cells by
+OpenROAD-flow-scripts. The datasheet is doc/datasheet.rst, the characterisation
+methods are in doc/characterisation.rst and the block's figures in
+doc/block.rst.
 
 ## Commands
 
@@ -21,14 +23,19 @@ methods are in doc/characterisation.rst.
 | `make`       | builds every view from the schematics (netlists, layouts, GDS, LEF, extracted netlists, Liberty, Verilog) |
 | `make check` | builds, runs the tests and the area check, then `signoff run signoff/library.toml` |
 | `make lef lib` | copies the built LEF, Liberty and Verilog to the committed folders |
+| `make block` | assembles the flow platform in build/platform and places and routes block/bridge.v into build/block |
+| `make block-report MADE_BY="..."` | writes doc/block.rst from the routed block, naming the run given |
 
 `make check` is the test command. CI runs it through `.ci/run`, which first
-installs what the build needs into `.venv`.
+installs what the build needs into `.venv`. The block runs beside the
+characterisation with half the cores, and `make check` prints the time of
+every stage.
 
 ## Required tools
 
 The build uses xschem, Magic, netgen, ngspice and KLayout, the SKY130 PDK in
-`$PDK_ROOT` (sky130A) and Python 3.11 or newer with NumPy, which
+`$PDK_ROOT` (sky130A), OpenROAD, Yosys and GNU time with
+OpenROAD-flow-scripts in `$FLOW_HOME` (its sky130hd platform) and Python 3.11 or newer with NumPy, which
 `.ci/run` installs into `.venv` from pyproject.toml. Sign-off needs `signoff`,
 the project's sign-off command. Its last line is the verdict, and only
 `SIGNOFF PASS` signs the library off. `SIGNOFF OPEN` means that every failing
@@ -41,15 +48,16 @@ unless signoff/pending lists that row with a reason that does not start with
 
 | Folder or file          | Contents                                                      |
 |-------------------------|---------------------------------------------------------------|
-| `dimple_sync/`          | the generator: template, rules, netlist reader, recipes, layout (with the buffer and tie placement), Magic scripts, area check, characteriser, Verilog writer |
+| `dimple_sync/`          | the generator: template, rules, netlist reader, recipes, layout (with the buffer and tie placement), Magic scripts, area check, characteriser, Verilog writer, flow platform and block checks |
 | `schematics/`           | one xschem schematic for each cell and drive                  |
 | `symbols/`              | xschem symbols of the cell functions                          |
 | `lef/`                  | committed LEF of every cell and the site `unitds`             |
 | `lib/`                  | committed Liberty at tt and ss                                |
 | `verilog/`              | committed Verilog model of every cell with logic              |
 | `benches/`              | benches that signoff runs (energy, reset, tap, fill)          |
+| `block/`                | the routed block: netlist, constraints, flow settings and the platform's own files |
 | `signoff/`              | sign-off configuration, locked limits and the pending list    |
 | `tests/`                | pytest; `cases/` inputs, `fixtures/` files from elsewhere, `faults/` planted-bug patches |
 | `tools/`                | schematic writer and the stage timer of `make check`          |
-| `doc/`                  | datasheet, characterisation methods and design review         |
+| `doc/`                  | datasheet, characterisation methods, design review and the block report |
 | `build/`                | everything built; never committed                             |
