@@ -1,0 +1,96 @@
+.. Written by python -m dimple_sync block-report; do not edit.
+
+=======================
+Routed block ``bridge``
+=======================
+
+The block joins three request channels into a three-stage Muller pipeline of
+C-elements with reset, forks its output to two sinks and joins their
+acknowledges. Its netlist is ``block/bridge.v`` and its flow settings are in
+``block/``. It was placed and routed by OpenROAD-flow-scripts on the platform
+that ``make platform`` assembles. The figures below come from make block on commit 2384356 (2026-12-20, 8 cores, NUM_CORES=4).
+
+1. Figures
+==========
+
+The areas and the utilisation are the flow's own; the cell area equals the
+sum of the LEF sizes of the placed cells.
+
+============================  ==========
+Figure                        Value
+============================  ==========
+Die area                      1252.5 um2
+Core area                     953.6 um2
+Cell area, taps included      164.22 um2
+Utilisation                   17.2 %
+Logic instances               18
+Taps and fills                144
+Wire length                   195 um
+Router violations at the end  0
+============================  ==========
+
+2. Cells
+========
+
+Each cell of the netlist is placed exactly as often as it is written.
+Taps and fills are added by the flow.
+
+===========================  =======  ======
+Cell                         Netlist  Routed
+===========================  =======  ======
+``sky130_ds_sc_7t__buf_1``   3        3
+``sky130_ds_sc_7t__buf_2``   1        1
+``sky130_ds_sc_7t__buf_4``   1        1
+``sky130_ds_sc_7t__c2_1``    1        1
+``sky130_ds_sc_7t__c2_2``    1        1
+``sky130_ds_sc_7t__c2_4``    1        1
+``sky130_ds_sc_7t__c2r_1``   2        2
+``sky130_ds_sc_7t__c2r_2``   1        1
+``sky130_ds_sc_7t__c2r_4``   1        1
+``sky130_ds_sc_7t__fill_1``  0        9
+``sky130_ds_sc_7t__fill_2``  0        24
+``sky130_ds_sc_7t__fill_4``  0        26
+``sky130_ds_sc_7t__fill_8``  0        70
+``sky130_ds_sc_7t__inv_1``   1        1
+``sky130_ds_sc_7t__inv_2``   1        1
+``sky130_ds_sc_7t__inv_4``   1        1
+``sky130_ds_sc_7t__tap_1``   0        15
+``sky130_ds_sc_7t__tie_1``   1        1
+``sky130_ds_sc_7t__tie_2``   1        1
+``sky130_ds_sc_7t__tie_4``   1        1
+===========================  =======  ======
+
+3. Worst path
+=============
+
+Each path from an input to an output is held to 3.0 ns. OpenSTA times the
+routed netlist with the parasitics that the flow extracted at its nominal
+corner, so the ss figures use nominal wires with ss cells. The table
+column is a lookup of the stage's input slew and lumped load in this
+library's Liberty, as a check of the timer's figure.
+
+At tt, the worst path runs from ``req_a`` to ``req_y``. It arrives at 1.760 ns, with 1.240 ns of slack.
+
+=========  =====  ======  =======  ==========  ========  ========
+Instance   Cell   Arc     Load fF  Slew in ps  Delay ps  Table ps
+=========  =====  ======  =======  ==========  ========  ========
+u_join_ab  c2_1   A fall  4.2      100         248.3     248.6
+u_join_in  c2_2   A fall  5.3      59          260.1     260.1
+u_stage1   c2r_1  A fall  11.8     58          330.2     330.3
+u_stage2   c2r_2  A fall  7.1      108         339.5     339.4
+u_stage3   c2r_4  A fall  14.3     73          410.4     410.4
+u_req_y    buf_4  A fall  5.4      94          170.6     170.6
+=========  =====  ======  =======  ==========  ========  ========
+
+At ss, the worst path runs from ``req_a`` to ``req_y``. It arrives at 2.693 ns, with 0.307 ns of slack.
+
+=========  =====  ======  =======  ==========  ========  ========
+Instance   Cell   Arc     Load fF  Slew in ps  Delay ps  Table ps
+=========  =====  ======  =======  ==========  ========  ========
+u_join_ab  c2_1   A fall  4.1      100         366.0     366.4
+u_join_in  c2_2   A fall  5.2      89          404.1     403.9
+u_stage1   c2r_1  A fall  11.6     87          507.1     507.5
+u_stage2   c2r_2  A fall  7.0      164         524.9     525.0
+u_stage3   c2r_4  A fall  14.1     108         632.0     632.2
+u_req_y    buf_4  A fall  5.4      135         258.6     258.5
+=========  =====  ======  =======  ==========  ========  ========
