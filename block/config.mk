@@ -16,6 +16,18 @@ export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/bridge.v
 export SDC_FILE            = $(BLOCK_DIR)/bridge.sdc
 
 # ----------------------------------------------------------------------------
+# Library cells of the flow
+# ----------------------------------------------------------------------------
+export PLACE_SITE          = unitds
+export TAP_CELL_NAME       = sky130_ds_sc_7t__tap_1
+export TAPCELL_TCL         = $(BLOCK_DIR)/tapcell.tcl
+export FILL_CELLS          = sky130_ds_sc_7t__fill_8 sky130_ds_sc_7t__fill_4 \
+                             sky130_ds_sc_7t__fill_2 sky130_ds_sc_7t__fill_1
+export TIEHI_CELL_AND_PORT = sky130_ds_sc_7t__tie_1 HI
+export TIELO_CELL_AND_PORT = sky130_ds_sc_7t__tie_1 LO
+export PDN_TCL             = $(BLOCK_DIR)/pdn.tcl
+
+# ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
 export CORE_UTILIZATION  = 15

@@ -3,6 +3,6 @@
 # ============================================================================
 # global_connect skips instances marked dont_touch, so the supplies are
 # joined first.
-source $::env(PLATFORM_DIR)/global_connect.tcl
+source [file join [file dirname [info script]] global_connect.tcl]
 set_dont_touch [get_cells *]
 puts "dont_touch set on [llength [get_cells *]] instances"

@@ -26,7 +26,7 @@ STOCK_FILES = {
     f"{STOCK_PLATFORM}.lyt":    f"{PLATFORM}.lyt",
 }
 
-OWN_FILES = ("config.mk", "global_connect.tcl", "pdn.tcl", "tapcell.tcl")
+OWN_FILES = ("config.mk",)
 
 
 class BlockError(Exception):

@@ -396,8 +396,8 @@ side towards the clocked domain is added with ``sync2``.
 (``make platform``) and runs the flow on it. The platform takes the
 technology LEF, the tracks, the RC values and the KLayout technology of the
 stock sky130hd platform, and this library's LEF, committed Liberty, GDS and
-site. The settings that differ from the stock platform are given in the
-table below.
+site (block/platform/config.mk). The block's own settings in block/config.mk
+are given in the table below.
 
 =============================  ==================================================
 Setting                        Value

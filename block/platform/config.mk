@@ -11,28 +11,19 @@ export SC_LEF    = $(PLATFORM_DIR)/lef/sky130_ds_sc_7t.lef
 export LIB_FILES = $(PLATFORM_DIR)/lib/sky130_ds_sc_7t__tt_025C_1v80.lib $(ADDITIONAL_LIBS)
 export GDS_FILES = $(wildcard $(PLATFORM_DIR)/gds/*.gds) $(ADDITIONAL_GDS)
 
-export FILL_CELLS ?= sky130_ds_sc_7t__fill_8 sky130_ds_sc_7t__fill_4 \
-                     sky130_ds_sc_7t__fill_2 sky130_ds_sc_7t__fill_1
-
 # the tap is placed by tapcell alone
 export DONT_USE_CELLS += sky130_ds_sc_7t__tap_1
 
-export TIEHI_CELL_AND_PORT    = sky130_ds_sc_7t__tie_1 HI
-export TIELO_CELL_AND_PORT    = sky130_ds_sc_7t__tie_1 LO
 export MIN_BUF_CELL_AND_PORTS = sky130_ds_sc_7t__buf_4 A X
 export ABC_DRIVER_CELL        = sky130_ds_sc_7t__buf_1
 export ABC_LOAD_IN_FF         = 5
 
-
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-export PLACE_SITE      = unitds
+# The site, taps, fills, ties and power grid are the block's settings.
 export IO_PLACER_H    ?= met3
 export IO_PLACER_V    ?= met2
-export PDN_TCL        ?= $(PLATFORM_DIR)/pdn.tcl
-export TAP_CELL_NAME   = sky130_ds_sc_7t__tap_1
-export TAPCELL_TCL    ?= $(PLATFORM_DIR)/tapcell.tcl
 export PLACE_DENSITY  ?= 0.60
 
 # ----------------------------------------------------------------------------

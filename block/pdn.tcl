@@ -5,7 +5,7 @@
 # ----------------------------------------------------------------------------
 # Global connections
 # ----------------------------------------------------------------------------
-source $::env(PLATFORM_DIR)/global_connect.tcl
+source [file join [file dirname [info script]] global_connect.tcl]
 
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 
