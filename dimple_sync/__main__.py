@@ -12,6 +12,7 @@ from . import area, block, layout, magic, recipes, verilog
 from .cells import CELLS, LOGIC_CELLS
 from .characterise import CharacteriseError
 from .characterise import liberty, runner
+from . import template as tp
 from .template import LIBRARY
 from .netlist import NetlistError, read_netlist
 
@@ -132,6 +133,10 @@ def command_block_report(args):
         own_area = block.cell_area(routed, args.lef)
         if abs(own_area - metrics["cells_um2"]) > 0.01:
             problems.append(f"cell area {metrics['cells_um2']:.2f} um2 from the flow, {own_area:.2f} from the LEF sizes")
+        die, rows = block.def_areas(os.path.join(results, "6_final.def"), tp.SITE_WIDTH * tp.ROW_HEIGHT / 1e6)
+        for label, flow, own in (("die", metrics["die_um2"], die), ("core", metrics["core_um2"], rows)):
+            if abs(flow - own) > 0.01:
+                problems.append(f"{label} area {flow:.2f} um2 from the flow, {own:.2f} from the DEF")
         wire = block.def_wire_length(os.path.join(results, "6_final.def"))
         if abs(wire - metrics["wire_um"]) > 1 + 0.01 * wire:
             problems.append(f"wire length {metrics['wire_um']:.0f} um from the router, {wire:.1f} from the DEF")

@@ -376,8 +376,10 @@ def write_report(path, run, metrics, netlist, routed, paths, budget_ns):
         "1. Figures",
         "==========",
         "",
-        "The areas and the utilisation are the flow's own; the cell area equals the",
-        "sum of the LEF sizes of the placed cells.",
+        "The figures are the flow's own. The report command recomputed each of",
+        "them before writing: the die and core areas from the DEF's die box and",
+        "rows, the cell area from the LEF sizes of the placed cells and the wire",
+        "length from the centre lines of the DEF's routes.",
         "",
         _table(("Figure", "Value"), figures),
         "",
@@ -445,3 +447,21 @@ def def_wire_length(def_path):
                 total += abs(current[0] - previous[0]) + abs(current[1] - previous[1])
             previous = current
     return total / int(units.group(1))
+
+
+def def_areas(def_path, site_um2):
+    """Die area and the area of the placement rows of a DEF, in um2."""
+    try:
+        with open(def_path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BlockError(f"{def_path}: {error}")
+    units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
+    die = re.search(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;", text, re.M)
+    rows = re.findall(r"^ROW \S+ \w+ -?\d+ -?\d+ \w+ DO (\d+) BY (\d+) STEP", text, re.M)
+    if not (units and die and rows):
+        raise BlockError(f"{def_path}: no units, die area or rows")
+    scale = int(units.group(1))
+    x0, y0, x1, y1 = (int(value) for value in die.groups())
+    sites = sum(int(across) * int(up) for across, up in rows)
+    return (x1 - x0) * (y1 - y0) / scale ** 2, sites * site_um2

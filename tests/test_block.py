@@ -173,6 +173,25 @@ def test_routed_wire_length_against_the_router():
     assert block.def_wire_length(RESULTS / "6_final.def") == pytest.approx(metrics["wire_um"], abs=1.0)
 
 
+def test_die_and_row_areas_of_a_small_def():
+    # die 20 by 20 um; rows of 10 and 12 sites of 0.46 by 2.38 um
+    die, rows = block.def_areas(CASES / "routed.def", 0.46 * 2.38)
+    assert die == pytest.approx(400.0)
+    assert rows == pytest.approx(22 * 0.46 * 2.38)
+
+
+def test_routed_areas_against_the_flow():
+    metrics = block.flow_metrics(LOGS)
+    die, rows = block.def_areas(RESULTS / "6_final.def", 0.46 * 2.38)
+    assert die == pytest.approx(metrics["die_um2"], abs=0.01)
+    assert rows == pytest.approx(metrics["core_um2"], abs=0.01)
+
+
+def test_def_without_rows_fails():
+    with pytest.raises(block.BlockError, match="no units, die area or rows"):
+        block.def_areas(CASES / "assign.v", 1.0)
+
+
 def test_def_without_nets_fails(tmp_path):
     (tmp_path / "empty.def").write_text("VERSION 5.8 ;\nUNITS DISTANCE MICRONS 1000 ;\nEND DESIGN\n")
     with pytest.raises(block.BlockError, match="no units or no NETS"):
