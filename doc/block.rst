@@ -8,13 +8,15 @@ The block joins three request channels into a three-stage Muller pipeline of
 C-elements with reset, forks its output to two sinks and joins their
 acknowledges. Its netlist is ``block/bridge.v`` and its flow settings are in
 ``block/``. It was placed and routed by OpenROAD-flow-scripts on the platform
-that ``make platform`` assembles. The figures below come from make block on commit 2384356 (2026-12-20, 8 cores, NUM_CORES=4).
+that ``make platform`` assembles. The figures below come from make block on commit eba4f7f (2026-12-20, 8 cores, NUM_CORES=4).
 
 1. Figures
 ==========
 
-The areas and the utilisation are the flow's own; the cell area equals the
-sum of the LEF sizes of the placed cells.
+The figures are the flow's own. The report command recomputed each of
+them before writing: the die and core areas from the DEF's die box and
+rows, the cell area from the LEF sizes of the placed cells and the wire
+length from the centre lines of the DEF's routes.
 
 ============================  ==========
 Figure                        Value
