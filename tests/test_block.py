@@ -165,7 +165,7 @@ def test_missing_metric_fails(tmp_path):
 
 def test_wire_length_of_a_small_def():
     # net a: 4 um of met1 and 2.5 um of met2; net b: 1.5 and 1 um of met3
-    assert block.def_wire_length(CASES / "routed.def") == pytest.approx(9.0)
+    assert block.def_wire_length(CASES / "routed_def.txt") == pytest.approx(9.0)
 
 
 def test_routed_wire_length_against_the_router():
@@ -175,7 +175,7 @@ def test_routed_wire_length_against_the_router():
 
 def test_die_and_row_areas_of_a_small_def():
     # die 20 by 20 um; rows of 10 and 12 sites of 0.46 by 2.38 um
-    die, rows = block.def_areas(CASES / "routed.def", 0.46 * 2.38)
+    die, rows = block.def_areas(CASES / "routed_def.txt", 0.46 * 2.38)
     assert die == pytest.approx(400.0)
     assert rows == pytest.approx(22 * 0.46 * 2.38)
 
