@@ -130,16 +130,8 @@ def command_block_report(args):
         routed = block.odb_cells(args.odb)
         problems = block.compare_counts(netlist, routed)
         metrics = block.flow_metrics(logs)
-        own_area = block.cell_area(routed, args.lef)
-        if abs(own_area - metrics["cells_um2"]) > 0.01:
-            problems.append(f"cell area {metrics['cells_um2']:.2f} um2 from the flow, {own_area:.2f} from the LEF sizes")
-        die, rows = block.def_areas(os.path.join(results, "6_final.def"), tp.SITE_WIDTH * tp.ROW_HEIGHT / 1e6)
-        for label, flow, own in (("die", metrics["die_um2"], die), ("core", metrics["core_um2"], rows)):
-            if abs(flow - own) > 0.01:
-                problems.append(f"{label} area {flow:.2f} um2 from the flow, {own:.2f} from the DEF")
-        wire = block.def_wire_length(os.path.join(results, "6_final.def"))
-        if abs(wire - metrics["wire_um"]) > 1 + 0.01 * wire:
-            problems.append(f"wire length {metrics['wire_um']:.0f} um from the router, {wire:.1f} from the DEF")
+        problems += block.cross_check(metrics, routed, args.lef, os.path.join(results, "6_final.def"),
+                                      tp.SITE_WIDTH * tp.ROW_HEIGHT / 1e6)
         paths = {}
         for corner in ("tt", "ss"):
             liberty_path = glob.glob(os.path.join(args.lib, f"{LIBRARY}__{corner}_*.lib"))

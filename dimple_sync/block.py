@@ -33,6 +33,14 @@ class BlockError(Exception):
     pass
 
 
+def _read(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise BlockError(f"{path}: {error}")
+
+
 # ----------------------------------------------------------------------------
 # Platform
 # ----------------------------------------------------------------------------
@@ -104,11 +112,7 @@ _DECLARATION = re.compile(r"^(input|output|inout|wire)\b")
 
 def netlist_cells(path):
     """Count each cell of a structural Verilog module; any other statement fails."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise BlockError(f"{path}: {error}")
+    text = _read(path)
     text = re.sub(r"//[^\n]*", "", text)
     text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
     module = re.search(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, re.S)
@@ -336,6 +340,22 @@ def cell_area(counts, lef_pattern):
     return total
 
 
+def cross_check(metrics, routed, lef_pattern, def_path, site_um2):
+    """The flow's areas and wire length against the LEF sizes and the DEF."""
+    problems = []
+    die, rows = def_areas(def_path, site_um2)
+    for label, flow, own, source in (("die area", metrics["die_um2"], die, "the DEF"),
+                                     ("core area", metrics["core_um2"], rows, "the DEF"),
+                                     ("cell area", metrics["cells_um2"], cell_area(routed, lef_pattern),
+                                      "the LEF sizes")):
+        if abs(flow - own) > 0.01:
+            problems.append(f"{label} {flow:.2f} um2 from the flow, {own:.2f} from {source}")
+    wire = def_wire_length(def_path)
+    if abs(wire - metrics["wire_um"]) > 1 + 0.01 * wire:
+        problems.append(f"wire length {metrics['wire_um']:.0f} um from the router, {wire:.1f} from the DEF")
+    return problems
+
+
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
@@ -413,11 +433,7 @@ def write_report(path, run, metrics, netlist, routed, paths, budget_ns):
 
 
 def sdc_budget(sdc):
-    try:
-        with open(sdc) as handle:
-            match = re.search(r"^set budget_ns\s+(\d+(?:\.\d+)?)", handle.read(), re.M)
-    except OSError as error:
-        raise BlockError(f"{sdc}: {error}")
+    match = re.search(r"^set budget_ns\s+(\d+(?:\.\d+)?)", _read(sdc), re.M)
     if not match:
         raise BlockError(f"{sdc}: no budget_ns")
     return float(match.group(1))
@@ -425,11 +441,7 @@ def sdc_budget(sdc):
 
 def def_wire_length(def_path):
     """Centre-line length of the routed signal wires of a DEF, in um."""
-    try:
-        with open(def_path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise BlockError(f"{def_path}: {error}")
+    text = _read(def_path)
     units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
     nets = re.search(r"^NETS \d+ ;(.*?)^END NETS", text, re.M | re.S)
     if not (units and nets):
@@ -451,11 +463,7 @@ def def_wire_length(def_path):
 
 def def_areas(def_path, site_um2):
     """Die area and the area of the placement rows of a DEF, in um2."""
-    try:
-        with open(def_path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise BlockError(f"{def_path}: {error}")
+    text = _read(def_path)
     units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
     die = re.search(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;", text, re.M)
     rows = re.findall(r"^ROW \S+ \w+ -?\d+ -?\d+ \w+ DO (\d+) BY (\d+) STEP", text, re.M)

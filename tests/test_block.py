@@ -187,6 +187,33 @@ def test_routed_areas_against_the_flow():
     assert rows == pytest.approx(metrics["core_um2"], abs=0.01)
 
 
+def small_metrics():
+    site = 0.46 * 2.38
+    return {"die_um2": 400.0, "core_um2": 22 * site, "cells_um2": 4 * site, "wire_um": 9.0}
+
+
+def test_cross_check_of_matching_figures_passes():
+    routed = collections.Counter({name("tap", 1): 4, name("fill", 8): 2})
+    assert block.cross_check(small_metrics(), routed, str(ROOT / "lef" / "{cell}.lef"),
+                             CASES / "routed_def.txt", 0.46 * 2.38) == []
+
+
+@pytest.mark.parametrize("figure, value, found", [
+    ("core_um2", 22 * 0.46 * 2.38 + 0.011, "core area"),
+    ("die_um2", 400.0 - 0.011, "die area"),
+    ("cells_um2", 4 * 0.46 * 2.38 + 0.011, "cell area"),
+    ("wire_um", 9.0 + 1.091, "wire length"),
+    ("wire_um", 9.0 - 1.091, "wire length"),
+])
+def test_cross_check_just_past_each_tolerance_fails(figure, value, found):
+    metrics = small_metrics()
+    metrics[figure] = value
+    routed = collections.Counter({name("tap", 1): 4})
+    [problem] = block.cross_check(metrics, routed, str(ROOT / "lef" / "{cell}.lef"),
+                                  CASES / "routed_def.txt", 0.46 * 2.38)
+    assert problem.startswith(found)
+
+
 def test_def_without_rows_fails():
     with pytest.raises(block.BlockError, match="no units, die area or rows"):
         block.def_areas(CASES / "assign.v", 1.0)
