@@ -4,9 +4,10 @@
 // Three requests (a, b, c) are joined by a tree of C-elements into a
 // three-stage Muller pipeline, whose output is forked to two sinks (x, y)
 // and whose acknowledge from them is joined again. Every stage is reset low
-// by reset_b, and every join sees only signals that reset leaves low, so the
-// whole block starts from one known state. The synchroniser side towards the
-// clocked domain is added once sync2 is built.
+// by reset_b. The joins see only stage outputs and ports, which the
+// environment must hold low during reset, so the whole block starts from one
+// known state. The synchroniser side towards the clocked domain is added once
+// sync2 is built.
 //
 // done is a sticky flag set by the first token out of the pipeline. rev is a
 // constant revision code. Both exist so that the tie cells hold real
