@@ -8,7 +8,7 @@ The block joins three request channels into a three-stage Muller pipeline of
 C-elements with reset, forks its output to two sinks and joins their
 acknowledges. Its netlist is ``block/bridge.v`` and its flow settings are in
 ``block/``. It was placed and routed by OpenROAD-flow-scripts on the platform
-that ``make platform`` assembles. The figures below come from make block on commit 602730d (2026-12-20, 8 cores, NUM_CORES=4).
+that ``make platform`` assembles. The figures below come from make block on commit f29cf21 (2026-12-20, 8 cores, NUM_CORES=4).
 
 1. Figures
 ==========
