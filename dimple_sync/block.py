@@ -3,12 +3,15 @@
 # ============================================================================
 import collections
 import glob
+import json
 import os
 import re
 import shutil
 import subprocess
 
+from .area import AreaError, lef_area
 from .template import LIBRARY
+from .verilog import VerilogError, cell_arcs, lookup
 
 STOCK_PLATFORM = "sky130hd"
 PLATFORM       = "sky130ds"
@@ -31,6 +34,16 @@ OWN_FILES = ("config.mk",)
 
 class BlockError(Exception):
     pass
+
+
+def _openroad(script, purpose, timeout):
+    """Runs a Tcl script in openroad and returns what it printed."""
+    try:
+        result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit"],
+                                input=script, capture_output=True, text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BlockError(f"openroad did not {purpose}: {error}")
+    return result
 
 
 def _read(path):
@@ -58,8 +71,7 @@ def merged_lef(site_lef, cell_lefs):
 
 
 def _lef_body(path, keyword):
-    with open(path) as handle:
-        text = handle.read()
+    text = _read(path)
     match = re.search(rf"^\s*{keyword} (\S+).*?^\s*END \1\s*$", text, re.M | re.S)
     if not match:
         raise BlockError(f"{path}: no {keyword} found")
@@ -156,16 +168,11 @@ puts "end of instances"
 """
 
 
-def odb_cells(odb, openroad="openroad", timeout=120):
+def odb_cells(odb, timeout=120):
     """Count each master placed in an OpenROAD database."""
     if not os.path.isfile(odb):
         raise BlockError(f"{odb}: no database")
-    script = _ODB_SCRIPT.format(odb=os.path.abspath(odb))
-    try:
-        result = subprocess.run([openroad, "-no_init", "-no_splash", "-exit"],
-                                input=script, capture_output=True, text=True, timeout=timeout)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BlockError(f"openroad did not read {odb}: {error}")
+    result = _openroad(_ODB_SCRIPT.format(odb=os.path.abspath(odb)), f"read {odb}", timeout)
     return parse_masters(result.stdout, odb, result.returncode)
 
 
@@ -181,9 +188,12 @@ def parse_masters(text, odb="database", returncode=0):
     return counts
 
 
+def function_of(cell):
+    return cell.rsplit("__", 1)[-1].rsplit("_", 1)[0]
+
+
 def is_physical(cell):
-    function = cell.rsplit("__", 1)[-1].rsplit("_", 1)[0]
-    return function in PHYSICAL
+    return function_of(cell) in PHYSICAL
 
 
 def compare_counts(netlist, routed):
@@ -220,17 +230,13 @@ _PATH_LINE = re.compile(r"^\s*(?:(?P<cap>\d+\.\d+)\s+)?(?P<slew>\d+\.\d+)\s+(?P<
 _SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)", re.M)
 
 
-def run_sta(odb, spef, sdc, liberty, openroad="openroad", timeout=300):
+def run_sta(odb, spef, sdc, liberty, timeout=300):
     for path in (odb, spef, sdc, liberty):
         if not os.path.isfile(path):
             raise BlockError(f"{path}: missing")
     script = _STA_SCRIPT.format(**{name: os.path.abspath(path) for name, path in
                                    (("liberty", liberty), ("odb", odb), ("sdc", sdc), ("spef", spef))})
-    try:
-        result = subprocess.run([openroad, "-no_init", "-no_splash", "-exit"],
-                                input=script, capture_output=True, text=True, timeout=timeout)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BlockError(f"openroad did not time {odb}: {error}")
+    result = _openroad(script, f"time {odb}", timeout)
     if result.returncode != 0 or "end of report" not in result.stdout:
         raise BlockError(f"openroad did not finish timing {odb}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return result.stdout
@@ -273,7 +279,6 @@ def parse_path(text):
 
 def liberty_delay(liberty_text, cell, input_pin, edge, slew, load):
     """Largest table delay of one arc, over its conditions, in the Liberty units (ns, pF)."""
-    from .verilog import VerilogError, cell_arcs, lookup
     try:
         arcs = [tables for pin, _, tables in cell_arcs(liberty_text, cell) if pin == input_pin]
     except VerilogError as error:
@@ -314,7 +319,6 @@ METRICS = {
 
 
 def flow_metrics(log_dir):
-    import json
     figures = {}
     for name, (filename, key) in METRICS.items():
         path = os.path.join(log_dir, filename)
@@ -328,10 +332,9 @@ def flow_metrics(log_dir):
 
 def cell_area(counts, lef_pattern):
     """Placed area of the cells, from the LEF sizes, as a hand check of the flow's."""
-    from .area import AreaError, lef_area
     total = 0.0
     for cell, count in counts.items():
-        if cell.rsplit("__", 1)[-1].startswith("fill"):
+        if function_of(cell) == "fill":
             continue
         try:
             total += count * lef_area(lef_pattern.format(cell=cell), cell)
