@@ -4,39 +4,26 @@
 import argparse
 import glob
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import area, block, layout, magic, recipes, verilog
+from . import area, block, energy_bench, layout, magic, recipes, size, verilog
 from .cells import CELLS, LOGIC_CELLS
 from .characterise import CharacteriseError
 from .characterise import liberty, runner
 from . import template as tp
 from .template import LIBRARY
 from .netlist import NetlistError, read_netlist
-
-
-def xschem_netlist(cell, schematic_dir, out_dir):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SystemExit("PDK_ROOT is not set")
-    rc = os.path.join(root, "sky130A", "libs.tech", "xschem", "xschemrc")
-    os.makedirs(os.path.expanduser("~/.xschem"), exist_ok=True)
-    command = ["xschem", "-n", "-s", "-q", "-x", "--tcl", "set lvs_netlist 1; set undo_type memory",
-               "--rcfile", rc, "-o", os.path.abspath(out_dir), "-N", f"{cell}.spice",
-               os.path.join(schematic_dir, f"{cell}.sch")]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
-    path = os.path.join(out_dir, f"{cell}.spice")
-    if result.returncode != 0 or not os.path.isfile(path):
-        raise SystemExit(f"{cell}: xschem wrote no netlist\n{result.stdout}{result.stderr}")
-    return path
+from .schematics import SIZING_FILE, SchematicError, xschem_netlist
 
 
 def command_netlist(args):
     os.makedirs(args.out, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        list(pool.map(lambda cell: xschem_netlist(cell, args.schematics, args.out), args.cells or CELLS))
+    try:
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            list(pool.map(lambda cell: xschem_netlist(cell, args.schematics, args.out), args.cells or CELLS))
+    except SchematicError as error:
+        raise SystemExit(f"error: {error}")
 
 
 def command_layout(args):
@@ -91,6 +78,12 @@ def command_characterise(args):
             print(f"wrote {path}")
     except (CharacteriseError, area.AreaError) as error:
         raise SystemExit(f"error: {error}")
+
+
+def command_energy_bench(args):
+    with open(args.out, "w") as handle:
+        handle.write(energy_bench.deck(energy_bench.ENTRIES))
+    print(f"wrote {args.out}")
 
 
 def command_verilog(args):
@@ -149,6 +142,21 @@ def command_block_report(args):
     print(f"wrote {args.out}")
 
 
+def command_size(args):
+    try:
+        results, winners = size.run(args.function, os.path.join(args.work, args.function), args.extracted,
+                                    args.limits, args.pending, args.lef, args.jobs, args.sizing,
+                                    args.schematics, args.made_by)
+    except (size.SizeError, ValueError) as error:
+        raise SystemExit(f"error: {error}")
+    for drive, (verdicts, _, _) in results.items():
+        winner = winners[drive]
+        print(f"{args.function}_{drive}: {len(verdicts)} candidates, winner {winner.candidate.name} "
+              f"{winner.energy_fj:.2f} fJ ({winner.energy_ratio:.3f} of the kit), delay "
+              f"{winner.delay_ratios['tt']:.3f} tt / {winner.delay_ratios['ss']:.3f} ss")
+    print(f"wrote {os.path.join(args.work, args.function + '.rst')} and {args.sizing}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dimple_sync")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -194,6 +202,10 @@ def main(argv=None):
     characterise.add_argument("--lib", default="build/lib")
     characterise.set_defaults(run=command_characterise)
 
+    energy = commands.add_parser("energy-bench", help="the energy bench deck against sky130_fd_sc_hd")
+    energy.add_argument("--out", default="benches/energy.sp")
+    energy.set_defaults(run=command_energy_bench)
+
     models = commands.add_parser("verilog", help="Verilog models with specify delays from Liberty")
     models.add_argument("cells", nargs="*")
     models.add_argument("--liberty", default=f"build/lib/{LIBRARY}__tt_025C_1v80.lib")
@@ -225,6 +237,20 @@ def main(argv=None):
     report.add_argument("--out", default="doc/block.rst")
     report.add_argument("--made-by", required=True, help="the run that made the figures, as the report names it")
     report.set_defaults(run=command_block_report)
+
+    sizing = commands.add_parser("size", help="least-energy sizing study of one function")
+    sizing.add_argument("function", choices=size.FUNCTIONS)
+    sizing.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    sizing.add_argument("--work", default="build/size")
+    sizing.add_argument("--extracted", default="build/extracted/{cell}.spice",
+                        help="the kit cells' extracted netlists")
+    sizing.add_argument("--limits", default="signoff/library.limits.toml")
+    sizing.add_argument("--pending", default="signoff/pending")
+    sizing.add_argument("--lef", default="lef/{cell}.lef")
+    sizing.add_argument("--sizing", default=SIZING_FILE)
+    sizing.add_argument("--schematics", default="schematics")
+    sizing.add_argument("--made-by", required=True, help="the run that made the figures, as the table names it")
+    sizing.set_defaults(run=command_size)
 
     args = parser.parse_args(argv)
     args.run(args)

@@ -6,10 +6,12 @@
 # its neighbour, so both are placed here with the offsets worked out below.
 # They still name device terminals only; nets and labels come from the netlist.
 
+from dataclasses import dataclass
+
 from . import rules as r
 from . import template as tp
-from .layout import (HALF, LANE_Y, N_CONTACT, N_CONTACT_HIGH, P_CONTACTS, PAD_Y, Cell, LayoutError,
-                     _draw_frame, _pmos_layer, _round_up)
+from .layout import (HALF, HVTP_EDGE, HVTP_GAP, LANE_Y, MAG_UNIT, N_CONTACT, N_CONTACT_HIGH, P_CONTACTS,
+                     PAD_Y, Cell, LayoutError, _draw_frame, _nm, _pmos_layer, _round_up, is_hvt, p_contacts)
 
 # ----------------------------------------------------------------------------
 # Common offsets, nm
@@ -56,7 +58,7 @@ def _gate(cell, netlist, n_name, p_name, left, n_span, p_span, poly_span):
     if n_span:
         cell.add("nmos", left, n_span[0], left + tp.GATE_L, n_span[1])
     if p_span:
-        cell.add(_pmos_layer(netlist.devices[p_name].model), left, p_span[0], left + tp.GATE_L, p_span[1])
+        cell.pfet(p_name, _pmos_layer(netlist.devices[p_name].model), left, p_span[0], left + tp.GATE_L, p_span[1])
     cell.add("poly", left, poly_span[0], left + tp.GATE_L, poly_span[1])
 
 
@@ -82,11 +84,61 @@ def _via(cell, x, y, wide=True):
 # the cell edge in the channel to make room for that pad. The output gates
 # take their pad in the last rail column, or past the X column for x1, and ab
 # reaches it in met1 along track 1.
+#
+# A narrow MNA or MPA keeps its own height into the shared rail column and
+# steps to full height POLY_7 before the first output gate. The column then
+# widens until the step also clears MNA's poly by POLY_4, and it widens to
+# HVTP_GAP when MPA and MPI0 differ in threshold.
+@dataclass
+class _BufPlace:
+    abc: int
+    mna: int
+    pad_a: int
+    pin_x: int
+    first_gate: int
+    columns: list
+    gates: list
+    x_pin: int
+    pad_z: int
+    width: int
+
+
+def _buf_place(drive, shift, gap, open_inner, open_output):
+    abc = FIRST_X + shift
+    mna = abc + GATE_OFF
+    pad_a = tp.EDGE_LI + r.LI_1 + r.LI_3 + HALF + shift
+    first_gate = max(pad_a + PAD_POLY + r.POLY_2, mna + tp.GATE_L + gap)
+    rail = first_gate - GATE_OFF
+    columns = [rail + PITCH * k for k in range(drive + 1)]
+    gates = [first_gate + PITCH * k for k in range(drive)]
+    last = columns[-1]
+
+    # A pin on the first track clear of ab's edge strip, X pin on the track
+    # nearest its column
+    pin_x = tp.PIN_TRACK_OFFSET + _round_up(pad_a - tp.PIN_TRACK_OFFSET, tp.SITE_WIDTH)
+    x_pin = _nearest_track(columns[1])
+    if pin_x + 2 * HALF + r.LI_3 > min(columns[1], x_pin):
+        return None
+    if open_inner and mna < HVTP_EDGE:
+        return None
+
+    if drive % 2:
+        pad_z = max(last, x_pin) + HALF + r.LI_3 + HALF
+        right = pad_z + PAD_POLY + tp.EDGE_POLY
+    else:
+        pad_z = last
+        right = last + DIFF_OFF + tp.EDGE_DIFF
+    if open_output:
+        right = max(right, gates[-1] + tp.GATE_L + HVTP_EDGE)
+    return _BufPlace(abc, mna, pad_a, pin_x, first_gate, columns, gates, x_pin, pad_z,
+                     _round_up(right, tp.SITE_WIDTH))
+
+
 def draw_buf(name, drive, netlist):
     inner = ("MNA", "MPA")
     fingers = [(f"MNI{k}", f"MPI{k}") for k in range(drive)]
     _expect_devices(netlist, [d for pair in [inner] + fingers for d in pair], name)
-    for n_name, p_name in [inner] + fingers:
+    for n_name, p_name in fingers:
         _width_check(name, netlist, n_name, "n")
         _width_check(name, netlist, p_name, "p")
 
@@ -95,25 +147,29 @@ def draw_buf(name, drive, netlist):
     if _same(netlist, [f"{n}.g" for n, _ in fingers] + [f"{p}.g" for _, p in fingers], name) != ab:
         raise LayoutError(f"{name}: the output gates are not on the first stage's drain")
 
-    # columns
-    abc = FIRST_X
-    mna = abc + GATE_OFF
-    pad_a = tp.EDGE_LI + r.LI_1 + r.LI_3 + HALF
-    first_gate = pad_a + PAD_POLY + r.POLY_2
-    rail = first_gate - GATE_OFF
-    columns = [rail + PITCH * k for k in range(drive + 1)]
-    gates = [first_gate + PITCH * k for k in range(drive)]
-    last = columns[-1]
-    x_pin = _nearest_track(columns[1])
-    if abs(x_pin - columns[1]) > r.LI_1:
+    # finger heights
+    n_span = (tp.NDIFF_BOTTOM, tp.NDIFF_TOP)
+    p_span = (tp.PDIFF_BOTTOM, tp.PDIFF_TOP)
+    n_inner = (tp.NDIFF_BOTTOM, tp.NDIFF_BOTTOM + _nm(netlist.devices["MNA"].w))
+    p_inner = (tp.PDIFF_TOP - _nm(netlist.devices["MPA"].w), tp.PDIFF_TOP)
+
+    # columns, moved right as far as an HVTP opening or a pin track needs
+    gap = r.POLY_4 + r.POLY_7 if (n_inner, p_inner) != (n_span, p_span) else 0
+    if is_hvt(netlist, "MPA") != is_hvt(netlist, "MPI0"):
+        gap = max(gap, HVTP_GAP)
+    open_inner = not is_hvt(netlist, "MPA")
+    open_output = any(not is_hvt(netlist, p_name) for _, p_name in fingers)
+    place = None
+    for shift in range(0, 2 * tp.SITE_WIDTH, MAG_UNIT):
+        candidate = _buf_place(drive, shift, gap, open_inner, open_output)
+        if candidate and (place is None or candidate.width < place.width):
+            place = candidate
+    if place is None:
         raise LayoutError(f"{name}: no pin track over the output column")
-    if drive % 2:
-        pad_z = max(last, x_pin) + HALF + r.LI_3 + HALF
-        right = pad_z + PAD_POLY + tp.EDGE_POLY
-    else:
-        pad_z = last
-        right = last + DIFF_OFF + tp.EDGE_DIFF
-    cell = Cell(name, _round_up(right, tp.SITE_WIDTH), ports=list(netlist.ports), directions=dict(netlist.pin_dirs))
+    abc, mna, pad_a, pad_z = place.abc, place.mna, place.pad_a, place.pad_z
+    columns, gates, first_gate = place.columns, place.gates, place.first_gate
+    last = columns[-1]
+    cell = Cell(name, place.width, ports=list(netlist.ports), directions=dict(netlist.pin_dirs))
 
     # nets of the columns
     rails, outputs = set(), set()
@@ -133,19 +189,21 @@ def draw_buf(name, drive, netlist):
     if outputs or x_net in (ab, a, "VGND", "VPWR"):
         raise LayoutError(f"{name}: the output columns are not on one net of their own")
 
-    # diffusion and gates
-    n_span = (tp.NDIFF_BOTTOM, tp.NDIFF_TOP)
-    p_span = (tp.PDIFF_BOTTOM, tp.PDIFF_TOP)
-    left, right_diff = abc - DIFF_OFF, last + DIFF_OFF
-    edges = [left, mna, mna + tp.GATE_L]
-    for gate in gates:
-        edges += [gate, gate + tp.GATE_L]
-    edges.append(right_diff)
-    for start, stop in zip(edges[0::2], edges[1::2]):
-        cell.add("ndiff", start, n_span[0], stop, n_span[1])
-        cell.add("pdiff", start, p_span[0], stop, p_span[1])
+    # diffusion, stepping to full height in the shared rail column
+    step = first_gate - r.POLY_7
+    for layer, inner_span, span in (("ndiff", n_inner, n_span), ("pdiff", p_inner, p_span)):
+        cell.add(layer, abc - DIFF_OFF, inner_span[0], mna, inner_span[1])
+        if inner_span == span:
+            cell.add(layer, mna + tp.GATE_L, span[0], first_gate, span[1])
+        else:
+            cell.add(layer, mna + tp.GATE_L, inner_span[0], step, inner_span[1])
+            cell.add(layer, step, span[0], first_gate, span[1])
+        for gate, stop in zip(gates, gates[1:] + [last + DIFF_OFF]):
+            cell.add(layer, gate + tp.GATE_L, span[0], stop, span[1])
+
+    # gates
     full = (tp.NDIFF_BOTTOM - r.POLY_8, tp.PDIFF_TOP + r.POLY_8)
-    _gate(cell, netlist, "MNA", "MPA", mna, n_span, p_span, full)
+    _gate(cell, netlist, "MNA", "MPA", mna, n_inner, p_inner, full)
     for (n_name, p_name), gate in zip(fingers, gates):
         _gate(cell, netlist, n_name, p_name, gate, n_span, p_span, full)
 
@@ -157,30 +215,34 @@ def draw_buf(name, drive, netlist):
 
     # ab column, stepped out to the edge in the channel
     track_1 = tp.track_y(1)
+    edge_li = abc - FIRST_X + tp.EDGE_LI
     n_li = (N_CONTACT_HIGH[0] - r.LI_5, track_1 + HALF)
-    p_contact = P_CONTACTS["upper"][0]
+    p_contact = p_contacts(p_inner[0], ("upper", "low"))[0][0]
     p_li = (p_contact[0] - r.LI_5, p_contact[1] + r.LI_5)
     cell.add("ndiffc", abc - HALF, N_CONTACT_HIGH[0], abc + HALF, N_CONTACT_HIGH[1])
     cell.add("pdiffc", abc - HALF, p_contact[0], abc + HALF, p_contact[1])
     cell.add("locali", abc - HALF, n_li[0], abc + HALF, n_li[1])
     cell.add("locali", abc - HALF, p_li[0], abc + HALF, p_li[1])
-    cell.add("locali", tp.EDGE_LI, n_li[0], tp.EDGE_LI + r.LI_1, p_li[1])
+    cell.add("locali", edge_li, n_li[0], edge_li + r.LI_1, p_li[1])
 
     # A pad and pin
-    pin_x = _nearest_track(pad_a)
+    pin_x = place.pin_x
     pin_y = (tp.track_y(2) - HALF, tp.track_y(3) + HALF)
-    cell.add("locali", pad_a - HALF, PAD_Y[0], max(pad_a, pin_x) + HALF, PAD_Y[1])
+    cell.add("locali", pad_a - HALF, PAD_Y[0], pin_x + HALF, PAD_Y[1])
     cell.add("locali", pin_x - HALF, pin_y[0], pin_x + HALF, pin_y[1])
     cell.label(a, "locali", pin_x - HALF, pin_y[0], pin_x + HALF, pin_y[1])
 
-    # rail and output columns
+    # rail and output columns; the first rail column's contact lies inside
+    # the first stage's fingers
     for k, x in enumerate(columns):
         if k % 2 == 0:
             low = N_CONTACT
             cell.add("ndiffc", x - HALF, low[0], x + HALF, low[1])
             cell.add("locali", x - HALF, tp.VGND_Y, x + HALF, low[1] + r.LI_5)
-            interior = 0 < k < drive
-            contacts = P_CONTACTS["both" if interior else "upper"]
+            if k == 0:
+                contacts = p_contacts(p_inner[0], ("upper", "top", "low"))[0]
+            else:
+                contacts = P_CONTACTS["both" if k < drive else "upper"]
             for y1, y2 in contacts:
                 cell.add("pdiffc", x - HALF, y1, x + HALF, y2)
             cell.add("locali", x - HALF, contacts[0][0] - r.LI_5, x + HALF, tp.VPWR_Y)
@@ -189,8 +251,17 @@ def draw_buf(name, drive, netlist):
             for y1, y2 in P_CONTACTS["both"]:
                 cell.add("pdiffc", x - HALF, y1, x + HALF, y2)
             cell.add("locali", x - HALF, N_CONTACT_HIGH[0] - r.LI_5, x + HALF, P_CONTACTS["both"][1][1] + r.LI_5)
-    x_pin_y = (N_CONTACT_HIGH[0] - r.LI_5, P_CONTACTS["both"][1][1] + r.LI_5)
-    cell.add("locali", x_pin - HALF, x_pin_y[0], x_pin + HALF, x_pin_y[1])
+    # X pin beside its column, or joined to it across the channel where a
+    # rail column's li1 leaves no room for a strip of full height
+    x_pin = place.x_pin
+    clear = 2 * HALF + r.LI_3
+    beside = abs(x_pin - columns[1]) <= r.LI_1 and x_pin - clear >= columns[0] and \
+        (drive == 1 or x_pin + clear <= columns[2])
+    if beside:
+        x_pin_y = (N_CONTACT_HIGH[0] - r.LI_5, P_CONTACTS["both"][1][1] + r.LI_5)
+        cell.add("locali", x_pin - HALF, x_pin_y[0], x_pin + HALF, x_pin_y[1])
+    else:
+        cell.add("locali", min(x_pin, columns[1]) - HALF, pin_y[0], max(x_pin, columns[1]) + HALF, pin_y[1])
     cell.label(x_net, "locali", x_pin - HALF, pin_y[0], x_pin + HALF, pin_y[1])
     if drive > 2:
         cell.add("locali", columns[1] - HALF, LANE_Y[0], columns[-2] + HALF, LANE_Y[1])

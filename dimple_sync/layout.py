@@ -66,6 +66,7 @@ class Cell:
     directions: dict = field(default_factory=dict)
     properties: dict = field(default_factory=dict)
     mask_hints: dict = field(default_factory=dict)
+    pfets: list = field(default_factory=list)
 
     def add(self, layer, x1, y1, x2, y2):
         self.rects.append(Rect(layer, x1, y1, x2, y2))
@@ -73,8 +74,12 @@ class Cell:
     def label(self, net, layer, x1, y1, x2, y2):
         self.labels.append(Label(net, layer, (x1, y1, x2, y2)))
 
-    def hint(self, mask, y1, y2):
-        self.mask_hints.setdefault(mask, []).append((0, y1, self.width, y2))
+    def hint(self, mask, y1, y2, x1=0, x2=None):
+        self.mask_hints.setdefault(mask, []).append((x1, y1, self.width if x2 is None else x2, y2))
+
+    def pfet(self, name, layer, x1, y1, x2, y2):
+        self.add(layer, x1, y1, x2, y2)
+        self.pfets.append((name, layer, x1, x2))
 
     @property
     def area_um2(self):
@@ -146,10 +151,18 @@ P_CONTACTS  = {
     "upper": ((_P_HIGH, _P_HIGH + r.LICON_1),),
     "top":   ((_P_TOP, _P_TOP + r.LICON_1),),
 }
+# sets tried in turn; "low" sits as low as the finger allows, for narrow ones
+P_ORDER      = ("both", "upper", "low")
+P_ORDER_VPWR = ("both", "upper", "top", "low")
 PAD_Y       = (tp.POLYCONT_BOTTOM - r.LICON_8A, tp.POLYCONT_TOP + r.LICON_8A)
 LANE_Y      = (tp.POLYCONT_BOTTOM, tp.POLYCONT_TOP)
 PIN_REACH   = (-150, 35)
 HALF        = r.LICON_1 // 2
+
+# a pfet_01v8 gate needs this much hvtp-free room on either side, and an
+# opening of the HVTP band keeps a whole piece of it to each cell side
+HVTP_GAP    = r.HVTP_3 + r.HVTP_4
+HVTP_EDGE   = r.HVTP_1 + r.HVTP_4
 
 
 def _terminal(netlist, reference, cell):
@@ -161,6 +174,29 @@ def _terminal(netlist, reference, cell):
 
 def _round_up(value, step):
     return -(-value // step) * step
+
+
+def p_contacts(p_bottom, names):
+    """The named contact sets that fit a PMOS finger starting at p_bottom."""
+    low = p_bottom + r.LICON_5C
+    sets = dict(P_CONTACTS, low=((low, low + r.LICON_1),))
+    return [sets[name] for name in names if sets[name][0][0] >= low]
+
+
+def check_widths(cell_name, netlist):
+    for name, device in sorted(netlist.devices.items()):
+        width = _nm(device.w)
+        limit = tp.PMOS_MAX_W if "pfet" in device.model else tp.NMOS_MAX_W
+        if abs(device.w * 1000 - width) > 1e-6 or width % MAG_UNIT:
+            raise LayoutError(f"{cell_name}: {name} is {device.w} um wide, off the {MAG_UNIT} nm grid")
+        if width < tp.MIN_W:
+            raise LayoutError(f"{cell_name}: {name} is {width} nm wide, below the {tp.MIN_W} nm that the models bin")
+        if width > limit:
+            raise LayoutError(f"{cell_name}: {name} is {width} nm wide, more than the row's {limit} nm")
+
+
+def is_hvt(netlist, name):
+    return _pmos_layer(netlist.devices[name].model) == "pmoshvt"
 
 
 class _Column:
@@ -177,11 +213,13 @@ class _Column:
         self.chan = None
         self.lane = False
         self.mcons = []
+        self.p_bottom = tp.PDIFF_BOTTOM
 
 
 def draw(cell_name, recipe, netlist):
     if recipe.kind in ("tap", "fill"):
         return _draw_plain(cell_name, recipe, netlist)
+    check_widths(cell_name, netlist)
     if recipe.kind in ("buf", "tie"):
         # imported here because compact builds on this module
         from . import compact
@@ -204,10 +242,7 @@ def draw(cell_name, recipe, netlist):
         if netlist.devices[slot.n].gate != netlist.devices[slot.p].gate:
             raise LayoutError(f"{cell_name}: {slot.n} and {slot.p} share a gate column but not a gate net")
 
-    columns, gates = _place(cell_name, recipe, netlist)
-    width = _round_up(max(c.x + HALF for c in columns if c.x is not None) + r.LICON_5A + tp.EDGE_DIFF,
-                      tp.SITE_WIDTH)
-    width = max(width, _round_up(max(g[1] + tp.GATE_L for g in gates.values()) + tp.EDGE_DIFF, tp.SITE_WIDTH))
+    width, columns, gates = _arrange(cell_name, recipe, netlist, [slot.p for slot in placed])
     cell = Cell(cell_name, width, ports=list(netlist.ports), directions=dict(netlist.pin_dirs))
     _draw_devices(cell, recipe, netlist, columns, gates)
     _draw_wiring(cell, recipe, netlist, columns, gates)
@@ -218,10 +253,29 @@ def draw(cell_name, recipe, netlist):
 # ----------------------------------------------------------------------------
 # Placement along x
 # ----------------------------------------------------------------------------
-def _place(cell_name, recipe, netlist):
+def _arrange(cell_name, recipe, netlist, pmos):
+    """Placement and width, with a whole HVTP piece between every pfet_01v8
+    opening and the cell sides. Pin tracks make the width jump as the row
+    moves right, so every start over two sites is tried."""
+    plain = [name for name in pmos if not is_hvt(netlist, name)]
+    best = None
+    for shift in range(0, 2 * tp.SITE_WIDTH if plain else MAG_UNIT, MAG_UNIT):
+        columns, gates = _place(cell_name, recipe, netlist, shift)
+        if plain and min(gates[name][1] for name in plain) < HVTP_EDGE:
+            continue
+        right = max(max(c.x + HALF for c in columns if c.x is not None) + r.LICON_5A + tp.EDGE_DIFF,
+                    max(g[1] + tp.GATE_L for g in gates.values()) + tp.EDGE_DIFF,
+                    max((gates[name][1] + tp.GATE_L + HVTP_EDGE for name in plain), default=0))
+        width = _round_up(right, tp.SITE_WIDTH)
+        if best is None or width < best[0]:
+            best = (width, columns, gates)
+    return best
+
+
+def _place(cell_name, recipe, netlist, shift=0):
     columns = []
     gates = {}
-    cursor = tp.EDGE_DIFF
+    cursor = tp.EDGE_DIFF + shift
     previous = None
     li_right = -tp.SITE_WIDTH
 
@@ -325,14 +379,14 @@ def _draw_devices(cell, recipe, netlist, columns, gates):
     islands.append(current)
 
     by_index = {column.index: column for column in columns}
-    for island in islands:
-        xs = [by_index[index].x for index, slot in island if index in by_index and not isinstance(slot, Pad)]
+    for members in islands:
+        xs = [by_index[index].x for index, slot in members if index in by_index and not isinstance(slot, Pad)]
         if not xs:
             continue
         left = min(xs) - HALF - r.LICON_5A
         right = max(xs) + HALF + r.LICON_5A
-        placed = [slot for _, slot in island if isinstance(slot, Gate)]
-        island = [slot for _, slot in island]
+        island = [slot for _, slot in members]
+        placed = [slot for slot in island if isinstance(slot, Gate)]
 
         # one finger height for each row of an island
         n_widths = {netlist.devices[slot.n].w for slot in placed}
@@ -343,8 +397,9 @@ def _draw_devices(cell, recipe, netlist, columns, gates):
         n_width, p_width = n_widths.pop(), p_widths.pop()
         n_top = tp.NDIFF_BOTTOM + _nm(n_width)
         p_bottom = tp.PDIFF_TOP - _nm(p_width)
-        if n_top > tp.NDIFF_TOP or p_bottom < tp.PDIFF_BOTTOM:
-            raise LayoutError(f"{cell.name}: a finger is wider than its row")
+        for index, _ in members:
+            if index in by_index:
+                by_index[index].p_bottom = p_bottom
         edges = [left]
         for slot in island:
             if isinstance(slot, Gate):
@@ -358,8 +413,8 @@ def _draw_devices(cell, recipe, netlist, columns, gates):
             if isinstance(slot, Gate):
                 gate_left = gates[slot.n][1]
                 cell.add("nmos", gate_left, tp.NDIFF_BOTTOM, gate_left + tp.GATE_L, n_top)
-                cell.add(_pmos_layer(netlist.devices[slot.p].model), gate_left, p_bottom,
-                         gate_left + tp.GATE_L, tp.PDIFF_TOP)
+                cell.pfet(slot.p, _pmos_layer(netlist.devices[slot.p].model), gate_left, p_bottom,
+                          gate_left + tp.GATE_L, tp.PDIFF_TOP)
                 cell.add("poly", gate_left, tp.NDIFF_BOTTOM - r.POLY_8, gate_left + tp.GATE_L, tp.NDIFF_BOTTOM)
                 cell.add("poly", gate_left, n_top, gate_left + tp.GATE_L, p_bottom)
                 cell.add("poly", gate_left, tp.PDIFF_TOP, gate_left + tp.GATE_L, tp.PDIFF_TOP + r.POLY_8)
@@ -507,15 +562,16 @@ def _draw_column(cell, column):
     n_mcons = [span for side, span in column.mcons if side == "n"]
     p_mcons = [span for side, span in column.mcons if side == "p"]
 
-    # p contacts clear of whatever li1 this column has in the channel
+    # p contacts inside the finger and clear of whatever li1 this column has
+    # in the channel
     chan_top = chan[1] if chan else (LANE_Y[1] if lane else None)
-    choice = "both"
+    options = p_contacts(column.p_bottom, P_ORDER_VPWR if column.p_net == "VPWR" else P_ORDER)
+    contacts = options[0]
     if has_p and chan_top is not None and not _crosses(column):
-        options = ("both", "upper", "top") if column.p_net == "VPWR" else ("both", "upper")
         for option in options:
-            bottom = min([P_CONTACTS[option][0][0] - r.LI_5] + [s[0] for s in p_mcons])
+            bottom = min([option[0][0] - r.LI_5] + [s[0] for s in p_mcons])
             if bottom >= chan_top + r.LI_3:
-                choice = option
+                contacts = option
                 break
         else:
             raise LayoutError(f"{cell.name}: column {column.index} has no room for its PMOS contact")
@@ -524,7 +580,7 @@ def _draw_column(cell, column):
     if has_n:
         cell.add("ndiffc", x - HALF, n_contact[0], x + HALF, n_contact[1])
     if has_p:
-        for low, high in P_CONTACTS[choice]:
+        for low, high in contacts:
             cell.add("pdiffc", x - HALF, low, x + HALF, high)
 
     n_li = (n_contact[0] - r.LI_5, n_contact[1] + r.LI_5)
@@ -532,7 +588,6 @@ def _draw_column(cell, column):
         n_li = _span(n_li, span)
     if column.n_net == "VGND":
         n_li = (tp.VGND_Y, n_li[1])
-    contacts = P_CONTACTS[choice]
     p_li = (contacts[0][0] - r.LI_5, contacts[-1][1] + r.LI_5)
     for span in p_mcons:
         p_li = _span(p_li, span)
@@ -597,11 +652,59 @@ def _draw_frame(cell, netlist, kind="logic"):
     else:
         cell.hint("NSDM", *tp.NSDM_BAND)
         cell.hint("PSDM", *tp.PSDM_BAND)
-        cell.hint("HVTP", *tp.HVTP_BAND)
+        for x1, y1, x2, y2 in hvtp_band(cell):
+            cell.hint("HVTP", y1, y2, x1, x2)
         cell.hint("NPC", *tp.NPC_BAND)
         cell.properties["LEFclass"] = "CORE SPACER" if kind == "fill" else "CORE"
     cell.properties["LEFsite"] = tp.SITE
     cell.properties["LEFsymmetry"] = "X Y"
+
+
+def hvtp_band(cell):
+    """Boxes of the HVTP band, open around every pfet_01v8 gate.
+
+    An opening runs the band's full height, because a full-height finger
+    leaves only 55 nm of band above it, under hvtp.1. Where it meets the VPWR
+    edge it is clean against a whole band in the row flipped above, but not
+    against another opening there.
+    """
+    gates = sorted(cell.pfets, key=lambda gate: (gate[2], gate[0]))
+    plain = [gate for gate in gates if gate[1] == "pmos"]
+    hvt = [gate for gate in gates if gate[1] != "pmos"]
+    for hvt_name, _, x1, x2 in hvt:
+        for name, _, left, right in plain:
+            gap = max(left - x2, x1 - right)
+            if gap < HVTP_GAP:
+                raise LayoutError(f"{cell.name}: pfet_01v8 {name} is {gap} nm from the hvt gate of {hvt_name}, "
+                                  f"an HVTP opening needs {HVTP_GAP}")
+
+    # openings closer than an HVTP piece's width merge, and with no hvt gate
+    # they all merge
+    openings = []
+    for name, _, left, right in plain:
+        low, high = left - r.HVTP_4, right + r.HVTP_4
+        if openings and (not hvt or low - openings[-1][1] < r.HVTP_2):
+            openings[-1][1] = high
+        else:
+            openings.append([low, high, name])
+
+    pieces = []
+    start = 0
+    for low, high, _ in openings:
+        pieces.append((start, low))
+        start = high
+    pieces.append((start, cell.width))
+    if pieces[0][1] < r.HVTP_1 or cell.width - pieces[-1][0] < r.HVTP_1:
+        name = openings[0][2] if pieces[0][1] < r.HVTP_1 else plain[-1][0]
+        raise LayoutError(f"{cell.name}: the HVTP opening of {name} leaves less than {r.HVTP_1} nm "
+                          "of the band at the cell side")
+
+    # With no hvt gate the side pieces stop an hvtp spacing short of the VPWR
+    # edge, to clear whatever band or opening the row above has there.
+    y1, y2 = tp.HVTP_BAND
+    if plain and not hvt:
+        y2 -= r.HVTP_2
+    return [(x1, y1, x2, y2) for x1, x2 in pieces]
 
 
 def _draw_plain(cell_name, recipe, netlist):

@@ -26,3 +26,7 @@ M1_1       = 140     # met1 width
 M1_2       = 140     # met1 spacing
 M1_4       = 30      # met1 enclosure of mcon
 M1_5       = 60      # met1 enclosure of mcon, one direction
+HVTP_1     = 380     # hvtp width
+HVTP_2     = 380     # hvtp spacing
+HVTP_3     = 180     # hvtp enclosure of an hvt pfet gate
+HVTP_4     = 180     # hvtp spacing to a pfet gate outside it

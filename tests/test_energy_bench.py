@@ -1,5 +1,5 @@
 # ============================================================================
-# test_energy_bench.py: energy bench against C V^2 and a failed measure
+# test_energy_bench.py: energy bench, its generator, C V^2 and a failed measure
 # ============================================================================
 import re
 import shutil
@@ -9,7 +9,10 @@ from pathlib import Path
 
 import pytest
 
+from dimple_sync.__main__ import main
 from dimple_sync.characterise import CharacteriseError, corners
+from dimple_sync import size
+from dimple_sync.energy_bench import ENTRIES, deck
 
 ROOT      = Path(__file__).resolve().parent.parent
 DECK      = ROOT / "benches" / "energy.sp"
@@ -28,6 +31,7 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 PRINTED   = re.compile(r"^(\w+)\s+=\s+(\S+)", re.MULTILINE)
 FAILED    = re.compile(r"^\s*\.meas\s+tran\s+(\w+)\s.*failed!$", re.MULTILINE)
 ERROR     = re.compile(r"^Error.*$", re.MULTILINE)
+MEASURE   = re.compile(r"^\.meas\s+tran\s+(\w+)", re.MULTILINE)
 
 
 class BenchFailed(Exception):
@@ -175,3 +179,85 @@ def test_uncrossed_threshold_fails_the_run(runs):
         assert name in run.failed
         assert name not in run.figures
     assert "inv_1_fj" in run.figures
+
+
+# ----------------------------------------------------------------------------
+# The sizing study's one-cell run against the whole bench
+# ----------------------------------------------------------------------------
+# A second simulation: the study simulates the drawn c2_1 and c2r_4 alone,
+# each in its own deck, where the bench holds all 24 cells in one transient.
+@pytest.mark.parametrize("cell", ["c2_1", "c2r_4"])
+def test_study_figures_agree_with_the_bench(cell, runs, tmp_path):
+    base = values(runs["base"])
+    netlist = EXTRACTED / f"sky130_ds_sc_7t__{cell}.spice"
+    fj, leak, rise, fall, charge = size.measure(tmp_path, cell, "own", [netlist], "tt", cell)
+    assert fj == pytest.approx(base[f"{cell}_fj"], rel=0.02)
+    assert leak == pytest.approx(base[f"{cell}_i_leak"], rel=0.02)
+    assert rise == pytest.approx(base[f"{cell}_rise_ps"], rel=0.02)
+    assert fall == pytest.approx(base[f"{cell}_fall_ps"], rel=0.02)
+    assert charge == pytest.approx(base[f"{cell}_q_a"], rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Generated deck
+# ----------------------------------------------------------------------------
+def measure_names(text):
+    return set(MEASURE.findall(text))
+
+
+def statements(text):
+    lines = (" ".join(line.split()) for line in text.splitlines())
+    return {line for line in lines if line and not line.startswith("*")}
+
+
+def test_committed_bench_is_generated():
+    assert DECK.read_text() == deck(ENTRIES)
+
+
+def test_command_writes_the_bench(tmp_path):
+    out = tmp_path / "energy.sp"
+    main(["energy-bench", "--out", str(out)])
+    assert out.read_text() == DECK.read_text()
+
+
+def test_library_cell_alone():
+    text = deck([("c2", 1)], parts=("own",))
+    names = measure_names(text)
+    assert {"c2_1_fj", "c2_1_rise_ps", "c2_1_fall_ps", "c2_1_i_leak"} <= names
+    assert all(name.startswith("c2_1_") and "ratio" not in name for name in names)
+    assert "sky130_fd_sc_hd" not in "".join(line for line in text.splitlines() if line.startswith("X"))
+
+
+def test_kit_construct_alone():
+    names = measure_names(deck([("c2", 1)], parts=("ref",)))
+    assert {"ref_c2_1_fj", "ref_c2_1_rise_ps", "ref_c2_1_fall_ps", "ref_c2_1_i_leak"} <= names
+    assert all(name.startswith("ref_c2_1_") and "ratio" not in name for name in names)
+
+
+def test_ratios_need_both_parts():
+    own = measure_names(deck(ENTRIES, parts=("own",)))
+    kit = measure_names(deck(ENTRIES, parts=("ref",)))
+    ratios = {f"{function}_{drive}_{kind}" for function, drive in ENTRIES for kind in ("ratio", "delay_ratio")}
+    assert measure_names(deck(ENTRIES)) == own | kit | ratios
+
+
+@pytest.mark.parametrize("parts", [("own",), ("ref",), ("own", "ref")])
+def test_one_cell_keeps_the_bench_lines(parts):
+    assert statements(deck([("c2r", 2)], parts)) <= statements(DECK.read_text())
+
+
+@pytest.mark.parametrize("entries, named", [
+    ([("nand", 1)], "unknown function 'nand'"),
+    ([("inv", 3)], "unknown drive 3"),
+    ([("c2", 1), ("c2", 1)], "c2_1 is listed twice"),
+    ([], "no cells"),
+])
+def test_bad_entries_raise(entries, named):
+    with pytest.raises(ValueError, match=re.escape(named)):
+        deck(entries)
+
+
+@pytest.mark.parametrize("parts", [("own", "kit"), ("both",), ()])
+def test_bad_parts_raise(parts):
+    with pytest.raises(ValueError, match="part"):
+        deck([("inv", 1)], parts)

@@ -87,9 +87,7 @@ def read_properties(path):
 # ----------------------------------------------------------------------------
 # Bands, width and pins
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("cell", CELLS, ids=short)
-def test_bands_reach_both_edges(cell, drawn, tmp_path):
-    _, drawn_cell = drawn[cell]
+def check_bands(cell, drawn_cell, tmp_path):
     width = drawn_cell.width
     hints = drawn_cell.mask_hints
 
@@ -97,20 +95,24 @@ def test_bands_reach_both_edges(cell, drawn, tmp_path):
         expected = {
             "NSDM": [tp.TAP_EDGE_NSDM, tp.TAP_NSDM_BAND],
             "PSDM": [tp.TAP_PSDM_BAND, tp.TAP_EDGE_PSDM],
-            "HVTP": [tp.HVTP_BAND],
         }
     else:
         expected = {
             "NSDM": [tp.NSDM_BAND],
             "PSDM": [tp.PSDM_BAND],
-            "HVTP": [tp.HVTP_BAND],
             "NPC":  [tp.NPC_BAND],
         }
-    assert {mask: sorted((y1, y2) for _, y1, _, y2 in boxes) for mask, boxes in hints.items()} == \
-        {mask: sorted(bands) for mask, bands in expected.items()}
-    for mask, boxes in hints.items():
-        for x1, _, x2, _ in boxes:
-            assert (x1, x2) == (0, width), f"{cell}: {mask} band runs {x1}..{x2}"
+    assert set(hints) == set(expected) | {"HVTP"}
+    for mask, bands in expected.items():
+        assert sorted(hints[mask]) == sorted((0, y1, width, y2) for y1, y2 in bands), f"{cell}: {mask}"
+
+    # HVTP in pieces reaching both side edges, of the full band height, or
+    # short of the VPWR edge by an hvtp spacing in a cell with no hvt gate
+    pieces = sorted(hints["HVTP"])
+    hvt = any(layer == "pmoshvt" for _, layer, _, _ in drawn_cell.pfets)
+    top = tp.HVTP_BAND[1] if hvt or not drawn_cell.pfets else tp.HVTP_BAND[1] - rules.HVTP_2
+    assert all((y1, y2) == (tp.HVTP_BAND[0], top) for _, y1, _, y2 in pieces), f"{cell}: HVTP {pieces}"
+    assert pieces[0][0] == 0 and pieces[-1][2] == width, f"{cell}: HVTP {pieces} misses a side edge"
 
     # the same bands as Magic reads them from the .mag
     path = tmp_path / f"{cell}.mag"
@@ -119,12 +121,21 @@ def test_bands_reach_both_edges(cell, drawn, tmp_path):
     assert properties["FIXED_BBOX"] == f"0 0 {width // 5} {tp.ROW_HEIGHT // 5}"
     written = {key.removeprefix("MASKHINTS_"): value for key, value in properties.items()
                if key.startswith("MASKHINTS_")}
-    assert set(written) == set(expected)
+    assert set(written) == set(hints)
     for mask, value in written.items():
         numbers = [int(word) for word in value.split()]
-        assert len(numbers) == 4 * len(expected[mask])
-        for x1, _, x2, _ in zip(*[iter(numbers)] * 4):
-            assert (x1, x2) == (0, width // 5), f"{cell}: MASKHINTS_{mask} is {value}"
+        assert numbers == [number // 5 for box in hints[mask] for number in box], f"{cell}: MASKHINTS_{mask}"
+        boxes = list(zip(*[iter(numbers)] * 4))
+        assert min(x1 for x1, _, _, _ in boxes) == 0 and max(x2 for _, _, x2, _ in boxes) == width // 5
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=short)
+def test_bands_reach_both_edges(cell, drawn, tmp_path):
+    _, drawn_cell = drawn[cell]
+    check_bands(cell, drawn_cell, tmp_path)
+
+    # every PMOS of the library is hvt, so the band is whole
+    assert drawn_cell.mask_hints["HVTP"] == [(0, tp.HVTP_BAND[0], drawn_cell.width, tp.HVTP_BAND[1])]
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=short)
@@ -207,6 +218,7 @@ def test_device_left_out_of_recipe(case, cell, device):
     ("garbled_width_inv_1.spice", "inv_1",  "MN0"),
     ("extra_device_inv_1.spice",  "inv_1",  "MN1"),
     ("device_in_fill_1.spice",    "fill_1", "MN0"),
+    ("below_min_buf_1.spice",     "buf_1",  "MNA"),
 ])
 def test_layout_command_rejects_netlist(case, cell, device, tmp_path):
     name = f"{LIB}__{cell}"
@@ -335,3 +347,263 @@ def test_fingers_of_unequal_width_in_one_island():
     with pytest.raises(layout.LayoutError) as error:
         layout.draw(name, recipes.recipe_for(name), netlist)
     check_message(error.value, name, "MN1")
+
+
+# ----------------------------------------------------------------------------
+# Narrow inner fingers and pfet_01v8, as a sizing study draws them
+# ----------------------------------------------------------------------------
+INNER = {
+    "inv": (),
+    "buf": ("A",),
+    "c2":  ("A", "B", "Q", "A2", "B2"),
+    "c2r": ("A", "B", "Q", "A2", "B2", "R"),
+}
+HVT = "sky130_fd_pr__pfet_01v8_hvt"
+PLAIN = "sky130_fd_pr__pfet_01v8"
+
+
+def variant_text(netlist_dir, cell, n_width=None, p_width=None, plain_inner=False, plain_output=False):
+    """The cell's netlist with its inner fingers resized and PMOS models swapped."""
+    name = f"{LIB}__{cell}"
+    inner_roles = INNER[cell.rpartition("_")[0]]
+    lines = []
+    for line in (netlist_dir / f"{name}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("XM"):
+            kind, inner = words[0][2], words[0][3:] in inner_roles
+            width = n_width if kind == "N" else p_width
+            if inner and width:
+                words = [f"W={width}" if word.startswith("W=") else word for word in words]
+            if kind == "P" and (plain_inner if inner else plain_output):
+                words = [PLAIN if word == HVT else word for word in words]
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def draw_variant(netlist_dir, cell, **changes):
+    name = f"{LIB}__{cell}"
+    netlist = read_netlist(variant_text(netlist_dir, cell, **changes), name)
+    return netlist, layout.draw(name, recipes.recipe_for(name), netlist)
+
+
+def covered(box, rects):
+    """Whether the rectangles together cover the box."""
+    x1, y1, x2, y2 = box
+    if x1 >= x2 or y1 >= y2:
+        return True
+    for rx1, ry1, rx2, ry2 in rects:
+        if rx1 < x2 and x1 < rx2 and ry1 < y2 and y1 < ry2:
+            rest = [(x1, y1, rx1, y2), (rx2, y1, x2, y2),
+                    (max(x1, rx1), y1, min(x2, rx2), ry1), (max(x1, rx1), ry2, min(x2, rx2), y2)]
+            return all(covered(part, rects) for part in rest)
+    return False
+
+
+def enclosed(contact, diffusion, dx, dy):
+    x1, y1, x2, y2 = contact
+    return covered((x1 - dx, y1 - dy, x2 + dx, y2 + dy), diffusion)
+
+
+def boxes_of(cell, *layers):
+    return [(rect.x1, rect.y1, rect.x2, rect.y2) for rect in cell.rects if rect.layer in layers]
+
+
+NARROW = [(cell, n, p) for cell in ("c2_1", "c2_4", "c2r_1", "c2r_4", "buf_1", "buf_4")
+          for n, p in (("0.42", "0.42"), ("0.42", "0.60"), ("0.52", "0.42"), ("0.42", "0.79"))]
+
+
+@pytest.mark.parametrize("cell,n_width,p_width", NARROW, ids=[f"{c}-n{n}-p{p}" for c, n, p in NARROW])
+def test_narrow_fingers(cell, n_width, p_width, netlist_dir):
+    netlist, drawn_cell = draw_variant(netlist_dir, cell, n_width=n_width, p_width=p_width)
+
+    # fingers anchored at the outer edges of their rows, each as wide as its device
+    nmos = boxes_of(drawn_cell, "nmos")
+    assert all(y1 == tp.NDIFF_BOTTOM for _, y1, _, _ in nmos), f"{cell}: {nmos}"
+    assert sorted(y2 - y1 for _, y1, _, y2 in nmos) == \
+        sorted(round(device.w * 1000) for device in netlist.devices.values() if "nfet" in device.model)
+    for name, layer, x1, x2 in drawn_cell.pfets:
+        [gate] = [box for box in boxes_of(drawn_cell, layer) if (box[0], box[2]) == (x1, x2)]
+        assert gate[3] == tp.PDIFF_TOP, f"{cell}: {name} at {gate}"
+        assert gate[3] - gate[1] == round(netlist.devices[name].w * 1000), f"{cell}: {name} at {gate}"
+
+    # every contact inside its diffusion with both licon enclosures
+    for contact_layer, layers in (("ndiffc", ("ndiff", "nmos")), ("pdiffc", ("pdiff", "pmos", "pmoshvt"))):
+        diffusion = boxes_of(drawn_cell, *layers)
+        for contact in boxes_of(drawn_cell, contact_layer):
+            assert enclosed(contact, diffusion, rules.LICON_5A, rules.LICON_5A), f"{cell}: {contact_layer} {contact}"
+            assert enclosed(contact, diffusion, rules.LICON_5C, 0) or enclosed(contact, diffusion, 0, rules.LICON_5C), \
+                f"{cell}: {contact_layer} {contact}"
+
+    width = drawn_cell.width
+    for rect in drawn_cell.rects:
+        if rect.layer != "nwell" and not is_rail(rect, width):
+            assert rect.x1 >= EDGES[rect.layer] and rect.x2 <= width - EDGES[rect.layer], f"{cell}: {rect}"
+
+
+@pytest.mark.parametrize("case,cell,device", [
+    ("below_min_buf_1.spice", "buf_1",  "MNA"),
+    ("above_row_buf_1.spice", "buf_1",  "MPA"),
+    ("above_row_c2_1.spice",  "c2_1",   "MNB"),
+    ("below_min_c2r_1.spice", "c2r_1",  "MPR"),
+])
+def test_finger_width_out_of_range(case, cell, device):
+    name = f"{LIB}__{cell}"
+    netlist = read_netlist(CASES / case, name)
+    with pytest.raises(layout.LayoutError) as error:
+        layout.draw(name, recipes.recipe_for(name), netlist)
+    check_message(error.value, name, device)
+
+
+FLAVOURS = [
+    ("inv_1", dict(plain_output=True)),
+    ("inv_2", dict(plain_output=True)),
+    ("inv_4", dict(plain_output=True)),
+    ("buf_2", dict(plain_inner=True)),
+    ("buf_2", dict(plain_output=True)),
+    ("buf_4", dict(plain_inner=True, plain_output=True)),
+    ("c2_1",  dict(plain_inner=True)),
+    ("c2_1",  dict(plain_output=True)),
+    ("c2_4",  dict(plain_inner=True, plain_output=True)),
+    ("c2r_2", dict(plain_inner=True)),
+    ("c2r_2", dict(plain_output=True)),
+    ("buf_1", dict(plain_inner=True, n_width="0.42", p_width="0.60")),
+    ("c2r_1", dict(plain_output=True, n_width="0.42", p_width="0.42")),
+]
+
+
+@pytest.mark.parametrize("cell,changes", FLAVOURS,
+                         ids=[f"{c}-" + "-".join(sorted(k for k in changes if k.startswith("plain")))
+                              + ("-narrow" if "p_width" in changes else "") for c, changes in FLAVOURS])
+def test_hvtp_openings(cell, changes, netlist_dir, tmp_path):
+    netlist, drawn_cell = draw_variant(netlist_dir, cell, **changes)
+    name = f"{LIB}__{cell}"
+    check_bands(name, drawn_cell, tmp_path)
+    assert drawn_cell.width % tp.SITE_WIDTH == 0
+
+    pieces = sorted((x1, x2) for x1, _, x2, _ in drawn_cell.mask_hints["HVTP"])
+    assert all(x2 - x1 >= rules.HVTP_1 for x1, x2 in pieces), f"{cell}: {pieces}"
+    assert all(b[0] - a[1] >= rules.HVTP_2 for a, b in zip(pieces, pieces[1:])), f"{cell}: {pieces}"
+
+    # each gate in the layer its model names, pfet_01v8 clear of the band and
+    # hvt enclosed by one piece of it
+    assert sorted(gate[0] for gate in drawn_cell.pfets) == \
+        sorted(device for device, d in netlist.devices.items() if "pfet" in d.model)
+    for device, layer, x1, x2 in drawn_cell.pfets:
+        if netlist.devices[device].model == PLAIN:
+            assert layer == "pmos"
+            assert all(max(a - x2, x1 - b) >= rules.HVTP_4 for a, b in pieces), f"{cell}: {device} in {pieces}"
+        else:
+            assert layer == "pmoshvt"
+            assert any(a + rules.HVTP_3 <= x1 and x2 + rules.HVTP_3 <= b for a, b in pieces), \
+                f"{cell}: {device} outside {pieces}"
+    band = tp.HVTP_BAND
+    assert band[0] + rules.HVTP_3 <= tp.PDIFF_BOTTOM and tp.PDIFF_TOP + rules.HVTP_3 <= band[1]
+
+    # with no hvt gate, only the side pieces are left
+    if all(layer == "pmos" for _, layer, _, _ in drawn_cell.pfets):
+        assert len(pieces) == 2, f"{cell}: {pieces}"
+
+
+def test_pfet_beside_hvt_gate():
+    name = f"{LIB}__inv_2"
+    netlist = read_netlist(CASES / "pfet_beside_hvt_inv_2.spice", name)
+    with pytest.raises(layout.LayoutError) as error:
+        layout.draw(name, recipes.recipe_for(name), netlist)
+    check_message(error.value, name, "MP0")
+    check_message(error.value, name, "MP1")
+
+
+def test_pfet_beside_hvt_output_finger(netlist_dir):
+    name = f"{LIB}__buf_2"
+    text = variant_text(netlist_dir, "buf_2").replace(f"XMPI0 X ab VPWR VPB {HVT}", f"XMPI0 X ab VPWR VPB {PLAIN}")
+    netlist = read_netlist(text, name)
+    with pytest.raises(layout.LayoutError) as error:
+        layout.draw(name, recipes.recipe_for(name), netlist)
+    check_message(error.value, name, "MPI0")
+    check_message(error.value, name, "MPI1")
+
+
+# ----------------------------------------------------------------------------
+# HVTP pieces in the GDS
+# ----------------------------------------------------------------------------
+def gds_real(raw):
+    sign = -1 if raw[0] & 0x80 else 1
+    return sign * int.from_bytes(raw[1:], "big") / 2 ** 56 * 16.0 ** ((raw[0] & 0x7F) - 64)
+
+
+def gds_boxes(path, layer, datatype):
+    """Bounding boxes, in nm, of the boundaries on one GDS layer."""
+    data = path.read_bytes()
+    boxes, element, scale, position = [], None, 1.0, 0
+    while position + 4 <= len(data):
+        length, kind = int.from_bytes(data[position:position + 2], "big"), data[position + 2]
+        body = data[position + 4:position + length]
+        if kind == 0x03:
+            scale = gds_real(body[8:16]) * 1e9
+        elif kind == 0x08:
+            element = {}
+        elif kind in (0x09, 0x0A, 0x0B, 0x0C, 0x15, 0x2D):
+            element = None
+        elif element is not None and kind in (0x0D, 0x0E):
+            element[kind] = int.from_bytes(body[:2], "big")
+        elif element is not None and kind == 0x10:
+            xy = [int.from_bytes(body[i:i + 4], "big", signed=True) for i in range(0, len(body), 4)]
+            element["xy"] = xy
+        elif kind == 0x11:
+            if element and (element.get(0x0D), element.get(0x0E)) == (layer, datatype):
+                xs, ys = element["xy"][0::2], element["xy"][1::2]
+                boxes.append(tuple(round(v * scale) for v in (min(xs), min(ys), max(xs), max(ys))))
+            element = None
+        if length == 0:
+            break
+        position += length
+    return boxes
+
+
+def spans_at(boxes, y):
+    spans = []
+    for x1, y1, x2, y2 in sorted(boxes):
+        if y1 <= y < y2:
+            if spans and x1 <= spans[-1][1]:
+                spans[-1][1] = max(spans[-1][1], x2)
+            else:
+                spans.append([x1, x2])
+    return [tuple(span) for span in spans]
+
+
+def reset_pair_hvt(netlist_dir):
+    """c2r_1 in pfet_01v8 but for its reset PMOS, so the band keeps three pieces."""
+    text = variant_text(netlist_dir, "c2r_1", plain_inner=True, plain_output=True)
+    return text.replace(f"XMPR zb RESET_B VPWR VPB {PLAIN}", f"XMPR zb RESET_B VPWR VPB {HVT}")
+
+
+def test_hvtp_pieces_reach_the_gds(netlist_dir, tmp_path):
+    cells = {
+        "inv_4": variant_text(netlist_dir, "inv_4", plain_output=True),
+        "c2_1":  variant_text(netlist_dir, "c2_1", plain_inner=True),
+        "c2r_1": reset_pair_hvt(netlist_dir),
+    }
+    names = [f"{LIB}__{cell}" for cell in cells]
+    (tmp_path / "net").mkdir()
+    for cell, text in cells.items():
+        (tmp_path / "net" / f"{LIB}__{cell}.spice").write_text(text)
+    for args in (("layout", *names, "--netlists", tmp_path / "net", "--out", tmp_path / "mag"),
+                 ("views", *names, "--mag", tmp_path / "mag", "--gds", tmp_path / "gds", "--lef", tmp_path / "lef",
+                  "--work", tmp_path / "magic")):
+        result = run(*args)
+        assert result.returncode == 0, result.stdout + result.stderr
+
+    for cell, text in cells.items():
+        name = f"{LIB}__{cell}"
+        netlist = read_netlist(text, name)
+        drawn_cell = layout.draw(name, recipes.recipe_for(name), netlist)
+        boxes = drawn_cell.mask_hints["HVTP"]
+        pieces = sorted((x1, x2) for x1, _, x2, _ in boxes)
+        assert len(pieces) == (3 if cell == "c2r_1" else 2)
+
+        # hvt gates grow hvtp of their own, inside the pieces
+        hvtp = gds_boxes(tmp_path / "gds" / f"{name}.gds", 78, 44)
+        for y in (tp.HVTP_BAND[0], tp.PDIFF_BOTTOM, boxes[0][3] - 5):
+            assert spans_at(hvtp, y) == pieces, f"{cell}: hvtp at y {y} is {spans_at(hvtp, y)}, not {pieces}"
+
