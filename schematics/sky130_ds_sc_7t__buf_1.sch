@@ -14,7 +14,7 @@ C {devices/iopin.sym} -180 -240 0 1 {name=p5 lab=VPB}
 C {devices/iopin.sym} -180 -200 0 1 {name=p6 lab=VPWR}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MNA
 L=0.15
-W=0.52
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -28,7 +28,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -120 0 0 {name=MPA
 L=0.15
-W=0.79
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

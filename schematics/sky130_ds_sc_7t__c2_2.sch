@@ -15,7 +15,7 @@ C {devices/iopin.sym} -180 -320 0 1 {name=p6 lab=VPB}
 C {devices/iopin.sym} -180 -280 0 1 {name=p7 lab=VPWR}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MNA
 L=0.15
-W=0.52
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,7 +29,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MNB
 L=0.15
-W=0.52
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -43,7 +43,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 220 120 0 0 {name=MNQ
 L=0.15
-W=0.52
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -57,7 +57,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 220 220 0 0 {name=MNA2
 L=0.15
-W=0.52
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -71,7 +71,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 380 220 0 0 {name=MNB2
 L=0.15
-W=0.52
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -113,7 +113,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -220 0 0 {name=MPA
 L=0.15
-W=0.79
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -127,7 +127,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -120 0 0 {name=MPB
 L=0.15
-W=0.79
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,7 +141,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 220 -120 0 0 {name=MPQ
 L=0.15
-W=0.79
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -155,7 +155,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 220 -220 0 0 {name=MPA2
 L=0.15
-W=0.79
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -169,7 +169,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 380 -220 0 0 {name=MPB2
 L=0.15
-W=0.79
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

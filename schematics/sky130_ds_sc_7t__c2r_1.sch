@@ -16,7 +16,7 @@ C {devices/iopin.sym} -180 -320 0 1 {name=p7 lab=VPB}
 C {devices/iopin.sym} -180 -280 0 1 {name=p8 lab=VPWR}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MNA
 L=0.15
-W=0.52
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,7 +30,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MNB
 L=0.15
-W=0.52
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -44,7 +44,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 220 120 0 0 {name=MNQ
 L=0.15
-W=0.52
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -58,7 +58,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 220 220 0 0 {name=MNA2
 L=0.15
-W=0.52
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -72,7 +72,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 380 220 0 0 {name=MNB2
 L=0.15
-W=0.52
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -86,7 +86,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 600 30 0 0 {name=MNR
 L=0.15
-W=0.52
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -114,7 +114,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -220 0 0 {name=MPA
 L=0.15
-W=0.79
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -128,7 +128,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -120 0 0 {name=MPB
 L=0.15
-W=0.79
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -142,7 +142,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 220 -120 0 0 {name=MPQ
 L=0.15
-W=0.79
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -156,7 +156,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 220 -220 0 0 {name=MPA2
 L=0.15
-W=0.79
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -170,7 +170,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 380 -220 0 0 {name=MPB2
 L=0.15
-W=0.79
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -184,7 +184,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -120 0 0 {name=MPR
 L=0.15
-W=0.79
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
