@@ -9,7 +9,7 @@ module sky130_ds_sc_7t__buf_1 (X, A);
     buf (X, A);
 
     specify
-        (A => X) = (0.1113, 0.1113);
+        (A => X) = (0.1157, 0.1244);
     endspecify
 endmodule
 `endcelldefine

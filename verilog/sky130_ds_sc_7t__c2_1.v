@@ -29,10 +29,10 @@ module sky130_ds_sc_7t__c2_1 (Q, A, B);
     sky130_ds_sc_7t__udp_c2 state (Q, A, B);
 
     specify
-        if (!B) (A => Q) = 0.2346;
-        if (B) (A => Q) = 0.1748;
-        if (!A) (B => Q) = 0.2336;
-        if (A) (B => Q) = 0.1804;
+        if (!B) (A => Q) = 0.3295;
+        if (B) (A => Q) = 0.1690;
+        if (!A) (B => Q) = 0.3378;
+        if (A) (B => Q) = 0.1733;
     endspecify
 endmodule
 `endcelldefine

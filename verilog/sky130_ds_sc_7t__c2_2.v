@@ -29,10 +29,10 @@ module sky130_ds_sc_7t__c2_2 (Q, A, B);
     sky130_ds_sc_7t__udp_c2 state (Q, A, B);
 
     specify
-        if (!B) (A => Q) = 0.2749;
-        if (B) (A => Q) = 0.1854;
-        if (!A) (B => Q) = 0.2753;
-        if (A) (B => Q) = 0.1912;
+        if (!B) (A => Q) = 0.3169;
+        if (B) (A => Q) = 0.1944;
+        if (!A) (B => Q) = 0.3198;
+        if (A) (B => Q) = 0.2005;
     endspecify
 endmodule
 `endcelldefine

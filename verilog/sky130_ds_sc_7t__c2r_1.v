@@ -32,13 +32,13 @@ module sky130_ds_sc_7t__c2r_1 (Q, A, B, RESET_B);
     sky130_ds_sc_7t__udp_c2r state (Q, A, B, RESET_B);
 
     specify
-        if (!B && RESET_B) (A => Q) = 0.2896;
-        if (B && RESET_B) (A => Q) = 0.2333;
-        if (!A && RESET_B) (B => Q) = 0.2891;
-        if (A && RESET_B) (B => Q) = 0.2413;
-        if (!A && B) (RESET_B => Q) = 0.1400;
-        if (A && !B) (RESET_B => Q) = 0.1473;
-        if (A && B) (RESET_B => Q) = (0.2187, 0.1392);
+        if (!B && RESET_B) (A => Q) = 0.4150;
+        if (B && RESET_B) (A => Q) = 0.2265;
+        if (!A && RESET_B) (B => Q) = 0.4232;
+        if (A && RESET_B) (B => Q) = 0.2324;
+        if (!A && B) (RESET_B => Q) = 0.1816;
+        if (A && !B) (RESET_B => Q) = 0.1875;
+        if (A && B) (RESET_B => Q) = (0.2120, 0.1803);
     endspecify
 endmodule
 `endcelldefine

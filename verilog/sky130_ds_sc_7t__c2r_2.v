@@ -32,13 +32,13 @@ module sky130_ds_sc_7t__c2r_2 (Q, A, B, RESET_B);
     sky130_ds_sc_7t__udp_c2r state (Q, A, B, RESET_B);
 
     specify
-        if (!B && RESET_B) (A => Q) = 0.3281;
-        if (B && RESET_B) (A => Q) = 0.2486;
-        if (!A && RESET_B) (B => Q) = 0.3281;
-        if (A && RESET_B) (B => Q) = 0.2568;
-        if (!A && B) (RESET_B => Q) = 0.1587;
-        if (A && !B) (RESET_B => Q) = 0.1646;
-        if (A && B) (RESET_B => Q) = (0.2344, 0.1579);
+        if (!B && RESET_B) (A => Q) = 0.4917;
+        if (B && RESET_B) (A => Q) = 0.2502;
+        if (!A && RESET_B) (B => Q) = 0.5010;
+        if (A && RESET_B) (B => Q) = 0.2563;
+        if (!A && B) (RESET_B => Q) = 0.2199;
+        if (A && !B) (RESET_B => Q) = 0.2243;
+        if (A && B) (RESET_B => Q) = (0.2362, 0.2186);
     endspecify
 endmodule
 `endcelldefine

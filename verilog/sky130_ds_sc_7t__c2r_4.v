@@ -32,13 +32,13 @@ module sky130_ds_sc_7t__c2r_4 (Q, A, B, RESET_B);
     sky130_ds_sc_7t__udp_c2r state (Q, A, B, RESET_B);
 
     specify
-        if (!B && RESET_B) (A => Q) = 0.4119;
-        if (B && RESET_B) (A => Q) = 0.2954;
-        if (!A && RESET_B) (B => Q) = 0.4128;
-        if (A && RESET_B) (B => Q) = 0.3041;
-        if (!A && B) (RESET_B => Q) = 0.2018;
-        if (A && !B) (RESET_B => Q) = 0.2057;
-        if (A && B) (RESET_B => Q) = (0.2816, 0.2009);
+        if (!B && RESET_B) (A => Q) = 0.4883;
+        if (B && RESET_B) (A => Q) = 0.3221;
+        if (!A && RESET_B) (B => Q) = 0.4911;
+        if (A && RESET_B) (B => Q) = 0.3310;
+        if (!A && B) (RESET_B => Q) = 0.2370;
+        if (A && !B) (RESET_B => Q) = 0.2406;
+        if (A && B) (RESET_B => Q) = (0.3085, 0.2361);
     endspecify
 endmodule
 `endcelldefine
