@@ -390,24 +390,33 @@ def area_bound(rows, short, pending, lef):
 # ----------------------------------------------------------------------------
 # Results: table, sizing file, record
 # ----------------------------------------------------------------------------
-TABLE_HEAD = ("candidate", "output", "inner", "inner n/p um", "sites", "E tt fJ", "E ratio",
-              "C_A fF", "delay tt", "delay ss", "result")
+TABLE_HEAD = ("candidate", "output", "inner", "inner n/p um", "area um2", "E fJ", "E ratio", "C_A fF",
+              "delay tt", "delay ss", "result")
+
+
+def miss_kinds(misses):
+    """The kinds of row a candidate misses, in a fixed order."""
+    kinds = []
+    for kind, start in (("abutment", "abutment"), ("area", "area_"), ("delay", "delay_")):
+        if any(miss.startswith(start) for miss in misses):
+            kinds.append(kind)
+    return kinds
 
 
 def table_rows(verdicts, winner):
     rows = []
     for v in verdicts:
         s = v.candidate.sizing
-        inner = "" if v.candidate.function == "inv" else FLAVOUR_TAG[s.inner_pmos]
-        widths = "" if v.candidate.function == "inv" else f"{s.inner_n:.2f}/{s.inner_p:.2f}"
+        plain = v.candidate.function == "inv"
         if v is winner:
             result = "**winner**"
         elif v.misses:
-            result = "misses " + "; ".join(v.misses)
+            result = "misses " + ", ".join(miss_kinds(v.misses))
         else:
             result = "meets rows"
-        rows.append((v.candidate.name, FLAVOUR_TAG[s.output_pmos], inner or "-", widths or "-",
-                     str(v.figures.sites), f"{v.energy_fj:.2f}", f"{v.energy_ratio:.3f}",
+        rows.append((v.candidate.name, FLAVOUR_TAG[s.output_pmos], "-" if plain else FLAVOUR_TAG[s.inner_pmos],
+                     "-" if plain else f"{s.inner_n:.2f}/{s.inner_p:.2f}", f"{v.figures.area_um2:.4f}",
+                     f"{v.energy_fj:.2f}", f"{v.energy_ratio:.3f}",
                      f"{input_capacitance_ff(v.figures, ENERGY_AT):.2f}",
                      f"{v.delay_ratios['tt']:.3f}", f"{v.delay_ratios['ss']:.3f}", result))
     return rows
@@ -421,12 +430,16 @@ def rst_table(head, rows):
 
 
 def write_table(path, function, results, winners, made_by):
+    vdd = corner_named(ENERGY_AT).vdd
     parts = [f".. Written by python -m dimple_sync size {function} ({made_by}).", ""]
     for drive, (verdicts, reference, rows) in results.items():
-        vdd = corner_named(ENERGY_AT).vdd
         kit = energy_per_operation(reference.fj[ENERGY_AT], reference.leak_a[ENERGY_AT], vdd)
-        parts += [f"{function}_{drive} (kit construct {kit:.2f} fJ, C_A {input_capacitance_ff(reference, ENERGY_AT):.2f} fF; "
-                  f"rows {rows.delay_name} at most {rows.delay_max}, {rows.area_name} at most {rows.area_max}):", "",
+        parts += [f"``{function}_{drive}``: the kit construct takes {kit:.2f} fJ with C_A "
+                  f"{input_capacitance_ff(reference, ENERGY_AT):.2f} fF, and its delays are "
+                  f"{reference.rise_ps['tt']:.1f} / {reference.fall_ps['tt']:.1f} ps (rise / fall) at tt and "
+                  f"{reference.rise_ps['ss']:.1f} / {reference.fall_ps['ss']:.1f} ps at ss. The rows are "
+                  f"{rows.delay_name} (at most {rows.delay_max:g}) and {rows.area_name} (at most "
+                  f"{rows.area_max:g} um2).", "",
                   rst_table(TABLE_HEAD, table_rows(verdicts, winners[drive])), ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(parts))

@@ -234,14 +234,14 @@ def worst_path():
 
 def test_worst_path_is_read_stage_by_stage():
     path = worst_path()
-    assert (path["start"], path["end"]) == ("req_a", "req_y")
-    assert path["arrival"] == pytest.approx(1.7599)
-    assert path["slack"] == pytest.approx(1.2401)
+    assert (path["start"], path["end"]) == ("req_b", "req_y")
+    assert path["arrival"] == pytest.approx(2.2685)
+    assert path["slack"] == pytest.approx(0.7315)
     assert [stage["instance"] for stage in path["stages"]] == [
         "u_join_ab", "u_join_in", "u_stage1", "u_stage2", "u_stage3", "u_req_y"]
     first = path["stages"][0]
     assert (first["input"], first["edge"], first["slew_in"], first["load"], first["delay"]) == \
-        ("A", "fall", 0.1001, 0.0042, 0.2483)
+        ("B", "fall", 0.1001, 0.0036, 0.3417)
 
 
 def test_path_without_slack_fails():

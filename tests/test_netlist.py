@@ -1,6 +1,7 @@
 # ============================================================================
 # test_netlist.py: the netlist reader and the xschem netlists of the cells
 # ============================================================================
+import dataclasses
 import os
 import re
 import shutil
@@ -12,6 +13,7 @@ from pathlib import Path
 import pytest
 
 from dimple_sync.netlist import Device, Netlist, NetlistError, read_netlist
+from dimple_sync.schematics import read_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "netlist"
@@ -42,6 +44,9 @@ PORTS = {
 }
 
 
+SIZES = read_sizing(ROOT / "schematics" / "sizing.toml")
+
+
 def nfet(name, d, g, s):
     return Device(name, NFET, d, g, s, "VNB", NFET_W, L)
 
@@ -50,8 +55,9 @@ def pfet(name, d, g, s):
     return Device(name, PFET, d, g, s, "VPB", PFET_W, L)
 
 
-def expected_devices(cell):
-    """The devices of each cell, from the cell list of the plan."""
+def expected_devices(cell, sizes=None):
+    """The devices of each cell, from the cell list of the plan, at the given
+    sizing (full height where none is given)."""
     kind, _, n = cell.partition("_")
     n = int(n)
     devs = []
@@ -87,7 +93,19 @@ def expected_devices(cell):
         ]
         devs += [nfet(f"MNI{i}", "Q", "zb", "VGND") for i in range(n)]
         devs += [pfet(f"MPI{i}", "Q", "zb", "VPWR") for i in range(n)]
-    return {d.name: d for d in devs}
+    return {d.name: sized(d, (sizes or {}).get(cell)) for d in devs}
+
+
+def sized(device, sizing):
+    """The device with the inner widths and PMOS flavours of a sizing."""
+    if sizing is None or device.name.startswith(("MPH", "MNL")):
+        return device
+    output = device.name.startswith(("MN", "MP")) and device.name[2:].isdigit() or \
+        device.name.startswith(("MNI", "MPI"))
+    if device.model == PFET:
+        model = f"sky130_fd_pr__{sizing.output_pmos if output else sizing.inner_pmos}"
+        return dataclasses.replace(device, model=model, w=PFET_W if output else sizing.inner_p)
+    return dataclasses.replace(device, w=NFET_W if output else sizing.inner_n)
 
 
 # ----------------------------------------------------------------------------
@@ -272,4 +290,4 @@ def test_xschem_netlists(tmp_path):
         nl = read_netlist(spice, cell=cell)
         assert nl.cell == cell
         assert nl.ports == PORTS[short]
-        assert nl.devices == expected_devices(short), f"{cell}:\n{text}"
+        assert nl.devices == expected_devices(short, SIZES), f"{cell}:\n{text}"

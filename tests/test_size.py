@@ -248,3 +248,17 @@ class Drawn:
 ])
 def test_open_at_vpwr(boxes, is_open):
     assert size.open_at_vpwr(Drawn(920, boxes)) is is_open
+
+
+# ----------------------------------------------------------------------------
+# The table
+# ----------------------------------------------------------------------------
+def test_table_marks_the_winner_and_names_each_miss():
+    winner = verdict(1, 60.0)
+    slow = verdict(0, 50.0, rise=130.0, sites=15)
+    rows = size.table_rows([slow, winner], winner)
+    assert rows[0][-1] == "misses area, delay"
+    assert rows[1][-1] == "**winner**"
+    assert rows[0][4] == "16.4220" and rows[1][5] == "60.00"
+    text = size.rst_table(size.TABLE_HEAD, rows)
+    assert text.splitlines()[0] == text.splitlines()[2] == text.splitlines()[-1]
