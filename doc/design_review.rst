@@ -8,13 +8,14 @@ template, the generator (netlist reader, recipes, layout and the Magic Tcl for
 GDS and LEF), the cells ``inv``, ``buf``, ``tie``, ``c2`` (majority form) and
 ``c2r`` in drives 1, 2 and 4, ``tap_1``, ``fill_1``, ``fill_2``, ``fill_4``
 and ``fill_8``, the characteriser with the Liberty and Verilog views of the
-cells with logic, the energy, reset, tap and fill benches, the planted faults
-of ``c2r`` and ``tie``, the routed block ``bridge``, the sign-off
-configuration run in CI, and the tests.
+cells with logic, the energy, reset, tap and fill benches, the sizing study of
+``inv``, ``buf``, ``c2`` and ``c2r``, the planted faults of ``c2r`` and
+``tie``, the routed block ``bridge``, the sign-off configuration run in CI,
+and the tests.
 
 Not built yet: ``sync2``, ``sync3``, ``mhdfrtp``, ``c3``, ``c4``, ``or2``,
-``drlatch``, the metastability bench, the sizing study, the synchroniser side
-of the routed block and the planted faults of those cells.
+``drlatch``, the metastability bench, the synchroniser side of the routed
+block and the planted faults of those cells.
 
 
 How findings are kept
@@ -32,7 +33,8 @@ In the tables below, **Runs now** names a test or signoff check that runs in
 this delivery. **Not built yet** names the part that will carry the test. The
 documents cited are the architecture ("the architecture, section N") and the
 first review, "Design review of the architecture". The second review is
-"Cases from a second review of the plan".
+"Cases from a second review of the plan", and the third review is the third
+part of "Design review of the architecture".
 
 
 First review: Design review of the architecture
@@ -64,10 +66,14 @@ architecture now contains its fix.
        hvtp band inside the cell. ``tap_1`` reverses the implants inside the
        row only (second review, case 3).
      - Runs now: ``tests/test_layout.py::test_bands_reach_both_edges``, and
-       signoff's abutment check over every pair and flip of the eleven cells.
-       Both PMOS flavours are not covered yet, because every PMOS in this
-       delivery is ``pfet_01v8_hvt``. The first cell with a ``pfet_01v8``
-       group will carry the abutment check for mixed flavours.
+       signoff's abutment check over every pair and flip of the library's
+       cells. The generator opens the HVTP band around every ``pfet_01v8``
+       gate, and ``tests/test_layout.py`` checks the openings against
+       hvtp.1 to hvtp.4. Every PMOS of the library is still
+       ``pfet_01v8_hvt``, because the sizing study refuses every candidate
+       whose opening reaches the VPWR edge: such cells failed signoff's
+       abutment check against the flipped row above (datasheet, section 4.2).
+       Mixed flavours are therefore not covered by a library cell yet.
    * - 2
      - A gate channel of 0.55 um cannot hold a poly contact, which needs
        0.595 um beside p-diffusion. ``inv_2`` and ``inv_4`` have no room for
@@ -180,7 +186,11 @@ architecture now contains its fix.
        devices, and ``pfet_01v8`` is expected in regenerative loops. The MTBF
        of ``sync2`` must be at least 1e9 years (the architecture, section 4).
      - Not built yet: the metastability rows at ss, which come with
-       ``sync2``.
+       ``sync2``. The sizing study of this delivery chooses the flavour per
+       group for the combinational cells. A ``pfet_01v8`` finger at the
+       template's full height cannot be drawn so that it abuts every
+       neighbour (datasheet, section 4.2), so a ``pfet_01v8`` loop in
+       ``sync2`` needs fingers that end at least 0.56 um below VPWR.
    * - 12
      - The planned stretch areas of ``inv_1``, ``tap_1`` and ``fill_1``
        cannot be drawn.
@@ -256,13 +266,18 @@ description and the case's key goes on signoff's pending list.
      - Least-energy sizing has no delay or drive limit, so it picks the
        weakest devices. An ``inv_4`` sized this way would be nearly twice as
        slow as the template allows.
-     - still open (listed)
-     - Rule: sizing picks the least energy only among sizings whose rise and
-       fall delays, at a stated load for each drive, stay within a stated
-       ratio of the nearest kit cell at every corner. In this delivery, every
-       finger is drawn at the template's full height (NMOS 0.52 um, PMOS
-       0.79 um), and no sizing study has been run yet. Pending as
-       ``review:sizing_delay_bound``.
+     - fixed
+     - The sizing study (``python -m dimple_sync size FUNCTION``) picks the
+       least energy only among candidates whose rise and fall delays, at
+       5 fF per unit of drive, stay within 1.2 times those of the nearest
+       kit construct at tt and at ss, and that meet their area row. Covered
+       by ``tests/test_size.py`` (a cheaper candidate just past the delay
+       row at tt, at ss alone, or just past the area row is refused) and by
+       the study's tables in the datasheet, section 4.3, where the losing
+       candidates stand with their figures: ``c2_4`` with 0.42/0.42 um inner
+       devices, for example, reaches 1.650 and 1.858 times the delay of
+       ``maj3_4``. The delay rows are judged by ``signoff run`` in CI on the
+       winners.
 
 .. list-table:: tap_1 in this delivery (second review, case 3; y in um from the cell origin)
    :header-rows: 1
@@ -282,3 +297,70 @@ description and the case's key goes on signoff's pending list.
      - NSDM below y = 0.19, PSDM above y = 2.19
    * - Gap to a neighbour's band of the same implant
      - at least 0.38 um
+
+
+Third review
+============
+
+The third review read the plan after the fixes of the second, with the delay
+rows and the energy definition that counts the inputs, and ran short
+transients on schematic netlists. Four of its five cases held for the plan
+and the architecture holds their fixes. Case 4 did not hold for the cells as
+built.
+
+.. list-table:: Cases of the third review
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - No.
+     - Case
+     - Status
+     - Rule or fix, and what covers it
+   * - 1
+     - Drives x2 and x4 kept the inner stage of x1. With 0.42 um inner
+       devices driving four output fingers, ``c2_4`` is about 1.6 times the
+       delay of ``maj3_4`` at tt and 1.85 times at ss, so the delay rows of
+       x2 and x4 have no legal sizing.
+     - fixed
+     - The inner stages of the cells with logic and no clock are sized for
+       each drive on its own. The sizing study measured the case on the
+       drawn cell: ``c2_4`` with 0.42/0.42 um inner devices reaches 1.650
+       at tt and 1.858 at ss (datasheet, section 4.3), and the study keeps
+       the full-height inner stage for ``c2_4`` and 0.42/0.60 um for
+       ``c2r_4``. Covered by the study's tables and the delay rows that
+       ``signoff run`` judges in CI.
+   * - 2
+     - The offset-method test fits the tau of the first master but compares
+       it with the larger tau of all latches, so a correct bench fails and a
+       bench with a halved slave tau passes.
+     - not built yet
+     - Each latch's tau is printed. The offset slope is compared with the
+       first master's tau, and a second offset run with a short CLK high
+       pulse gives the slave's tau (the architecture, section 8.2). The
+       two offset-method pytests come with ``sync2`` and the metastability
+       bench. Pending as ``review:mtbf_slave_tau``.
+   * - 3
+     - T_w computed with the larger tau of all latches overstates MTBF about
+       five times with a master of 80 ps and a slave of 107 ps.
+     - not built yet
+     - T_w takes the first master's tau (the architecture, section 8.2). A
+       test of the T_w formula with unequal master and slave taus in both
+       orders comes with the metastability bench. Pending as
+       ``review:tw_first_stage``.
+   * - 4
+     - The plan read as if ``tap_1`` kept the full-width implant bands,
+       which would leave slivers of NSDM and PSDM beside its taps.
+     - did not hold
+     - ``tap_1`` carries no implant from y = 0.85 to 1.30, and the
+       architecture's text now says so (section 2). Covered by signoff's
+       abutment and drc checks on ``tap_1`` beside every cell in every flip,
+       and by ``tests/test_layout.py::test_tap_implants_enclose_their_taps``.
+   * - 5
+     - An output stage of four fingers hung on the slave storage node of
+       ``mhdfrtp_4`` raises the slave's tau about 1.5 times and cuts MTBF
+       about 13,000-fold, unseen by rows that bind only the x1 cell.
+     - not built yet
+     - The clocked cells drive their output stage through an x1 inverter in
+       every drive (the architecture, section 3). A test that the loop
+       nodes of x1, x2 and x4 carry the same devices and fan-out comes with
+       ``sync2`` (release 1) and ``mhdfrtp`` (release 2).
