@@ -8,7 +8,7 @@ The block joins three request channels into a three-stage Muller pipeline of
 C-elements with reset, forks its output to two sinks and joins their
 acknowledges. Its netlist is ``block/bridge.v`` and its flow settings are in
 ``block/``. It was placed and routed by OpenROAD-flow-scripts on the platform
-that ``make platform`` assembles. The figures below come from make block on commit f29cf21 (2026-12-20, 8 cores, NUM_CORES=4).
+that ``make platform`` assembles. The figures below come from make block on 2104c84, 8 cores with NUM_CORES=4.
 
 1. Figures
 ==========
@@ -71,28 +71,28 @@ corner, so the ss figures use nominal wires with ss cells. The table
 column is a lookup of the stage's input slew and lumped load in this
 library's Liberty, as a check of the timer's figure.
 
-At tt, the worst path runs from ``req_a`` to ``req_y``. It arrives at 1.760 ns, with 1.240 ns of slack.
+At tt, the worst path runs from ``req_b`` to ``req_y``. It arrives at 2.268 ns, with 0.732 ns of slack.
 
 =========  =====  ======  =======  ==========  ========  ========
 Instance   Cell   Arc     Load fF  Slew in ps  Delay ps  Table ps
 =========  =====  ======  =======  ==========  ========  ========
-u_join_ab  c2_1   A fall  4.2      100         248.3     248.6
-u_join_in  c2_2   A fall  5.3      59          260.1     260.1
-u_stage1   c2r_1  A fall  11.8     58          330.2     330.3
-u_stage2   c2r_2  A fall  7.1      108         339.5     339.4
-u_stage3   c2r_4  A fall  14.3     73          410.4     410.4
-u_req_y    buf_4  A fall  5.4      94          170.6     170.6
+u_join_ab  c2_1   B fall  3.6      100         341.7     342.0
+u_join_in  c2_2   A fall  4.4      71          300.3     300.4
+u_stage1   c2r_1  A fall  9.9      64          452.4     452.5
+u_stage2   c2r_2  A fall  6.5      119         500.3     500.2
+u_stage3   c2r_4  A fall  13.4     103         495.0     495.1
+u_req_y    buf_4  A fall  5.4      110         178.0     177.9
 =========  =====  ======  =======  ==========  ========  ========
 
-At ss, the worst path runs from ``req_a`` to ``req_y``. It arrives at 2.693 ns, with 0.307 ns of slack.
+At ss, the worst path runs from ``req_b`` to ``req_y``. It arrives at 3.722 ns, with -0.722 ns of slack.
 
 =========  =====  ======  =======  ==========  ========  ========
 Instance   Cell   Arc     Load fF  Slew in ps  Delay ps  Table ps
 =========  =====  ======  =======  ==========  ========  ========
-u_join_ab  c2_1   A fall  4.1      100         366.0     366.4
-u_join_in  c2_2   A fall  5.2      89          404.1     403.9
-u_stage1   c2r_1  A fall  11.6     87          507.1     507.5
-u_stage2   c2r_2  A fall  7.0      164         524.9     525.0
-u_stage3   c2r_4  A fall  14.1     108         632.0     632.2
-u_req_y    buf_4  A fall  5.4      135         258.6     258.5
+u_join_ab  c2_1   B fall  3.5      100         568.0     568.1
+u_join_in  c2_2   A fall  4.3      112         477.7     477.7
+u_stage1   c2r_1  A fall  9.7      97          763.7     764.0
+u_stage2   c2r_2  A fall  6.4      187         859.6     859.6
+u_stage3   c2r_4  A fall  13.1     162         780.9     780.8
+u_req_y    buf_4  A fall  5.4      162         271.5     271.4
 =========  =====  ======  =======  ==========  ========  ========

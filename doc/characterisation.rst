@@ -214,6 +214,14 @@ because a window that opened on the edge lost 1 % of the charge into a known
 capacitor. The locked rows bind ``CELL_ratio`` at 1.0 and
 ``CELL_delay_ratio`` at 1.2.
 
+The deck is written by ``python -m dimple_sync energy-bench`` from
+dimple_sync/energy_bench.py, and a test holds the committed file to that
+output. The sizing study takes its one-cell decks from the same module, with
+the library cell or the construct alone, so both measure by one definition.
+For the study, the energy per operation is ``CELL_fj`` at tt plus the supply
+voltage times ``CELL_i_leak`` (the leakage current with every input low) over
+10 ns.
+
 9. Reset, tap and fill benches
 ==============================
 

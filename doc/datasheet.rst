@@ -141,9 +141,9 @@ handshake than the symmetric form. Q drives one gate pair inside the cell
 stack is two devices high. The inner nodes j and jp
 sit between series devices in one diffusion strip and carry no contact. The
 energy bench measures the form against the kit's maj3 construct (section
-3.7): ``c2_2`` and ``c2_4`` use less energy than the construct and ``c2_1``
-uses 1.04 times as much, through its inputs. The symmetric form is to be drawn
-if the sizing study cannot bring ``c2_1`` under its energy row.
+3.7). Drawn at full height, ``c2_1`` used 1.04 times the construct's energy,
+through its inputs. With the inner devices that the sizing study chose
+(section 4), every drive uses less energy than the construct.
 
 The devices of ``c2_1`` are placed in this order along the row:
 
@@ -174,11 +174,16 @@ column. The li1 of ab steps out to the left edge in the channel to make room
 for it, and ab reaches the output gates on met1 track y = 0.51, rising to
 their contact in the last rail column (x2, x4) or past the X column (x1).
 
+The first inverter of ``buf_1`` is narrower than the row (section 4). Its
+diffusion steps at the rail column that it shares with the first output
+finger, 0.075 um past the MNA gate and 0.25 um before the MNI0 gate.
+
 ``buf_1`` needs four sites. With one row of poly contacts, each of the two
 gates needs its contact beside a column whose li1 stays out of the channel,
 and the three-site row (ab, rail, X) offers one such column. The area row
 of 3.7536 um2 stands in signoff/pending with this reason. ``buf_2`` fits four
-sites with 0.005 um to spare.
+sites with 0.005 um to spare at full height. The step of a narrower first
+inverter needs 0.02 um more, which would take it to five sites.
 
 3.4 Tie
 -------
@@ -223,16 +228,17 @@ PMOS         VPWR [B2] kp [A2] VPWR [A] jp [B] zb [Q] kp, VPWR [R] zb, then Q [I
 zn runs on met1 track y = 0.85, zb on y = 1.53, B on y = 1.19, and Q returns
 to the feedback gate on y = 1.19. The supply current in reset, from the reset
 bench (benches/reset.sp) in the run of ``signoff run signoff/library.toml`` on
-2026-12-20, is given below, largest over the four states of A and B. The
+the views of commit 2104c84, is given below, largest over the four states of A
+and B. The
 row, at most 50 pA, is the project's own. A stack that fought MPR would draw
 microamps.
 
 =========  ===========  ===========
 Cell       tt pA        ss pA
 =========  ===========  ===========
-c2r_1      1.53         4.28
-c2r_2      3.00         6.48
-c2r_4      5.92         8.58
+c2r_1      1.50         3.26
+c2r_2      2.96         5.45
+c2r_4      5.89         7.55
 =========  ===========  ===========
 
 3.6 Cells with no logic
@@ -260,56 +266,54 @@ fill_N_pa, each N      0            0            at most 1
 --------------------
 
 The figures below come from the energy bench (benches/energy.sp) in the run of
-``signoff run signoff/library.toml`` made by ``make check`` on 2026-12-19 on
-the views of this release, whose logs are build/signoff/library/spec/energy/CORNER/run.log.
-Each cell is simulated in the same transient as its nearest sky130_fd_sc_hd
-construct, both extracted by ``signoff extract``. Delays are at 50 % with a
-50 ps input ramp and a load of 5 fF per unit of drive, from A for the
-inverter and the buffer and from B, the last input, for the C-elements. The
-construct of ``c2r`` is maj3_N whose X drives and2_N with RESET_B, and whose
-C takes the and2 output, with RESET_B held at 1 in both. Energy is one
-operation with a 5 fF load and the inputs counted (characterisation, section 8).
-The bounds are a delay ratio of 1.2 and an energy ratio of 1.0. The rows of
-``inv`` and ``c2`` are from the run of 2026-12-19 and those of ``buf`` and
-``c2r`` from the run of 2026-12-20; the views of ``inv`` and ``c2`` did not
-change between them.
+``signoff run signoff/library.toml`` on the views of commit 2104c84, whose logs
+are build/signoff/library/spec/energy/CORNER/run.log. Each cell is simulated
+in the same transient as its nearest sky130_fd_sc_hd construct, both extracted
+by ``signoff extract``. Delays are at 50 % with a 50 ps input ramp and a load
+of 5 fF per unit of drive, from A for the inverter and the buffer and from B,
+the last input, for the C-elements. The construct of ``c2r`` is maj3_N whose X
+drives and2_N with RESET_B, and whose C takes the and2 output, with RESET_B
+held at 1 in both. Energy is one operation with a 5 fF load and the inputs
+counted (characterisation, section 8). The bounds are a delay ratio of 1.2 and
+an energy ratio of 1.0.
 
-=========  ======  ==============  ==============  ===========  =========  ===========  ============
-Cell       Corner  Rise ps         Fall ps         Delay ratio  Energy fJ  Kit fJ       Energy ratio
-=========  ======  ==============  ==============  ===========  =========  ===========  ============
-inv_1      tt      77.5 (67.9)     40.9 (36.0)     1.141        27.75      30.43        0.912
-inv_2      tt      74.2 (64.7)     39.4 (34.6)     1.148        36.03      40.73        0.885
-inv_4      tt      74.4 (65.3)     39.5 (34.9)     1.139        54.61      65.37        0.835
-c2_1       tt      174.1 (191.2)   228.0 (372.8)   0.911        76.81      74.05        1.037
-c2_2       tt      184.7 (216.8)   269.7 (331.7)   0.852        87.06      90.44        0.963
-c2_4       tt      219.5 (216.3)   357.8 (350.0)   1.022        106.09     133.40       0.795
-buf_1      tt      105.4 (105.1)   103.0 (101.2)   1.017        41.31      41.44        0.997
-buf_2      tt      112.2 (114.6)   124.0 (142.0)   0.980        49.11      51.54        0.953
-buf_4      tt      136.4 (120.0)   171.8 (156.4)   1.137        67.50      77.46        0.871
-c2r_1      tt      238.6 (284.9)   283.1 (476.9)   0.838        83.52      96.89        0.862
-c2r_2      tt      254.1 (319.9)   322.3 (473.2)   0.794        93.58      123.30       0.759
-c2r_4      tt      303.9 (331.7)   410.1 (462.7)   0.916        113.31     194.82       0.582
-inv_1      ss      106.1 (91.4)    59.3 (50.7)     1.171        22.12      24.31        0.910
-inv_2      ss      101.1 (86.6)    56.8 (48.3)     1.176        28.75      32.58        0.882
-inv_4      ss      101.3 (87.5)    56.9 (48.9)     1.165        43.78      52.48        0.834
-c2_1       ss      269.1 (309.0)   349.0 (638.9)   0.871        60.62      58.16        1.042
-c2_2       ss      289.6 (362.3)   411.9 (516.2)   0.799        68.85      71.07        0.969
-c2_4       ss      349.4 (344.4)   545.5 (533.3)   1.023        83.62      105.17       0.795
-buf_1      ss      153.5 (152.7)   151.7 (149.1)   1.017        33.01      33.14        0.996
-buf_2      ss      164.8 (175.2)   181.9 (210.9)   0.940        39.11      41.03        0.953
-buf_4      ss      203.3 (176.5)   252.1 (224.6)   1.152        53.64      61.57        0.871
-c2r_1      ss      386.8 (469.2)   430.4 (816.5)   0.824        65.95      76.48        0.862
-c2r_2      ss      416.8 (542.3)   489.7 (756.5)   0.769        73.98      97.02        0.763
-c2r_4      ss      503.6 (534.1)   624.0 (699.5)   0.943        89.19      153.67       0.580
-=========  ======  ==============  ==============  ===========  =========  ===========  ============
+=====  ======  =============  =============  ===========  =========  ======  ============
+Cell   Corner  Rise ps        Fall ps        Delay ratio  Energy fJ  Kit fJ  Energy ratio
+=====  ======  =============  =============  ===========  =========  ======  ============
+inv_1  tt      77.5 (67.9)    40.9 (36.0)    1.141        27.75      30.43   0.912
+inv_2  tt      74.2 (64.7)    39.4 (34.6)    1.148        36.03      40.73   0.885
+inv_4  tt      74.4 (65.3)    39.5 (34.9)    1.139        54.61      65.37   0.835
+buf_1  tt      109.4 (105.0)  116.2 (101.2)  1.148        39.48      41.44   0.953
+buf_2  tt      112.2 (114.6)  124.0 (142.0)  0.980        49.11      51.54   0.953
+buf_4  tt      136.4 (120.0)  171.8 (156.4)  1.137        67.50      77.46   0.871
+c2_1   tt      166.9 (191.2)  333.5 (372.8)  0.895        64.38      74.05   0.869
+c2_2   tt      193.9 (216.8)  314.6 (331.7)  0.948        79.25      90.44   0.876
+c2_4   tt      219.5 (216.3)  357.8 (350.0)  1.022        106.08     133.40  0.795
+c2r_1  tt      229.8 (284.9)  418.4 (476.9)  0.877        70.22      96.89   0.725
+c2r_2  tt      253.7 (319.9)  496.1 (473.2)  1.048        80.66      123.30  0.654
+c2r_4  tt      331.4 (331.7)  489.2 (462.7)  1.057        105.48     194.82  0.541
+inv_1  ss      106.1 (91.4)   59.3 (50.7)    1.171        22.11      24.31   0.910
+inv_2  ss      101.1 (86.6)   56.8 (48.3)    1.176        28.75      32.58   0.882
+inv_4  ss      101.3 (87.5)   56.9 (48.9)    1.165        43.78      52.48   0.834
+buf_1  ss      163.7 (152.7)  175.7 (149.1)  1.178        31.51      33.14   0.951
+buf_2  ss      164.8 (175.2)  181.9 (210.9)  0.940        39.11      41.03   0.953
+buf_4  ss      203.3 (176.5)  252.1 (224.6)  1.152        53.64      61.57   0.871
+c2_1   ss      265.6 (309.0)  568.3 (638.9)  0.889        50.42      58.16   0.867
+c2_2   ss      319.1 (362.3)  489.4 (516.2)  0.948        62.45      71.07   0.879
+c2_4   ss      349.4 (344.4)  545.5 (533.3)  1.023        83.62      105.17  0.795
+c2r_1  ss      386.6 (469.2)  706.9 (816.5)  0.866        54.93      76.48   0.718
+c2r_2  ss      435.1 (542.3)  842.6 (756.5)  1.114        63.18      97.02   0.651
+c2r_4  ss      583.3 (534.1)  759.6 (699.5)  1.092        82.51      153.67  0.537
+=====  ======  =============  =============  ===========  =========  ======  ============
+tt [('c2r_1_reset_pa', '1.49652e+00'), ('c2r_2_reset_pa', '2.96049e+00'), ('c2r_4_reset_pa', '5.88780e+00')]
+ss [('c2r_1_reset_pa', '3.25569e+00'), ('c2r_2_reset_pa', '5.45473e+00'), ('c2r_4_reset_pa', '7.54853e+00')]
 
-The construct's delay is given in parentheses. ``c2_1`` misses its energy row.
-Its supply energy is lower than the construct's, but its inputs, with every
-finger at full height, draw more charge, and the row stands in signoff/pending
-until the sizing study. The inverters meet the delay bound with the least
-margin, at ss, and ``buf_4`` follows at 1.152, because its x1 inner inverter
-drives four output fingers. ``c2r`` pays one more series NMOS in the pull-down
-of zb but saves the and2 stage of the construct.
+The construct's delay is given in parentheses. Every delay and energy row is
+met. The inverters meet the delay bound with the least margin, at ss, followed
+by ``buf_1`` at 1.178, whose first inverter the sizing study narrowed, and
+``buf_4`` at 1.152, whose x1 inner inverter drives four output fingers.
+``c2r`` pays one more series NMOS in the pull-down of zb but saves the and2
+stage of the construct.
 
 The input capacitance of each cell is listed below, from the Liberty files of
 this release (charge over swing on the extracted netlist) beside the kit's own
@@ -322,45 +326,378 @@ Cell       Pin          tt fF        ss fF
 inv_1      A            2.00 (2.30)  1.96 (2.24)
 inv_2      A            3.84 (4.46)  3.75 (4.46)
 inv_4      A            7.56 (9.00)  7.38 (8.97)
-c2_1       A            3.43 (2.75)  3.35 (2.63)
-c2_1       B            3.94 (2.54)  3.87 (2.45)
-c2_2       A            3.43 (3.25)  3.35 (3.20)
-c2_2       B            3.94 (2.99)  3.87 (2.96)
-c2_4       A            3.43 (4.38)  3.34 (4.42)
-c2_4       B            3.94 (4.14)  3.86 (4.18)
-buf_1      A            2.08 (2.10)  2.03 (2.06)
+c2_1       A            2.51 (2.75)  2.43 (2.63)
+c2_1       B            3.07 (2.54)  2.99 (2.45)
+c2_2       A            2.85 (3.25)  2.77 (3.20)
+c2_2       B            3.37 (2.99)  3.30 (2.96)
+c2_4       A            3.43 (4.38)  3.35 (4.42)
+c2_4       B            3.94 (4.14)  3.87 (4.18)
+buf_1      A            1.76 (2.10)  1.71 (2.06)
 buf_2      A            2.08 (1.73)  2.03 (1.69)
 buf_4      A            2.07 (2.40)  2.03 (2.41)
-c2r_1      A            3.42 (2.75)  3.33 (2.63)
-c2r_1      B            3.76 (2.54)  3.68 (2.45)
-c2r_1      RESET_B      1.91 (1.50)  1.87 (1.42)
-c2r_2      A            3.42 (3.25)  3.33 (3.20)
-c2r_2      B            3.76 (2.99)  3.68 (2.96)
-c2r_2      RESET_B      1.91 (1.47)  1.87 (1.41)
-c2r_4      A            3.42 (4.38)  3.33 (4.42)
-c2r_4      B            3.76 (4.14)  3.68 (4.18)
-c2r_4      RESET_B      1.91 (2.42)  1.87 (2.44)
+c2r_1      A            2.50 (2.75)  2.41 (2.63)
+c2r_1      B            2.91 (2.54)  2.83 (2.45)
+c2r_1      RESET_B      1.46 (1.50)  1.42 (1.42)
+c2r_2      A            2.50 (3.25)  2.41 (3.20)
+c2r_2      B            2.91 (2.99)  2.83 (2.96)
+c2r_2      RESET_B      1.46 (1.47)  1.42 (1.41)
+c2r_4      A            2.84 (4.38)  2.75 (4.42)
+c2r_4      B            3.22 (4.14)  3.14 (4.18)
+c2r_4      RESET_B      1.63 (2.42)  1.59 (2.44)
 =========  ===========  ===========  ===============================
 
-4. Devices
-==========
+4. Devices and sizing
+=====================
 
 NMOS devices are ``sky130_fd_pr__nfet_01v8`` and PMOS devices are
-``sky130_fd_pr__pfet_01v8_hvt``. Every length is 0.15 um. Every finger is drawn
-at the full height of its row in this release (NMOS 0.52 um, PMOS 0.79 um).
-Drives x2 and x4 repeat the output stage as 2 and 4 fingers and keep the inner
-devices at x1 size, in the buffer and the C-elements alike.
+``sky130_fd_pr__pfet_01v8_hvt`` in every cell of this release. Every length is
+0.15 um. The output stage is drawn at the full height of its row (NMOS 0.52 um,
+PMOS 0.79 um), and drives x2 and x4 repeat it as 2 and 4 fingers. The inner
+stage is sized for each drive by the sizing study of section 4.1. It is the
+first inverter of the buffer (MNA, MPA), and in the C-elements the majority
+network with its feedback pair (MNA, MNB, MNQ, MNA2, MNB2 and their PMOS
+twins), together with the reset pair MNR and MPR of ``c2r``. An inner finger
+narrower than the row keeps its diffusion at the outer edge of its row, so the
+channel between the rows grows. In the buffer, MNA and MPA share the rail
+column with the first output finger, and the diffusion steps at that column.
 
-No sizing study has been run yet. When it is, sizing will choose the least
-energy only among sizings whose rise and fall delays, at a stated load for
-each drive, stay within a stated ratio of the nearest kit cell at every
-corner. Without such a bound, least energy selects the smallest devices.
+The sizing of each cell is listed below, from the study's run (section 4.3),
+with the cell as drawn before the study (every finger at full height) and the
+nearest sky130_fd_sc_hd construct. E is the energy per operation at tt in fJ,
+C_A the charge into A on its rising edge over the swing in fF, and the delay
+ratios are the larger of the rise and fall ratios to the construct at tt and
+ss. The last column gives the chosen cell's delays at tt with the
+construct's in parentheses.
+
+=====  ============  ========  =======  ======  ===========  ==========  =========  =======  ==================  =================  =========================
+Cell   Inner n/p um  E before  E after  E kit   Ratio after  C_A before  C_A after  C_A kit  Delay before tt/ss  Delay after tt/ss  Rise/fall tt ps (kit)
+=====  ============  ========  =======  ======  ===========  ==========  =========  =======  ==================  =================  =========================
+inv_1  -             27.75     27.75    30.43   0.912        2.01        2.01       2.42     1.141/1.171         1.141/1.171        77.5/40.9 (67.9/36.0)
+inv_2  -             36.03     36.03    40.73   0.885        3.86        3.86       4.72     1.148/1.176         1.148/1.176        74.2/39.4 (64.7/34.6)
+inv_4  -             54.61     54.61    65.37   0.835        7.61        7.61       9.68     1.139/1.165         1.139/1.165        74.4/39.5 (65.3/34.9)
+buf_1  0.42/0.60     41.31     39.48    41.44   0.953        2.09        1.76       2.24     1.017/1.017         1.148/1.178        109.4/116.2 (105.1/101.2)
+buf_2  0.52/0.79     49.12     49.12    51.54   0.953        2.08        2.08       1.92     0.980/0.940         0.980/0.940        112.2/124.0 (114.6/142.0)
+buf_4  0.52/0.79     67.50     67.50    77.46   0.871        2.08        2.08       2.58     1.137/1.152         1.137/1.152        136.4/171.8 (120.0/156.4)
+c2_1   0.42/0.42     76.81     64.38    74.05   0.869        3.37        2.47       2.71     0.911/0.871         0.895/0.889        166.9/333.5 (191.2/372.8)
+c2_2   0.42/0.60     87.06     79.25    90.44   0.876        3.37        2.80       3.10     0.852/0.799         0.948/0.948        193.9/314.6 (216.8/331.7)
+c2_4   0.52/0.79     106.08    106.08   133.40  0.795        3.37        3.37       4.19     1.022/1.023         1.022/1.023        219.5/357.8 (216.3/350.0)
+c2r_1  0.42/0.42     83.52     70.22    96.89   0.725        3.38        2.47       2.71     0.838/0.824         0.877/0.866        229.8/418.4 (284.9/476.9)
+c2r_2  0.42/0.42     93.58     80.66    123.30  0.654        3.38        2.47       3.10     0.794/0.769         1.048/1.114        253.7/496.1 (319.9/473.2)
+c2r_4  0.42/0.60     113.31    105.48   194.82  0.541        3.38        2.81       4.19     0.916/0.943         1.057/1.092        331.4/489.2 (331.7/462.7)
+=====  ============  ========  =======  ======  ===========  ==========  =========  =======  ==================  =================  =========================
+
+The study leaves ``inv``, ``buf_2``, ``buf_4`` and ``c2_4`` as they were drawn,
+because every other candidate of those cells misses a delay or area row or is
+refused for its HVTP band (section 4.2). ``c2_1`` now meets its energy row
+(0.869, against 1.037 before the study). The energy of ``c2_1``, ``c2r_1`` and
+``c2r_2`` falls by 14 to 16 %, that of ``c2_2`` by 9 %, ``c2r_4`` by 7 % and
+``buf_1`` by 4 %. Their delays grow, most of all the fall of Q through the
+narrower PMOS stacks, and stay within the rows.
+
+4.1 Sizing study
+----------------
+
+``python -m dimple_sync size FUNCTION`` sizes ``inv``, ``buf``, ``c2`` or
+``c2r`` in drives 1, 2 and 4, each drive on its own. Its candidates are a fixed
+list: the PMOS flavour of the output stage and of the inner stage, each
+``pfet_01v8`` or ``pfet_01v8_hvt``, and the inner widths (NMOS / PMOS) 0.42 /
+0.42, 0.42 / 0.60, 0.52 / 0.60 and 0.52 / 0.79 um. The inverter has no inner
+stage, so it has two candidates a drive and the other functions sixteen. Every
+candidate is written as a schematic by the schematic writer, netlisted by
+xschem, drawn by the generator and extracted by ``signoff extract`` in a
+folder of its own. It is then simulated alone in the energy bench's deck for
+one cell (benches/energy.sp is written by the same module) at tt and ss, one
+ngspice thread a run, with the runs spread over the cores. The kit construct
+is simulated once for each drive and corner in the same way.
+
+Energy per operation is the energy bench's figure at tt (1.8 V, 25 C) plus the
+leakage power with every input low over 10 ns. A candidate must meet its delay
+row (at most 1.2 at tt and at ss) and its area row. The winner is the
+candidate with the least energy among those. The area row of ``buf_1`` is a
+listed miss (section 3.3), so its candidates are held to the committed cell's
+four sites instead. A candidate whose HVTP band opens at the VPWR edge is
+refused (section 4.2). The winners are written to schematics/sizing.toml, from
+which tools/draw_schematics.py writes the committed schematics, so the normal
+build draws them. The study is not rerun in CI. Its selection is covered by
+tests/test_size.py, and tests/test_energy_bench.py runs the study's one-cell
+measurement on the drawn ``c2_1`` and ``c2r_4`` and compares it with the whole
+bench within 2 %.
+
+Every drive has a candidate with a full-height inner stage that meets its delay
+row (``c2_4`` at 1.022 and 1.023, ``buf_4`` at 1.137 and 1.152), so no
+candidate with a second inner finger was needed.
+
+4.2 PMOS flavour
+----------------
+
+A ``pfet_01v8`` is drawn in an opening of the HVTP band, 0.18 um or more from
+the band, with every piece of the band at least 0.38 um wide and a piece at
+each side edge of the cell. A finger at the top of the PMOS row ends 0.235 um
+below VPWR, which leaves less band above the opening than hvtp.1 allows, so the
+opening runs through the VPWR edge and meets the band of the flipped row
+above. In signoff's abutment check, run on this machine during this release on
+drawn variants of ``inv``, ``buf``, ``c2`` and ``c2r`` beside ``tap_1``, every
+cell that mixed the two flavours failed (hvtp.1 and hvtp.2 at the VPWR edge),
+and a row of ten cells with only ``pfet_01v8`` failed at one corner where two
+whole bands met diagonally. Those variants passed drc, lvs and lef. The study
+therefore refuses every candidate whose band opens at the VPWR edge, and every
+PMOS of this release is ``pfet_01v8_hvt``.
+
+The refusal costs little here. The cheapest refused candidates of ``c2_4``
+(``pfet_01v8`` inner stage at 0.42 / 0.60 um, 99.64 fJ) and ``c2r_4`` (0.42 /
+0.42 um, 101.74 fJ) use 6 % and 4 % less energy than the winners, and no other
+cell gains. A ``pfet_01v8`` finger that ends at least 0.56 um below VPWR, at
+most 0.465 um wide at the bottom of the PMOS row, would close its opening
+inside the cell. It is not drawn yet.
+
+4.3 Study tables
+----------------
+
+The tables below were written by ``python -m dimple_sync size FUNCTION`` on
+commit 6967711 with eight cores, one run for each function. A candidate is
+named by its cell, the flavours of its output and inner stages (hvt for
+``pfet_01v8_hvt``, svt for ``pfet_01v8``) and its inner widths in nm. The
+result gives the kinds of row that a candidate misses.
+
+``inv_1``: the kit construct takes 30.43 fJ with C_A 2.42 fF, and its delays are 67.9 / 36.0 ps (rise / fall) at tt and 91.4 / 50.7 ps at ss. The rows are delay_inv_1 (at most 1.2) and area_inv_1 (at most 3.7536 um2).
+
+=========  ======  =====  ============  ========  =====  =======  ======  ========  ========  =====================
+candidate  output  inner  inner n/p um  area um2  E fJ   E ratio  C_A fF  delay tt  delay ss  result
+=========  ======  =====  ============  ========  =====  =======  ======  ========  ========  =====================
+inv_1.hvt  hvt     -      -             3.2844    27.75  0.912    2.01    1.141     1.171     **winner**
+inv_1.svt  svt     -      -             4.3792    27.91  0.917    2.06    1.137     1.175     misses abutment, area
+=========  ======  =====  ============  ========  =====  =======  ======  ========  ========  =====================
+
+``inv_2``: the kit construct takes 40.73 fJ with C_A 4.72 fF, and its delays are 64.7 / 34.6 ps (rise / fall) at tt and 86.6 / 48.3 ps at ss. The rows are delay_inv_2 (at most 1.2) and area_inv_2 (at most 3.7536 um2).
+
+=========  ======  =====  ============  ========  =====  =======  ======  ========  ========  =====================
+candidate  output  inner  inner n/p um  area um2  E fJ   E ratio  C_A fF  delay tt  delay ss  result
+=========  ======  =====  ============  ========  =====  =======  ======  ========  ========  =====================
+inv_2.hvt  hvt     -      -             3.2844    36.03  0.885    3.86    1.148     1.176     **winner**
+inv_2.svt  svt     -      -             5.4740    36.26  0.890    3.97    1.141     1.179     misses abutment, area
+=========  ======  =====  ============  ========  =====  =======  ======  ========  ========  =====================
+
+``inv_4``: the kit construct takes 65.37 fJ with C_A 9.68 fF, and its delays are 65.3 / 34.9 ps (rise / fall) at tt and 87.5 / 48.9 ps at ss. The rows are delay_inv_4 (at most 1.2) and area_inv_4 (at most 6.256 um2).
+
+=========  ======  =====  ============  ========  =====  =======  ======  ========  ========  =====================
+candidate  output  inner  inner n/p um  area um2  E fJ   E ratio  C_A fF  delay tt  delay ss  result
+=========  ======  =====  ============  ========  =====  =======  ======  ========  ========  =====================
+inv_4.hvt  hvt     -      -             5.4740    54.61  0.835    7.61    1.139     1.165     **winner**
+inv_4.svt  svt     -      -             7.6636    54.99  0.841    7.83    1.131     1.168     misses abutment, area
+=========  ======  =====  ============  ========  =====  =======  ======  ========  ========  =====================
+
+``buf_1``: the kit construct takes 41.44 fJ with C_A 2.24 fF, and its delays are 105.1 / 101.2 ps (rise / fall) at tt and 152.7 / 149.1 ps at ss. The rows are delay_buf_1 (at most 1.2) and area_buf_1 (at most 3.7536 um2).
+
+======================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ======================
+candidate               output  inner  inner n/p um  area um2  E fJ   E ratio  C_A fF  delay tt  delay ss  result
+======================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ======================
+buf_1.hvt-hvt.n420p420  hvt     hvt    0.42/0.42     4.3792    38.45  0.928    1.59    1.389     1.522     misses delay
+buf_1.hvt-hvt.n420p600  hvt     hvt    0.42/0.60     4.3792    39.48  0.953    1.76    1.148     1.178     **winner**
+buf_1.hvt-hvt.n520p600  hvt     hvt    0.52/0.60     4.3792    40.24  0.971    1.90    1.165     1.198     meets rows
+buf_1.hvt-hvt.n520p790  hvt     hvt    0.52/0.79     4.3792    41.31  0.997    2.09    1.017     1.017     meets rows
+buf_1.hvt-svt.n420p420  hvt     svt    0.42/0.42     5.4740    38.59  0.931    1.56    1.166     1.168     misses abutment, area
+buf_1.hvt-svt.n420p600  hvt     svt    0.42/0.60     5.4740    39.66  0.957    1.75    1.046     1.076     misses abutment, area
+buf_1.hvt-svt.n520p600  hvt     svt    0.52/0.60     5.4740    40.42  0.975    1.89    0.998     0.997     misses abutment, area
+buf_1.hvt-svt.n520p790  hvt     svt    0.52/0.79     5.4740    41.49  1.001    2.09    1.007     1.009     misses abutment, area
+buf_1.svt-hvt.n420p420  svt     hvt    0.42/0.42     4.3792    38.58  0.931    1.57    1.403     1.542     misses abutment, delay
+buf_1.svt-hvt.n420p600  svt     hvt    0.42/0.60     4.3792    39.63  0.956    1.75    1.159     1.193     misses abutment
+buf_1.svt-hvt.n520p600  svt     hvt    0.52/0.60     4.3792    40.40  0.975    1.89    1.176     1.213     misses abutment, delay
+buf_1.svt-hvt.n520p790  svt     hvt    0.52/0.79     4.3792    41.44  1.000    2.07    1.025     1.028     misses abutment
+buf_1.svt-svt.n420p420  svt     svt    0.42/0.42     5.4740    38.71  0.934    1.57    1.177     1.183     misses abutment, area
+buf_1.svt-svt.n420p600  svt     svt    0.42/0.60     5.4740    39.80  0.961    1.76    0.976     0.960     misses abutment, area
+buf_1.svt-svt.n520p600  svt     svt    0.52/0.60     5.4740    40.57  0.979    1.90    0.990     0.975     misses abutment, area
+buf_1.svt-svt.n520p790  svt     svt    0.52/0.79     5.4740    41.65  1.005    2.11    0.872     0.847     misses abutment, area
+======================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ======================
+
+``buf_2``: the kit construct takes 51.54 fJ with C_A 1.92 fF, and its delays are 114.6 / 142.0 ps (rise / fall) at tt and 175.2 / 210.9 ps at ss. The rows are delay_buf_2 (at most 1.2) and area_buf_2 (at most 5.0048 um2).
+
+======================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ============================
+candidate               output  inner  inner n/p um  area um2  E fJ   E ratio  C_A fF  delay tt  delay ss  result
+======================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ============================
+buf_2.hvt-hvt.n420p420  hvt     hvt    0.42/0.42     5.4740    45.97  0.892    1.58    1.263     1.377     misses area, delay
+buf_2.hvt-hvt.n420p600  hvt     hvt    0.42/0.60     5.4740    47.12  0.914    1.76    1.038     1.031     misses area
+buf_2.hvt-hvt.n520p600  hvt     hvt    0.52/0.60     5.4740    47.92  0.930    1.90    1.026     1.045     misses area
+buf_2.hvt-hvt.n520p790  hvt     hvt    0.52/0.79     4.3792    49.12  0.953    2.08    0.980     0.940     **winner**
+buf_2.hvt-svt.n420p420  hvt     svt    0.42/0.42     5.4740    46.18  0.896    1.55    1.037     1.026     misses abutment, area
+buf_2.hvt-svt.n420p600  hvt     svt    0.42/0.60     5.4740    47.39  0.919    1.75    1.039     1.033     misses abutment, area
+buf_2.hvt-svt.n520p600  hvt     svt    0.52/0.60     5.4740    48.18  0.935    1.89    0.972     0.932     misses abutment, area
+buf_2.hvt-svt.n520p790  hvt     svt    0.52/0.79     5.4740    49.40  0.958    2.08    0.981     0.942     misses abutment, area
+buf_2.svt-hvt.n420p420  svt     hvt    0.42/0.42     5.4740    46.27  0.898    1.57    1.279     1.403     misses abutment, area, delay
+buf_2.svt-hvt.n420p600  svt     hvt    0.42/0.60     5.4740    47.34  0.919    1.75    1.026     1.049     misses abutment, area
+buf_2.svt-hvt.n520p600  svt     hvt    0.52/0.60     5.4740    48.14  0.934    1.88    1.039     1.064     misses abutment, area
+buf_2.svt-hvt.n520p790  svt     hvt    0.52/0.79     5.4740    49.29  0.956    2.06    0.883     0.877     misses abutment, area
+buf_2.svt-svt.n420p420  svt     svt    0.42/0.42     5.4740    46.40  0.900    1.57    1.051     1.045     misses abutment, area
+buf_2.svt-svt.n420p600  svt     svt    0.42/0.60     5.4740    47.58  0.923    1.76    0.887     0.854     misses abutment, area
+buf_2.svt-svt.n520p600  svt     svt    0.52/0.60     5.4740    48.36  0.938    1.90    0.855     0.831     misses abutment, area
+buf_2.svt-svt.n520p790  svt     svt    0.52/0.79     5.4740    49.57  0.962    2.10    0.830     0.768     misses abutment, area
+======================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ============================
+
+``buf_4``: the kit construct takes 77.46 fJ with C_A 2.58 fF, and its delays are 120.0 / 156.4 ps (rise / fall) at tt and 176.5 / 224.6 ps at ss. The rows are delay_buf_4 (at most 1.2) and area_buf_4 (at most 7.5072 um2).
+
+======================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ============================
+candidate               output  inner  inner n/p um  area um2  E fJ   E ratio  C_A fF  delay tt  delay ss  result
+======================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ============================
+buf_4.hvt-hvt.n420p420  hvt     hvt    0.42/0.42     6.5688    64.49  0.832    1.58    1.685     1.913     misses delay
+buf_4.hvt-hvt.n420p600  hvt     hvt    0.42/0.60     6.5688    65.48  0.845    1.76    1.313     1.386     misses delay
+buf_4.hvt-hvt.n520p600  hvt     hvt    0.52/0.60     6.5688    66.37  0.857    1.89    1.325     1.401     misses delay
+buf_4.hvt-hvt.n520p790  hvt     hvt    0.52/0.79     6.5688    67.50  0.871    2.08    1.137     1.152     **winner**
+buf_4.hvt-svt.n420p420  hvt     svt    0.42/0.42     7.6636    64.55  0.833    1.55    1.356     1.387     misses abutment, area, delay
+buf_4.hvt-svt.n420p600  hvt     svt    0.42/0.60     7.6636    65.81  0.850    1.75    1.239     1.310     misses abutment, area, delay
+buf_4.hvt-svt.n520p600  hvt     svt    0.52/0.60     7.6636    66.68  0.861    1.89    1.128     1.142     misses abutment, area
+buf_4.hvt-svt.n520p790  hvt     svt    0.52/0.79     7.6636    67.90  0.877    2.08    1.137     1.153     misses abutment, area
+buf_4.svt-hvt.n420p420  svt     hvt    0.42/0.42     7.6636    66.80  0.862    1.57    1.709     1.958     misses abutment, area, delay
+buf_4.svt-hvt.n420p600  svt     hvt    0.42/0.60     7.6636    66.90  0.864    1.74    1.332     1.417     misses abutment, area, delay
+buf_4.svt-hvt.n520p600  svt     hvt    0.52/0.60     7.6636    67.69  0.874    1.88    1.344     1.432     misses abutment, area, delay
+buf_4.svt-hvt.n520p790  svt     hvt    0.52/0.79     7.6636    68.43  0.883    2.06    1.114     1.146     misses abutment, area
+buf_4.svt-svt.n420p420  svt     svt    0.42/0.42     7.6636    66.14  0.854    1.56    1.376     1.419     misses abutment, area, delay
+buf_4.svt-svt.n420p600  svt     svt    0.42/0.60     7.6636    66.79  0.862    1.76    1.089     1.117     misses abutment, area
+buf_4.svt-svt.n520p600  svt     svt    0.52/0.60     7.6636    67.57  0.872    1.90    1.082     1.088     misses abutment, area
+buf_4.svt-svt.n520p790  svt     svt    0.52/0.79     7.6636    68.64  0.886    2.10    0.990     0.970     misses abutment, area
+======================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ============================
+
+``c2_1``: the kit construct takes 74.05 fJ with C_A 2.71 fF, and its delays are 191.2 / 372.8 ps (rise / fall) at tt and 309.0 / 638.9 ps at ss. The rows are delay_c2_1 (at most 1.2) and area_c2_1 (at most 10.0096 um2).
+
+=====================  ======  =====  ============  ========  =====  =======  ======  ========  ========  =====================
+candidate              output  inner  inner n/p um  area um2  E fJ   E ratio  C_A fF  delay tt  delay ss  result
+=====================  ======  =====  ============  ========  =====  =======  ======  ========  ========  =====================
+c2_1.hvt-hvt.n420p420  hvt     hvt    0.42/0.42     9.8532    64.38  0.869    2.47    0.895     0.889     **winner**
+c2_1.hvt-hvt.n420p600  hvt     hvt    0.42/0.60     9.8532    68.86  0.930    2.80    0.926     0.923     meets rows
+c2_1.hvt-hvt.n520p600  hvt     hvt    0.52/0.60     9.8532    72.08  0.973    3.04    0.864     0.821     meets rows
+c2_1.hvt-hvt.n520p790  hvt     hvt    0.52/0.79     9.8532    76.81  1.037    3.37    0.911     0.871     meets rows
+c2_1.hvt-svt.n420p420  hvt     svt    0.42/0.42     10.9480   65.76  0.888    2.55    0.885     0.883     misses abutment, area
+c2_1.hvt-svt.n420p600  hvt     svt    0.42/0.60     10.9480   70.72  0.955    2.92    0.940     0.948     misses abutment, area
+c2_1.hvt-svt.n520p600  hvt     svt    0.52/0.60     10.9480   73.95  0.999    3.16    0.875     0.840     misses abutment, area
+c2_1.hvt-svt.n520p790  hvt     svt    0.52/0.79     10.9480   79.26  1.070    3.53    0.925     0.895     misses abutment, area
+c2_1.svt-hvt.n420p420  svt     hvt    0.42/0.42     9.8532    64.33  0.869    2.47    0.900     0.897     misses abutment
+c2_1.svt-hvt.n420p600  svt     hvt    0.42/0.60     9.8532    68.72  0.928    2.80    0.791     0.771     misses abutment
+c2_1.svt-hvt.n520p600  svt     hvt    0.52/0.60     9.8532    71.91  0.971    3.04    0.741     0.679     misses abutment
+c2_1.svt-hvt.n520p790  svt     hvt    0.52/0.79     9.8532    76.59  1.034    3.37    0.772     0.718     misses abutment
+c2_1.svt-svt.n420p420  svt     svt    0.42/0.42     10.9480   65.08  0.879    2.51    0.750     0.730     misses abutment, area
+c2_1.svt-svt.n420p600  svt     svt    0.42/0.60     10.9480   70.03  0.946    2.89    0.801     0.789     misses abutment, area
+c2_1.svt-svt.n520p600  svt     svt    0.52/0.60     10.9480   73.24  0.989    3.12    0.737     0.686     misses abutment, area
+c2_1.svt-svt.n520p790  svt     svt    0.52/0.79     10.9480   78.55  1.061    3.50    0.784     0.737     misses abutment, area
+=====================  ======  =====  ============  ========  =====  =======  ======  ========  ========  =====================
+
+``c2_2``: the kit construct takes 90.44 fJ with C_A 3.10 fF, and its delays are 216.8 / 331.7 ps (rise / fall) at tt and 362.3 / 516.2 ps at ss. The rows are delay_c2_2 (at most 1.2) and area_c2_2 (at most 11.2608 um2).
+
+=====================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ======================
+candidate              output  inner  inner n/p um  area um2  E fJ   E ratio  C_A fF  delay tt  delay ss  result
+=====================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ======================
+c2_2.hvt-hvt.n420p420  hvt     hvt    0.42/0.42     10.9480   74.97  0.829    2.47    1.250     1.372     misses delay
+c2_2.hvt-hvt.n420p600  hvt     hvt    0.42/0.60     10.9480   79.25  0.876    2.80    0.948     0.948     **winner**
+c2_2.hvt-hvt.n520p600  hvt     hvt    0.52/0.60     10.9480   82.45  0.912    3.04    0.998     1.004     meets rows
+c2_2.hvt-hvt.n520p790  hvt     hvt    0.52/0.79     10.9480   87.06  0.963    3.37    0.852     0.799     meets rows
+c2_2.hvt-svt.n420p420  hvt     svt    0.42/0.42     12.0428   76.27  0.843    2.55    0.998     0.956     misses abutment, area
+c2_2.hvt-svt.n420p600  hvt     svt    0.42/0.60     12.0428   81.13  0.897    2.92    0.908     0.903     misses abutment, area
+c2_2.hvt-svt.n520p600  hvt     svt    0.52/0.60     12.0428   84.31  0.932    3.16    0.826     0.777     misses abutment, area
+c2_2.hvt-svt.n520p790  hvt     svt    0.52/0.79     12.0428   89.57  0.990    3.53    0.865     0.820     misses abutment, area
+c2_2.svt-hvt.n420p420  svt     hvt    0.42/0.42     10.9480   75.80  0.838    2.47    1.262     1.393     misses abutment, delay
+c2_2.svt-hvt.n420p600  svt     hvt    0.42/0.60     10.9480   79.65  0.881    2.80    0.957     0.961     misses abutment
+c2_2.svt-hvt.n520p600  svt     hvt    0.52/0.60     10.9480   82.80  0.916    3.04    1.007     1.017     misses abutment
+c2_2.svt-hvt.n520p790  svt     hvt    0.52/0.79     10.9480   87.19  0.964    3.37    0.819     0.807     misses abutment
+c2_2.svt-svt.n420p420  svt     svt    0.42/0.42     12.0428   76.15  0.842    2.51    1.002     0.966     misses abutment, area
+c2_2.svt-svt.n420p600  svt     svt    0.42/0.60     12.0428   80.77  0.893    2.89    0.792     0.769     misses abutment, area
+c2_2.svt-svt.n520p600  svt     svt    0.52/0.60     12.0428   83.92  0.928    3.12    0.805     0.757     misses abutment, area
+c2_2.svt-svt.n520p790  svt     svt    0.52/0.79     12.0428   89.07  0.985    3.51    0.750     0.692     misses abutment, area
+=====================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ======================
+
+``c2_4``: the kit construct takes 133.40 fJ with C_A 4.19 fF, and its delays are 216.3 / 350.0 ps (rise / fall) at tt and 344.4 / 533.3 ps at ss. The rows are delay_c2_4 (at most 1.2) and area_c2_4 (at most 13.7632 um2).
+
+=====================  ======  =====  ============  ========  ======  =======  ======  ========  ========  ============================
+candidate              output  inner  inner n/p um  area um2  E fJ    E ratio  C_A fF  delay tt  delay ss  result
+=====================  ======  =====  ============  ========  ======  =======  ======  ========  ========  ============================
+c2_4.hvt-hvt.n420p420  hvt     hvt    0.42/0.42     12.0428   95.41   0.715    2.47    1.650     1.858     misses delay
+c2_4.hvt-hvt.n420p600  hvt     hvt    0.42/0.60     12.0428   98.77   0.740    2.80    1.229     1.256     misses delay
+c2_4.hvt-hvt.n520p600  hvt     hvt    0.52/0.60     12.0428   101.94  0.764    3.04    1.276     1.311     misses delay
+c2_4.hvt-hvt.n520p790  hvt     hvt    0.52/0.79     12.0428   106.08  0.795    3.37    1.022     1.023     **winner**
+c2_4.hvt-svt.n420p420  hvt     svt    0.42/0.42     13.1376   95.35   0.715    2.51    1.299     1.270     misses abutment, delay
+c2_4.hvt-svt.n420p600  hvt     svt    0.42/0.60     13.1376   99.64   0.747    2.89    1.111     1.182     misses abutment
+c2_4.hvt-svt.n520p600  hvt     svt    0.52/0.60     13.1376   102.80  0.771    3.12    1.010     0.988     misses abutment
+c2_4.hvt-svt.n520p790  hvt     svt    0.52/0.79     13.1376   107.79  0.808    3.51    1.024     1.033     misses abutment
+c2_4.svt-hvt.n420p420  svt     hvt    0.42/0.42     13.1376   101.92  0.764    2.47    1.672     1.898     misses abutment, delay
+c2_4.svt-hvt.n420p600  svt     hvt    0.42/0.60     13.1376   102.96  0.772    2.80    1.243     1.281     misses abutment, delay
+c2_4.svt-hvt.n520p600  svt     hvt    0.52/0.60     13.1376   105.96  0.794    3.04    1.291     1.335     misses abutment, delay
+c2_4.svt-hvt.n520p790  svt     hvt    0.52/0.79     13.1376   108.85  0.816    3.37    1.033     1.041     misses abutment
+c2_4.svt-svt.n420p420  svt     svt    0.42/0.42     14.2324   99.95   0.749    2.51    1.315     1.296     misses abutment, area, delay
+c2_4.svt-svt.n420p600  svt     svt    0.42/0.60     14.2324   102.62  0.769    2.89    0.997     1.034     misses abutment, area
+c2_4.svt-svt.n520p600  svt     svt    0.52/0.60     14.2324   105.56  0.791    3.12    1.021     0.979     misses abutment, area
+c2_4.svt-svt.n520p790  svt     svt    0.52/0.79     14.2324   109.73  0.823    3.51    0.913     0.895     misses abutment, area
+=====================  ======  =====  ============  ========  ======  =======  ======  ========  ========  ============================
+
+``c2r_1``: the kit construct takes 96.89 fJ with C_A 2.71 fF, and its delays are 284.9 / 476.9 ps (rise / fall) at tt and 469.2 / 816.5 ps at ss. The rows are delay_c2r_1 (at most 1.2) and area_c2r_1 (at most 16.2656 um2).
+
+======================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ===============
+candidate               output  inner  inner n/p um  area um2  E fJ   E ratio  C_A fF  delay tt  delay ss  result
+======================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ===============
+c2r_1.hvt-hvt.n420p420  hvt     hvt    0.42/0.42     13.1376   70.22  0.725    2.47    0.877     0.866     **winner**
+c2r_1.hvt-hvt.n420p600  hvt     hvt    0.42/0.60     13.1376   74.94  0.774    2.81    0.862     0.892     meets rows
+c2r_1.hvt-hvt.n520p600  hvt     hvt    0.52/0.60     13.1376   78.63  0.812    3.04    0.789     0.771     meets rows
+c2r_1.hvt-hvt.n520p790  hvt     hvt    0.52/0.79     13.1376   83.52  0.862    3.38    0.838     0.824     meets rows
+c2r_1.hvt-svt.n420p420  hvt     svt    0.42/0.42     14.2324   70.97  0.733    2.51    0.814     0.841     misses abutment
+c2r_1.hvt-svt.n420p600  hvt     svt    0.42/0.60     14.2324   76.20  0.786    2.89    0.871     0.911     misses abutment
+c2r_1.hvt-svt.n520p600  hvt     svt    0.52/0.60     14.2324   79.90  0.825    3.12    0.797     0.786     misses abutment
+c2r_1.hvt-svt.n520p790  hvt     svt    0.52/0.79     14.2324   85.40  0.881    3.51    0.848     0.844     misses abutment
+c2r_1.svt-hvt.n420p420  svt     hvt    0.42/0.42     13.1376   70.28  0.725    2.47    0.881     0.873     misses abutment
+c2r_1.svt-hvt.n420p600  svt     hvt    0.42/0.60     13.1376   74.89  0.773    2.81    0.754     0.765     misses abutment
+c2r_1.svt-hvt.n520p600  svt     hvt    0.52/0.60     13.1376   78.54  0.811    3.04    0.724     0.659     misses abutment
+c2r_1.svt-hvt.n520p790  svt     hvt    0.52/0.79     13.1376   83.38  0.861    3.38    0.729     0.700     misses abutment
+c2r_1.svt-svt.n420p420  svt     svt    0.42/0.42     14.2324   70.94  0.732    2.51    0.709     0.717     misses abutment
+c2r_1.svt-svt.n420p600  svt     svt    0.42/0.60     14.2324   76.10  0.785    2.89    0.763     0.782     misses abutment
+c2r_1.svt-svt.n520p600  svt     svt    0.52/0.60     14.2324   79.77  0.823    3.12    0.691     0.664     misses abutment
+c2r_1.svt-svt.n520p790  svt     svt    0.52/0.79     14.2324   85.23  0.880    3.51    0.739     0.718     misses abutment
+======================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ===============
+
+``c2r_2``: the kit construct takes 123.30 fJ with C_A 3.10 fF, and its delays are 319.9 / 473.2 ps (rise / fall) at tt and 542.3 / 756.5 ps at ss. The rows are delay_c2r_2 (at most 1.2) and area_c2r_2 (at most 18.768 um2).
+
+======================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ===============
+candidate               output  inner  inner n/p um  area um2  E fJ   E ratio  C_A fF  delay tt  delay ss  result
+======================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ===============
+c2r_2.hvt-hvt.n420p420  hvt     hvt    0.42/0.42     14.2324   80.66  0.654    2.47    1.048     1.114     **winner**
+c2r_2.hvt-hvt.n420p600  hvt     hvt    0.42/0.60     14.2324   85.15  0.691    2.81    0.840     0.859     meets rows
+c2r_2.hvt-hvt.n520p600  hvt     hvt    0.52/0.60     14.2324   88.80  0.720    3.04    0.839     0.817     meets rows
+c2r_2.hvt-hvt.n520p790  hvt     hvt    0.52/0.79     14.2324   93.58  0.759    3.38    0.794     0.769     meets rows
+c2r_2.hvt-svt.n420p420  hvt     svt    0.42/0.42     15.3272   81.24  0.659    2.51    0.825     0.816     misses abutment
+c2r_2.hvt-svt.n420p600  hvt     svt    0.42/0.60     15.3272   86.35  0.700    2.89    0.848     0.875     misses abutment
+c2r_2.hvt-svt.n520p600  hvt     svt    0.52/0.60     15.3272   89.99  0.730    3.12    0.760     0.737     misses abutment
+c2r_2.hvt-svt.n520p790  hvt     svt    0.52/0.79     15.3272   95.44  0.774    3.51    0.803     0.785     misses abutment
+c2r_2.svt-hvt.n420p420  svt     hvt    0.42/0.42     14.2324   82.05  0.665    2.47    1.057     1.129     misses abutment
+c2r_2.svt-hvt.n420p600  svt     hvt    0.42/0.60     14.2324   85.95  0.697    2.81    0.795     0.773     misses abutment
+c2r_2.svt-hvt.n520p600  svt     hvt    0.52/0.60     14.2324   89.53  0.726    3.04    0.845     0.827     misses abutment
+c2r_2.svt-hvt.n520p790  svt     hvt    0.52/0.79     14.2324   94.04  0.763    3.38    0.704     0.665     misses abutment
+c2r_2.svt-svt.n420p420  svt     svt    0.42/0.42     15.3272   82.13  0.666    2.51    0.832     0.772     misses abutment
+c2r_2.svt-svt.n420p600  svt     svt    0.42/0.60     15.3272   86.87  0.705    2.89    0.755     0.763     misses abutment
+c2r_2.svt-svt.n520p600  svt     svt    0.52/0.60     15.3272   90.43  0.733    3.12    0.672     0.635     misses abutment
+c2r_2.svt-svt.n520p790  svt     svt    0.52/0.79     15.3272   95.71  0.776    3.51    0.712     0.679     misses abutment
+======================  ======  =====  ============  ========  =====  =======  ======  ========  ========  ===============
+
+``c2r_4``: the kit construct takes 194.82 fJ with C_A 4.19 fF, and its delays are 331.7 / 462.7 ps (rise / fall) at tt and 534.1 / 699.5 ps at ss. The rows are delay_c2r_4 (at most 1.2) and area_c2r_4 (at most 22.5216 um2).
+
+======================  ======  =====  ============  ========  ======  =======  ======  ========  ========  ======================
+candidate               output  inner  inner n/p um  area um2  E fJ    E ratio  C_A fF  delay tt  delay ss  result
+======================  ======  =====  ============  ========  ======  =======  ======  ========  ========  ======================
+c2r_4.hvt-hvt.n420p420  hvt     hvt    0.42/0.42     15.3272   102.12  0.524    2.47    1.425     1.613     misses delay
+c2r_4.hvt-hvt.n420p600  hvt     hvt    0.42/0.60     15.3272   105.48  0.541    2.81    1.057     1.092     **winner**
+c2r_4.hvt-hvt.n520p600  hvt     hvt    0.52/0.60     15.3272   109.08  0.560    3.04    1.108     1.144     meets rows
+c2r_4.hvt-hvt.n520p790  hvt     hvt    0.52/0.79     15.3272   113.31  0.582    3.38    0.916     0.943     meets rows
+c2r_4.hvt-svt.n420p420  hvt     svt    0.42/0.42     16.4220   101.74  0.522    2.51    1.115     1.093     misses abutment
+c2r_4.hvt-svt.n420p600  hvt     svt    0.42/0.60     16.4220   106.12  0.545    2.89    1.007     1.108     misses abutment
+c2r_4.hvt-svt.n520p600  hvt     svt    0.52/0.60     16.4220   109.69  0.563    3.12    0.884     0.912     misses abutment
+c2r_4.hvt-svt.n520p790  hvt     svt    0.52/0.79     16.4220   114.79  0.589    3.51    0.924     0.959     misses abutment
+c2r_4.svt-hvt.n420p420  svt     hvt    0.42/0.42     16.4220   110.76  0.569    2.47    1.443     1.646     misses abutment, delay
+c2r_4.svt-hvt.n420p600  svt     hvt    0.42/0.60     16.4220   111.35  0.572    2.81    1.069     1.106     misses abutment
+c2r_4.svt-hvt.n520p600  svt     hvt    0.52/0.60     16.4220   114.66  0.589    3.04    1.120     1.164     misses abutment
+c2r_4.svt-hvt.n520p790  svt     hvt    0.52/0.79     16.4220   117.39  0.603    3.38    0.895     0.907     misses abutment
+c2r_4.svt-svt.n420p420  svt     svt    0.42/0.42     17.5168   108.05  0.555    2.51    1.128     1.113     misses abutment
+c2r_4.svt-svt.n420p600  svt     svt    0.42/0.60     17.5168   110.47  0.567    2.89    0.911     0.979     misses abutment
+c2r_4.svt-svt.n520p600  svt     svt    0.52/0.60     17.5168   113.70  0.584    3.12    0.879     0.845     misses abutment
+c2r_4.svt-svt.n520p790  svt     svt    0.52/0.79     17.5168   117.80  0.605    3.51    0.834     0.842     misses abutment
+======================  ======  =====  ============  ========  ======  =======  ======  ========  ========  ======================
 
 5. Planned cells
 ================
 
 The cells of later issues carry the rules below, which come from the second
-review of the architecture. Each rule stands in signoff/pending until its part
+and third reviews of the architecture and from the sizing study. Each rule stands in signoff/pending until its part
 is built.
 
 ===========================  ================================================================
@@ -376,8 +713,11 @@ Metastability bench          Tau is measured for the master and the slave latch 
 Metastability bench          T_w is taken from the sampling edge to the first stage's own
                              output, on a labelled internal net kept through extraction. The
                              bench fails when that delay does not grow near the boundary.
-Sizing                       Least energy is chosen only among sizings that meet a delay bound
-                             against the nearest kit cell at every corner.
+``sync2``, ``mhdfrtp``        The last stage drives the output stage through an x1 inverter in
+                             every drive, so the loop nodes of x1, x2 and x4 carry the same
+                             devices.
+A ``pfet_01v8`` loop         Its fingers end at least 0.56 um below VPWR, so that the HVTP
+                             opening closes inside the cell (section 4.2).
 ===========================  ================================================================
 
 6. Routed block
@@ -424,3 +764,9 @@ judges the block in DRC and LVS.
 
 The figures of the block (areas, cell counts, wire length and the worst path
 at tt and ss) are in doc/block.rst, which ``make block-report`` writes.
+With the cells of the sizing study, the worst path at ss (from ``req_b``
+through five C-elements and ``buf_4``) takes 3.722 ns and misses the 3.0 ns
+of block/bridge.sdc by 0.722 ns, where the full-height cells took 2.693 ns.
+The narrower inner stages slow the fall of Q, and each cell stays within its
+own delay row. signoff does not judge the block's timing, and the budget is
+left as it is.

@@ -6,7 +6,9 @@ dual-rail QDI pipeline and a clocked domain: C-elements, synchronisers, a
 hardened flip-flop, and the row's own inverter, buffer, tie, tap and fill
 cells.
 
-Each cell starts as an xschem schematic. The generator reads the netlist that
+Each cell starts as an xschem schematic. The schematics are written by
+tools/draw_schematics.py with the inner widths and PMOS flavours that the
+sizing study chose for each drive (doc/datasheet.rst, section 4). The generator reads the netlist that
 xschem writes, places the devices by a recipe for the cell's function and
 writes the Magic layout, from which Magic writes GDS and LEF. `signoff extract`
 writes the extracted netlists, the characteriser writes Liberty at tt and ss
@@ -25,6 +27,8 @@ doc/block.rst.
 | `make lef lib` | copies the built LEF, Liberty and Verilog to the committed folders |
 | `make block` | assembles the flow platform in build/platform and places and routes block/bridge.v into build/block |
 | `make block-report MADE_BY="..."` | writes doc/block.rst from the routed block, naming the run given |
+| `python -m dimple_sync size FUNCTION --made-by "..."` | runs the sizing study of `inv`, `buf`, `c2` or `c2r`, writes the winners to schematics/sizing.toml and the schematics, and its tables to build/size |
+| `python -m dimple_sync energy-bench` | writes benches/energy.sp |
 
 `make check` is the test command. CI runs it through `.ci/run`, which first
 installs what the build needs into `.venv`. The block runs beside the
@@ -48,8 +52,8 @@ unless signoff/pending lists that row with a reason that does not start with
 
 | Folder or file          | Contents                                                      |
 |-------------------------|---------------------------------------------------------------|
-| `dimple_sync/`          | the generator: template, rules, netlist reader, recipes, layout (with the buffer and tie placement), Magic scripts, area check, characteriser, Verilog writer, flow platform and block checks |
-| `schematics/`           | one xschem schematic for each cell and drive                  |
+| `dimple_sync/`          | the generator: template, rules, schematic writer, netlist reader, recipes, layout (with the buffer and tie placement), Magic scripts, area check, characteriser, Verilog writer, energy bench, sizing study, flow platform and block checks |
+| `schematics/`           | one xschem schematic for each cell and drive, written by tools/draw_schematics.py, and sizing.toml, the sizing study's choice |
 | `symbols/`              | xschem symbols of the cell functions                          |
 | `lef/`                  | committed LEF of every cell and the site `unitds`             |
 | `lib/`                  | committed Liberty at tt and ss                                |
