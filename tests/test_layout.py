@@ -202,11 +202,16 @@ def test_garbled_netlist(case, cell, device):
     check_message(error.value, f"{LIB}__{cell}", device)
 
 
+# devices the recipe leaves out, and fingers out of the row's width range
 @pytest.mark.parametrize("case,cell,device", [
     ("extra_device_inv_1.spice", "inv_1",  "MN1"),
     ("device_in_fill_1.spice",   "fill_1", "MN0"),
+    ("below_min_buf_1.spice",    "buf_1",  "MNA"),
+    ("above_row_buf_1.spice",    "buf_1",  "MPA"),
+    ("above_row_c2_1.spice",     "c2_1",   "MNB"),
+    ("below_min_c2r_1.spice",    "c2r_1",  "MPR"),
 ])
-def test_device_left_out_of_recipe(case, cell, device):
+def test_layout_refuses_netlist(case, cell, device):
     name = f"{LIB}__{cell}"
     netlist = read_netlist(CASES / case, name)
     with pytest.raises(layout.LayoutError) as error:
@@ -440,19 +445,6 @@ def test_narrow_fingers(cell, n_width, p_width, netlist_dir):
         if rect.layer != "nwell" and not is_rail(rect, width):
             assert rect.x1 >= EDGES[rect.layer] and rect.x2 <= width - EDGES[rect.layer], f"{cell}: {rect}"
 
-
-@pytest.mark.parametrize("case,cell,device", [
-    ("below_min_buf_1.spice", "buf_1",  "MNA"),
-    ("above_row_buf_1.spice", "buf_1",  "MPA"),
-    ("above_row_c2_1.spice",  "c2_1",   "MNB"),
-    ("below_min_c2r_1.spice", "c2r_1",  "MPR"),
-])
-def test_finger_width_out_of_range(case, cell, device):
-    name = f"{LIB}__{cell}"
-    netlist = read_netlist(CASES / case, name)
-    with pytest.raises(layout.LayoutError) as error:
-        layout.draw(name, recipes.recipe_for(name), netlist)
-    check_message(error.value, name, device)
 
 
 FLAVOURS = [

@@ -262,3 +262,30 @@ def test_table_marks_the_winner_and_names_each_miss():
     assert rows[0][4] == "16.4220" and rows[1][5] == "60.00"
     text = size.rst_table(size.TABLE_HEAD, rows)
     assert text.splitlines()[0] == text.splitlines()[2] == text.splitlines()[-1]
+
+
+# ----------------------------------------------------------------------------
+# A failed candidate stops the study
+# ----------------------------------------------------------------------------
+def test_study_stops_on_a_candidate_without_figures(monkeypatch, tmp_path):
+    failing = size.candidates("c2", 2)[3].name
+
+    def evaluate(candidate, folder):
+        if candidate.name == failing:
+            raise size.SizeError(f"{candidate.name} at ss: no figure c2_2_fall_ps in the ngspice output")
+        return figures(50.0)
+
+    monkeypatch.setattr(size, "evaluate", evaluate)
+    monkeypatch.setattr(size, "reference", lambda function, drive, folder, extracted: KIT)
+    with pytest.raises(size.SizeError, match=failing.replace(".", r"\.")):
+        size.study("c2", tmp_path, "unused/{cell}.spice", LIMITS, ROOT / "signoff" / "pending",
+                   str(ROOT / "lef" / "{cell}.lef"), 2)
+
+
+def test_study_judges_every_candidate(monkeypatch, tmp_path):
+    monkeypatch.setattr(size, "evaluate", lambda candidate, folder: figures(50.0 + len(candidate.name)))
+    monkeypatch.setattr(size, "reference", lambda function, drive, folder, extracted: KIT)
+    results = size.study("inv", tmp_path, "unused/{cell}.spice", LIMITS, ROOT / "signoff" / "pending",
+                         str(ROOT / "lef" / "{cell}.lef"), 2)
+    assert sorted(results) == [1, 2, 4]
+    assert all(len(verdicts) == 2 for verdicts, _, _ in results.values())
