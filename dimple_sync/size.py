@@ -11,12 +11,13 @@ from itertools import product
 from pathlib import Path
 
 from . import energy_bench, layout, recipes, schematics
+from .area import AreaError, lef_area, listed_misses
 from . import template as tp
 from .characterise.corners import corner as corner_named
 from .characterise.corners import model_header
 from .characterise import CharacteriseError
 from .netlist import NetlistError, read_netlist
-from .schematics import PFET_MODELS, PFET_W, NFET_W, Sizing
+from .schematics import NFET_W, PFET_MODELS, PFET_W, Sizing
 
 FUNCTIONS    = ("inv", "buf", "c2", "c2r")
 DRIVES       = (1, 2, 4)
@@ -251,8 +252,8 @@ def measure(folder, short, part, netlists, corner_name, who):
 
 
 def kit_netlists(function, drive, extracted):
-    kit = {"inv": ["inv"], "buf": ["buf"], "c2": ["maj3"], "c2r": ["maj3", "and2"]}[function]
-    return [Path(extracted.format(cell=f"sky130_fd_sc_hd__{name}_{drive}")) for name in kit]
+    kit = [name for _, name, _ in energy_bench.FUNCTIONS[function].kit]
+    return [Path(extracted.format(cell=f"{energy_bench.KIT}__{name}_{drive}")) for name in kit]
 
 
 def reference(function, drive, folder, extracted):
@@ -374,8 +375,6 @@ def study(function, work, extracted, limits, pending, lef, jobs):
 
 def area_bound(rows, short, pending, lef):
     """The committed cell's LEF area where its area row is a listed miss, else None."""
-    from .area import AreaError, lef_area, listed_misses
-
     cell = f"{tp.LIBRARY}__{short}"
     try:
         misses = listed_misses(pending)

@@ -289,3 +289,10 @@ def test_study_judges_every_candidate(monkeypatch, tmp_path):
                          str(ROOT / "lef" / "{cell}.lef"), 2)
     assert sorted(results) == [1, 2, 4]
     assert all(len(verdicts) == 2 for verdicts, _, _ in results.values())
+
+
+def test_kit_construct_needs_its_extracted_netlists(tmp_path):
+    assert [path.name for path in size.kit_netlists("c2r", 2, "x/{cell}.spice")] == \
+        ["sky130_fd_sc_hd__maj3_2.spice", "sky130_fd_sc_hd__and2_2.spice"]
+    with pytest.raises(size.SizeError, match="sky130_fd_sc_hd__maj3_4.spice"):
+        size.reference("c2", 4, tmp_path, str(tmp_path / "{cell}.spice"))
