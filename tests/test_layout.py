@@ -202,21 +202,25 @@ def test_garbled_netlist(case, cell, device):
     check_message(error.value, f"{LIB}__{cell}", device)
 
 
-# devices the recipe leaves out, and fingers out of the row's width range
-@pytest.mark.parametrize("case,cell,device", [
-    ("extra_device_inv_1.spice", "inv_1",  "MN1"),
-    ("device_in_fill_1.spice",   "fill_1", "MN0"),
-    ("below_min_buf_1.spice",    "buf_1",  "MNA"),
-    ("above_row_buf_1.spice",    "buf_1",  "MPA"),
-    ("above_row_c2_1.spice",     "c2_1",   "MNB"),
-    ("below_min_c2r_1.spice",    "c2r_1",  "MPR"),
+# devices the recipe leaves out, fingers out of the row's width range,
+# unequal fingers in one island and a pfet_01v8 too close to an hvt gate
+@pytest.mark.parametrize("case,cell,devices", [
+    ("extra_device_inv_1.spice",    "inv_1",  ["MN1"]),
+    ("device_in_fill_1.spice",      "fill_1", ["MN0"]),
+    ("below_min_buf_1.spice",       "buf_1",  ["MNA"]),
+    ("above_row_buf_1.spice",       "buf_1",  ["MPA"]),
+    ("above_row_c2_1.spice",        "c2_1",   ["MNB"]),
+    ("below_min_c2r_1.spice",       "c2r_1",  ["MPR"]),
+    ("mixed_width_inv_2.spice",     "inv_2",  ["MN1"]),
+    ("pfet_beside_hvt_inv_2.spice", "inv_2",  ["MP0", "MP1"]),
 ])
-def test_layout_refuses_netlist(case, cell, device):
+def test_layout_refuses_netlist(case, cell, devices):
     name = f"{LIB}__{cell}"
     netlist = read_netlist(CASES / case, name)
     with pytest.raises(layout.LayoutError) as error:
         layout.draw(name, recipes.recipe_for(name), netlist)
-    check_message(error.value, name, device)
+    for device in devices:
+        check_message(error.value, name, device)
 
 
 @pytest.mark.parametrize("case,cell,device", [
@@ -346,12 +350,6 @@ def test_tap_implants_enclose_their_taps(drawn):
     assert not any(overlaps(ntap, band) for band in psdm)
 
 
-def test_fingers_of_unequal_width_in_one_island():
-    name = f"{LIB}__inv_2"
-    netlist = read_netlist(CASES / "mixed_width_inv_2.spice", name)
-    with pytest.raises(layout.LayoutError) as error:
-        layout.draw(name, recipes.recipe_for(name), netlist)
-    check_message(error.value, name, "MN1")
 
 
 # ----------------------------------------------------------------------------
@@ -497,13 +495,6 @@ def test_hvtp_openings(cell, changes, netlist_dir, tmp_path):
         assert len(pieces) == 2, f"{cell}: {pieces}"
 
 
-def test_pfet_beside_hvt_gate():
-    name = f"{LIB}__inv_2"
-    netlist = read_netlist(CASES / "pfet_beside_hvt_inv_2.spice", name)
-    with pytest.raises(layout.LayoutError) as error:
-        layout.draw(name, recipes.recipe_for(name), netlist)
-    check_message(error.value, name, "MP0")
-    check_message(error.value, name, "MP1")
 
 
 def test_pfet_beside_hvt_output_finger(netlist_dir):
