@@ -305,8 +305,6 @@ c2r_1  ss      386.6 (469.2)  706.9 (816.5)  0.866        54.93      76.48   0.7
 c2r_2  ss      435.1 (542.3)  842.6 (756.5)  1.114        63.18      97.02   0.651
 c2r_4  ss      583.3 (534.1)  759.6 (699.5)  1.092        82.51      153.67  0.537
 =====  ======  =============  =============  ===========  =========  ======  ============
-tt [('c2r_1_reset_pa', '1.49652e+00'), ('c2r_2_reset_pa', '2.96049e+00'), ('c2r_4_reset_pa', '5.88780e+00')]
-ss [('c2r_1_reset_pa', '3.25569e+00'), ('c2r_2_reset_pa', '5.45473e+00'), ('c2r_4_reset_pa', '7.54853e+00')]
 
 The construct's delay is given in parentheses. Every delay and energy row is
 met. The inverters meet the delay bound with the least margin, at ss, followed
@@ -714,7 +712,7 @@ Metastability bench          Tau is measured for the master and the slave latch 
 Metastability bench          T_w is taken from the sampling edge to the first stage's own
                              output, on a labelled internal net kept through extraction. The
                              bench fails when that delay does not grow near the boundary.
-``sync2``, ``mhdfrtp``        The last stage drives the output stage through an x1 inverter in
+``sync2``, ``mhdfrtp``       The last stage drives the output stage through an x1 inverter in
                              every drive, so the loop nodes of x1, x2 and x4 carry the same
                              devices.
 A ``pfet_01v8`` loop         Its fingers end at least 0.56 um below VPWR, so that the HVTP
