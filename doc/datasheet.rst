@@ -445,9 +445,9 @@ The refusal costs little here. The cheapest refused candidates of ``c2_4``
 (``pfet_01v8`` inner stage at 0.42 / 0.60 um, 99.64 fJ) and ``c2r_4`` (0.42 /
 0.42 um, 101.74 fJ) use 6 % and 4 % less energy than the winners. The
 cheapest refused candidate of ``c2_1`` (``pfet_01v8`` output stage, 64.33 fJ)
-saves 0.05 fJ, and no other cell would gain. A ``pfet_01v8`` finger that ends at least 0.56 um below VPWR, at
-most 0.465 um wide at the bottom of the PMOS row, would close its opening
-inside the cell. It is not drawn yet.
+saves 0.05 fJ, and no other cell would gain. A ``pfet_01v8`` finger that ends
+at least 0.56 um below VPWR, at most 0.465 um wide at the bottom of the PMOS
+row, would close its opening inside the cell. It is not drawn yet.
 
 4.3 Study tables
 ----------------
