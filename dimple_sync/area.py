@@ -39,12 +39,17 @@ def lef_area(path, cell):
     return width * height
 
 
-def area_rows(limits_path):
+def read_limits(limits_path):
+    """The locked limits file as a table; the sizing study reads it too."""
     try:
         with open(limits_path, "rb") as handle:
-            limits = tomllib.load(handle)
+            return tomllib.load(handle)
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise AreaError(f"cannot read {limits_path}: {error}") from error
+
+
+def area_rows(limits_path):
+    limits = read_limits(limits_path)
     rows = {}
     for spec in limits.get("spec", []):
         figure = spec.get("figure", "")

@@ -4,14 +4,13 @@
 import json
 import re
 import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from itertools import product
 from pathlib import Path
 
 from . import energy_bench, layout, recipes, schematics
-from .area import AreaError, lef_area, listed_misses
+from .area import AreaError, lef_area, listed_misses, read_limits
 from . import template as tp
 from .characterise.corners import corner as corner_named
 from .characterise.corners import model_header
@@ -138,10 +137,9 @@ class Rows:
 def rows_for(limits_path, short):
     """The area, delay and energy rows of one cell from the locked limits."""
     try:
-        with open(limits_path, "rb") as handle:
-            limits = tomllib.load(handle)
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SizeError(f"cannot read {limits_path}: {error}") from error
+        limits = read_limits(limits_path)
+    except AreaError as error:
+        raise SizeError(str(error)) from error
     wanted = {
         "area": f"{tp.LIBRARY}__{short}.area_um2",
         "delay": f"energy.{short}_delay_ratio",
