@@ -4,7 +4,8 @@
 PYTHON  ?= .venv/bin/python
 PREFIX  := sky130_ds_sc_7t
 CELLS   := $(shell $(PYTHON) -c "from dimple_sync.cells import CELLS; print(' '.join(CELLS))")
-KIT     := $(foreach drive,1 2 4,sky130_fd_sc_hd__inv_$(drive) sky130_fd_sc_hd__buf_$(drive) sky130_fd_sc_hd__maj3_$(drive) sky130_fd_sc_hd__and2_$(drive))
+KIT     := $(foreach drive,1 2 4,sky130_fd_sc_hd__inv_$(drive) sky130_fd_sc_hd__buf_$(drive) sky130_fd_sc_hd__maj3_$(drive) sky130_fd_sc_hd__and2_$(drive)) \
+           sky130_fd_sc_hd__dfrtp_1
 JOBS    ?= $(shell nproc)
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 MAG     := $(CELLS:%=build/mag/%.mag)

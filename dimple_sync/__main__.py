@@ -7,7 +7,7 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import area, block, energy_bench, layout, magic, recipes, size, verilog
+from . import area, block, circuit_study, energy_bench, layout, magic, metastability, recipes, size, verilog
 from .cells import CELLS, LOGIC_CELLS
 from .characterise import CharacteriseError
 from .characterise import liberty, runner
@@ -15,6 +15,7 @@ from . import template as tp
 from .template import LIBRARY
 from .netlist import NetlistError, read_netlist
 from .schematics import SIZING_FILE, SchematicError, xschem_netlist
+from .size import SizeError
 
 
 def command_netlist(args):
@@ -143,6 +144,9 @@ def command_block_report(args):
 
 
 def command_size(args):
+    if args.function == circuit_study.FUNCTION:
+        command_circuit_study(args)
+        return
     try:
         results, winners = size.run(args.function, os.path.join(args.work, args.function), args.extracted,
                                     args.limits, args.pending, args.lef, args.jobs, args.sizing,
@@ -155,6 +159,40 @@ def command_size(args):
               f"{winner.energy_fj:.2f} fJ ({winner.energy_ratio:.3f} of the kit), delay "
               f"{winner.delay_ratios['tt']:.3f} tt / {winner.delay_ratios['ss']:.3f} ss")
     print(f"wrote {os.path.join(args.work, args.function + '.rst')} and {args.sizing}")
+
+
+def command_circuit_study(args):
+    try:
+        verdicts, winner = circuit_study.run(os.path.join(args.work, args.function), args.extracted, args.limits,
+                                             args.lef, args.jobs, args.made_by)
+        paths = circuit_study.write_schematics(winner.choice, args.schematics)
+    except (SizeError, metastability.MetastabilityError, ValueError) as error:
+        raise SystemExit(f"error: {error}")
+    figures = winner.figures
+    print(f"sync2: {len(verdicts)} candidates, winner {winner.choice.tag}: tau {figures.tau('ss') * 1e12:.1f} ps "
+          f"at ss ({winner.tau_ratios['ss']:.3f} of two dfrtp_1), MTBF {figures.mtbf_years:.3g} years, "
+          f"{figures.energy_fj:.1f} fJ ({winner.energy_ratio:.3f})")
+    print(f"wrote {os.path.join(args.work, args.function + '.rst')} and {', '.join(str(p) for p in paths)}")
+
+
+def command_metastability(args):
+    try:
+        printed = metastability.run_signoff(args.cells)
+    except metastability.MetastabilityError as error:
+        raise SystemExit(f"error: {error}")
+    for name, value in printed:
+        print(f"{name} = {value:.6g}")
+
+
+def command_offset(args):
+    try:
+        result = metastability.offset_run(args.netlist, args.cell, args.corner, args.pulse_ps, args.work)
+    except metastability.MetastabilityError as error:
+        raise SystemExit(f"error: {error}")
+    print(f"{args.cell} {args.corner}: offset-method tau {result['tau'] * 1e12:.2f} ps "
+          f"(boundary {result['boundary'] * 1e12:.4f} ps)")
+    for distance, delay in result["points"]:
+        print(f"  {distance:10.3e} s  {delay * 1e12:9.3f} ps")
 
 
 def main(argv=None):
@@ -239,7 +277,7 @@ def main(argv=None):
     report.set_defaults(run=command_block_report)
 
     sizing = commands.add_parser("size", help="least-energy sizing study of one function")
-    sizing.add_argument("function", choices=size.FUNCTIONS)
+    sizing.add_argument("function", choices=size.FUNCTIONS + (circuit_study.FUNCTION,))
     sizing.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     sizing.add_argument("--work", default="build/size")
     sizing.add_argument("--extracted", default="build/extracted/{cell}.spice",
@@ -251,6 +289,18 @@ def main(argv=None):
     sizing.add_argument("--schematics", default="schematics")
     sizing.add_argument("--made-by", required=True, help="the run that made the figures, as the table names it")
     sizing.set_defaults(run=command_size)
+
+    meta = commands.add_parser("metastability", help="tau, T_w and MTBF, run by signoff as a bench")
+    meta.add_argument("cells", nargs="*", help="synchronisers besides two dfrtp_1 in series")
+    meta.set_defaults(run=command_metastability)
+
+    offset = commands.add_parser("offset", help="tau of the first stage by the offset method")
+    offset.add_argument("cell", help="a synchroniser, or sky130_fd_sc_hd__dfrtp_1 for two in series")
+    offset.add_argument("--netlist", required=True, help="a netlist holding the cell's subcircuit")
+    offset.add_argument("--corner", default="tt")
+    offset.add_argument("--pulse-ps", type=float, help="CLK high this long, so that the slave resolves")
+    offset.add_argument("--work", default="build/offset")
+    offset.set_defaults(run=command_offset)
 
     args = parser.parse_args(argv)
     args.run(args)

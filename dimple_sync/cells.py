@@ -23,3 +23,10 @@ CELLS = [full_name(function, variant) for function, variants in FUNCTIONS.items(
 # cells with logic, which the characteriser takes to Liberty
 LOGIC_FUNCTIONS = ("inv", "buf", "tie", "c2", "c2r")
 LOGIC_CELLS = [full_name(function, variant) for function in LOGIC_FUNCTIONS for variant in FUNCTIONS[function]]
+
+# drawn as schematics only, until their layouts come
+SCHEMATIC_FUNCTIONS = {
+    "sync2": (1, 2, 4),
+}
+SCHEMATIC_CELLS = [full_name(function, variant) for function, variants in SCHEMATIC_FUNCTIONS.items()
+                   for variant in variants]

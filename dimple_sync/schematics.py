@@ -8,6 +8,10 @@ import subprocess
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import TYPE_CHECKING
+
+if TYPE_CHECKING:
+    from .sync2 import Choice, Latch
 
 LIB            = "sky130_ds_sc_7t"
 XSCHEM_VERSION = "v {xschem version=3.4.7 file_version=1.2}"
@@ -20,12 +24,13 @@ PFET_W      = 0.79
 MIN_W       = 0.42
 L           = 0.15
 SIZING_FILE = "schematics/sizing.toml"
+CHOICE_FILE = "schematics/sync2.toml"
 
 PIN_SYM   = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 LABEL_SYM = "devices/lab_pin.sym"
 NAME_SYM  = "devices/lab_wire.sym"
 PIN_DIR = {
-    "A": "in", "B": "in", "RESET_B": "in",
+    "A": "in", "B": "in", "CLK": "in", "D": "in", "RESET_B": "in",
     "Y": "out", "X": "out", "Q": "out", "HI": "out", "LO": "out",
     "VGND": "inout", "VNB": "inout", "VPB": "inout", "VPWR": "inout",
 }
@@ -153,7 +158,7 @@ class Sheet:
     rail: int
     placed: dict[str, Placed] = field(default_factory=dict)
     wires: list[tuple[str, Point, Point]] = field(default_factory=list)
-    names: list[tuple[str, Point]] = field(default_factory=list)
+    names: list[tuple[str, Point, bool]] = field(default_factory=list)   # net, point, text flipped
     inputs: dict[str, Point] = field(default_factory=dict)     # net: track y, x where it ends
     outputs: dict[str, Point] = field(default_factory=dict)    # net: track y, x where it starts
 
@@ -175,8 +180,8 @@ class Sheet:
         else:
             self.wire(upper.fet.s, upper.at("s"), lower.at("d"))
 
-    def name(self, net: str, x: int, y: int) -> None:
-        self.names.append((net, (x, y)))
+    def name(self, net: str, x: int, y: int, flip: bool = False) -> None:
+        self.names.append((net, (x, y), flip))
 
     def span(self) -> tuple[int, int]:
         xs = [device.x for device in self.placed.values()] or [0]
@@ -206,12 +211,13 @@ class Cell:
 # ----------------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------------
-def inverter(sheet: Sheet, fingers: list[tuple[Fet, Fet]], x: int, y_in: int, y_out: int) -> int:
+def inverter(sheet: Sheet, fingers: list[tuple[Fet, Fet]], x: int, y_in: int, y_out: int,
+             rows: tuple[int, int] = (P_INNER, N_INNER)) -> int:
     """Places (PMOS, NMOS) fingers rightwards from x and returns the last x."""
     for i, (up_fet, down_fet) in enumerate(fingers):
         here = x + i * FINGER
-        up = sheet.place(up_fet, here, P_INNER)
-        down = sheet.place(down_fet, here, N_INNER)
+        up = sheet.place(up_fet, here, rows[0])
+        down = sheet.place(down_fet, here, rows[1])
         sheet.to_rail(up)
         sheet.to_rail(down)
         sheet.wire(up_fet.g, up.at("g"), down.at("g"))
@@ -418,6 +424,310 @@ def cells(sizes: dict[str, Sizing] | None = None) -> list[Cell]:
 
 
 # ----------------------------------------------------------------------------
+# Two-flop synchroniser
+# ----------------------------------------------------------------------------
+# The clocked stacks hold three NMOS (clock, data, reset cut) under two PMOS,
+# so sync2 has rows and rails of its own. D and RESET_B run outside the rails
+# to leave the band between the rows to the latch nodes: D under VGND to the
+# first master, RESET_B under VGND to the NMOS cuts and over VPWR to the
+# PMOS pull-ups.
+SYNC_RAIL   = 380
+PMOS_ROWS   = (-320, -220)       # rail side first
+NMOS_ROWS   = (120, 220, 320)    # band side first
+P_MIDDLE    = -270               # between the PMOS rows
+N_MIDDLE    = (170, 270)         # between the NMOS rows
+LOOP_Y      = -150               # the node a latch keeps to itself
+CHAIN_Y     = -40                # CLK, stage to stage, qb
+D_Y         = SYNC_RAIL + 80
+RESET_LOW   = SYNC_RAIL + 120
+RESET_HIGH  = -SYNC_RAIL - 60
+NEAR_JOG    = 60                 # gate to a data jog, clear of the clock labels
+FAR_JOG     = 100                # gate to a data jog round a source loop
+DROP_JOG    = 40                 # RESET_B drop beside a gate wall
+TEXT_RIGHT  = 140                # device text right of the centre
+BARE_LEFT   = 40                 # device name left of the centre
+COLUMN_GAP  = 30
+STUB        = 80                 # clkp out of the clock buffer
+RISER_GAP   = 160                # last finger to the RESET_B riser
+CHAR        = 8                  # label character width
+CLOCKS      = ("clkn", "clkp")
+
+
+@dataclass(frozen=True)
+class Chain:
+    net: str
+    x: int
+    shared: bool     # ends on a feedback jog that the next input takes over
+
+
+class SyncDrawing:
+    """Places the devices of one sync2 build column by column, left to right."""
+
+    def __init__(self, fets: tuple[Fet, ...]):
+        self.fets = {fet.name: fet for fet in fets}
+        self.sheet = Sheet(SYNC_RAIL)
+        self.cursor = 0
+        self.chain: Chain | None = None
+        self.pull_ups: list[int] = []
+
+    def has(self, name: str) -> bool:
+        return name in self.fets
+
+    def source(self, tag: str) -> str:
+        for name in (f"MP{tag}I", f"MP{tag}D"):
+            if self.has(name):
+                return self.fets[name].g
+        return self.fets[f"MP{tag}T"].s
+
+    # columns
+    def column(self, left: int, right: int, flip: bool = False, at: int | None = None) -> int:
+        if flip:
+            left, right = right, left
+        x = self.cursor + left if at is None else at
+        self.cursor = x + right + COLUMN_GAP
+        return x
+
+    def stack(self, x: int, flip: bool, ups: list[str], downs: list[str]) -> tuple[list[Placed], list[Placed]]:
+        """PMOS from the rail down, NMOS from the band down."""
+        up = [self.sheet.place(self.fets[name], x, y, flip) for y, name in zip(PMOS_ROWS[-len(ups):], ups)]
+        down = [self.sheet.place(self.fets[name], x, y, flip) for y, name in zip(NMOS_ROWS, downs)]
+        for row in (up, down):
+            for upper, lower in zip(row, row[1:]):
+                self.sheet.stack(upper, lower)
+        for device in (up[0], down[-1]):
+            if device.fet.s in RAILS:
+                self.sheet.to_rail(device)
+        return up, down
+
+    @staticmethod
+    def line(device: Placed) -> int:
+        return device.at("d")[0]
+
+    @staticmethod
+    def outward(device: Placed, reach: int) -> int:
+        x = device.at("g")[0]
+        return x + reach if device.flip else x - reach
+
+    # gates
+    def gates(self, devices: list[Placed]) -> None:
+        for device in devices:
+            if device.fet.g in CLOCKS:
+                self.sheet.name(device.fet.g, *device.at("g"), flip=device.flip)
+            elif device.fet.g == "RESET_B":
+                self.reset(device)
+
+    def reset(self, device: Placed, aside: int = 0) -> None:
+        x, y = device.at("g")
+        if device.fet.kind == "p":
+            self.sheet.wire("RESET_B", (x, y), (x, RESET_HIGH))
+            self.pull_ups.append(x)
+        elif aside:
+            self.sheet.wire("RESET_B", (x, y), (x - aside, y), (x - aside, RESET_LOW))
+        else:
+            self.sheet.wire("RESET_B", (x, y), (x, RESET_LOW))
+
+    def jog(self, upper: Placed, lower: Placed, reach: int, shared: bool = False) -> int:
+        """Joins a PMOS and an NMOS gate outside the column; shared reuses the jog already there."""
+        (x1, y1), (x2, y2) = upper.at("g"), lower.at("g")
+        x = self.outward(upper, reach)
+        if shared:
+            self.sheet.wire(upper.fet.g, (x1, y1), (x, y1))
+            self.sheet.wire(lower.fet.g, (x, y2), (x2, y2))
+        else:
+            self.sheet.wire(upper.fet.g, (x1, y1), (x, y1), (x, y2), (x2, y2))
+        return x
+
+    # nets
+    def label_after(self, net: str, x: int, y: int) -> None:
+        """Label on a track that leaves x, far enough along to clear the wire at x."""
+        width = CHAR * len(net) + 10
+        self.sheet.name(net, x + GRID * -(-width // GRID), y)
+
+    def middles(self, up: list[Placed], down: list[Placed], skip: str = "") -> None:
+        pairs = [(up[0], P_MIDDLE)] if len(up) == 2 else []
+        pairs += list(zip(down, N_MIDDLE[:len(down) - 1]))
+        for upper, y in pairs:
+            net = upper.fet.d if upper.fet.kind == "p" else upper.fet.s
+            if net != skip:
+                self.sheet.name(net, self.line(upper), y, upper.flip)
+
+    def output(self, up: Placed, down: Placed) -> None:
+        self.sheet.wire(up.fet.d, up.at("d"), down.at("d"))
+
+    def source_loop(self, up: list[Placed], down: list[Placed], shared: bool = False) -> int:
+        """Joins the sources of a transmission gate round its gate side."""
+        x = self.line(up[-1])
+        loop = self.outward(up[-1], NEAR_JOG)
+        net = up[-1].fet.s
+        top = [(x, P_MIDDLE)] if len(up) == 2 else [up[-1].at("s"), (x, P_MIDDLE)]
+        bottom = [(x, N_MIDDLE[0])] if len(down) > 1 else [(x, N_MIDDLE[0]), down[0].at("s")]
+        if shared:
+            self.sheet.wire(net, *top, (loop, P_MIDDLE))
+            self.sheet.wire(net, (loop, N_MIDDLE[0]), *bottom)
+        else:
+            self.sheet.wire(net, *top, (loop, P_MIDDLE), (loop, N_MIDDLE[0]), *bottom)
+        if len(up) == 2:
+            self.sheet.name(net, x + 10 if up[-1].flip else x - 10, P_MIDDLE, up[-1].flip)
+        return loop
+
+    def pull_up(self, name: str, track: int) -> None:
+        """A lone PMOS on the inner row, from RESET_B, with its drain down to a track."""
+        x = self.column(BARE_LEFT, TEXT_RIGHT)
+        device = self.sheet.place(self.fets[name], x, PMOS_ROWS[1])
+        self.sheet.to_rail(device)
+        self.reset(device)
+        self.sheet.wire(device.fet.d, device.at("d"), (self.line(device), track))
+
+    def inverter_column(self, up: str, down: str) -> Placed:
+        x = self.column(BARE_LEFT, TEXT_RIGHT)
+        inverter(self.sheet, [(self.fets[up], self.fets[down])], x, CHAIN_Y, CHAIN_Y, (PMOS_ROWS[1], NMOS_ROWS[0]))
+        return self.sheet.placed[up]
+
+    # stages
+    def clock_buffer(self) -> None:
+        first = self.inverter_column("MPCN", "MNCN")
+        second = self.inverter_column("MPCP", "MNCP")
+        self.sheet.inputs["CLK"] = (CHAIN_Y, first.at("g")[0])
+        self.sheet.wire("clkn", (self.line(first), CHAIN_Y), (second.at("g")[0], CHAIN_Y))
+        self.label_after("clkn", self.line(first), CHAIN_Y)
+        end = self.line(second) + STUB
+        self.sheet.wire("clkp", (self.line(second), CHAIN_Y), (end, CHAIN_Y))
+        self.sheet.name("clkp", end, CHAIN_Y)
+        self.cursor = max(self.cursor, end + COLUMN_GAP)
+
+    def latch(self, latch: Latch, following: str) -> None:
+        """Input, forward gate and feedback of one latch, with its reset devices.
+
+        A latch that hands xb to the next stage has its feedback mirrored, so
+        the feedback jog sits on the right where xb leaves, and the next input
+        takes the same jog.
+        """
+        tag = latch.name
+        passes_xb = following == latch.xb
+        x_track, xb_track = (LOOP_Y, CHAIN_Y) if passes_xb else (CHAIN_Y, LOOP_Y)
+
+        # input: clocked inverter, inverter and gate, or gate alone
+        if self.has(f"MP{tag}I"):
+            ups, downs, reach = [f"MP{tag}I", f"MP{tag}IC"], [f"MN{tag}IC", f"MN{tag}I"], NEAR_JOG
+        elif self.has(f"MP{tag}D"):
+            ups, downs, reach = [f"MP{tag}D", f"MP{tag}T"], [f"MN{tag}T", f"MN{tag}D"], FAR_JOG
+        else:
+            ups, downs, reach = [f"MP{tag}T"], [f"MN{tag}T"], NEAR_JOG
+        downs += [name for name in (f"MN{tag}IR", f"MN{tag}DR") if self.has(name)]
+        shared = self.chain is not None and self.chain.shared
+
+        # the first input as a NAND with RESET_B: its parallel PMOS goes ahead of it
+        parallel = None
+        for name in (f"MP{tag}IR", f"MP{tag}DR"):
+            if self.has(name):
+                parallel = self.sheet.place(self.fets[name], self.column(BARE_LEFT, TEXT_RIGHT), PMOS_ROWS[0])
+                self.sheet.to_rail(parallel)
+                self.reset(parallel)
+        x = self.column(reach + 30, TEXT_RIGHT, at=self.chain.x + reach + 20 if shared else None)
+        up, down = self.stack(x, False, ups, downs)
+        self.gates(up + down)
+        if parallel:
+            self.sheet.wire(parallel.fet.d, parallel.at("d"), (self.line(parallel), P_MIDDLE),
+                            (self.line(up[0]), P_MIDDLE))
+        if len(up) == 2:
+            entry = self.jog(up[0], down[1], reach, shared)
+        if not self.has(f"MP{tag}I"):
+            loop = self.source_loop(up, down, shared and len(up) == 1)
+            if len(up) == 1:
+                entry = loop
+        self.middles(up, down, skip=up[-1].fet.s if self.has(f"MP{tag}D") else "")
+        self.output(up[-1], down[0])
+        if self.chain is None:
+            self.sheet.inputs["D"] = (D_Y, entry)
+            self.sheet.wire("D", (entry, D_Y), (entry, NMOS_ROWS[1]))
+        elif not shared:
+            self.sheet.wire(self.chain.net, (self.chain.x, CHAIN_Y), (entry, CHAIN_Y))
+        start = self.line(up[-1])
+        self.label_after(latch.x, start, x_track)
+        if self.has(f"MP{tag}S") and self.fets[f"MP{tag}S"].d == latch.x:
+            self.pull_up(f"MP{tag}S", x_track)
+
+        # forward gate: inverter, with a cut or as a NAND with RESET_B
+        cut = self.has(f"MN{tag}FR")
+        x = self.column(BARE_LEFT + DROP_JOG * cut, TEXT_RIGHT)
+        up, down = self.stack(x, False, [f"MP{tag}F"], [f"MN{tag}F"] + [f"MN{tag}FR"] * cut)
+        if cut:
+            self.reset(down[1], aside=DROP_JOG)
+        self.middles(up, down)
+        forward_gate = up[0].at("g")[0]
+        self.sheet.wire(latch.x, up[0].at("g"), down[0].at("g"))
+        self.sheet.wire(latch.x, (start, x_track), (forward_gate, x_track))
+        self.output(up[0], down[0])
+        forward_line = self.line(up[0])
+        if self.has(f"MP{tag}FR"):
+            self.pull_up(f"MP{tag}FR", xb_track)
+        if self.has(f"MP{tag}S") and self.fets[f"MP{tag}S"].d == latch.xb:
+            self.pull_up(f"MP{tag}S", xb_track)
+
+        # feedback: clocked inverter, or inverter and gate, NAND PMOS ahead of it
+        clocked = self.has(f"MP{tag}BC")
+        gate_up, gate_down = (f"MP{tag}BC", f"MN{tag}BC") if clocked else (f"MP{tag}G", f"MN{tag}G")
+        reach = NEAR_JOG if clocked else FAR_JOG
+        parallel = None
+        if self.has(f"MP{tag}BR"):
+            x = self.column(BARE_LEFT, TEXT_RIGHT)
+            parallel = self.sheet.place(self.fets[f"MP{tag}BR"], x, PMOS_ROWS[0])
+            self.sheet.to_rail(parallel)
+            self.reset(parallel)
+        x = self.column(reach + 30, TEXT_RIGHT, passes_xb)
+        downs = [gate_down, f"MN{tag}B"] + [f"MN{tag}BR"] * self.has(f"MN{tag}BR")
+        up, down = self.stack(x, passes_xb, [f"MP{tag}B", gate_up], downs)
+        self.gates(up + down)
+        entry = self.jog(up[0], down[1], reach)
+        if not clocked:
+            self.source_loop(up, down)
+        if parallel:
+            self.sheet.wire(parallel.fet.d, parallel.at("d"), (self.line(parallel), P_MIDDLE),
+                            (self.line(up[0]), P_MIDDLE))
+        self.middles(up, down, skip="" if clocked else up[1].fet.s)
+        self.output(up[1], down[0])
+        back_line = self.line(up[1])
+
+        # the two nodes
+        self.sheet.wire(latch.x, (forward_gate, x_track), (back_line, x_track))
+        self.sheet.wire(latch.xb, (forward_line, xb_track), (entry, xb_track))
+        self.label_after(latch.xb, forward_line, xb_track)
+        self.chain = Chain(latch.xb, entry, True) if passes_xb else Chain(latch.x, back_line, False)
+
+    def output_stage(self, drive: int) -> None:
+        first = self.inverter_column("MPX", "MNX")
+        self.sheet.wire(self.chain.net, (self.chain.x, CHAIN_Y), (first.at("g")[0], CHAIN_Y))
+        x = self.column(BARE_LEFT, TEXT_RIGHT)
+        fingers = [(self.fets[f"MPO{i}"], self.fets[f"MNO{i}"]) for i in range(drive)]
+        y_out = CHAIN_Y if drive == 1 else CHAIN_Y + 60
+        last = inverter(self.sheet, fingers, x, CHAIN_Y, y_out, (PMOS_ROWS[1], NMOS_ROWS[0]))
+        self.sheet.wire("qb", (self.line(first), CHAIN_Y), (x - 20, CHAIN_Y))
+        self.label_after("qb", self.line(first), CHAIN_Y)
+        self.sheet.outputs["Q"] = (y_out, last + 20)
+
+        # RESET_B rises past the output stage to the pull-ups
+        riser = last + RISER_GAP
+        self.sheet.inputs["RESET_B"] = (RESET_LOW, riser)
+        self.sheet.wire("RESET_B", (riser, RESET_LOW), (riser, RESET_HIGH), (min(self.pull_ups), RESET_HIGH))
+
+
+def sync2(choice: Choice, drive: int) -> Cell:
+    """sync2_1, _2 or _4 drawn from the devices that sync2.circuit builds."""
+    # Imported here because sync2.py itself imports this module.
+    from .sync2 import PORTS, circuit, latches
+
+    fets = circuit(choice, drive)
+    drawing = SyncDrawing(fets)
+    drawing.clock_buffer()
+    stages = latches(choice)
+    following = [drawing.source(stage.name) for stage in stages[1:]] + [drawing.fets["MPX"].g]
+    for stage, net in zip(stages, following):
+        drawing.latch(stage, net)
+    drawing.output_stage(drive)
+    return Cell(f"sync2_{drive}", PORTS, fets, drawing.sheet)
+
+
+# ----------------------------------------------------------------------------
 # Connectivity check
 # ----------------------------------------------------------------------------
 def on_segment(point: Point, start: Point, end: Point) -> bool:
@@ -515,11 +825,11 @@ def port_place(sheet: Sheet, port: str) -> tuple[int, int, int]:
     return sheet.left, y, 1
 
 
-def render(cell: Cell) -> str:
+def render(cell: Cell, writer: str = WRITER) -> str:
     sheet = cell.sheet
     left, right = sheet.left, sheet.right
     lines = [XSCHEM_VERSION, "G {}", "K {}", "V {}", "S {}", "E {}"]
-    lines.append(f"T {{{cell.full}\nWritten by {WRITER}}} "
+    lines.append(f"T {{{cell.full}\nWritten by {writer}}} "
                  f"{left} {-sheet.rail - TITLE_GAP} 0 0 0.4 0.4 {{}}")
     names: list[tuple[str, Point]] = []
     terminals: list[tuple[str, Point]] = []
@@ -564,8 +874,8 @@ def render(cell: Cell) -> str:
 
     # xschem ignores lab= on a wire when it names nets and would call an
     # unlabelled internal net net1, so each one carries a wire label.
-    for net, (x, y) in sheet.names:
-        lines.append(f"C {{{NAME_SYM}}} {x} {y} 0 0 {{name=l{index} sig_type=std_logic lab={net}}}")
+    for net, (x, y), flip in sheet.names:
+        lines.append(f"C {{{NAME_SYM}}} {x} {y} 0 {int(flip)} {{name=l{index} sig_type=std_logic lab={net}}}")
         names.append((net, (x, y)))
         index += 1
 
@@ -576,10 +886,46 @@ def render(cell: Cell) -> str:
 # ----------------------------------------------------------------------------
 # Writing and netlisting
 # ----------------------------------------------------------------------------
-def write_all(outdir: Path, sizing: Path) -> list[Path]:
+def write_all(outdir: Path, sizing: Path, choice: Path | None = None) -> list[Path]:
+    """Every cell's schematic; sync2's come from the circuit study's choice file."""
     outdir.mkdir(parents=True, exist_ok=True)
     written = []
     for cell in cells(read_sizing(sizing)):
+        path = outdir / f"{cell.full}.sch"
+        path.write_text(render(cell), encoding="utf-8")
+        written.append(path)
+    if choice is not None:
+        written += write_sync2(outdir, read_choice(choice))
+    return written
+
+
+def read_choice(path: Path) -> Choice:
+    """The sync2 circuit that the study chose."""
+    from .sync2 import Choice as SyncChoice, CircuitError
+
+    try:
+        rows = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{path}: {error}") from error
+    row = rows.get("sync2")
+    if not isinstance(row, dict):
+        raise ValueError(f"{path}: no [sync2] table")
+    unknown = set(row) - set(SyncChoice.__dataclass_fields__)
+    if unknown:
+        raise ValueError(f"{path}: unknown keys {sorted(unknown)}")
+    try:
+        return SyncChoice(**row)
+    except (TypeError, CircuitError) as error:
+        raise ValueError(f"{path}: {error}") from error
+
+
+def write_sync2(outdir: str | Path, choice: Choice) -> list[Path]:
+    """Writes sync2_1, _2 and _4 of one choice into outdir."""
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for drive in (1, 2, 4):
+        cell = sync2(choice, drive)
         path = outdir / f"{cell.full}.sch"
         path.write_text(render(cell), encoding="utf-8")
         written.append(path)

@@ -6,7 +6,7 @@
 import sys
 from pathlib import Path
 
-from dimple_sync.schematics import SIZING_FILE, write_all
+from dimple_sync.schematics import CHOICE_FILE, SIZING_FILE, write_all
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def main(argv):
     outdir = Path(argv[1]) if len(argv) > 1 else ROOT / "schematics"
     try:
-        for path in write_all(outdir, ROOT / SIZING_FILE):
+        for path in write_all(outdir, ROOT / SIZING_FILE, ROOT / CHOICE_FILE):
             print(path)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,0 +1,705 @@
+# ============================================================================
+# metastability.py: latch tau, T_w and MTBF of synchronisers
+# ============================================================================
+from __future__ import annotations
+
+import math
+import os
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .characterise import CharacteriseError
+from .characterise.corners import corner as corner_named
+from .characterise.corners import model_header
+from .characterise.runner import Session
+
+RAILS  = ("VPWR", "VGND", "VPB", "VNB")
+KIT    = "sky130_fd_sc_hd"
+FLOP   = f"{KIT}__dfrtp_1"
+YEAR_S = 365.25 * 86400
+
+# specification conditions
+F_CLK  = 200e6
+F_DATA = 20e6
+
+# kick method
+SWEEP_STEP   = 1e-3         # coarse DC sweep of the forced node
+FINE_SPAN    = 2e-3
+FINE_STEP    = 2e-6
+KICK         = 1e-6         # volts on the forced node at release
+FIT_FROM     = 3e-4         # node difference where the fit starts
+DECADES      = 2            # growth the fit spans
+FIT_POINTS   = 20
+AGREEMENT    = 0.05         # tau of the two halves of the window, relative
+TAU_WINDOW   = 4e-9
+RELEASE      = 2e-12
+TIGHT        = "option reltol=1e-6 vntol=1e-10"
+DEFAULT      = "option reltol=1e-3 vntol=1e-6 abstol=1e-12 chgtol=1e-14"
+
+# T_w bisection
+RAMP         = 50e-12
+T_RESET      = 0.5e-9       # RESET_B released here
+T_EDGE       = 2.0e-9       # the sampling edge starts here
+SETTLE       = 3.0e-9       # CLK stays high this long after the edge
+BRACKET      = (-0.5e-9, 1.0e-9)    # D-to-CLK offset: not captured, captured
+RESOLUTION   = 1e-13
+STEPS        = math.ceil(math.log2((BRACKET[1] - BRACKET[0]) / RESOLUTION))
+GROWTH_TAUS  = 1.0          # least growth of the first-stage delay, in taus
+PUSHOUT      = 0.1          # setup: clock-to-output grown by this fraction
+LOAD         = 5e-15
+
+# offset method
+OFFSET_RESOLUTION = 1e-17
+OFFSET_STEPS      = math.ceil(math.log2((BRACKET[1] - BRACKET[0]) / OFFSET_RESOLUTION))
+OFFSET_NEAREST    = 1e-16
+OFFSET_DECADES    = 3
+OFFSET_STEP       = 1e-12
+
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
+class MetastabilityError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Netlist and storage pairs
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Device:
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: tuple[str, ...]
+    devices: list[Device]
+    body: list[str] = field(default_factory=list)
+
+
+def read_circuit(text: str, name: str) -> Circuit:
+    """One flat subcircuit of a SPICE netlist; MOS devices as X or M lines."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    inside, ports, devices, body = False, None, [], []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+            inside, ports = True, tuple(word for word in words[2:] if "=" not in word)
+            continue
+        if not inside:
+            continue
+        if keyword == ".ends":
+            return Circuit(name, ports, devices, body)
+        if keyword.startswith("."):
+            raise MetastabilityError(f"{name}: unexpected line inside the subcircuit: {line}")
+        body.append(line)
+        if keyword[0] in "xm":
+            nodes = [word for word in words[1:] if "=" not in word]
+            if len(nodes) < 5:
+                raise MetastabilityError(f"{name}: cannot read device line: {line}")
+            model = nodes[4]
+            if "fet" not in model:
+                raise MetastabilityError(f"{name}: {words[0]} is not a MOS device: {model}")
+            devices.append(Device(words[0], *nodes[:4], model))
+        elif keyword[0] not in "cr":
+            raise MetastabilityError(f"{name}: unexpected element: {line}")
+    if ports is None:
+        raise MetastabilityError(f"no subcircuit {name} in the netlist")
+    raise MetastabilityError(f"{name}: no .ends")
+
+
+def channel_groups(circuit: Circuit) -> dict[str, int]:
+    """Channel-connected groups: nets joined through source and drain, rails apart."""
+    parent = {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for device in circuit.devices:
+        for net in (device.d, device.s, device.g):
+            if net not in RAILS:
+                root(net)
+        if device.d not in RAILS and device.s not in RAILS:
+            parent[root(device.d)] = root(device.s)
+    roots = sorted({root(net) for net in parent})
+    return {net: roots.index(root(net)) for net in parent}
+
+
+def find_latches(circuit: Circuit, data: str = "D") -> list[tuple[str, str]]:
+    """Storage pairs of the cross-coupled groups, ordered by distance from data.
+
+    Two channel-connected groups each gating a device of the other form a
+    latch; its pair is the net of each group that gates the other.
+    """
+    group = channel_groups(circuit)
+    gates = {}                 # (driver group, driven group): nets of the first
+    for device in circuit.devices:
+        if device.g in RAILS:
+            continue
+        driven = {group[net] for net in (device.d, device.s) if net not in RAILS}
+        for target in driven:
+            if group[device.g] != target:
+                gates.setdefault((group[device.g], target), set()).add(device.g)
+
+    pairs = []
+    for (first, second), nets in sorted(gates.items()):
+        if first >= second or (second, first) not in gates:
+            continue
+        back = gates[(second, first)]
+        if len(nets) != 1 or len(back) != 1:
+            raise MetastabilityError(
+                f"{circuit.name}: groups of {sorted(nets)} and {sorted(back)} gate each other through "
+                f"more than one net, so the storage pair is not clear")
+        pairs.append((next(iter(nets)), next(iter(back))))
+    if not pairs:
+        raise MetastabilityError(f"{circuit.name}: no cross-coupled pair of devices")
+    if data not in group:
+        raise MetastabilityError(f"{circuit.name}: no net {data}")
+
+    # breadth-first from data along gate-to-channel edges
+    members = {}
+    for net, number in group.items():
+        members.setdefault(number, []).append(net)
+    # data may enter through a channel (a pass gate), so its whole group starts at 0
+    start = members[group[data]]
+    distance = {net: 0 for net in start}
+    frontier = list(start)
+    while frontier:
+        following = []
+        for net in frontier:
+            for (driver, driven), nets in gates.items():
+                if net in nets:
+                    for reached in members[driven]:
+                        if reached not in distance:
+                            distance[reached] = distance[net] + 1
+                            following.append(reached)
+        frontier = following
+    unreached = [pair for pair in pairs if pair[0] not in distance and pair[1] not in distance]
+    if unreached:
+        raise MetastabilityError(f"{circuit.name}: storage pair {unreached[0]} is not reached from {data}")
+
+    def order(pair):
+        x, y = pair
+        dx, dy = distance.get(x, math.inf), distance.get(y, math.inf)
+        return (min(dx, dy), max(dx, dy), pair)
+
+    ordered = []
+    for x, y in sorted(pairs, key=order):
+        # the node reached first from data leads the pair
+        if distance.get(y, math.inf) < distance.get(x, math.inf):
+            x, y = y, x
+        ordered.append((x, y))
+    if len(ordered) % 2:
+        raise MetastabilityError(f"{circuit.name}: {len(ordered)} latches, not master and slave pairs")
+    return ordered
+
+
+def latch_names(count: int) -> list[str]:
+    """m1, s1, m2, s2 and so on, masters first in each stage."""
+    return [f"{'ms'[index % 2]}{index // 2 + 1}" for index in range(count)]
+
+
+# ----------------------------------------------------------------------------
+# Formulas
+# ----------------------------------------------------------------------------
+def fit_tau(times, difference, start=FIT_FROM, decades=DECADES, after=0.0) -> float:
+    """Time constant of exponential growth of |difference| across the given decades."""
+    times = np.asarray(times, dtype=float)
+    size = np.abs(np.asarray(difference, dtype=float))
+    if times.shape != size.shape or times.size < 2:
+        raise MetastabilityError("fit: times and differences differ in length or are empty")
+    top = start * 10 ** decades
+    late = times >= after
+    above_top = np.nonzero(late & (size >= top))[0]
+    if not above_top.size:
+        raise MetastabilityError(f"fit: the difference grew to {size[late].max():.3g} V, short of "
+                                 f"{decades} decades from {start:.3g} V")
+    end = above_top[0]
+    below_start = np.nonzero(late[:end] & (size[:end] < start))[0]
+    if not below_start.size:
+        raise MetastabilityError(f"fit: the difference never lay below {start:.3g} V before it grew")
+    begin = below_start[-1] + 1
+    window = slice(begin, end)
+    if end - begin < FIT_POINTS:
+        raise MetastabilityError(f"fit: only {end - begin} points across {decades} decades")
+    slope, _ = np.polyfit(times[window], np.log(size[window]), 1)
+    if slope <= 0:
+        raise MetastabilityError("fit: the difference does not grow")
+
+    # each decade on its own must give the same tau, or the growth is not one exponential
+    middle = begin + int(np.searchsorted(size[begin:end], start * 10 ** (decades / 2)))
+    halves = []
+    for part in (slice(begin, middle), slice(middle, end)):
+        if part.stop - part.start < FIT_POINTS // 2:
+            raise MetastabilityError(f"fit: only {part.stop - part.start} points in half of the window")
+        halves.append(np.polyfit(times[part], np.log(size[part]), 1)[0])
+    if min(halves) <= 0 or abs(1 / halves[0] - 1 / halves[1]) > AGREEMENT / slope:
+        raise MetastabilityError(f"fit: growth is not exponential (tau {1e12 / halves[0]:.4g} ps in the first "
+                                 f"half, {1e12 / halves[1]:.4g} ps in the second)")
+    return 1.0 / slope
+
+
+def window_tw(dt: float, delay: float, nominal: float, tau_first_master: float) -> float:
+    """T_w = dt exp((t_d(dt) - t_d,nom) / tau of the first master)."""
+    if dt <= 0 or tau_first_master <= 0:
+        raise MetastabilityError(f"T_w: dt {dt:.3g} s and tau {tau_first_master:.3g} s must be positive")
+    growth = delay - nominal
+    if growth < GROWTH_TAUS * tau_first_master:
+        raise MetastabilityError(
+            f"T_w: the first stage's delay grew {growth * 1e12:.3g} ps at {dt:.3g} s from the capture "
+            f"boundary, less than {GROWTH_TAUS:g} tau ({tau_first_master * 1e12:.3g} ps): it is not "
+            f"the output of the resolving stage")
+    return dt * math.exp(growth / tau_first_master)
+
+
+def phases(period: float, taus: list[float], clock_to_output: float, setup: float) -> list[tuple[float, float]]:
+    """Resolution phases from the sampling edge to the edge that samples the last stage.
+
+    taus are those of the latches resolving in turn (master 1, slave 1, master
+    2, ...); each holds for half a period, the first less clock-to-output and
+    the last less setup.
+    """
+    if not taus or len(taus) % 2:
+        raise MetastabilityError(f"phases: {len(taus)} latch taus, not master and slave pairs")
+    times = [period / 2] * len(taus)
+    times[0] -= clock_to_output
+    times[-1] -= setup
+    if min(times) <= 0:
+        raise MetastabilityError(f"phases: clock-to-output {clock_to_output * 1e12:.4g} ps and setup "
+                                 f"{setup * 1e12:.4g} ps leave no time in a half period")
+    return list(zip(times, taus))
+
+
+def mtbf_years(resolving: list[tuple[float, float]], tw: float, f_clk: float = F_CLK,
+               f_data: float = F_DATA) -> float:
+    """MTBF = exp(sum of t_phase / tau_phase) / (T_w f_clk f_data), in years."""
+    if tw <= 0:
+        raise MetastabilityError(f"MTBF: T_w {tw:.3g} s must be positive")
+    exponent = sum(time / tau for time, tau in resolving)
+    return math.exp(exponent) / (tw * f_clk * f_data) / YEAR_S
+
+
+# ----------------------------------------------------------------------------
+# Bench circuit
+# ----------------------------------------------------------------------------
+# The stages are one cell (a synchroniser) or two dfrtp_1 in series.  Each
+# latch's pair is brought out through a copy of the subcircuit with extra
+# ports, and its first node can be forced through a switch.
+@dataclass
+class Setup:
+    label: str
+    circuit: Circuit
+    first_output: str          # net of the first stage's output inside the cell, or None for two flops
+    latches: list[tuple[str, str]]
+    names: list[str]
+
+    @property
+    def probe(self) -> str:
+        return f"{self.circuit.name}__probe"
+
+
+def setup_for(label: str, circuit: Circuit, first_output: str | None = None) -> Setup:
+    latches = find_latches(circuit)
+    if first_output is None:
+        latches = latches[:2]
+    elif first_output not in {net for device in circuit.devices for net in (device.d, device.s)}:
+        raise MetastabilityError(f"{circuit.name}: no first-stage output net {first_output}")
+    return Setup(label, circuit, first_output, latches, latch_names(len(latches)))
+
+
+def probe_nets(setup: Setup) -> dict[str, str]:
+    """Top-level names of the brought-out nets; a first output that is a storage node keeps one."""
+    names = {}
+    for index, (x, y) in enumerate(setup.latches):
+        names.setdefault(x, f"p{index}x")
+        names.setdefault(y, f"p{index}y")
+    if setup.first_output:
+        names.setdefault(setup.first_output, "q1")
+    return names
+
+
+def probe_subckt(setup: Setup) -> str:
+    extra = list(probe_nets(setup))
+    lines = [f".subckt {setup.probe} {' '.join(setup.circuit.ports)} {' '.join(extra)}"]
+    lines += setup.circuit.body
+    lines.append(f".ends {setup.probe}")
+    return "\n".join(lines) + "\n"
+
+
+def connect(ports: tuple[str, ...], nets: dict[str, str], who: str) -> str:
+    try:
+        return " ".join(nets[port] for port in ports)
+    except KeyError as error:
+        raise MetastabilityError(f"{who}: no connection for port {error.args[0]}") from None
+
+
+def bench_deck(setup: Setup, header: str, cells: str) -> str:
+    """Deck of the stages, their sources and a forcing path for each latch."""
+    nets = {"CLK": "clk", "D": "d", "RESET_B": "rb", "VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd"}
+    probes = list(probe_nets(setup).values())
+    ports = setup.circuit.ports
+    if setup.first_output:
+        first = connect(ports, {**nets, "Q": "q"}, setup.label)
+        stages = [f"Xstage1 {first} {' '.join(probes)} {setup.probe}"]
+    else:
+        first = connect(ports, {**nets, "Q": "q1"}, setup.label)
+        second = connect(ports, {**nets, "D": "q1", "Q": "q"}, setup.label)
+        stages = [f"Xstage1 {first} {' '.join(probes)} {setup.probe}",
+                  f"Xstage2 {second} {setup.circuit.name}"]
+
+    lines = [f"{setup.label} metastability bench", header, cells, probe_subckt(setup),
+             "Vdd  vdd 0 {vdd}",
+             "Vrb  rb  0 pwl(0 0 1 0)",
+             "Vclk clk 0 pwl(0 0 1 0)",
+             "Vd   d   0 pwl(0 0 1 0)",
+             *stages,
+             f"Cload q 0 {LOAD:g}",
+             ".model force sw vt=0.5 vh=0.1 ron=1 roff=1e15"]
+    names = probe_nets(setup)
+    for index, (x, _) in enumerate(setup.latches):
+        lines += [f"Sforce{index} {names[x]} f{index} c{index} 0 force",
+                  f"Vforce{index} f{index} 0 dc 0",
+                  f"Vcontrol{index} c{index} 0 pwl(0 0 1 0)"]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def pwl(points) -> str:
+    return "[ " + " ".join(f"{time:.12e} {value:.6g}" for time, value in points) + " ]"
+
+
+def level(value) -> str:
+    return pwl([(0, value), (1, value)])
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+@dataclass
+class Figures:
+    label: str
+    taus: dict[str, float]
+    nominal: float
+    delay: float
+    dt: float
+    boundary: float
+    tw: float
+    setup_time: float
+    mtbf_years: float
+
+    @property
+    def tau(self) -> float:
+        return max(self.taus.values())
+
+    def printed(self) -> list[tuple[str, float]]:
+        rows = [(f"{self.label}_tau_{name}_ps", tau * 1e12) for name, tau in self.taus.items()]
+        rows += [(f"{self.label}_tau_ps", self.tau * 1e12),
+                 (f"{self.label}_tw_ps", self.tw * 1e12),
+                 (f"{self.label}_tcq_ps", self.nominal * 1e12),
+                 (f"{self.label}_tsu_ps", self.setup_time * 1e12),
+                 (f"{self.label}_mtbf_years", self.mtbf_years)]
+        return rows
+
+
+class Bench:
+    def __init__(self, setup: Setup, header: str, cells: str, vdd: float, folder: Path):
+        self.setup = setup
+        self.vdd = vdd
+        self.folder = Path(folder)
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.folder.mkdir(parents=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        (self.folder / "bench.sp").write_text(bench_deck(setup, header, cells))
+        self.runs = 0
+        try:
+            self.session = Session("bench.sp", str(self.folder), setup.label)
+        except CharacteriseError as error:
+            raise MetastabilityError(str(error)) from None
+
+    def close(self):
+        self.session.close()
+
+    def command(self, text: str) -> str:
+        try:
+            return self.session.command(text)
+        except CharacteriseError as error:
+            raise MetastabilityError(str(error)) from None
+
+    def waves(self, names: list[str], commands: list[str]) -> tuple[np.ndarray, list[np.ndarray]]:
+        self.runs += 1
+        data = f"run{self.runs}.txt"
+        self.command("\n".join(commands + [f"wrdata {data} {' '.join(names)}", "destroy all"]))
+        path = self.folder / data
+        try:
+            table = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise MetastabilityError(f"{self.setup.label}: cannot read {path}: {error}") from None
+        if table.shape[0] < 2 or table.shape[1] < 2 * len(names):
+            raise MetastabilityError(f"{self.setup.label}: {path} holds {table.shape}, "
+                                     f"not {2 * len(names)} columns")
+        path.unlink()
+        return table[:, 0], [table[:, 2 * column + 1] for column in range(len(names))]
+
+    # ------------------------------------------------------------------------
+    # Kick method
+    # ------------------------------------------------------------------------
+    def probe(self, index: int) -> tuple[str, str]:
+        names = probe_nets(self.setup)
+        x, y = self.setup.latches[index]
+        return names[x], names[y]
+
+    def balance(self, index: int, low: float, high: float, step: float) -> tuple[np.ndarray, ...]:
+        sweep, (current, other) = self.waves(
+            [f"i(vforce{index})", f"v({self.probe(index)[1]})"],
+            [f"alter @vcontrol{index}[pwl] = {level(1)}",
+             f"dc vforce{index} {low:.7g} {high:.7g} {step:.4g}"])
+        return sweep, current, other
+
+    def tau(self, index: int, clock: float) -> float:
+        """Tau of latch index with CLK held at clock, by a kick from its balance point."""
+        name = f"{self.setup.label} {self.setup.names[index]}"
+        self.command("\n".join([f"alter @vclk[pwl] = {level(clock)}", f"alter @vrb[pwl] = {level(self.vdd)}",
+                                f"alter @vd[pwl] = {level(0)}"]))
+        sweep, current, _ = self.balance(index, -0.05 * self.vdd, 1.05 * self.vdd, SWEEP_STEP)
+        inside = (sweep > 0.05 * self.vdd) & (sweep < 0.95 * self.vdd)
+        sign = np.sign(current)
+        crossings = [k for k in range(len(sweep) - 1)
+                     if inside[k] and inside[k + 1] and sign[k] != sign[k + 1]]
+        if len(crossings) != 1:
+            raise MetastabilityError(f"{name}: {len(crossings)} balance points between the rails, not one")
+        middle = sweep[crossings[0]]
+        sweep, current, other = self.balance(index, middle - FINE_SPAN, middle + FINE_SPAN, FINE_STEP)
+        sign = np.sign(current)
+        fine = [k for k in range(len(sweep) - 1) if sign[k] != sign[k + 1]]
+        if len(fine) != 1:
+            raise MetastabilityError(f"{name}: {len(fine)} balance points in the fine sweep, not one")
+        k = fine[0]
+        share = current[k] / (current[k] - current[k + 1])
+        balance_x = sweep[k] + share * (sweep[k + 1] - sweep[k])
+        balance_y = other[k] + share * (other[k + 1] - other[k])
+
+        times, (x, y) = self.waves(
+            [f"v({node})" for node in self.probe(index)],
+            [f"alter vforce{index} dc = {balance_x + KICK:.9f}",
+             f"alter @vcontrol{index}[pwl] = {pwl([(0, 1), (RELEASE / 2, 1), (RELEASE, 0)])}",
+             TIGHT,
+             f"tran 0.05p {TAU_WINDOW:.4e} 0 1p",
+             DEFAULT,
+             f"alter @vcontrol{index}[pwl] = {level(0)}"])
+        try:
+            return fit_tau(times, (x - y) - (balance_x - balance_y), after=RELEASE)
+        except MetastabilityError as error:
+            raise MetastabilityError(f"{name}: {error}") from None
+
+    # ------------------------------------------------------------------------
+    # Capture boundary and T_w
+    # ------------------------------------------------------------------------
+    def trial(self, offset: float, pulse: float | None = None, step: float = 5e-12) -> tuple[bool, float]:
+        """Whether the first stage takes D at this D-to-CLK offset, and its delay.
+
+        With a pulse, CLK falls again that long after it rose, so that the
+        first stage's slave resolves what its master did not.
+        """
+        vdd = self.vdd
+        stop = T_EDGE + SETTLE
+        start = T_EDGE - offset
+        if start <= T_RESET + RAMP:
+            raise MetastabilityError(f"{self.setup.label}: offset {offset:.3g} s reaches into reset")
+        clock = [(0, 0), (T_EDGE, 0), (T_EDGE + RAMP, vdd)]
+        if pulse is not None:
+            clock += [(T_EDGE + pulse, vdd), (T_EDGE + pulse + RAMP, 0)]
+        commands = [f"alter @vrb[pwl] = {pwl([(0, 0), (T_RESET, 0), (T_RESET + RAMP, vdd)])}",
+                    f"alter @vclk[pwl] = {pwl(clock)}",
+                    f"alter @vd[pwl] = {pwl([(0, 0), (start, 0), (start + RAMP, vdd)])}",
+                    f"tran {step / 5:.3e} {stop:.4e} 0 {step:.3e}"]
+        output_net = probe_nets(self.setup).get(self.setup.first_output, "q1")
+        times, (clock, output) = self.waves(["v(clk)", f"v({output_net})"], commands)
+        if times[-1] < stop * (1 - 1e-9):
+            raise MetastabilityError(f"{self.setup.label}: the run stopped at {times[-1]:.4g} s")
+        edge = T_EDGE + RAMP / 2
+        captured = output[-1] > vdd / 2
+        if not captured:
+            return False, math.nan
+        after = np.nonzero((times > edge) & (output > vdd / 2))[0]
+        rising = after[0]
+        if rising == 0 or output[rising - 1] > vdd / 2:
+            raise MetastabilityError(f"{self.setup.label}: the first-stage output was high before the edge")
+        share = (vdd / 2 - output[rising - 1]) / (output[rising] - output[rising - 1])
+        crossing = times[rising - 1] + share * (times[rising] - times[rising - 1])
+        return True, crossing - edge
+
+    def boundary(self) -> dict:
+        late, early = BRACKET
+        captured, nominal = self.trial(early)
+        if not captured:
+            raise MetastabilityError(f"{self.setup.label}: D {early * 1e9:g} ns before CLK was not captured")
+        if self.trial(late)[0]:
+            raise MetastabilityError(f"{self.setup.label}: D {-late * 1e9:g} ns after CLK was captured")
+        delay = nominal
+        for _ in range(STEPS):
+            middle = (late + early) / 2
+            taken, when = self.trial(middle)
+            if taken:
+                early, delay = middle, when
+            else:
+                late = middle
+        return {"nominal": nominal, "delay": delay, "dt": early - late, "boundary": (early + late) / 2}
+
+
+    # ------------------------------------------------------------------------
+    # Offset method, the second simulation of tau
+    # ------------------------------------------------------------------------
+    def offset_slope(self, pulse: float | None = None) -> dict:
+        """Slope of the first-stage delay against ln(offset from the boundary).
+
+        The boundary is bisected to OFFSET_RESOLUTION at tight tolerance, then
+        the delay is taken at offsets spread over OFFSET_DECADES above
+        OFFSET_NEAREST from it.
+        """
+        self.command(TIGHT)
+        late, early = BRACKET
+        if not self.trial(early, pulse, OFFSET_STEP)[0] or self.trial(late, pulse, OFFSET_STEP)[0]:
+            raise MetastabilityError(f"{self.setup.label}: the bracket {BRACKET} does not hold the boundary")
+        for _ in range(OFFSET_STEPS):
+            middle = (late + early) / 2
+            if self.trial(middle, pulse, OFFSET_STEP)[0]:
+                early = middle
+            else:
+                late = middle
+        boundary = (late + early) / 2
+        points = []
+        for distance in np.logspace(math.log10(OFFSET_NEAREST), math.log10(OFFSET_NEAREST) + OFFSET_DECADES,
+                                    3 * OFFSET_DECADES + 1):
+            taken, delay = self.trial(boundary + distance, pulse, OFFSET_STEP)
+            if not taken:
+                raise MetastabilityError(f"{self.setup.label}: not captured {distance:.3g} s past the boundary")
+            points.append((distance, delay))
+        self.command(DEFAULT)
+        distances, delays = np.array(points).T
+        slope, _ = np.polyfit(np.log(distances), delays, 1)
+        if slope >= 0:
+            raise MetastabilityError(f"{self.setup.label}: the delay does not grow towards the boundary")
+        return {"tau": -slope, "boundary": boundary, "points": points}
+
+
+def summarise(label: str, taus: dict[str, float], edge: dict, stages: int) -> Figures:
+    """T_w with the first master's tau, and MTBF over the phases of stages - 1 cycles."""
+    if "m1" not in taus:
+        raise MetastabilityError(f"{label}: no tau of the first master")
+    first_master = taus["m1"]
+    tw = window_tw(edge["dt"], edge["delay"], edge["nominal"], first_master)
+    setup_time = edge["boundary"] + tw * math.exp(-PUSHOUT * edge["nominal"] / first_master)
+    try:
+        resolving = [taus[name] for name in latch_names(2 * (stages - 1))]
+    except KeyError as error:
+        raise MetastabilityError(f"{label}: no tau of latch {error.args[0]}") from None
+    years = mtbf_years(phases(1 / F_CLK, resolving, edge["nominal"], setup_time), tw)
+    return Figures(label, dict(taus), edge["nominal"], edge["delay"], edge["dt"], edge["boundary"],
+                   tw, setup_time, years)
+
+
+def measure(setup: Setup, header: str, cells: str, vdd: float, folder: Path, window: bool = True) -> Figures:
+    """Every latch's tau and, with window, T_w and MTBF of the stages."""
+    bench = Bench(setup, header, cells, vdd, folder)
+    try:
+        taus = {name: bench.tau(index, vdd if name.startswith("m") else 0.0)
+                for index, name in enumerate(setup.names)}
+        edge = bench.boundary() if window else None
+    finally:
+        bench.close()
+    if edge is None:
+        return Figures(setup.label, taus, *[math.nan] * 7)
+    # two dfrtp_1 in series are two stages, of which the bench sees the first
+    stages = len(setup.names) // 2 if setup.first_output else 2
+    return summarise(setup.label, taus, edge, stages)
+
+
+# ----------------------------------------------------------------------------
+# signoff command bench
+# ----------------------------------------------------------------------------
+def short_name(cell: str) -> str:
+    return cell.split("__", 1)[1]
+
+
+def run_signoff(cells: list[str]) -> list[tuple[str, float]]:
+    """Figures of each named cell at the corner that signoff sets in the environment."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        work = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        raise MetastabilityError(f"{error.args[0]} is not set: run under signoff") from None
+    except (OSError, ValueError) as error:
+        raise MetastabilityError(str(error)) from None
+    if FLOP not in cells:
+        cells = [FLOP] + cells
+    printed = []
+    figures = {}
+    for cell in cells:
+        setup = setup_of(cell, netlist)
+        figures[cell] = measure(setup, header, netlist, vdd, work / short_name(cell))
+        printed += figures[cell].printed()
+    for cell in cells:
+        if cell != FLOP:
+            printed.append((f"{short_name(cell)}_tau_ratio", figures[cell].tau / figures[FLOP].tau))
+    return printed
+
+
+# ----------------------------------------------------------------------------
+# Runs outside signoff
+# ----------------------------------------------------------------------------
+def corner_header(corner_name: str) -> tuple[str, float]:
+    """The header signoff writes for a corner: models, temperature and supply."""
+    try:
+        corner = corner_named(corner_name)
+        header = model_header(corner)
+    except CharacteriseError as error:
+        raise MetastabilityError(str(error)) from None
+    return f"{header}\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n", corner.vdd
+
+
+def setup_of(cell: str, netlist: str) -> Setup:
+    circuit = read_circuit(netlist, cell)
+    if cell == FLOP:
+        return setup_for(short_name(cell), circuit)
+    return setup_for(short_name(cell), circuit, first_output="q1")
+
+
+def offset_run(netlist_path: str, cell: str, corner_name: str, pulse_ps: float | None, work: str) -> dict:
+    header, vdd = corner_header(corner_name)
+    try:
+        netlist = Path(netlist_path).read_text()
+    except OSError as error:
+        raise MetastabilityError(str(error)) from None
+    setup = setup_of(cell, netlist)
+    pulse = None if pulse_ps is None else pulse_ps * 1e-12
+    tag = "master" if pulse is None else "slave"
+    bench = Bench(setup, header, netlist, vdd, Path(work) / f"{setup.label}-{corner_name}-{tag}")
+    try:
+        return bench.offset_slope(pulse)
+    finally:
+        bench.close()

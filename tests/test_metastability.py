@@ -1,0 +1,253 @@
+# ============================================================================
+# test_metastability.py: storage pairs, tau fit, T_w and MTBF
+# ============================================================================
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dimple_sync import metastability as ms
+
+CASES     = Path(__file__).parent / "cases" / "metastability"
+EXTRACTED = Path("build/extracted")
+YEAR      = 365.25 * 86400
+
+
+def circuit(case, name):
+    return ms.read_circuit((CASES / f"{case}.spice").read_text(), name)
+
+
+# ----------------------------------------------------------------------------
+# Storage pairs
+# ----------------------------------------------------------------------------
+def test_pairs_of_a_pass_gate_flop():
+    assert ms.find_latches(circuit("flop_pass_gates", "flop")) == [("x1", "y1"), ("x2", "y2")]
+
+
+def test_pairs_of_the_kit_flop():
+    path = EXTRACTED / f"{ms.FLOP}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run make extract")
+    pairs = ms.find_latches(ms.read_circuit(path.read_text(), ms.FLOP))
+    # master: the input node and its inverter; slave: the pass-gate node and its NAND
+    assert pairs == [("a_543_47", "a_761_289"), ("a_1108_47", "a_1283_21")]
+
+
+@pytest.mark.parametrize("case, name, message", [
+    ("inverter_chain", "chain", "no cross-coupled pair"),
+    ("one_latch", "latch", "1 latches"),
+    ("two_net_loop", "loop", "more than one net"),
+    ("short_device", "short", "cannot read device line"),
+    ("no_ends", "open", "no .ends"),
+])
+def test_unclear_circuits_are_refused(case, name, message):
+    with pytest.raises(ms.MetastabilityError, match=message):
+        ms.find_latches(circuit(case, name))
+
+
+def test_missing_subcircuit_is_refused():
+    with pytest.raises(ms.MetastabilityError, match="no subcircuit nokit_flop"):
+        circuit("flop_pass_gates", "nokit_flop")
+
+
+def test_latch_names_alternate_master_and_slave():
+    assert ms.latch_names(4) == ["m1", "s1", "m2", "s2"]
+
+
+# ----------------------------------------------------------------------------
+# Tau fit
+# ----------------------------------------------------------------------------
+def growth(tau, start=1e-6, stop=3e-9, points=3000):
+    times = np.linspace(0, stop, points)
+    return times, start * np.exp(times / tau)
+
+
+def test_fit_recovers_tau():
+    times, difference = growth(50e-12)
+    assert ms.fit_tau(times, difference) == pytest.approx(50e-12, rel=1e-3)
+
+
+def test_fit_takes_the_magnitude_of_a_falling_difference():
+    times, difference = growth(80e-12)
+    assert ms.fit_tau(times, -difference) == pytest.approx(80e-12, rel=1e-3)
+
+
+def test_fit_over_too_few_decades_fails():
+    times, difference = growth(50e-12)
+    difference = np.minimum(difference, 0.99 * ms.FIT_FROM * 10 ** ms.DECADES)
+    with pytest.raises(ms.MetastabilityError, match="short of 2 decades"):
+        ms.fit_tau(times, difference)
+
+
+def test_fit_just_reaching_its_decades_passes():
+    times, difference = growth(50e-12)
+    difference = np.minimum(difference, 1.01 * ms.FIT_FROM * 10 ** ms.DECADES)
+    assert ms.fit_tau(times, difference) == pytest.approx(50e-12, rel=1e-2)
+
+
+def test_fit_of_a_difference_that_starts_too_large_fails():
+    times, difference = growth(50e-12, start=2 * ms.FIT_FROM)
+    with pytest.raises(ms.MetastabilityError, match="never lay below"):
+        ms.fit_tau(times, difference)
+
+
+def two_rates(first_tau, second_tau, points=6000):
+    """Growth at one tau up to the middle of the window and another after it."""
+    times = np.linspace(0, 3e-9, points)
+    middle = ms.FIT_FROM * 10 ** (ms.DECADES / 2)
+    turn = first_tau * math.log(middle / 1e-6)
+    logs = np.where(times < turn, np.log(1e-6) + times / first_tau,
+                    np.log(middle) + (times - turn) / second_tau)
+    return times, np.exp(logs)
+
+
+@pytest.mark.parametrize("second, passes", [(1.04, True), (1.06, False), (0.96, True), (0.94, False)])
+def test_fit_halves_must_agree(second, passes):
+    times, difference = two_rates(80e-12, second * 80e-12)
+    if passes:
+        assert ms.fit_tau(times, difference) == pytest.approx(80e-12, rel=0.05)
+    else:
+        with pytest.raises(ms.MetastabilityError, match="not exponential"):
+            ms.fit_tau(times, difference)
+
+
+def test_fit_of_linear_growth_fails():
+    times = np.linspace(0, 3e-9, 3000)
+    with pytest.raises(ms.MetastabilityError, match="not exponential"):
+        ms.fit_tau(times, 1e-5 + times * 1e7)
+
+
+@pytest.mark.parametrize("times, difference", [([], []), ([0.0, 1e-12], [1e-6])])
+def test_fit_of_garbled_waves_fails(times, difference):
+    with pytest.raises(ms.MetastabilityError):
+        ms.fit_tau(times, difference)
+
+
+# ----------------------------------------------------------------------------
+# T_w and MTBF
+# ----------------------------------------------------------------------------
+EDGE = {"dt": 1e-13, "nominal": 300e-12, "delay": 700e-12, "boundary": 50e-12}
+
+
+def hand_mtbf(master, slave):
+    """The formula worked step by step for two stages at 200 MHz and 20 MHz."""
+    tw = 1e-13 * math.exp((700e-12 - 300e-12) / master)
+    setup = 50e-12 + tw * math.exp(-0.1 * 300e-12 / master)
+    exponent = (2.5e-9 - 300e-12) / master + (2.5e-9 - setup) / slave
+    return tw, math.exp(exponent) / (tw * 200e6 * 20e6) / YEAR
+
+
+def test_tw_uses_the_first_master():
+    # 1e-13 exp(400 / 80) = 14.84 ps, against 4.20 ps with the slave's 107 ps
+    assert ms.window_tw(1e-13, 700e-12, 300e-12, 80e-12) == pytest.approx(14.8413e-12, rel=1e-4)
+    for master, slave in ((80e-12, 107e-12), (107e-12, 80e-12)):
+        figures = ms.summarise("cell", {"m1": master, "s1": slave}, EDGE, 2)
+        assert figures.tw == pytest.approx(hand_mtbf(master, slave)[0], rel=1e-9)
+
+
+def test_mtbf_against_the_hand_formula_in_both_orders():
+    slow_slave = ms.summarise("cell", {"m1": 80e-12, "s1": 107e-12}, EDGE, 2)
+    slow_master = ms.summarise("cell", {"m1": 107e-12, "s1": 80e-12}, EDGE, 2)
+    # 3.743e9 years with the slower slave, 3.075e10 with the slower master
+    assert slow_slave.mtbf_years == pytest.approx(hand_mtbf(80e-12, 107e-12)[1], rel=1e-9)
+    assert slow_master.mtbf_years == pytest.approx(hand_mtbf(107e-12, 80e-12)[1], rel=1e-9)
+    assert slow_slave.mtbf_years == pytest.approx(3.743e9, rel=1e-3)
+    assert slow_master.mtbf_years == pytest.approx(3.075e10, rel=1e-3)
+    assert slow_slave.tau == slow_master.tau == 107e-12
+
+
+def test_a_slower_slave_lowers_mtbf_by_its_phase():
+    fast = ms.mtbf_years(ms.phases(5e-9, [80e-12, 80e-12], 0.3e-9, 0.1e-9), 20e-12)
+    slow = ms.mtbf_years(ms.phases(5e-9, [80e-12, 107e-12], 0.3e-9, 0.1e-9), 20e-12)
+    assert fast / slow == pytest.approx(math.exp(2.4e-9 / 80e-12 - 2.4e-9 / 107e-12), rel=1e-9)
+
+
+def test_phases_take_clock_to_output_first_and_setup_last():
+    assert ms.phases(5e-9, [1.0, 2.0], 0.3e-9, 0.1e-9) == [(2.2e-9, 1.0), (2.4e-9, 2.0)]
+
+
+@pytest.mark.parametrize("taus", [[], [80e-12]])
+def test_phases_need_master_and_slave(taus):
+    with pytest.raises(ms.MetastabilityError, match="not master and slave"):
+        ms.phases(5e-9, taus, 0.3e-9, 0.1e-9)
+
+
+def test_phases_refuse_a_clock_to_output_past_the_half_period():
+    with pytest.raises(ms.MetastabilityError, match="leave no time"):
+        ms.phases(5e-9, [80e-12, 80e-12], 2.6e-9, 0.1e-9)
+
+
+def test_delay_that_does_not_grow_fails():
+    # Q of a synchroniser keeps its normal clock-to-output near the boundary
+    with pytest.raises(ms.MetastabilityError, match="not the output of the resolving stage"):
+        ms.window_tw(1e-13, 300.5e-12, 300e-12, 80e-12)
+
+
+@pytest.mark.parametrize("growth, passes", [(0.99, False), (1.01, True)])
+def test_least_growth_is_one_tau(growth, passes):
+    delay = 300e-12 + growth * ms.GROWTH_TAUS * 80e-12
+    if passes:
+        assert ms.window_tw(1e-13, delay, 300e-12, 80e-12) > 1e-13
+    else:
+        with pytest.raises(ms.MetastabilityError):
+            ms.window_tw(1e-13, delay, 300e-12, 80e-12)
+
+
+def test_summary_without_a_master_fails():
+    with pytest.raises(ms.MetastabilityError, match="no tau of the first master"):
+        ms.summarise("cell", {"s1": 80e-12}, EDGE, 2)
+
+
+def test_mtbf_refuses_a_zero_window():
+    with pytest.raises(ms.MetastabilityError):
+        ms.mtbf_years([(2e-9, 80e-12)], 0.0)
+
+
+# ----------------------------------------------------------------------------
+# ngspice output and the signoff command
+# ----------------------------------------------------------------------------
+class Scripted(ms.Bench):
+    """A bench whose ngspice writes a fixed text in place of each run's data."""
+
+    def __init__(self, folder, text):
+        self.folder = Path(folder)
+        self.text = text
+        self.runs = 0
+        self.setup = ms.Setup("cell", None, None, [], [])
+
+    def command(self, text):
+        for line in text.splitlines():
+            if line.startswith("wrdata "):
+                if self.text is not None:
+                    (self.folder / line.split()[1]).write_text(self.text)
+        return ""
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("0 0.1 0 0.2\n1e-12 garbled 1e-12 0.3\n", "cannot read"),
+    ("0 0.1\n1e-12 0.2\n", "not 4 columns"),
+])
+def test_missing_or_garbled_ngspice_output_fails(tmp_path, text, message):
+    with pytest.raises(ms.MetastabilityError, match=message):
+        Scripted(tmp_path, text).waves(["v(a)", "v(b)"], ["tran 1p 1n"])
+
+
+def test_signoff_command_needs_signoff(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(ms.MetastabilityError, match="is not set"):
+        ms.run_signoff([])
+
+
+def test_signoff_command_refuses_a_cell_missing_from_its_netlist(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text((CASES / "flop_pass_gates.spice").read_text())
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(ms.MetastabilityError, match=f"no subcircuit {ms.FLOP}"):
+        ms.run_signoff([])
