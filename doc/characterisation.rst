@@ -247,7 +247,97 @@ fill           benches/fill.sp feeds each fill cell through its own sense source
 The tap and fill benches stand in for the logic and arcs checks of their
 cells, through the ``bench`` key of each cell's [[cell]] entry.
 
-10. Tests
+10. Metastability bench
+=======================
+
+The metastability bench is a command bench of signoff/library.toml
+(``python -m dimple_sync metastability``, in dimple_sync/metastability.py)
+that signoff runs at tt and ss on the netlists of ``signoff extract``. Until
+``sync2`` is drawn it measures the construct that the ``sync2`` rows compare
+with, two ``sky130_fd_sc_hd__dfrtp_1`` in series, the first Q driving the
+second D. Each corner is one ngspice process with one thread, which loads the
+models once and runs every sweep and transient of the corner.
+
+Extraction names the flop's internal nets by position (``a_543_47`` and so
+on), so the bench finds the storage pairs from the circuit. Nets joined
+through source and drain form channel-connected groups, and two groups that
+each gate a device of the other form a latch. Its pair is the net of each
+group that gates the other. Latches are ordered by their distance from D
+through gates and channels, and they alternate master and slave. The bench
+stops when a pair of groups gates each other through more than one net, when
+a pair is not reached from D, or when the latches do not come in master and
+slave pairs. In ``dfrtp_1`` it finds ``a_543_47`` / ``a_761_289`` (master)
+and ``a_1108_47`` / ``a_1283_21`` (slave).
+
+Each latch's tau is measured by a kick from its balance point. A copy of the
+cell brings the pair out as ports, and a switch joins the first node of the
+pair to a DC source. With CLK held in the latch's holding phase (1 for a
+master, 0 for a slave), RESET_B at 1 and D at 0, a DC sweep of the source in
+1 mV steps finds the one point between 5 % and 95 % of the supply where the
+source current changes sign, and a sweep of 2 uV steps over 2 mV around it
+places the balance by interpolation. The source is then set 1 uV above the
+balance and the switch opens between 1 ps and 2 ps of a 4 ns transient, run at
+``reltol = 1e-6`` and ``vntol = 1e-10``. Tau is the inverse slope of a
+straight-line fit of ln|d| against time, where d is the difference of the pair
+less its difference at the balance, from 0.3 mV over two decades. Each decade
+is also fitted alone, and the fit fails when their taus differ by more than
+5 %, when the difference does not grow through both decades, or when fewer
+than 20 points lie in the window.
+
+T_w comes from a bisection of the D-to-CLK offset, the time from the 50 %
+point of D's rising edge to that of CLK's, with 50 ps ramps. RESET_B is
+released at 0.5 ns and CLK rises at 2 ns and stays high for 3 ns, so the
+first master resolves alone. The bracket runs from -0.5 ns (D after CLK, not
+taken) to 1.0 ns (taken), and 14 steps at the default tolerance bring it below
+0.1 ps. A trial is taken when the first stage's output ends above half the
+supply (Q of the first flop in the construct, the labelled net ``q1`` inside
+``sync2``). Its delay runs from the 50 % point of CLK to the first 50 %
+crossing of that output. The nominal delay t_cq is the delay at 1.0 ns
+offset, and the delay at the taken end of the final bracket is t_d. The bench
+fails when t_d - t_cq is less than one tau of the first master, because the
+output timed is then not the resolving stage's own. With dt the final bracket
+width, which bounds the taken end's distance from the boundary from above,
+
+    T_w = dt exp((t_d - t_cq) / tau_m1)
+
+is an upper bound of the window, so the MTBF that follows is a lower bound.
+The setup time t_su is the boundary offset plus the distance at which the
+delay has grown by 10 % of t_cq under the same logarithmic law,
+T_w exp(-0.1 t_cq / tau_m1).
+
+MTBF at f_clk = 200 MHz and f_data = 20 MHz sums one phase for each latch
+that resolves between the sampling edge and the edge that samples the last
+stage. For two stages these are the first master during the high half of the
+cycle, less t_cq, and the first slave during the low half, less t_su:
+
+    MTBF = exp((T/2 - t_cq) / tau_m1 + (T/2 - t_su) / tau_s1) / (T_w f_clk f_data)
+
+with T = 5 ns, given in years of 365.25 days. The figures are printed for the
+label ``dfrtp_1`` (the construct) and, once drawn, ``sync2_1``.
+
+=========================  ====================================================================
+Figure                     Definition
+=========================  ====================================================================
+``CELL_tau_m1_ps``,        tau of each latch by the kick (m1, s1 for the construct; m1, s1, m2,
+``CELL_tau_s1_ps``, ...    s2 for ``sync2_1``)
+``CELL_tau_ps``            the largest of them
+``CELL_tw_ps``             T_w
+``CELL_tcq_ps``            t_cq, delay to the first stage's output at 1 ns offset
+``CELL_tsu_ps``            t_su
+``CELL_mtbf_years``        MTBF at 200 MHz and 20 MHz
+``CELL_tau_ratio``         ``CELL_tau_ps`` over ``dfrtp_1_tau_ps`` of the same run (``sync2_1``)
+=========================  ====================================================================
+
+The offset method is the second simulation of tau (``python -m dimple_sync
+offset`` and tests/test_offset_method.py). It bisects the offset at
+``reltol = 1e-6`` in 28 steps, to within 1e-17 s of the boundary, then takes
+the delay at ten offsets spread evenly in ln over the three decades from
+1e-16 s to 1e-13 s past the boundary. The slope of the delay against ln of
+that distance is the first master's tau. With CLK high for only a short
+pulse, the master has not resolved when CLK falls and the first slave
+resolves what it is handed, so the same fit gives the slave's tau.
+
+11. Tests
 =========
 
 The measurements are compared with hand calculations and with second

@@ -11,11 +11,13 @@ and ``fill_8``, the characteriser with the Liberty and Verilog views of the
 cells with logic, the energy, reset, tap and fill benches, the sizing study of
 ``inv``, ``buf``, ``c2`` and ``c2r``, the planted faults of ``c2r`` and
 ``tie``, the routed block ``bridge``, the sign-off configuration run in CI,
-and the tests.
+the metastability bench (run by signoff on two ``dfrtp_1`` in series), the
+circuit study of ``sync2`` with its schematics, and the tests.
 
-Not built yet: ``sync2``, ``sync3``, ``mhdfrtp``, ``c3``, ``c4``, ``or2``,
-``drlatch``, the metastability bench, the synchroniser side of the routed
-block and the planted faults of those cells.
+Not built yet: the layout, Liberty and Verilog of ``sync2``, the cells
+``sync3``, ``mhdfrtp``, ``c3``, ``c4``, ``or2`` and ``drlatch``, the
+synchroniser side of the routed block and the planted faults of those
+cells.
 
 
 How findings are kept
@@ -33,8 +35,8 @@ In the tables below, **Runs now** names a test or signoff check that runs in
 this delivery. **Not built yet** names the part that will carry the test. The
 documents cited are the architecture ("the architecture, section N") and the
 first review, "Design review of the architecture". The second review is
-"Cases from a second review of the plan", and the third review is the third
-part of "Design review of the architecture".
+"Cases from a second review of the plan", and the third and fourth reviews
+are the third and fourth parts of "Design review of the architecture".
 
 
 First review: Design review of the architecture
@@ -97,9 +99,13 @@ architecture now contains its fix.
        in one ngspice process with one thread and its own folder, and CI
        prints the time of its stage (``characterisation``) and of every
        other stage. tests/test_characterise.py runs whole jobs of
-       ``inv_1``. Not built yet: the metastability bench and its
-       offset-method pytest, which come with ``sync2``; the two-core stage
-       times will cover them once that bench runs.
+       ``inv_1``. The metastability bench runs each corner in one ngspice
+       process: one DC balance and one kicked transient for each latch's
+       tau, and one bisection of 14 steps at the default tolerance for T_w
+       (characterisation, section 10). Its corner takes about 90 s on two
+       ``dfrtp_1``. The offset-method tests run their two bisections in
+       parallel processes (tests/test_offset_method.py), and the two-core
+       time of .ci/run is given in the datasheet, section 4.5.
    * - 4
      - ``signoff run --release`` cannot pass at release 1 or 2, because the
        rows of later cells fail until those cells exist.
@@ -149,7 +155,11 @@ architecture now contains its fix.
      - The second method is the offset bisection, run as a pytest on the
        schematic netlist of ``sync2_1`` at tt and compared within 30 % (the
        architecture, section 8.2).
-     - Not built yet: the offset-method pytest, which comes with ``sync2``.
+     - Runs now: tests/test_offset_method.py bisects the offset on the
+       schematic netlist of ``sync2_1`` at tt and compares each slope with
+       the bench's tau of the same latch on the same netlist. The bench
+       itself uses no device operating point, so it runs on extracted
+       netlists, where signoff renumbers devices.
    * - 9
      - A pin swapped in a schematic only renames nets. A recipe that places
        pins by net name then either stops or keeps the old geometry, so the
@@ -185,12 +195,16 @@ architecture now contains its fix.
      - ss binds the MTBF rows. The PMOS flavour is chosen for each group of
        devices, and ``pfet_01v8`` is expected in regenerative loops. The MTBF
        of ``sync2`` must be at least 1e9 years (the architecture, section 4).
-     - Not built yet: the metastability rows at ss, which come with
-       ``sync2``. The sizing study of this delivery chooses the flavour per
-       group for the combinational cells. A ``pfet_01v8`` finger at the
-       template's full height cannot be drawn so that it abuts every
-       neighbour (datasheet, section 4.2), so a ``pfet_01v8`` loop in
-       ``sync2`` needs fingers that end at least 0.56 um below VPWR.
+     - Runs now: the metastability bench at ss on two ``dfrtp_1`` (hvt
+       loops) gives an MTBF of about 1e-4 years (datasheet, section 4.5).
+       The circuit study of ``sync2`` keeps only candidates with an MTBF of
+       at least 1e9 years at ss, and every candidate with
+       ``pfet_01v8_hvt`` loops misses it (datasheet, section 4.4). The
+       metastability rows of ``sync2_1`` stay pending until the cell is
+       drawn. A ``pfet_01v8`` finger at the template's full height cannot
+       be drawn so that it abuts every neighbour (datasheet, section 4.2),
+       so the loops of the drawn ``sync2`` need fingers that end at least
+       0.56 um below VPWR.
    * - 12
      - The planned stretch areas of ``inv_1``, ``tap_1`` and ``fill_1``
        cannot be drawn.
@@ -230,20 +244,29 @@ description and the case's key goes on signoff's pending list.
    * - 1
      - MTBF uses the tau of the master latch for the whole cycle, so a slow
        slave latch, which least-energy sizing favours, is never seen.
-     - not built yet
+     - fixed
      - The metastability bench measures tau for the master and slave latch
-       of each resolving stage. It computes MTBF from the sum, over the
-       phases, of each phase's time divided by its own tau, and it reports
-       the larger tau. Pending as ``review:mtbf_slave_tau``.
+       of each stage. It computes MTBF from the sum, over the phases, of each
+       phase's time divided by its own tau, and it reports the larger tau.
+       Covered by tests/test_metastability.py
+       (``test_mtbf_against_the_hand_formula_in_both_orders``, with a
+       master of 80 ps and a slave of 107 ps and the reverse, worked by hand
+       to 3.743e9 and 3.075e10 years, and
+       ``test_a_slower_slave_lowers_mtbf_by_its_phase``). On two
+       ``dfrtp_1`` at ss the slave is the slower latch (268 ps against
+       190 ps).
    * - 2
      - T_w taken at the synchroniser's Q shrinks to the bisection step,
        because Q moves only after the next edge. This overstates MTBF by
        orders of magnitude.
-     - not built yet
+     - fixed
      - T_w is measured from the sampling edge to the first stage's own
-       output, on a labelled internal net that is kept through extraction.
-       The bench fails if that delay does not grow near the capture
-       boundary. Pending as ``review:tw_first_stage``.
+       output (Q of the first flop of the construct, the labelled net
+       ``q1`` of ``sync2``). The bench fails if that delay has not grown by
+       at least one tau of the first master near the capture boundary.
+       Covered by tests/test_metastability.py
+       (``test_delay_that_does_not_grow_fails``, and
+       ``test_least_growth_is_one_tau`` at 0.99 and 1.01 tau).
    * - 3
      - Taps placed under the rails are covered by the neighbouring row's
        implant band, so the ptap also gets NSDM and the ntap also gets PSDM.
@@ -257,11 +280,15 @@ description and the case's key goes on signoff's pending list.
      - In reset, the single reset device fights the driver of the first
        latch's D input. The cell then draws DC current, and no check or row
        would see it.
-     - not built yet
-     - The synchroniser's description carries the rule that RESET_B cuts the
-       first stage's D input driver, outside the regenerative loop. The
-       supply current in reset is checked for every state of D and CLK at
-       every corner. Pending as ``review:sync_reset_current``.
+     - partly built
+     - Every candidate of the circuit study cuts the first stage's D
+       driver with RESET_B, outside the loop
+       (``tests/test_sync2.py::test_clock_is_buffered_once_and_reset_cuts_the_d_driver``).
+       The study measures the supply current with RESET_B at 0 for every
+       state of D and CLK at tt and ss, and refuses a candidate that draws
+       more than twice its largest current with RESET_B at 1 (fourth
+       review, case 1). The drawn cell's reset bench in signoff comes with
+       the layout of ``sync2``. Pending as ``review:sync_reset_current``.
    * - 5
      - Least-energy sizing has no delay or drive limit, so it picks the
        weakest devices. An ``inv_4`` sized this way would be nearly twice as
@@ -333,20 +360,20 @@ built.
      - The offset-method test fits the tau of the first master but compares
        it with the larger tau of all latches, so a correct bench fails and a
        bench with a halved slave tau passes.
-     - not built yet
+     - fixed
      - Each latch's tau is printed. The offset slope is compared with the
        first master's tau, and a second offset run with a short CLK high
-       pulse gives the slave's tau (the architecture, section 8.2). The
-       two offset-method pytests come with ``sync2`` and the metastability
-       bench. Pending as ``review:mtbf_slave_tau``.
+       pulse is compared with the first slave's tau (the architecture,
+       section 8.2). Covered by tests/test_offset_method.py on ``sync2_1``
+       at tt (datasheet, section 4.5).
    * - 3
      - T_w computed with the larger tau of all latches overstates MTBF about
        five times with a master of 80 ps and a slave of 107 ps.
-     - not built yet
-     - T_w takes the first master's tau (the architecture, section 8.2). A
-       test of the T_w formula with unequal master and slave taus in both
-       orders comes with the metastability bench. Pending as
-       ``review:tw_first_stage``.
+     - fixed
+     - T_w takes the first master's tau (the architecture, section 8.2).
+       Covered by ``tests/test_metastability.py::test_tw_uses_the_first_master``,
+       with master and slave taus of 80 ps and 107 ps given in both
+       orders (14.84 ps against 4.20 ps for the same delays).
    * - 4
      - The plan read as if ``tap_1`` kept the full-width implant bands,
        which would leave slivers of NSDM and PSDM beside its taps.
@@ -359,8 +386,74 @@ built.
      - An output stage of four fingers hung on the slave storage node of
        ``mhdfrtp_4`` raises the slave's tau about 1.5 times and cuts MTBF
        about 13,000-fold, unseen by rows that bind only the x1 cell.
-     - not built yet
+     - partly built
      - The clocked cells drive their output stage through an x1 inverter in
-       every drive (the architecture, section 3). A test that the loop
-       nodes of x1, x2 and x4 carry the same devices and fan-out comes with
-       ``sync2`` (release 1) and ``mhdfrtp`` (release 2).
+       every drive (the architecture, section 3). Covered for ``sync2`` by
+       ``tests/test_sync2.py::test_drives_share_every_stage``: every device
+       but the output fingers is the same in x1, x2 and x4, and only the x1
+       inverter's output reaches the fingers. The same test for ``mhdfrtp``
+       comes with that cell (release 2).
+
+
+Fourth review
+=============
+
+The fourth review read the plan for the clocked side (the synchroniser's
+structure, its Liberty model, the metastability bench, the block's clock and
+the CI budget) and ran short transients and device currents. Three of its
+cases held for the plan and the architecture holds their fixes. Case 4 came
+from comparing the library's own cells on their schematic and extracted
+netlists.
+
+.. list-table:: Cases of the fourth review
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - No.
+     - Case
+     - Status
+     - Rule or fix, and what covers it
+   * - 1
+     - A fixed reset-current bound of 50 pA, as for ``c2r``, fails every
+       synchroniser with ``pfet_01v8`` loops, which leak about 120 pA a
+       device at ss, so no candidate could meet both MTBF and the bound.
+     - fixed in the study
+     - The supply current with RESET_B at 0 may be at most twice the
+       cell's largest supply current with RESET_B at 1, over the same D and
+       CLK states and both stored values, at the same corner. The circuit
+       study applies it at tt and ss (``tests/test_circuit_study.py``: 201
+       pA against twice 100 pA is refused, 200 pA passes), and the reset
+       deck checks that every state held (``tests/test_clocked_bench.py``).
+       The drawn cell's reset rows come with its layout.
+   * - 2
+     - Sequential characterisation with six constraint tables and three
+       pulse widths for each drive, and offset-method bisections run in
+       series in the tests, push CI past 60 minutes on two cores.
+     - partly built
+     - The offset-method runs go in parallel processes
+       (tests/test_offset_method.py), and the two-core time of .ci/run is
+       measured in this delivery (datasheet, section 4.5). Constraints once
+       per corner on the x1 cell, carried into x2 and x4, come with the
+       Liberty of ``sync2``.
+   * - 3
+     - Cutting a negative hold by 30 % of its value moves the edge away from
+       the clock, so a correct cell still stores and the constraint test
+       fails.
+     - not built yet
+     - The margin is cut by the larger of 30 % of the value's magnitude and
+       10 ps, at a grid point more than 30 ps from zero. It comes with the
+       constraint re-simulation of ``sync2``.
+   * - 4
+     - A synchroniser chosen on schematic netlists, which carry no wiring,
+       can pass the MTBF filter and miss it once drawn, because the library's
+       cells are 1.26 to 1.50 times slower extracted.
+     - fixed in the study
+     - Each candidate of the circuit study carries a capacitor on every
+       internal net equal to the mean wiring capacitance of the internal
+       nets of the extracted ``c2r_1`` (0.516 fF), and junction areas as in
+       a drawn cell. The bench compares extracted netlists only: on two
+       extracted ``dfrtp_1`` it gives a master tau of 79 ps at tt, against
+       about 45 ps on the kit's SPICE netlist (datasheet, section 4.5).
+       The tau and MTBF rows of ``sync2_1`` are judged on its extracted
+       netlist once it is drawn.
+

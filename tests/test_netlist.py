@@ -13,7 +13,8 @@ from pathlib import Path
 import pytest
 
 from dimple_sync.netlist import Device, Netlist, NetlistError, read_netlist
-from dimple_sync.schematics import read_sizing
+from dimple_sync import sync2
+from dimple_sync.schematics import read_choice, read_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "netlist"
@@ -31,6 +32,7 @@ BUF_PORTS = ["A", "X", "VGND", "VNB", "VPB", "VPWR"]
 TIE_PORTS = ["HI", "LO", "VGND", "VNB", "VPB", "VPWR"]
 C2R_PORTS = ["A", "B", "RESET_B", "Q", "VGND", "VNB", "VPB", "VPWR"]
 FILL_PORTS = ["VGND", "VNB", "VPB", "VPWR"]
+SYNC2_PORTS = ["CLK", "D", "RESET_B", "Q", "VGND", "VNB", "VPB", "VPWR"]
 
 # cell -> port list, in .subckt order
 PORTS = {
@@ -41,10 +43,12 @@ PORTS = {
     **{f"c2r_{n}": C2R_PORTS for n in (1, 2, 4)},
     "tap_1": TAP_PORTS,
     **{f"fill_{n}": FILL_PORTS for n in (1, 2, 4, 8)},
+    **{f"sync2_{n}": SYNC2_PORTS for n in (1, 2, 4)},
 }
 
 
 SIZES = read_sizing(ROOT / "schematics" / "sizing.toml")
+CHOICE = read_choice(ROOT / "schematics" / "sync2.toml")
 
 
 def nfet(name, d, g, s):
@@ -290,4 +294,9 @@ def test_xschem_netlists(tmp_path):
         nl = read_netlist(spice, cell=cell)
         assert nl.cell == cell
         assert nl.ports == PORTS[short]
-        assert nl.devices == expected_devices(short, SIZES), f"{cell}:\n{text}"
+        if short.startswith("sync2_"):
+            expected = [Device(f.name, f"sky130_fd_pr__{f.model}", f.d, f.g, f.s, f.b, f.w, L)
+                        for f in sync2.circuit(CHOICE, int(short.split("_")[1]))]
+            assert sorted(nl.devices, key=str) == sorted(expected, key=str), f"{cell}:\n{text}"
+        else:
+            assert nl.devices == expected_devices(short, SIZES), f"{cell}:\n{text}"

@@ -8,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from dimple_sync.cells import CELLS
+from dimple_sync.cells import CELLS, SCHEMATIC_CELLS
+
+DRAWN = CELLS + SCHEMATIC_CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATICS = ROOT / "schematics"
@@ -26,11 +28,11 @@ def written(tmp_path_factory):
 
 
 def test_writer_covers_the_cell_list(written):
-    assert sorted(path.stem for path in written.glob("*.sch")) == sorted(CELLS)
-    assert sorted(path.stem for path in SCHEMATICS.glob("*.sch")) == sorted(CELLS)
+    assert sorted(path.stem for path in written.glob("*.sch")) == sorted(DRAWN)
+    assert sorted(path.stem for path in SCHEMATICS.glob("*.sch")) == sorted(DRAWN)
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", DRAWN)
 def test_committed_schematic_is_the_writer_output(written, cell):
     committed = (SCHEMATICS / f"{cell}.sch").read_text()
     assert (written / f"{cell}.sch").read_text() == committed, (
@@ -38,7 +40,7 @@ def test_committed_schematic_is_the_writer_output(written, cell):
     assert f"Written by {WRITER}" in committed
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", DRAWN)
 def test_labels_name_rails_only(cell):
     labels = set(LABEL.findall((SCHEMATICS / f"{cell}.sch").read_text()))
     assert labels <= RAILS, f"{cell}: lab_pin labels {sorted(labels - RAILS)}"

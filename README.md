@@ -28,6 +28,8 @@ doc/block.rst.
 | `make block` | assembles the flow platform in build/platform and places and routes block/bridge.v into build/block |
 | `make block-report MADE_BY="..."` | writes doc/block.rst from the routed block, naming the run given |
 | `python -m dimple_sync size FUNCTION --made-by "..."` | runs the sizing study of `inv`, `buf`, `c2` or `c2r`, writes the winners to schematics/sizing.toml and the schematics, and its tables to build/size |
+| `python -m dimple_sync size sync2 --made-by "..."` | runs the circuit study of `sync2` on 48 candidates, writes the winner to schematics/sync2.toml and the schematics of `sync2_1`, `_2` and `_4`, and its table to build/size/sync2 |
+| `python -m dimple_sync offset CELL --netlist FILE [--pulse-ps N]` | tau of the first master (or, with a short CLK pulse, the first slave) by the offset method |
 | `python -m dimple_sync energy-bench` | writes benches/energy.sp |
 
 `make check` is the test command. CI runs it through `.ci/run`, which first
@@ -52,13 +54,13 @@ unless signoff/pending lists that row with a reason that does not start with
 
 | Folder or file          | Contents                                                      |
 |-------------------------|---------------------------------------------------------------|
-| `dimple_sync/`          | the generator: template, rules, schematic writer, netlist reader, recipes, layout (with the buffer and tie placement), Magic scripts, area check, characteriser, Verilog writer, energy bench, sizing study, flow platform and block checks |
-| `schematics/`           | one xschem schematic for each cell and drive, written by tools/draw_schematics.py, and sizing.toml, the sizing study's choice |
+| `dimple_sync/`          | the generator: template, rules, schematic writer, netlist reader, recipes, layout (with the buffer and tie placement), Magic scripts, area check, characteriser, Verilog writer, energy bench, sizing study, metastability bench, `sync2` circuit and its study, flow platform and block checks |
+| `schematics/`           | one xschem schematic for each cell and drive, written by tools/draw_schematics.py, sizing.toml (the sizing study's choice) and sync2.toml (the circuit study's choice) |
 | `symbols/`              | xschem symbols of the cell functions                          |
 | `lef/`                  | committed LEF of every cell and the site `unitds`             |
 | `lib/`                  | committed Liberty at tt and ss                                |
 | `verilog/`              | committed Verilog model of every cell with logic              |
-| `benches/`              | benches that signoff runs (energy, reset, tap, fill)          |
+| `benches/`              | benches that signoff runs (energy, reset, tap, fill); the metastability bench is `python -m dimple_sync metastability` |
 | `block/`                | the routed block: netlist, constraints, flow settings and the platform's own files |
 | `signoff/`              | sign-off configuration, locked limits and the pending list    |
 | `tests/`                | pytest; `cases/` inputs, `fixtures/` files from elsewhere, `faults/` planted-bug patches |
