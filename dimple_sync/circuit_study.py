@@ -3,6 +3,7 @@
 # ============================================================================
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 import re
@@ -204,23 +205,58 @@ def write_candidate(choice: sync2.Choice, folder: Path, wiring: float) -> Path:
     return path
 
 
-def metastability_job(cell: str, netlist: Path, corner: str, folder: Path, window: bool):
-    header, vdd = metastability.corner_header(corner)
+# A job's figures are kept beside its runs under a key of its netlist and
+# deck, so a study stopped late can be run again without repeating them.
+def cached(folder: Path, key: str, measure):
+    record = Path(folder) / "figures.json"
+    try:
+        kept = json.loads(record.read_text())
+        if kept.get("key") == key:
+            return kept["figures"]
+    except (OSError, ValueError):
+        pass
+    figures = measure()
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text(json.dumps({"key": key, "figures": figures}))
+    return figures
+
+
+def key_of(*texts: str) -> str:
+    return hashlib.sha256("\0".join(texts).encode()).hexdigest()
+
+
+def metastability_job(cell: str, netlist: Path, corner: str, folder: Path, window: bool) -> dict:
     text = netlist.read_text()
-    setup = metastability.setup_of(cell, text)
-    return metastability.measure(setup, header, text, vdd, folder, window)
+
+    def run():
+        header, vdd = metastability.corner_header(corner)
+        setup = metastability.setup_of(cell, text)
+        figures = metastability.measure(setup, header, text, vdd, folder, window)
+        return {"taus": {name: float(tau) for name, tau in figures.taus.items()},
+                "mtbf_years": float(figures.mtbf_years), "tw": float(figures.tw),
+                "nominal": float(figures.nominal)}
+    return cached(Path(folder).parent / f"{Path(folder).name}.figures", key_of(text, corner, str(window)), run)
 
 
-def energy_job(part: str, netlist: Path, folder: Path, who: str):
-    text = clocked_bench.energy_deck([(part, CELL)] if part == "own" else [(part, None)])
-    log = run_deck(folder, text, [netlist], ENERGY_AT, who)
-    return clocked_bench.energy_figures(log, [part])[part]
+def energy_job(part: str, netlist: Path, folder: Path, who: str) -> dict:
+    deck = clocked_bench.energy_deck([(part, CELL)] if part == "own" else [(part, None)])
+    text = netlist.read_text()
+
+    def run():
+        log = run_deck(folder, deck, [netlist], ENERGY_AT, who)
+        return {name: float(value) for name, value in clocked_bench.energy_figures(log, [part])[part].items()}
+    return cached(Path(folder).parent / f"{Path(folder).name}.figures", key_of(text, deck), run)
 
 
-def reset_job(choice: sync2.Choice, netlist: Path, corner: str, folder: Path, who: str):
+def reset_job(choice: sync2.Choice, netlist: Path, corner: str, folder: Path, who: str) -> dict:
     latches = sync2.latches(choice)
-    log = run_deck(folder, clocked_bench.reset_deck(CELL, latches), [netlist], corner, who)
-    return clocked_bench.reset_figures(log, latches)
+    deck = clocked_bench.reset_deck(CELL, latches)
+    text = netlist.read_text()
+
+    def run():
+        log = run_deck(folder, deck, [netlist], corner, who)
+        return {name: float(value) for name, value in clocked_bench.reset_figures(log, latches).items()}
+    return cached(Path(folder).parent / f"{Path(folder).name}.figures", key_of(text, deck, corner), run)
 
 
 def study(work: Path, extracted: str, limits: str, lef: str, jobs: int):
@@ -257,24 +293,30 @@ def study(work: Path, extracted: str, limits: str, lef: str, jobs: int):
             }
         reference = Figures()
         done = {name: future.result() for name, future in reference_jobs.items()}
-        reference.taus = {corner: done[corner].taus for corner in CORNERS}
-        reference.mtbf_years, reference.tw = done["ss"].mtbf_years, done["ss"].tw
-        reference.clock_to_output = done["ss"].nominal
+        reference.taus = {corner: done[corner]["taus"] for corner in CORNERS}
+        reference.mtbf_years, reference.tw = done["ss"]["mtbf_years"], done["ss"]["tw"]
+        reference.clock_to_output = done["ss"]["nominal"]
         reference.energy_fj, reference.clock_fj = done["energy"]["fj"], done["energy"]["clock_fj"]
 
-        verdicts = []
+        verdicts, failed = [], []
         for choice in listed:
-            done = {name: future.result() for name, future in futures[choice.tag].items()}
+            try:
+                done = {name: future.result() for name, future in futures[choice.tag].items()}
+            except (SizeError, metastability.MetastabilityError) as error:
+                failed.append(f"{choice.tag}: {error}")
+                continue
             fets = sync2.circuit(choice, 1)
-            figures = Figures(taus={corner: done[corner].taus for corner in CORNERS},
-                              mtbf_years=done["ss"].mtbf_years, tw=done["ss"].tw,
-                              clock_to_output=done["ss"].nominal,
+            figures = Figures(taus={corner: done[corner]["taus"] for corner in CORNERS},
+                              mtbf_years=done["ss"]["mtbf_years"], tw=done["ss"]["tw"],
+                              clock_to_output=done["ss"]["nominal"],
                               energy_fj=done["energy"]["fj"], clock_fj=done["energy"]["clock_fj"],
                               reset_a={corner: done[f"reset_{corner}"]["reset_a"] for corner in CORNERS},
                               running_a={corner: done[f"reset_{corner}"]["running_a"] for corner in CORNERS},
                               devices=len(fets), columns=sync2.columns(fets))
             figures.sites = sites_of(figures.columns, ratio)
             verdicts.append(judge(choice, figures, reference, bounds))
+    if failed:
+        raise SizeError("candidates without figures:\n  " + "\n  ".join(failed))
     return verdicts, reference, bounds, wiring, ratio
 
 

@@ -238,19 +238,23 @@ def holding(latch, clk):
     return latch.name.startswith("M") == bool(clk)
 
 
-def expected_levels(latches, reset_b, clk, stored):
+def expected_levels(latches, reset_b, clk, stored, d=None):
     """(node label, net, level) of the nodes that must sit at a rail.
 
     In reset every stage holds 0. Released, every latch that holds keeps the
-    stored value, and the open ones pass it on to q1 and Q."""
+    stored value and passes it on to q1 and Q; the first master, open while
+    CLK is low, takes D instead."""
     value = stored if reset_b else 0
     levels = [("q1", FIRST_OUTPUT, value), ("q", None, value)]
-    for latch in latches:
-        if reset_b and not holding(latch, clk):
-            continue
-        # A holding latch keeps the D its stage sampled, and parity is x against
-        # that D, so x sits at the stored value XOR parity and xb at the other.
-        x = value ^ latch.parity
+    for index, latch in enumerate(latches):
+        carried = value
+        if reset_b and not holding(latch, clk) and index == 0:
+            if d is None:
+                continue
+            carried = d
+        # parity is x against the D its stage sampled, so x sits at the
+        # carried value XOR parity and xb at the other
+        x = carried ^ latch.parity
         tag = latch.name.lower()
         levels += [(f"{tag}_x", latch.x, x), (f"{tag}_xb", latch.xb, x ^ 1)]
     return levels
@@ -275,7 +279,10 @@ def reset_deck(cell, latches):
                  [f"X{name}", f"{pin(clk)} {pin(d)} {pin(reset_b)} q_{name} 0 0 pb_{name} pwr_{name}", cell],
                  None]
         prints.append(["let", f"{name}_i", "=", f"i(vpwr_{name}) + i(vpb_{name})"])
-        for label, net, level in expected_levels(latches, reset_b, clk, stored):
+        # every storage node is steered, open latches too, because .nodeset
+        # on the holding ones alone once let the operating point settle in
+        # the other stored value
+        for label, net, level in expected_levels(latches, reset_b, clk, stored, d):
             node = f"q_{name}" if net is None else f"x{name}.{net}"
             prints.append(["let", f"{name}_{label}", "=", f"v({node})"])
             if reset_b and label not in ("q1", "q"):
@@ -297,8 +304,8 @@ def reset_figures(log, latches, who="clocked reset bench"):
     and their ratio, each instance checked to hold the state it was given."""
     states = reset_states()
     wanted = ["supply"]
-    for name, reset_b, _, clk, stored in states:
-        levels = expected_levels(latches, reset_b, clk, stored)
+    for name, reset_b, d, clk, stored in states:
+        levels = expected_levels(latches, reset_b, clk, stored, d)
         wanted += [f"{name}_i"] + [f"{name}_{label}" for label, _, _ in levels]
     values = parse_measures(log, wanted, who)
     supply = values["supply"]
@@ -306,9 +313,9 @@ def reset_figures(log, latches, who="clocked reset bench"):
         raise SizeError(f"{who}: supply is {supply:g} V")
 
     currents = {0: [], 1: []}
-    for name, reset_b, _, clk, stored in states:
+    for name, reset_b, d, clk, stored in states:
         current = values[f"{name}_i"]
-        for label, _, level in expected_levels(latches, reset_b, clk, stored):
+        for label, _, level in expected_levels(latches, reset_b, clk, stored, d):
             volts = values[f"{name}_{label}"]
             held = volts > (1 - MARGIN) * supply if level else volts < MARGIN * supply
             if not held:

@@ -143,3 +143,20 @@ def test_candidates_are_a_fixed_list():
     listed = study.candidates()
     assert len(listed) == 48 == len({choice.tag for choice in listed})
     assert listed == study.candidates()
+
+
+def test_kept_figures_serve_only_their_own_key(tmp_path):
+    calls = []
+
+    def measure(value):
+        def run():
+            calls.append(value)
+            return {"fj": value}
+        return run
+
+    assert study.cached(tmp_path, "a", measure(1.0)) == {"fj": 1.0}
+    assert study.cached(tmp_path, "a", measure(2.0)) == {"fj": 1.0}
+    assert study.cached(tmp_path, "b", measure(3.0)) == {"fj": 3.0}
+    (tmp_path / "figures.json").write_text("{garbled")
+    assert study.cached(tmp_path, "b", measure(4.0)) == {"fj": 4.0}
+    assert calls == [1.0, 3.0, 4.0]

@@ -153,15 +153,18 @@ def test_garbled_energy_log_fails(edit, match):
 # ----------------------------------------------------------------------------
 # Reset deck
 # ----------------------------------------------------------------------------
-def test_reset_deck_steers_only_the_holding_latches():
+def test_reset_deck_steers_every_storage_node_once_released():
     text = bench.reset_deck(CANDIDATE, LATCHES)
     assert len(instances(text)) == 12
     nodesets = re.findall(r"^\.nodeset v\(x(\w+)\.(\w+)\)=(\S+)$", text, re.MULTILINE)
-    assert len(nodesets) == 8 * 4
+    assert len(nodesets) == 8 * 8
     assert ("stored1_d0_clk0", "s1", "0") in nodesets and ("stored1_d0_clk0", "q1", "{vdd}") in nodesets
     assert ("stored0_d1_clk1", "m2", "{vdd}") in nodesets and ("stored0_d1_clk1", "m2b", "0") in nodesets
     assert not any(name.startswith("reset") for name, _, _ in nodesets)
-    assert not any(net.startswith("m") for name, net, _ in nodesets if name.endswith("clk0"))
+    # the open first master takes D, every other latch the stored value
+    assert ("stored1_d0_clk0", "m1", "{vdd}") in nodesets and ("stored1_d0_clk0", "m1b", "0") in nodesets
+    assert ("stored1_d0_clk0", "m2", "0") in nodesets and ("stored1_d0_clk0", "m2b", "{vdd}") in nodesets
+    assert ("stored1_d0_clk1", "m1", "0") in nodesets
 
 
 # ----------------------------------------------------------------------------
@@ -169,9 +172,9 @@ def test_reset_deck_steers_only_the_holding_latches():
 # ----------------------------------------------------------------------------
 def test_reset_figures_of_a_run():
     figures = bench.reset_figures(case("reset_tt.txt"), LATCHES)
-    assert figures["reset_a"] == 5.355412e-11
-    assert figures["running_a"] == 1.104259e-10
-    assert figures["ratio"] == pytest.approx(5.355412e-11 / 1.104259e-10, rel=1e-12)
+    assert figures["reset_a"] == 5.355213e-11
+    assert figures["running_a"] == 1.104254e-10
+    assert figures["ratio"] == pytest.approx(5.355213e-11 / 1.104254e-10, rel=1e-12)
 
 
 @pytest.mark.parametrize("first, second", [(3e-9, 2e-9), (2e-9, 3e-9)])
