@@ -150,9 +150,11 @@ class Figures:
     devices: int = 0
     columns: int = 0
     sites: int = 0
+    unmeasured: str = ""                                # why a latch's tau has no figure
 
     def tau(self, corner: str) -> float:
-        return max(self.taus[corner].values())
+        taus = self.taus.get(corner)
+        return max(taus.values()) if taus else math.nan
 
 
 @dataclass
@@ -171,10 +173,14 @@ class Verdict:
 def judge(choice: sync2.Choice, figures: Figures, reference: Figures, bounds: Bounds) -> Verdict:
     ratios = {corner: figures.tau(corner) / reference.tau(corner) for corner in CORNERS}
     misses = []
+    if figures.unmeasured:
+        misses.append(f"{bounds.tau_name} not measured: {figures.unmeasured}")
     if not figures.mtbf_years >= bounds.mtbf_min:
         misses.append(f"{bounds.mtbf_name} {figures.mtbf_years:.3g} < {bounds.mtbf_min:g} years at {MTBF_AT}")
     for corner in CORNERS:
-        if not ratios[corner] <= bounds.tau_max:
+        if figures.unmeasured and math.isnan(ratios[corner]):
+            pass
+        elif not ratios[corner] <= bounds.tau_max:
             misses.append(f"{bounds.tau_name} {ratios[corner]:.3f} > {bounds.tau_max:g} at {corner}")
         limit = RESET_FACTOR * figures.running_a[corner]
         if not figures.reset_a[corner] <= limit:
@@ -300,15 +306,23 @@ def study(work: Path, extracted: str, limits: str, lef: str, jobs: int):
 
         verdicts, failed = [], []
         for choice in listed:
+            # A latch whose growth the kick cannot fit leaves the candidate
+            # unmeasured, which is a miss; any other error stops the study.
+            done, unmeasured = {}, []
             try:
-                done = {name: future.result() for name, future in futures[choice.tag].items()}
-            except (SizeError, metastability.MetastabilityError) as error:
+                for name, future in futures[choice.tag].items():
+                    try:
+                        done[name] = future.result()
+                    except metastability.MetastabilityError as error:
+                        unmeasured.append(f"{name}: {error}")
+                        done[name] = {"taus": {}, "mtbf_years": math.nan, "tw": math.nan, "nominal": math.nan}
+            except SizeError as error:
                 failed.append(f"{choice.tag}: {error}")
                 continue
             fets = sync2.circuit(choice, 1)
             figures = Figures(taus={corner: done[corner]["taus"] for corner in CORNERS},
                               mtbf_years=done["ss"]["mtbf_years"], tw=done["ss"]["tw"],
-                              clock_to_output=done["ss"]["nominal"],
+                              clock_to_output=done["ss"]["nominal"], unmeasured="; ".join(unmeasured),
                               energy_fj=done["energy"]["fj"], clock_fj=done["energy"]["clock_fj"],
                               reset_a={corner: done[f"reset_{corner}"]["reset_a"] for corner in CORNERS},
                               running_a={corner: done[f"reset_{corner}"]["running_a"] for corner in CORNERS},
@@ -329,9 +343,9 @@ TABLE_HEAD = ("style", "reset", "loop", "edge", "loop n/p um", "m1 tt", "s1 tt",
 
 
 def miss_kinds(misses: list[str]) -> list[str]:
-    kinds = []
+    kinds = ["tau not measured"] if any(" not measured" in miss for miss in misses) else []
     for kind, marker in (("MTBF", "mtbf_"), ("tau", "tau_"), ("reset", "reset current"), ("area", "area_")):
-        if any(miss.startswith(marker) for miss in misses):
+        if any(miss.startswith(marker) and " not measured" not in miss for miss in misses):
             kinds.append(kind)
     return kinds
 
@@ -341,6 +355,9 @@ def table_rows(verdicts: list[Verdict], winner: Verdict | None) -> list[tuple]:
     for verdict in verdicts:
         choice, figures = verdict.choice, verdict.figures
         tt, ss = figures.taus["tt"], figures.taus["ss"]
+
+        def ps(taus, name, digits=1):
+            return f"{taus[name] * 1e12:.{digits}f}" if name in taus else "-"
         if verdict is winner:
             result = "**winner**"
         elif verdict.misses:
@@ -349,9 +366,8 @@ def table_rows(verdicts: list[Verdict], winner: Verdict | None) -> list[tuple]:
             result = "passes"
         rows.append((choice.style, choice.reset, FLAVOUR_TAG[choice.loop_pmos], FLAVOUR_TAG[choice.edge_pmos],
                      f"{choice.loop_n:.2f}/{choice.loop_p:.2f}",
-                     f"{tt['m1'] * 1e12:.1f}", f"{tt['s1'] * 1e12:.1f}",
-                     f"{ss['m1'] * 1e12:.1f}", f"{ss['s1'] * 1e12:.1f}",
-                     f"{ss['m2'] * 1e12:.0f}/{ss['s2'] * 1e12:.0f}", f"{verdict.tau_ratios['ss']:.3f}",
+                     ps(tt, "m1"), ps(tt, "s1"), ps(ss, "m1"), ps(ss, "s1"),
+                     f"{ps(ss, 'm2', 0)}/{ps(ss, 's2', 0)}", f"{verdict.tau_ratios['ss']:.3f}",
                      f"{figures.mtbf_years:.2e}", f"{figures.energy_fj:.1f}", f"{figures.clock_fj:.1f}",
                      f"{verdict.energy_ratio:.3f}",
                      f"{figures.reset_a['ss'] * 1e12:.0f} / {figures.running_a['ss'] * 1e12:.0f}",

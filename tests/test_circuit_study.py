@@ -160,3 +160,14 @@ def test_kept_figures_serve_only_their_own_key(tmp_path):
     (tmp_path / "figures.json").write_text("{garbled")
     assert study.cached(tmp_path, "b", measure(4.0)) == {"fj": 4.0}
     assert calls == [1.0, 3.0, 4.0]
+
+
+def test_an_unmeasured_candidate_is_a_miss_and_cannot_win():
+    figures = candidate(energy=50.0, mtbf=math.nan)
+    figures.taus["ss"] = {}
+    figures.unmeasured = "ss: sync2_1 m1: fit: growth is not exponential"
+    unmeasured = study.judge(CHEAP, figures, reference(), BOUNDS)
+    assert unmeasured.misses[0].startswith("tau_sync2_1 not measured: ss:")
+    assert study.miss_kinds(unmeasured.misses) == ["tau not measured", "MTBF"]
+    measured = study.judge(DEAR, candidate(energy=110.0), reference(), BOUNDS)
+    assert study.pick([unmeasured, measured]).choice == DEAR
