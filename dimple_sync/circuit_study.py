@@ -241,7 +241,10 @@ def metastability_job(cell: str, netlist: Path, corner: str, folder: Path, windo
         return {"taus": {name: float(tau) for name, tau in figures.taus.items()},
                 "mtbf_years": float(figures.mtbf_years), "tw": float(figures.tw),
                 "nominal": float(figures.nominal)}
-    return cached(Path(folder).parent / f"{Path(folder).name}.figures", key_of(text, corner, str(window)), run)
+    # the bench's own source is part of the key, so a change of method measures again
+    method = Path(metastability.__file__).read_text()
+    return cached(Path(folder).parent / f"{Path(folder).name}.figures", key_of(text, corner, str(window), method),
+                  run)
 
 
 def energy_job(part: str, netlist: Path, folder: Path, who: str) -> dict:

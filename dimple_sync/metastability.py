@@ -49,6 +49,8 @@ RESOLUTION   = 1e-13
 STEPS        = math.ceil(math.log2((BRACKET[1] - BRACKET[0]) / RESOLUTION))
 GROWTH_TAUS  = 1.0          # least growth of the first-stage delay, in taus
 PUSHOUT      = 0.1          # setup: clock-to-output grown by this fraction
+FAR_POINT    = 4            # second point, in final bracket widths past the first
+BRACKET_SLACK = 1.5         # the boundary found from the delays may sit this far out
 LOAD         = 5e-15
 
 # offset method
@@ -272,6 +274,29 @@ def window_tw(dt: float, delay: float, nominal: float, tau_first_master: float) 
             f"boundary, less than {GROWTH_TAUS:g} tau ({tau_first_master * 1e12:.3g} ps): it is not "
             f"the output of the resolving stage")
     return dt * math.exp(growth / tau_first_master)
+
+
+def boundary_distance(near: float, near_delay: float, far: float, far_delay: float, nominal: float,
+                      tau: float, bracket: float) -> float:
+    """Distance of the near point from the boundary, from two delays on t_d = t_cq + tau ln(T_w / dt).
+
+    With g = t_d - t_cq, exp(-g / tau) = dt / T_w at each point, so the
+    known spacing of the two points gives T_w and then the near point's dt.
+    """
+    if not far > near or tau <= 0:
+        raise MetastabilityError(f"boundary: points {near:.6g} s and {far:.6g} s, tau {tau:.3g} s")
+    near_share = math.exp(-(near_delay - nominal) / tau)
+    far_share = math.exp(-(far_delay - nominal) / tau)
+    if not far_share > near_share:
+        raise MetastabilityError(
+            f"boundary: the delay {near_delay * 1e12:.4g} ps near the boundary is not longer than "
+            f"{far_delay * 1e12:.4g} ps farther out")
+    distance = (far - near) * near_share / (far_share - near_share)
+    if not 0 < distance <= BRACKET_SLACK * bracket:
+        raise MetastabilityError(
+            f"boundary: the delays place the boundary {distance:.3g} s from the near point, outside the "
+            f"final bracket of {bracket:.3g} s")
+    return distance
 
 
 def phases(period: float, taus: list[float], clock_to_output: float, setup: float) -> list[tuple[float, float]]:
@@ -566,7 +591,14 @@ class Bench:
                 early, delay = middle, when
             else:
                 late = middle
-        return {"nominal": nominal, "delay": delay, "dt": early - late, "boundary": (early + late) / 2}
+        # a second point a few bracket widths further out places the boundary
+        # inside the final bracket, from the logarithmic law of the two delays
+        farther = early + FAR_POINT * (early - late)
+        taken, far_delay = self.trial(farther)
+        if not taken:
+            raise MetastabilityError(f"{self.setup.label}: D {farther * 1e12:.4f} ps before CLK was not captured")
+        return {"nominal": nominal, "near": early, "delay": delay, "far": farther, "far_delay": far_delay,
+                "bracket": early - late}
 
 
     # ------------------------------------------------------------------------
@@ -610,15 +642,17 @@ def summarise(label: str, taus: dict[str, float], edge: dict, stages: int) -> Fi
     if "m1" not in taus:
         raise MetastabilityError(f"{label}: no tau of the first master")
     first_master = taus["m1"]
-    tw = window_tw(edge["dt"], edge["delay"], edge["nominal"], first_master)
-    setup_time = edge["boundary"] + tw * math.exp(-PUSHOUT * edge["nominal"] / first_master)
+    dt = boundary_distance(edge["near"], edge["delay"], edge["far"], edge["far_delay"], edge["nominal"],
+                           first_master, edge["bracket"])
+    tw = window_tw(dt, edge["delay"], edge["nominal"], first_master)
+    boundary = edge["near"] - dt
+    setup_time = boundary + tw * math.exp(-PUSHOUT * edge["nominal"] / first_master)
     try:
         resolving = [taus[name] for name in latch_names(2 * (stages - 1))]
     except KeyError as error:
         raise MetastabilityError(f"{label}: no tau of latch {error.args[0]}") from None
     years = mtbf_years(phases(1 / F_CLK, resolving, edge["nominal"], setup_time), tw)
-    return Figures(label, dict(taus), edge["nominal"], edge["delay"], edge["dt"], edge["boundary"],
-                   tw, setup_time, years)
+    return Figures(label, dict(taus), edge["nominal"], edge["delay"], dt, boundary, tw, setup_time, years)
 
 
 def measure(setup: Setup, header: str, cells: str, vdd: float, folder: Path, window: bool = True) -> Figures:

@@ -128,33 +128,67 @@ def test_fit_of_garbled_waves_fails(times, difference):
 # ----------------------------------------------------------------------------
 # T_w and MTBF
 # ----------------------------------------------------------------------------
-EDGE = {"dt": 1e-13, "nominal": 300e-12, "delay": 700e-12, "boundary": 50e-12}
+# Two taken points of a bisection that ended with a 0.092 ps bracket: the
+# near one 0.06 ps from a boundary at 50 ps, the far one four brackets out.
+# Their delays follow t_cq + 80 ps ln(20 ps / dt) with t_cq = 300 ps.
+NEAR, BRACKET = 50e-12 + 6e-14, 9.2e-14
+FAR = NEAR + 4 * BRACKET
+GROWTH_NEAR = 80e-12 * math.log(20e-12 / 6e-14)              # 464.73 ps
+GROWTH_FAR = 80e-12 * math.log(20e-12 / (FAR - 50e-12))      # 307.55 ps
+EDGE = {"nominal": 300e-12, "near": NEAR, "delay": 300e-12 + GROWTH_NEAR, "far": FAR,
+        "far_delay": 300e-12 + GROWTH_FAR, "bracket": BRACKET}
 
 
 def hand_mtbf(master, slave):
-    """The formula worked step by step for two stages at 200 MHz and 20 MHz."""
-    tw = 1e-13 * math.exp((700e-12 - 300e-12) / master)
-    setup = 50e-12 + tw * math.exp(-0.1 * 300e-12 / master)
+    """The formulas worked step by step for two stages at 200 MHz and 20 MHz."""
+    tw = (FAR - NEAR) / (math.exp(-GROWTH_FAR / master) - math.exp(-GROWTH_NEAR / master))
+    boundary = NEAR - tw * math.exp(-GROWTH_NEAR / master)
+    setup = boundary + tw * math.exp(-0.1 * 300e-12 / master)
     exponent = (2.5e-9 - 300e-12) / master + (2.5e-9 - setup) / slave
     return tw, math.exp(exponent) / (tw * 200e6 * 20e6) / YEAR
 
 
+def test_boundary_from_two_delays():
+    assert ms.boundary_distance(NEAR, EDGE["delay"], FAR, EDGE["far_delay"], 300e-12, 80e-12,
+                                BRACKET) == pytest.approx(6e-14, rel=1e-9)
+
+
+def test_far_delay_not_shorter_fails():
+    with pytest.raises(ms.MetastabilityError, match="not longer than"):
+        ms.boundary_distance(NEAR, EDGE["far_delay"], FAR, EDGE["delay"], 300e-12, 80e-12, BRACKET)
+
+
+@pytest.mark.parametrize("share, passes", [(1.49, True), (1.51, False)])
+def test_boundary_outside_the_bracket_fails(share, passes):
+    # delays that put the boundary share brackets behind the near point
+    near_growth = 80e-12 * math.log(20e-12 / (share * BRACKET))
+    far_growth = 80e-12 * math.log(20e-12 / (share * BRACKET + 4 * BRACKET))
+    args = (NEAR, 300e-12 + near_growth, FAR, 300e-12 + far_growth, 300e-12, 80e-12, BRACKET)
+    if passes:
+        assert ms.boundary_distance(*args) == pytest.approx(share * BRACKET, rel=1e-9)
+    else:
+        with pytest.raises(ms.MetastabilityError, match="outside the final bracket"):
+            ms.boundary_distance(*args)
+
+
 def test_tw_uses_the_first_master():
-    # 1e-13 exp(400 / 80) = 14.84 ps, against 4.20 ps with the slave's 107 ps
+    # 1e-13 exp(400 / 80) = 14.84 ps
     assert ms.window_tw(1e-13, 700e-12, 300e-12, 80e-12) == pytest.approx(14.8413e-12, rel=1e-4)
+    # 20.0 ps with the master's 80 ps, 8.47 ps if the slave's 107 ps were taken
     for master, slave in ((80e-12, 107e-12), (107e-12, 80e-12)):
         figures = ms.summarise("cell", {"m1": master, "s1": slave}, EDGE, 2)
         assert figures.tw == pytest.approx(hand_mtbf(master, slave)[0], rel=1e-9)
+    assert ms.summarise("cell", {"m1": 80e-12, "s1": 107e-12}, EDGE, 2).tw == pytest.approx(20e-12)
 
 
 def test_mtbf_against_the_hand_formula_in_both_orders():
     slow_slave = ms.summarise("cell", {"m1": 80e-12, "s1": 107e-12}, EDGE, 2)
     slow_master = ms.summarise("cell", {"m1": 107e-12, "s1": 80e-12}, EDGE, 2)
-    # 3.743e9 years with the slower slave, 3.075e10 with the slower master
+    # 2.687e9 years with the slower slave, 1.467e10 with the slower master
     assert slow_slave.mtbf_years == pytest.approx(hand_mtbf(80e-12, 107e-12)[1], rel=1e-9)
     assert slow_master.mtbf_years == pytest.approx(hand_mtbf(107e-12, 80e-12)[1], rel=1e-9)
-    assert slow_slave.mtbf_years == pytest.approx(3.743e9, rel=1e-3)
-    assert slow_master.mtbf_years == pytest.approx(3.075e10, rel=1e-3)
+    assert slow_slave.mtbf_years == pytest.approx(2.687e9, rel=1e-3)
+    assert slow_master.mtbf_years == pytest.approx(1.467e10, rel=1e-3)
     assert slow_slave.tau == slow_master.tau == 107e-12
 
 
