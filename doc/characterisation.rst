@@ -293,17 +293,27 @@ taken) to 1.0 ns (taken), and 14 steps at the default tolerance bring it below
 supply (Q of the first flop in the construct, the labelled net ``q1`` inside
 ``sync2``). Its delay runs from the 50 % point of CLK to the first 50 %
 crossing of that output. The nominal delay t_cq is the delay at 1.0 ns
-offset, and the delay at the taken end of the final bracket is t_d. The bench
+offset, and t_d is the delay at the taken end of the final bracket. The bench
 fails when t_d - t_cq is less than one tau of the first master, because the
-output timed is then not the resolving stage's own. With dt the final bracket
-width, which bounds the taken end's distance from the boundary from above,
+output timed is then not the resolving stage's own.
 
-    T_w = dt exp((t_d - t_cq) / tau_m1)
+The taken end lies somewhere within the final bracket of the boundary, so a
+second trial is run four bracket widths farther out. Near the boundary each
+delay follows t_d = t_cq + tau ln(T_w / dt), so exp(-(t_d - t_cq) / tau) is
+dt / T_w at each point, and the known spacing of the two points gives
 
-is an upper bound of the window, so the MTBF that follows is a lower bound.
-The setup time t_su is the boundary offset plus the distance at which the
-delay has grown by 10 % of t_cq under the same logarithmic law,
-T_w exp(-0.1 t_cq / tau_m1).
+    T_w = (c_far - c_near) / (exp(-g_far / tau_m1) - exp(-g_near / tau_m1))
+
+with c the offset and g the growth t_d - t_cq of each point. The near point's distance dt and
+the boundary follow, and T_w = dt exp(g_near / tau_m1) as the architecture
+writes it. The bench fails when the far delay is not the shorter, or when the
+boundary so placed lies outside 1.5 bracket widths of the near point. Taking
+the bracket width for dt instead would only bound T_w from above, by the
+ratio of the width to the true distance. In the circuit study's run on
+2d1d096, which did so, two candidates that differ only in their reset
+devices read 7.2 ps and 91.0 ps. The setup time t_su is the
+boundary offset plus the distance at which the delay has grown by 10 % of
+t_cq under the same law, T_w exp(-0.1 t_cq / tau_m1).
 
 MTBF at f_clk = 200 MHz and f_data = 20 MHz sums one phase for each latch
 that resolves between the sampling edge and the edge that samples the last
@@ -361,10 +371,24 @@ test_planted_path_against_the_row                    a resistor of 1.8 V over 1.
                                                      its current to ``c2r_1_reset_00_pa`` within 2 %
 test_fill_current_is_v_over_r                        a fill netlist with 3.6 TOhm between the rails reads
                                                      V/R within 1 %
+test_fit_recovers_tau                                a growth of 50 ps (and 80 ps, falling) is fitted within
+                                                     0.1 %
+test_boundary_from_two_delays                        delays of a known boundary 0.06 ps from the near point
+                                                     place it there within 1e-9
+test_mtbf_against_the_hand_formula_in_both_orders    T_w and MTBF of master 80 ps and slave 107 ps, and the
+                                                     reverse, equal the formulas worked step by step
+                                                     (2.687e9 and 1.467e10 years)
+test_first_master_agrees_with_the_offset_slope       the offset slope on ``sync2_1`` at tt is within 30 % of
+                                                     the bench's first master
+test_first_slave_agrees_with_a_short_clock_pulse     the slope with a short CLK pulse is within 30 % of the
+                                                     bench's first slave
+test_known_loads_add_their_energy                    20 fF on D or Q of the clocked energy deck adds
+                                                     C V^2 / 2 a cycle within 0.5 % (own) and 3 % (two flops)
 ===================================================  ==========================================================
 
 signoff's arcs check compares the delay, slew, capacitance, leakage and
 energy of the Liberty files with its own ngspice runs at every corner. The
 energy bench figures are not simulated again by signoff, so the two energy
-bench tests stand for them, and the reset and fill tests stand for the figures
+bench tests stand for them, the metastability tests for tau, T_w and MTBF,
+and the reset and fill tests stand for the figures
 of their benches.

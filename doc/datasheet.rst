@@ -13,7 +13,8 @@ tap and fill cells. The x grid and the met1 tracks are those of the OpenROAD
 sky130hd platform.
 
 This release contains the inverter, the buffer, the tie, the majority-form
-C-element, the C-element with reset, the tap and the fill cells. The full names
+C-element, the C-element with reset, the tap and the fill cells, and the
+circuit of the synchroniser ``sync2`` as schematics (section 3.8). The full names
 follow the kit (``sky130_ds_sc_7t__c2r_1``).
 Supply pins are VPWR, VGND, VPB and VNB, as in sky130_fd_sc_hd.
 
@@ -344,11 +345,62 @@ c2r_4      B            3.22 (4.14)  3.14 (4.18)
 c2r_4      RESET_B      1.63 (2.42)  1.59 (2.44)
 =========  ===========  ===========  ===============================
 
+3.8 Synchroniser
+----------------
+
+``sync2`` is a two-flop synchroniser. Q takes the value of D two rising CLK
+edges after D was sampled, and RESET_B at 0 clears Q to 0 at any time. This
+release holds the circuit chosen by the study of section 4.4 as the
+schematics ``sync2_1``, ``sync2_2`` and ``sync2_4`` (written by
+tools/draw_schematics.py from schematics/sync2.toml) and the user symbol
+symbols/sync2.sym. Its layout, LEF, Liberty and Verilog follow, so the cell
+is not yet in signoff's cell list and its rows stand in signoff/pending.
+
+=========  =========  ===============================================
+Pin        Direction  Function
+=========  =========  ===============================================
+CLK        input      clock, sampled on the rising edge
+D          input      data from the other clock domain
+RESET_B    input      clear, active low, asynchronous
+Q          output     D after two rising CLK edges
+=========  =========  ===============================================
+
+CLK is buffered once for both stages (CLK to ``clkn`` to ``clkp``). Each stage
+is a master latch, open while CLK is low, and a slave latch, open while CLK is
+high. Each latch has a clocked-inverter input, a forward inverter and a
+clocked-inverter feedback. The nets that the metastability bench and the
+datasheet name are listed below.
+
+=============  =====================================================================
+Net            Role
+=============  =====================================================================
+m1, m1b        first master: input node and forward output
+s1, q1         first slave: input node and forward output; q1 is the first stage's
+               output, timed by the bench, and drives the second stage only
+m2, m2b        second master
+s2, q2         second slave; q2 drives the x1 inverter alone
+qb             x1 inverter output, which drives the 1, 2 or 4 output fingers
+=============  =====================================================================
+
+RESET_B clears the stages through NAND gates. The feedback of every latch is
+a clocked NAND of its forward output and RESET_B, which holds the latch's
+input node at 1 while the latch holds. The first master's D driver is a
+clocked NAND of D and RESET_B, which does the same while that latch is open,
+so RESET_B cuts the D driver's pull-down outside the loop. Every later latch,
+while open, takes its input from a latch that is held, so in reset no node
+floats and no path fights another. The x1, x2 and x4 cells share every
+device but the output fingers, so they share one tau.
+
+The loops use ``pfet_01v8`` of 0.42 um and ``nfet_01v8`` of 0.42 um, and
+the clock buffer, the x1 inverter and the output stage use
+``pfet_01v8_hvt``. The cell has 58 devices at x1.
+
 4. Devices and sizing
 =====================
 
 NMOS devices are ``sky130_fd_pr__nfet_01v8`` and PMOS devices are
-``sky130_fd_pr__pfet_01v8_hvt`` in every cell of this release. Every length is
+``sky130_fd_pr__pfet_01v8_hvt`` in every drawn cell of this release. The
+loops of the ``sync2`` schematics use ``sky130_fd_pr__pfet_01v8`` (section 4.4). Every length is
 0.15 um. The output stage is drawn at the full height of its row (NMOS 0.52 um,
 PMOS 0.79 um), and drives x2 and x4 repeat it as 2 and 4 fingers. The inner
 stage is sized for each drive by the sizing study of section 4.1. It is the
@@ -692,27 +744,179 @@ c2r_4.svt-svt.n520p600  svt     svt    0.52/0.60     17.5168   113.70  0.584    
 c2r_4.svt-svt.n520p790  svt     svt    0.52/0.79     17.5168   117.80  0.605    3.51    0.834     0.842     misses abutment
 ======================  ======  =====  ============  ========  ======  =======  ======  ========  ========  ======================
 
+4.4 Circuit study of ``sync2``
+------------------------------
+
+``python -m dimple_sync size sync2`` chooses the circuit of the synchroniser
+(section 3.8) from a fixed list of 48 candidates. They combine the latch style
+(clocked inverters, or transmission gates as in ``dfrtp_1``), the reset (a
+PMOS on RESET_B for each latch on the node that resets to 1, with RESET_B
+cutting every pull-down that would fight it, or the gate that drives that
+node made a NAND with RESET_B, as in ``dfrtp_1``), the PMOS flavour of the
+regenerative loops, the flavour of the clock buffer and output stage, and the
+loop widths (0.42/0.42, 0.42/0.60 and 0.52/0.79 um). Every candidate buffers
+CLK once for both stages, keeps the wire between the stages inside the cell,
+cuts the first stage's D driver with RESET_B outside the loop, and drives the
+output stage through an x1 inverter.
+
+Each candidate is a SPICE subcircuit written by dimple_sync/sync2.py, with
+junction areas as in a drawn cell (0.215 um of diffusion past a contacted
+gate, 0.14 um where two devices in series share it) and a capacitor on every
+internal net equal to the mean wiring capacitance of the internal nets of the
+extracted ``c2r_1``. It is measured with the metastability bench (the tau of
+all four latches at tt and ss, MTBF at ss), with a clocked energy deck at tt
+(energy per 5 ns cycle into 5 fF, the input charge counted, with D toggling
+every cycle and with D held at 0 and at 1, the larger held figure shown),
+with the supply current at operating points of every D, CLK and stored state
+at tt and ss, and by its gate columns (the longer device row) at the 1.714
+sites a column of the drawn ``c2r_1``. The filters are an MTBF of at least
+1e9 years at ss, tau at most that of two ``dfrtp_1`` at tt and ss, a supply
+current with RESET_B at 0 of at most twice the largest with RESET_B at 1,
+and 50 sites. The winner has the least energy with D toggling.
+
+The winner uses clocked-inverter latches, NAND reset, ``pfet_01v8`` loops of
+0.42/0.42 um and a ``pfet_01v8_hvt`` clock buffer and output stage. Its tau is
+45.5 ps at tt and 91.7 ps at ss (0.342 of two ``dfrtp_1``), its MTBF 1.30e9
+years at ss, and it takes 109.6 fJ a cycle with D toggling, 0.571 of two
+``dfrtp_1``. Its MTBF clears the bound by only 30 %. The cheapest candidate
+with a wide margin, the same circuit with 0.42/0.60 um loops (2.89e12 years),
+takes 7 % more energy, and the drawn cell's extraction decides between them
+in the next step. Every candidate of the study counts 47 or 50 sites, so the
+clocked ones sit at the area bound.
+
+No candidate with ``pfet_01v8_hvt`` loops reaches the bound (at best 2.2e4
+years), and no transmission-gate candidate does either (at best 4.2e7
+years). In the transmission-gate latch the master's output is joined to the
+open slave's storage node through the slave's pass gate while the master
+resolves, and its first master's tau at ss is 1.40 to 1.67 times that of the
+clocked-inverter latch of the same reset, flavours and widths. Four transmission-gate candidates with full-height
+``pfet_01v8_hvt`` loops could not be measured at ss, because the two decades
+of their kick's growth gave taus 5.1 to 5.3 % apart, past the bench's 5 %. They stand as
+unmeasured, which the study counts as a miss. The table below was written by
+that command on 5abb063 with eight cores in 25 minutes. Reset and run are the
+largest supply currents at ss with RESET_B at 0 and at 1.
+
+=======  ======  ====  ====  ===========  =====  =====  =====  =====  ========  ========  ==========  =====  =========  =======  =================  =======  =====  =============================
+style    reset   loop  edge  loop n/p um  m1 tt  s1 tt  m1 ss  s1 ss  m2/s2 ss  ratio ss  MTBF years  E fJ   E held fJ  E ratio  reset / run pA ss  devices  sites  result
+=======  ======  ====  ====  ===========  =====  =====  =====  =====  ========  ========  ==========  =====  =========  =======  =================  =======  =====  =============================
+clocked  device  svt   hvt   0.42/0.42    45.8   45.8   92.4   92.4   92/92     0.344     8.63e+08    109.4  39.8       0.570    494 / 1124         57       50     misses MTBF
+clocked  device  svt   hvt   0.42/0.60    41.1   41.1   79.6   79.6   80/79     0.297     3.09e+12    116.5  42.5       0.608    3026 / 3025        57       50     passes
+clocked  device  svt   hvt   0.52/0.79    37.7   37.7   65.2   65.2   65/65     0.243     4.53e+17    128.4  46.3       0.669    5143 / 5143        57       50     passes
+clocked  device  svt   svt   0.42/0.42    45.8   45.9   92.3   92.3   92/93     0.348     9.25e+08    109.7  40.0       0.572    2527 / 2662        57       50     misses MTBF
+clocked  device  svt   svt   0.42/0.60    41.1   41.1   79.6   79.6   80/80     0.299     4.26e+12    116.8  42.7       0.609    5059 / 5058        57       50     passes
+clocked  device  svt   svt   0.52/0.79    37.7   37.7   65.1   65.1   65/65     0.244     7.81e+17    128.7  46.5       0.671    7176 / 7176        57       50     passes
+clocked  device  hvt   hvt   0.42/0.42    66.1   66.2   197.9  197.9  198/200   0.747     2.13e-03    107.7  39.3       0.562    17 / 21            57       50     misses MTBF
+clocked  device  hvt   hvt   0.42/0.60    57.9   57.9   140.2  140.2  140/141   0.526     3.80e+01    114.3  41.7       0.596    17 / 21            57       50     misses MTBF
+clocked  device  hvt   hvt   0.52/0.79    54.0   54.0   117.4  117.4  117/118   0.440     1.74e+04    125.3  45.2       0.653    19 / 25            57       50     misses MTBF
+clocked  device  hvt   svt   0.42/0.42    66.2   66.2   197.9  197.9  198/205   0.762     2.05e-03    108.1  39.5       0.563    2050 / 2050        57       50     misses MTBF
+clocked  device  hvt   svt   0.42/0.60    57.9   57.9   140.1  140.1  140/144   0.538     3.89e+01    114.7  41.9       0.598    2050 / 2050        57       50     misses MTBF
+clocked  device  hvt   svt   0.52/0.79    54.0   54.0   117.4  117.4  117/121   0.450     1.79e+04    125.7  45.4       0.655    2052 / 2053        57       50     misses MTBF
+clocked  nand    svt   hvt   0.42/0.42    45.5   45.5   91.7   91.7   92/91     0.342     1.30e+09    109.6  39.8       0.571    494 / 893          58       50     **winner**
+clocked  nand    svt   hvt   0.42/0.60    41.0   41.0   79.6   79.5   80/79     0.297     2.89e+12    117.2  42.5       0.611    3026 / 3247        58       50     passes
+clocked  nand    svt   hvt   0.52/0.79    37.7   37.7   65.4   65.4   65/65     0.244     2.94e+17    129.4  46.3       0.674    5143 / 5143        58       50     passes
+clocked  nand    svt   svt   0.42/0.42    45.5   45.5   91.6   91.6   92/92     0.345     1.51e+09    109.9  40.0       0.573    2527 / 2660        58       50     passes
+clocked  nand    svt   svt   0.42/0.60    41.0   41.0   79.5   79.5   80/80     0.299     4.49e+12    117.4  42.7       0.612    5059 / 5058        58       50     passes
+clocked  nand    svt   svt   0.52/0.79    37.7   37.7   65.4   65.3   65/66     0.245     5.82e+17    129.7  46.5       0.676    7176 / 7176        58       50     passes
+clocked  nand    hvt   hvt   0.42/0.42    65.5   65.5   195.7  195.7  196/198   0.738     2.80e-03    107.8  39.3       0.562    17 / 19            58       50     misses MTBF
+clocked  nand    hvt   hvt   0.42/0.60    57.6   57.6   139.1  139.1  139/140   0.521     5.16e+01    114.7  41.7       0.598    17 / 20            58       50     misses MTBF
+clocked  nand    hvt   hvt   0.52/0.79    53.9   53.9   117.1  117.1  117/118   0.439     1.91e+04    126.1  45.2       0.658    19 / 24            58       50     misses MTBF
+clocked  nand    hvt   svt   0.42/0.42    65.6   65.6   195.7  195.7  196/202   0.753     2.73e-03    108.1  39.5       0.564    2050 / 2050        58       50     misses MTBF
+clocked  nand    hvt   svt   0.42/0.60    57.6   57.6   139.0  139.0  139/143   0.534     5.41e+01    115.1  41.9       0.600    2050 / 2050        58       50     misses MTBF
+clocked  nand    hvt   svt   0.52/0.79    53.9   53.9   117.1  117.1  117/120   0.448     2.23e+04    126.5  45.4       0.659    2052 / 2053        58       50     misses MTBF
+tg       device  svt   hvt   0.42/0.42    62.5   51.5   145.3  131.7  145/130   0.541     2.85e+02    111.4  36.6       0.581    499 / 1220         53       47     misses MTBF
+tg       device  svt   hvt   0.42/0.60    56.5   50.3   125.1  114.2  125/113   0.466     7.72e+04    115.6  36.6       0.603    3032 / 3752        53       47     misses MTBF
+tg       device  svt   hvt   0.52/0.79    51.8   48.3   106.6  99.9   107/99    0.397     4.21e+07    123.1  36.7       0.642    5149 / 5871        53       47     misses MTBF
+tg       device  svt   svt   0.42/0.42    62.5   51.5   145.3  131.8  145/132   0.542     2.55e+02    111.3  36.8       0.580    2533 / 2891        53       47     misses MTBF
+tg       device  svt   svt   0.42/0.60    56.5   50.3   125.1  114.2  125/115   0.466     8.74e+04    115.5  36.8       0.602    5065 / 5424        53       47     misses MTBF
+tg       device  svt   svt   0.52/0.79    51.8   48.3   106.6  99.9   107/101   0.397     3.72e+07    122.9  36.9       0.641    7182 / 7543        53       47     misses MTBF
+tg       device  hvt   hvt   0.42/0.42    88.1   66.1   277.8  224.6  277/226   1.035     5.91e-05    110.3  36.3       0.575    24 / 29            53       47     misses MTBF, tau
+tg       device  hvt   hvt   0.42/0.60    75.6   60.3   212.1  193.8  212/195   0.791     6.37e-03    114.3  36.3       0.596    24 / 30            53       47     misses MTBF
+tg       device  hvt   hvt   0.52/0.79    68.1   56.5   -      -      -/-       nan       nan         121.3  36.3       0.632    26 / 33            53       47     misses tau not measured, MTBF
+tg       device  hvt   svt   0.42/0.42    88.1   66.1   277.8  224.7  278/229   1.035     4.91e-05    110.4  36.5       0.575    2057 / 2058        53       47     misses MTBF, tau
+tg       device  hvt   svt   0.42/0.60    75.6   60.3   212.1  193.8  212/199   0.791     5.38e-03    114.3  36.5       0.596    2057 / 2058        53       47     misses MTBF
+tg       device  hvt   svt   0.52/0.79    68.1   56.5   -      -      -/-       nan       nan         121.2  36.5       0.632    2059 / 2062        53       47     misses tau not measured, MTBF
+tg       nand    svt   hvt   0.42/0.42    62.6   51.6   145.9  131.8  146/130   0.544     2.73e+02    111.8  36.6       0.583    499 / 1340         54       47     misses MTBF
+tg       nand    svt   hvt   0.42/0.60    57.1   50.8   126.7  115.3  127/114   0.472     5.33e+04    116.5  36.6       0.607    3032 / 6405        54       47     misses MTBF
+tg       nand    svt   hvt   0.52/0.79    52.7   49.0   108.8  101.4  109/101   0.406     2.09e+07    124.4  36.7       0.648    5149 / 10639       54       47     misses MTBF
+tg       nand    svt   svt   0.42/0.42    62.6   51.6   145.9  131.8  146/132   0.544     2.48e+02    111.7  36.8       0.582    2533 / 3012        54       47     misses MTBF
+tg       nand    svt   svt   0.42/0.60    57.1   50.8   126.8  115.3  127/116   0.472     5.58e+04    116.3  36.8       0.606    5065 / 7276        54       47     misses MTBF
+tg       nand    svt   svt   0.52/0.79    52.7   49.0   108.9  101.4  109/102   0.406     1.79e+07    124.1  36.9       0.647    7182 / 11510       54       47     misses MTBF
+tg       nand    hvt   hvt   0.42/0.42    88.3   66.1   278.5  224.7  278/226   1.038     5.82e-05    110.7  36.3       0.577    24 / 30            54       47     misses MTBF, tau
+tg       nand    hvt   hvt   0.42/0.60    76.4   60.9   214.8  195.7  215/197   0.801     5.09e-03    115.2  36.3       0.601    24 / 31            54       47     misses MTBF
+tg       nand    hvt   hvt   0.52/0.79    69.2   57.5   -      -      -/-       nan       nan         122.7  36.3       0.640    26 / 35            54       47     misses tau not measured, MTBF
+tg       nand    hvt   svt   0.42/0.42    88.3   66.1   278.5  224.7  278/229   1.038     4.75e-05    110.7  36.5       0.577    2057 / 2059        54       47     misses MTBF, tau
+tg       nand    hvt   svt   0.42/0.60    76.4   60.9   214.8  195.8  215/201   0.802     4.25e-03    115.1  36.5       0.600    2057 / 2060        54       47     misses MTBF
+tg       nand    hvt   svt   0.52/0.79    69.2   57.5   -      -      -/-       nan       nan         122.6  36.5       0.639    2059 / 2063        54       47     misses tau not measured, MTBF
+=======  ======  ====  ====  ===========  =====  =====  =====  =====  ========  ========  ==========  =====  =========  =======  =================  =======  =====  =============================
+
+4.5 Metastability
+-----------------
+
+The metastability bench (characterisation, section 10) runs in ``signoff
+run`` at tt and ss on two extracted ``sky130_fd_sc_hd__dfrtp_1`` in series,
+the construct that the ``sync2`` rows compare with. Its figures are listed
+below, from ``signoff sim signoff/library.toml metastability`` on 5abb063.
+The bench finds the master pair ``a_543_47`` / ``a_761_289`` and the slave
+pair ``a_1108_47`` / ``a_1283_21`` from the circuit.
+
+=====================  ==============  ==============
+Figure                 tt              ss
+=====================  ==============  ==============
+tau, first master      79.24 ps        189.57 ps
+tau, first slave       87.93 ps        268.30 ps
+T_w                    7.83 ps         13.84 ps
+t_cq                   321.67 ps       551.01 ps
+t_su                   51.47 ps        108.92 ps
+MTBF, 200 / 20 MHz     1.09e12 years   1.24e-4 years
+=====================  ==============  ==============
+
+On its extracted netlist the flop is slower to resolve than the kit's SPICE
+netlist suggests (about 45 ps at tt by the offset method, architecture,
+section 8.2), because extraction adds the junction and wiring capacitance
+that the kit's netlist lacks. The slave of ``dfrtp_1`` is its slower latch,
+and with ``pfet_01v8_hvt`` in both loops the construct reaches about an hour
+of MTBF at ss, far from the 1e9 years that ``sync2`` must meet.
+
+The offset method was run once on the same extracted netlist outside CI
+(``python -m dimple_sync offset``, on 7588c49), with the first slave's run
+given a CLK high pulse of 250 ps at tt and 400 ps at ss.
+
+==============  ===========  ===========  ==========
+Latch, corner   Bench        Offset       Difference
+==============  ===========  ===========  ==========
+master, tt      79.24 ps     76.45 ps     -3.5 %
+master, ss      189.57 ps    179.89 ps    -5.1 %
+slave, tt       87.93 ps     58.70 ps     -33.2 %
+slave, ss       268.30 ps    129.95 ps    -51.6 %
+==============  ===========  ===========  ==========
+
+The master's slope holds within 1 % over the three decades and agrees with
+the bench. The slave's does not: it falls towards the smaller offsets. The
+waveforms of a trial near the boundary show that when CLK falls, the slave's
+storage node is still far from its balance point (1.07 to 1.30 V against
+0.79 V in ``dfrtp_1`` at tt), while the master, open again, is driven by D
+as the slave's input gate closes. The delay then depends on that race as
+well as on the slave's own growth, so the short-pulse run reads low. The
+same holds on ``sync2_1`` (below). The bench's kick measures each latch
+alone at its balance point and is not subject to this race.
+
 5. Planned cells
 ================
 
-The cells of later issues carry the rules below, which come from the second
-and third reviews of the architecture and from the sizing study. Each rule stands in signoff/pending until its part
-is built.
+The parts of later issues carry the rules below, which come from the reviews
+of the architecture and from the sizing study. Each rule stands in
+signoff/pending until its part is built.
 
 ===========================  ================================================================
 Part                         Rule
 ===========================  ================================================================
-``sync2``, ``sync3``         RESET_B cuts the D input driver of the first stage, outside the
-                             regenerative loop, so no current flows between the rails in reset.
-                             Supply current in reset is checked for every D and CLK state at
-                             every corner.
-Metastability bench          Tau is measured for the master and the slave latch of each
-                             resolving stage. MTBF uses the sum of each phase's time over its
-                             own tau, and the tau row reports the larger tau.
-Metastability bench          T_w is taken from the sampling edge to the first stage's own
-                             output, on a labelled internal net kept through extraction. The
-                             bench fails when that delay does not grow near the boundary.
-``sync2``, ``mhdfrtp``       The last stage drives the output stage through an x1 inverter in
+``sync2`` layout             Supply current in reset is checked by signoff's reset bench for
+                             every D and CLK state at every corner, at most twice the cell's
+                             largest supply current with RESET_B at 1.
+``sync2`` layout             The storage nets and q1 keep their labels through extraction, so
+                             the metastability bench times q1 and prints ``sync2_1_tau_ratio``
+                             against two ``dfrtp_1`` of the same run.
+``mhdfrtp``                  The last stage drives the output stage through an x1 inverter in
                              every drive, so the loop nodes of x1, x2 and x4 carry the same
                              devices.
 A ``pfet_01v8`` loop         Its fingers end at least 0.56 um below VPWR, so that the HVTP

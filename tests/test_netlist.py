@@ -297,6 +297,6 @@ def test_xschem_netlists(tmp_path):
         if short.startswith("sync2_"):
             expected = [Device(f.name, f"sky130_fd_pr__{f.model}", f.d, f.g, f.s, f.b, f.w, L)
                         for f in sync2.circuit(CHOICE, int(short.split("_")[1]))]
-            assert sorted(nl.devices, key=str) == sorted(expected, key=str), f"{cell}:\n{text}"
+            assert nl.devices == {device.name: device for device in expected}, f"{cell}:\n{text}"
         else:
             assert nl.devices == expected_devices(short, SIZES), f"{cell}:\n{text}"
