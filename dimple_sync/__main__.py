@@ -186,10 +186,11 @@ def command_metastability(args):
 
 def command_offset(args):
     try:
-        result = metastability.offset_run(args.netlist, args.cell, args.corner, args.pulse_ps, args.work)
+        result = metastability.offset_run(args.netlist, args.cell, args.corner, args.slave, args.work)
     except metastability.MetastabilityError as error:
         raise SystemExit(f"error: {error}")
-    print(f"{args.cell} {args.corner}: offset-method tau {result['tau'] * 1e12:.2f} ps "
+    latch = f"first slave, CLK high for {result['pulse'] * 1e12:.1f} ps" if args.slave else "first master"
+    print(f"{args.cell} {args.corner}, {latch}: offset-method tau {result['tau'] * 1e12:.2f} ps "
           f"(boundary {result['boundary'] * 1e12:.4f} ps)")
     for distance, delay in result["points"]:
         print(f"  {distance:10.3e} s  {delay * 1e12:9.3f} ps")
@@ -298,7 +299,8 @@ def main(argv=None):
     offset.add_argument("cell", help="a synchroniser, or sky130_fd_sc_hd__dfrtp_1 for two in series")
     offset.add_argument("--netlist", required=True, help="a netlist holding the cell's subcircuit")
     offset.add_argument("--corner", default="tt")
-    offset.add_argument("--pulse-ps", type=float, help="CLK high this long, so that the slave resolves")
+    offset.add_argument("--slave", action="store_true",
+                        help="CLK high only for the first stage's nominal delay, so that its slave resolves")
     offset.add_argument("--work", default="build/offset")
     offset.set_defaults(run=command_offset)
 

@@ -604,6 +604,14 @@ class Bench:
     # ------------------------------------------------------------------------
     # Offset method, the second simulation of tau
     # ------------------------------------------------------------------------
+    def slave_pulse(self) -> float:
+        """CLK high for the first stage's nominal delay: normal data just reaches its
+        output, and a master near the boundary has not resolved when CLK falls."""
+        taken, nominal = self.trial(BRACKET[1])
+        if not taken:
+            raise MetastabilityError(f"{self.setup.label}: D {BRACKET[1] * 1e9:g} ns before CLK was not captured")
+        return nominal
+
     def offset_slope(self, pulse: float | None = None) -> dict:
         """Slope of the first-stage delay against ln(offset from the boundary).
 
@@ -634,7 +642,7 @@ class Bench:
         slope, _ = np.polyfit(np.log(distances), delays, 1)
         if slope >= 0:
             raise MetastabilityError(f"{self.setup.label}: the delay does not grow towards the boundary")
-        return {"tau": -slope, "boundary": boundary, "points": points}
+        return {"tau": -slope, "boundary": boundary, "points": points, "pulse": pulse}
 
 
 def summarise(label: str, taus: dict[str, float], edge: dict, stages: int) -> Figures:
@@ -723,17 +731,16 @@ def setup_of(cell: str, netlist: str) -> Setup:
     return setup_for(short_name(cell), circuit, first_output="q1")
 
 
-def offset_run(netlist_path: str, cell: str, corner_name: str, pulse_ps: float | None, work: str) -> dict:
+def offset_run(netlist_path: str, cell: str, corner_name: str, slave: bool, work: str) -> dict:
     header, vdd = corner_header(corner_name)
     try:
         netlist = Path(netlist_path).read_text()
     except OSError as error:
         raise MetastabilityError(str(error)) from None
     setup = setup_of(cell, netlist)
-    pulse = None if pulse_ps is None else pulse_ps * 1e-12
-    tag = "master" if pulse is None else "slave"
+    tag = "slave" if slave else "master"
     bench = Bench(setup, header, netlist, vdd, Path(work) / f"{setup.label}-{corner_name}-{tag}")
     try:
-        return bench.offset_slope(pulse)
+        return bench.offset_slope(bench.slave_pulse() if slave else None)
     finally:
         bench.close()

@@ -14,10 +14,6 @@ CELL      = "sky130_ds_sc_7t__sync2_1"
 CORNER    = "tt"
 AGREEMENT = 0.30
 
-# CLK high for this long lets normal data through the first slave, while a
-# master near its boundary is still unresolved when CLK falls
-SLAVE_PULSE = 250e-12
-
 # Comparisons that miss, kept in as listed misses with the figures of their run
 LISTED_MISSES = {}
 
@@ -33,18 +29,18 @@ def figures(tmp_path_factory):
     def kick():
         return ms.measure(setup, header, netlist, vdd, work / "kick", window=False).taus
 
-    def offset(pulse, name):
+    def offset(slave, name):
         bench = ms.Bench(setup, header, netlist, vdd, work / name)
         try:
-            return bench.offset_slope(pulse)
+            return bench.offset_slope(bench.slave_pulse() if slave else None)
         finally:
             bench.close()
 
     # one ngspice process each, side by side
     with ThreadPoolExecutor(max_workers=3) as pool:
         taus = pool.submit(kick)
-        master = pool.submit(offset, None, "master")
-        slave = pool.submit(offset, SLAVE_PULSE, "slave")
+        master = pool.submit(offset, False, "master")
+        slave = pool.submit(offset, True, "slave")
         return {"taus": taus.result(), "master": master.result(), "slave": slave.result()}
 
 
