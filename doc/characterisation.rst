@@ -343,9 +343,11 @@ offset`` and tests/test_offset_method.py). It bisects the offset at
 ``reltol = 1e-6`` in 28 steps, to within 1e-17 s of the boundary, then takes
 the delay at ten offsets spread evenly in ln over the three decades from
 1e-16 s to 1e-13 s past the boundary. The slope of the delay against ln of
-that distance is the first master's tau. With CLK high for only a short
-pulse, the master has not resolved when CLK falls and the first slave
-resolves what it is handed, so the same fit gives the slave's tau.
+that distance is the first master's tau. For the first slave, CLK is held high
+only for the first stage's nominal delay t_cq, so that a master near its
+boundary has not resolved when CLK falls, and the same fit is meant to give
+the slave's tau. It reads 30 to 39 % low on ``dfrtp_1`` and ``sync2_1``
+(datasheet, section 4.5).
 
 11. Tests
 =========

@@ -878,27 +878,37 @@ and with ``pfet_01v8_hvt`` in both loops the construct reaches about an hour
 of MTBF at ss, far from the 1e9 years that ``sync2`` must meet.
 
 The offset method was run once on the same extracted netlist outside CI
-(``python -m dimple_sync offset``, on 7588c49), with the first slave's run
-given a CLK high pulse of 250 ps at tt and 400 ps at ss.
+(``python -m dimple_sync offset``). The master's runs are from 7588c49. The
+slave's runs, from f38573d, hold CLK high only for the first stage's nominal
+delay t_cq (321.7 ps at tt, 551.0 ps at ss), so that normal data just reaches
+Q1 and a master near its boundary has not resolved when CLK falls.
 
 ==============  ===========  ===========  ==========
 Latch, corner   Bench        Offset       Difference
 ==============  ===========  ===========  ==========
 master, tt      79.24 ps     76.45 ps     -3.5 %
 master, ss      189.57 ps    179.89 ps    -5.1 %
-slave, tt       87.93 ps     58.70 ps     -33.2 %
-slave, ss       268.30 ps    129.95 ps    -51.6 %
+slave, tt       87.93 ps     61.47 ps     -30.1 %
+slave, ss       268.30 ps    163.33 ps    -39.1 %
 ==============  ===========  ===========  ==========
 
 The master's slope holds within 1 % over the three decades and agrees with
-the bench. The slave's does not: it falls towards the smaller offsets. The
-waveforms of a trial near the boundary show that when CLK falls, the slave's
-storage node is still far from its balance point (1.07 to 1.30 V against
-0.79 V in ``dfrtp_1`` at tt), while the master, open again, is driven by D
-as the slave's input gate closes. The delay then depends on that race as
-well as on the slave's own growth, so the short-pulse run reads low. The
-same holds on ``sync2_1`` (below). The bench's kick measures each latch
-alone at its balance point and is not subject to this race.
+the bench. The slave's does not, and its slope changes along the decades.
+The waveforms of a trial near the boundary show that when CLK falls, the
+slave's storage node is still far from its balance point (1.07 to 1.30 V
+against 0.79 V in ``dfrtp_1`` at tt), while the master, open again, is driven
+by D as the slave's input closes. The delay then follows that race as well
+as the slave's own growth, so the short-pulse run reads low. The bench's kick
+measures each latch alone at its balance point and is not subject to it.
+
+tests/test_offset_method.py runs the same pair on the schematic netlist of
+``sync2_1`` at tt in CI, the two bisections and the bench's kick in three
+processes side by side. On f38573d the first master's slope was 29.75 ps
+against the bench's 31.23 ps (-4.7 %), and the first slave's 19.71 ps against
+31.25 ps (-36.9 %). The slave comparison misses its 30 % and stays in the
+test as a listed miss with these figures. The slave's tau is therefore
+confirmed by no second simulation yet, and MTBF rests on the bench's kick
+for it.
 
 5. Planned cells
 ================

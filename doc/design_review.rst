@@ -360,12 +360,16 @@ built.
      - The offset-method test fits the tau of the first master but compares
        it with the larger tau of all latches, so a correct bench fails and a
        bench with a halved slave tau passes.
-     - fixed
+     - fixed, slave open
      - Each latch's tau is printed. The offset slope is compared with the
        first master's tau, and a second offset run with a short CLK high
        pulse is compared with the first slave's tau (the architecture,
-       section 8.2). Covered by tests/test_offset_method.py on ``sync2_1``
-       at tt (datasheet, section 4.5).
+       section 8.2). Both run in tests/test_offset_method.py on ``sync2_1``
+       at tt. The master agrees within 4.7 %. The slave's slope reads
+       36.9 % low and is a listed miss of that test, because the short
+       pulse hands the slave a race with D, not a balanced node (datasheet,
+       section 4.5). A halved slave tau in the bench would therefore not be
+       caught by the second simulation yet.
    * - 3
      - T_w computed with the larger tau of all latches overstates MTBF about
        five times with a master of 80 ps and a slave of 107 ps.

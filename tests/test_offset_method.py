@@ -15,7 +15,12 @@ CORNER    = "tt"
 AGREEMENT = 0.30
 
 # Comparisons that miss, kept in as listed misses with the figures of their run
-LISTED_MISSES = {}
+LISTED_MISSES = {
+    "s1": "listed miss: on f38573d the short-pulse slope was 19.71 ps against the bench's 31.25 ps "
+          "(-36.9 %). When CLK falls, the first slave's node has not settled near its balance, and the "
+          "master, open again, is driven by D while the slave's input closes, so the delay follows that "
+          "race as well as the slave's growth (datasheet, section 4.5)",
+}
 
 
 @pytest.fixture(scope="module")
