@@ -2,10 +2,12 @@
 # test_sync2.py: circuit of the two-flop synchroniser
 # ============================================================================
 from itertools import product
+from pathlib import Path
 
 import pytest
 
 from dimple_sync import sync2
+from dimple_sync.schematics import read_choice
 from dimple_sync.size import parse_measures, run_deck
 
 CHOICES = [sync2.Choice(style=style, reset=reset) for style, reset in product(sync2.STYLES, sync2.RESETS)]
@@ -101,3 +103,27 @@ def test_every_style_synchronises_and_clears(tmp_path):
         seen = [values[f"q{index}_{number}"] for number in range(len(CHECKS))]
         wanted = [level * 1.8 for _, level in CHECKS]
         assert seen == pytest.approx(wanted, abs=0.1), f"{choice.tag}: Q {seen}"
+
+
+# ----------------------------------------------------------------------------
+# The study's choice file
+# ----------------------------------------------------------------------------
+def test_committed_choice_reads_back():
+    choice = read_choice(Path(__file__).resolve().parent.parent / "schematics" / "sync2.toml")
+    assert choice.style in sync2.STYLES and choice.reset in sync2.RESETS
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "No such file"),
+    ("[sync2\nstyle = ", "sync2.toml"),
+    ("[other]\nstyle = \"tg\"\n", "no \\[sync2\\] table"),
+    ("[sync2]\ncolour = \"red\"\n", "unknown keys"),
+    ("[sync2]\nstyle = \"nokit\"\n", "latch style"),
+    ("[sync2]\nloop_n = 0.41\n", "loop width"),
+])
+def test_missing_or_garbled_choice_fails(tmp_path, text, message):
+    path = tmp_path / "sync2.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        read_choice(path)
