@@ -2,7 +2,6 @@
 # test_metastability.py: storage pairs, tau fit, T_w and MTBF
 # ============================================================================
 import math
-import os
 from pathlib import Path
 
 import numpy as np
