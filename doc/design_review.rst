@@ -249,9 +249,9 @@ description and the case's key goes on signoff's pending list.
        of each stage. It computes MTBF from the sum, over the phases, of each
        phase's time divided by its own tau, and it reports the larger tau.
        Covered by tests/test_metastability.py
-       (``test_mtbf_against_the_hand_formula_in_both_orders``, with a
-       master of 80 ps and a slave of 107 ps and the reverse, worked by hand
-       to 3.743e9 and 3.075e10 years, and
+       (``test_mtbf_against_the_formula_in_both_orders``, with a master of
+       80 ps and a slave of 107 ps and the reverse, against the formulas
+       written out step by step in the test: 2.687e9 and 1.467e10 years, and
        ``test_a_slower_slave_lowers_mtbf_by_its_phase``). On two
        ``dfrtp_1`` at ss the slave is the slower latch (268 ps against
        190 ps).
@@ -377,7 +377,7 @@ built.
      - T_w takes the first master's tau (the architecture, section 8.2).
        Covered by ``tests/test_metastability.py::test_tw_uses_the_first_master``,
        with master and slave taus of 80 ps and 107 ps given in both
-       orders (14.84 ps against 4.20 ps for the same delays).
+       orders (20.0 ps against 8.47 ps from the same two delays).
    * - 4
      - The plan read as if ``tap_1`` kept the full-width implant bands,
        which would leave slivers of NSDM and PSDM beside its taps.

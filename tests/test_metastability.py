@@ -138,7 +138,7 @@ EDGE = {"nominal": 300e-12, "near": NEAR, "delay": 300e-12 + GROWTH_NEAR, "far":
         "far_delay": 300e-12 + GROWTH_FAR, "bracket": BRACKET}
 
 
-def hand_mtbf(master, slave):
+def written_out(master, slave):
     """The formulas worked step by step for two stages at 200 MHz and 20 MHz."""
     tw = (FAR - NEAR) / (math.exp(-GROWTH_FAR / master) - math.exp(-GROWTH_NEAR / master))
     boundary = NEAR - tw * math.exp(-GROWTH_NEAR / master)
@@ -176,16 +176,16 @@ def test_tw_uses_the_first_master():
     # 20.0 ps with the master's 80 ps, 8.47 ps if the slave's 107 ps were taken
     for master, slave in ((80e-12, 107e-12), (107e-12, 80e-12)):
         figures = ms.summarise("cell", {"m1": master, "s1": slave}, EDGE, 2)
-        assert figures.tw == pytest.approx(hand_mtbf(master, slave)[0], rel=1e-9)
+        assert figures.tw == pytest.approx(written_out(master, slave)[0], rel=1e-9)
     assert ms.summarise("cell", {"m1": 80e-12, "s1": 107e-12}, EDGE, 2).tw == pytest.approx(20e-12)
 
 
-def test_mtbf_against_the_hand_formula_in_both_orders():
+def test_mtbf_against_the_formula_in_both_orders():
     slow_slave = ms.summarise("cell", {"m1": 80e-12, "s1": 107e-12}, EDGE, 2)
     slow_master = ms.summarise("cell", {"m1": 107e-12, "s1": 80e-12}, EDGE, 2)
     # 2.687e9 years with the slower slave, 1.467e10 with the slower master
-    assert slow_slave.mtbf_years == pytest.approx(hand_mtbf(80e-12, 107e-12)[1], rel=1e-9)
-    assert slow_master.mtbf_years == pytest.approx(hand_mtbf(107e-12, 80e-12)[1], rel=1e-9)
+    assert slow_slave.mtbf_years == pytest.approx(written_out(80e-12, 107e-12)[1], rel=1e-9)
+    assert slow_master.mtbf_years == pytest.approx(written_out(107e-12, 80e-12)[1], rel=1e-9)
     assert slow_slave.mtbf_years == pytest.approx(2.687e9, rel=1e-3)
     assert slow_master.mtbf_years == pytest.approx(1.467e10, rel=1e-3)
     assert slow_slave.tau == slow_master.tau == 107e-12
