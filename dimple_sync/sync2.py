@@ -11,7 +11,6 @@ PORTS    = ("CLK", "D", "RESET_B", "Q", "VGND", "VNB", "VPB", "VPWR")
 STAGES   = 2
 RESETS   = ("device", "nand")
 STYLES   = ("clocked", "tg")          # clocked inverters, or transmission gates
-WIDTHS   = ((0.42, 0.42), (0.42, 0.60), (0.52, 0.79))
 
 # clock buffer, x1 inverter before the output stage, and reset devices
 CLOCK_W  = (0.42, 0.60)
@@ -136,9 +135,8 @@ def latch(build: Builder, tag: str, source: str, source_parity: int, x: str, xb:
     device = choice.reset == "device"
     cut_x = device and reset_node == x
 
-    # Only D can fight a reset node from outside the loop: every later input
-    # comes from a latch that is itself held in reset.
-
+    # Only D can fight a reset node from outside the loop, because every later
+    # input comes from a latch held in reset, so only the first input is cut.
     # Without a reset device on m1, a cut D driver would leave m1 floating
     # while CLK is low, so the nand style's D driver becomes a NAND with
     # RESET_B and holds m1 at 1 itself.
@@ -190,33 +188,33 @@ def latches(choice: Choice) -> tuple[Latch, ...]:
 def build(choice: Choice, drive: int) -> Builder:
     if drive not in (1, 2, 4):
         raise CircuitError(f"sync2 has no drive {drive}")
-    build = Builder(choice)
+    builder = Builder(choice)
     edge = choice.edge_pmos
 
     # clock buffer, once for both stages
-    build.inverter("CN", "CLK", "clkn", *CLOCK_W, edge)
-    build.inverter("CP", "clkn", "clkp", *CLOCK_W, edge)
+    builder.inverter("CN", "CLK", "clkn", *CLOCK_W, edge)
+    builder.inverter("CP", "clkn", "clkp", *CLOCK_W, edge)
 
     # stages: master open while CLK is low, slave while CLK is high
     source, parity = "D", 0
     for stage in range(1, STAGES + 1):
-        master = latch(build, f"M{stage}", source, parity, f"m{stage}", f"m{stage}b",
+        master = latch(builder, f"M{stage}", source, parity, f"m{stage}", f"m{stage}b",
                        hold=("clkp", "clkn"), open_=("clkn", "clkp"), first=stage == 1)
         master_out = f"m{stage}b"
-        slave = latch(build, f"S{stage}", master_out, master[master_out], f"s{stage}", f"s{stage}b",
+        slave = latch(builder, f"S{stage}", master_out, master[master_out], f"s{stage}", f"s{stage}b",
                       hold=("clkn", "clkp"), open_=("clkp", "clkn"), first=False)
         # the stage's output is the slave node that carries D itself
         output = next(node for node, value in slave.items() if value == 0)
-        rename(build, output, f"q{stage}")
+        rename(builder, output, f"q{stage}")
         source, parity = f"q{stage}", 0
 
     # x1 inverter, then the output stage
-    build.inverter("X", source, "qb", *X1_W, edge)
+    builder.inverter("X", source, "qb", *X1_W, edge)
     for finger in range(drive):
-        build.p(f"MPO{finger}", "Q", "qb", "VPWR", PFET_W, edge)
-        build.n(f"MNO{finger}", "Q", "qb", "VGND", NFET_W)
-    build.fets = tuple(build.fets)
-    return build
+        builder.p(f"MPO{finger}", "Q", "qb", "VPWR", PFET_W, edge)
+        builder.n(f"MNO{finger}", "Q", "qb", "VGND", NFET_W)
+    builder.fets = tuple(builder.fets)
+    return builder
 
 
 def rename(build: Builder, old: str, new: str) -> None:
