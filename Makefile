@@ -114,6 +114,10 @@ check:
 	tools/stage.sh tests $(PYTHON) -m pytest -q
 	tools/stage.sh area $(PYTHON) -m dimple_sync area
 	tools/stage.sh signoff signoff run signoff/library.toml
+	@for corner in tt ss; do \
+		echo "metastability bench at $$corner:"; \
+		grep -E '^[a-z0-9_]+ = ' build/signoff/library/spec/metastability/$$corner/command.log || exit 1; \
+	done
 
 clean:
 	rm -rf build
