@@ -377,8 +377,8 @@ test_fit_recovers_tau                                a growth of 50 ps (and 80 p
                                                      0.1 %
 test_boundary_from_two_delays                        delays of a known boundary 0.06 ps from the near point
                                                      place it there within 1e-9
-test_mtbf_against_the_formula_in_both_orders        T_w and MTBF of master 80 ps and slave 107 ps, and the
-                                                     reverse, equal the formulas worked step by step
+test_mtbf_against_the_formula_in_both_orders         T_w and MTBF of master 80 ps and slave 107 ps, and the
+                                                     reverse, equal the formulas written out step by step
                                                      (2.687e9 and 1.467e10 years)
 test_first_master_agrees_with_the_offset_slope       the offset slope on ``sync2_1`` at tt is within 30 % of
                                                      the bench's first master
