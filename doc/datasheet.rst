@@ -906,7 +906,10 @@ tests/test_offset_method.py runs the same pair on the schematic netlist of
 processes side by side. On f38573d the first master's slope was 29.75 ps
 against the bench's 31.23 ps (-4.7 %), and the first slave's 19.71 ps against
 31.25 ps (-36.9 %). The slave comparison misses its 30 % and stays in the
-test as a listed miss with these figures. The slave's tau is therefore
+test as a listed miss with these figures. The slope moves with the pulse: in
+runs on 10bb1fb, pulses of 200, 250 and 300 ps gave 19.7, 21.4 and 25.2 ps,
+the last within 30 %. The test keeps the rule of t_cq (about 200 ps here),
+because no pulse length makes the slope the slave's alone. The slave's tau is therefore
 confirmed by no second simulation yet, and MTBF rests on the bench's kick
 for it.
 
