@@ -913,6 +913,17 @@ because no pulse length makes the slope the slave's alone. The slave's tau is th
 confirmed by no second simulation yet, and MTBF rests on the bench's kick
 for it.
 
+The run time of CI was measured on 3cf7c33 with a clean clone and an empty
+HOME, ``bash .ci/run`` under ``taskset -c 0,1``: 841 s in all. The stages took
+15 s to install, 15 s for the views, 17 s for extraction, 266 s for the
+characterisation with the block beside it (100 s), 326 s for the tests (the
+offset-method runs among them, three processes side by side) and 201 s for
+``signoff run`` (the metastability bench among them, which took 79 s at tt
+and 110 s at ss in ``signoff sim`` runs). The same run on eight cores took 590 s on a8de02a. The library
+still characterises only the cells without a clock, so this is no projection
+of release 2, for which the architecture, section 11, asks the characteriser
+to become about three times faster.
+
 5. Planned cells
 ================
 

@@ -105,7 +105,7 @@ architecture now contains its fix.
        (characterisation, section 10). Its corner takes about 90 s on two
        ``dfrtp_1``. The offset-method tests run their two bisections in
        parallel processes (tests/test_offset_method.py), and the two-core
-       time of .ci/run is given in the datasheet, section 4.5.
+       time of .ci/run (841 s) is given in the datasheet, section 4.5.
    * - 4
      - ``signoff run --release`` cannot pass at release 1 or 2, because the
        rows of later cells fail until those cells exist.
@@ -436,7 +436,8 @@ netlists.
      - partly built
      - The offset-method runs go in parallel processes
        (tests/test_offset_method.py), and the two-core time of .ci/run is
-       measured in this delivery (datasheet, section 4.5). Constraints once
+       measured in this delivery: 841 s, of which 326 s for the tests and
+       201 s for ``signoff run`` (datasheet, section 4.5). Constraints once
        per corner on the x1 cell, carried into x2 and x4, come with the
        Liberty of ``sync2``.
    * - 3
