@@ -15,6 +15,7 @@ from .characterise import CharacteriseError
 from .characterise.corners import corner as corner_named
 from .characterise.corners import model_header
 from .characterise.runner import Session
+from .size import SPICEINIT
 
 RAILS  = ("VPWR", "VGND", "VPB", "VNB")
 KIT    = "sky130_fd_sc_hd"
@@ -59,8 +60,6 @@ OFFSET_STEPS      = math.ceil(math.log2((BRACKET[1] - BRACKET[0]) / OFFSET_RESOL
 OFFSET_NEAREST    = 1e-16
 OFFSET_DECADES    = 3
 OFFSET_STEP       = 1e-12
-
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 class MetastabilityError(Exception):

@@ -11,7 +11,7 @@ import pytest
 
 from dimple_sync import clocked_bench as bench
 from dimple_sync import size, sync2
-from dimple_sync.size import SizeError
+from dimple_sync.size import SPICEINIT, SizeError
 from dimple_sync.sync2 import Latch
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -22,7 +22,6 @@ VDD       = 1.8
 CANDIDATE = "sync2_candidate"
 WIRING    = 0.2e-15
 KNOWN     = 20e-15
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 # storage pairs of the default Choice, as the reset case was run
 LATCHES = (Latch("M1", "m1", "m1b", 1), Latch("S1", "s1", "q1", 1),

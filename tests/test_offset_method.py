@@ -55,7 +55,9 @@ def compare(figures, latch, run):
     error = abs(slope - bench) / bench
     print(f"{CELL} {CORNER}: bench tau {latch} {bench * 1e12:.2f} ps, offset slope {slope * 1e12:.2f} ps "
           f"({error * 100:.1f} %)")
-    if latch in LISTED_MISSES and error > AGREEMENT:
+    if latch in LISTED_MISSES:
+        # a listed miss that now agrees must leave the list, so the list stays true
+        assert error > AGREEMENT, f"{latch} agrees within {AGREEMENT:.0%}: remove it from LISTED_MISSES"
         pytest.xfail(LISTED_MISSES[latch])
     assert error <= AGREEMENT
 
