@@ -7,7 +7,7 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import area, block, circuit_study, energy_bench, layout, magic, metastability, recipes, size, verilog
+from . import area, block, circuit_study, draw, energy_bench, layout, magic, metastability, recipes, size, verilog
 from .cells import CELLS, LOGIC_CELLS
 from .characterise import CharacteriseError
 from .characterise import liberty, runner
@@ -33,7 +33,7 @@ def command_layout(args):
     for cell in args.cells or CELLS:
         try:
             netlist = read_netlist(os.path.join(args.netlists, f"{cell}.spice"), cell)
-            drawn = layout.draw(cell, recipes.recipe_for(cell), netlist)
+            drawn = draw.draw(cell, recipes.recipe_for(cell), netlist)
             layout.write_mag(drawn, os.path.join(args.out, f"{cell}.mag"))
             print(f"{cell:32s} {drawn.width / 1000:6.2f} um  {drawn.area_um2:7.4f} um2")
         except (NetlistError, layout.LayoutError, KeyError) as error:

@@ -217,14 +217,9 @@ class _Column:
 
 
 def draw(cell_name, recipe, netlist):
-    if recipe.kind in ("tap", "fill"):
-        return _draw_plain(cell_name, recipe, netlist)
+    if recipe.kind != "logic":
+        raise LayoutError(f"{cell_name}: the slot drawer takes logic recipes, not {recipe.kind}")
     check_widths(cell_name, netlist)
-    if recipe.kind in ("buf", "tie"):
-        # imported here because compact builds on this module
-        from . import compact
-        drawer = compact.draw_buf if recipe.kind == "buf" else compact.draw_tie
-        return drawer(cell_name, recipe.drive, netlist)
 
     # every device placed exactly once
     placed = [slot for slot in recipe.slots if isinstance(slot, Gate)]
@@ -707,7 +702,7 @@ def hvtp_band(cell):
     return [(x1, y1, x2, y2) for x1, x2 in pieces]
 
 
-def _draw_plain(cell_name, recipe, netlist):
+def draw_plain(cell_name, recipe, netlist):
     if netlist.devices:
         raise LayoutError(f"{cell_name}: a {recipe.kind} cell holds no devices, the netlist has "
                           f"{sorted(netlist.devices)[0]}")

@@ -66,6 +66,66 @@ class Recipe:
 
 
 # ----------------------------------------------------------------------------
+# Clocked cells: columns, posts, cuts and wires
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Diff:
+    """Diffusion column: terminals on each row, contacted unless plain."""
+    name: str
+    n: tuple = ()
+    p: tuple = ()
+    n_plain: bool = False
+    p_plain: bool = False
+    pin: tuple = ()          # met1 tracks that a pin strip here covers
+    align: bool = False      # centre on an li1 pin track
+    space: int = 0
+
+
+@dataclass(frozen=True)
+class Post:
+    """Gate column: one device in either row, or one in each on one net."""
+    name: str
+    n: str = None
+    p: str = None
+    pad: str = None          # "low" or "high" poly contact at this column
+    join: str = None         # name of a post whose gate this one reaches in poly
+    pin: tuple = ()
+    align: bool = False
+    space: int = 0
+
+
+@dataclass(frozen=True)
+class Cut:
+    """Both rows' diffusion stops, and may hold a poly contact bridged right."""
+    name: str
+    pad: str = None          # post reached by the bridge, which crosses the next column
+    pad_row: str = "low"
+    pin: tuple = ()
+    align: bool = False
+    space: int = 0
+
+
+@dataclass(frozen=True)
+class Lane:
+    lane: str                # "A" or "B"
+    anchors: tuple           # (station, side): side n, p or x for columns, pad for posts and splits
+
+
+@dataclass(frozen=True)
+class Track:
+    track: int
+    anchors: tuple
+
+
+@dataclass
+class ClockedRecipe:
+    function: str
+    stations: list
+    wires: list = field(default_factory=list)
+    kind: str = "clocked"
+
+
+# ----------------------------------------------------------------------------
 # Inverter: fingers share sources, A enters at the left column
 # ----------------------------------------------------------------------------
 def inv(drive):
@@ -187,6 +247,138 @@ def c2r(drive):
 
 
 # ----------------------------------------------------------------------------
+# Two-flop synchroniser
+# ----------------------------------------------------------------------------
+# Each latch is drawn with its clocked input and clocked feedback crossed:
+# the input's PMOS clock and the feedback's NMOS clock share a phase and meet
+# in poly across the storage column, and the other phase is one gate in
+# each row. Along the NMOS row of a latch:
+#   VGND [a] in [on_n] x . x [hold_n] bn . bn [xb] br [RB] VGND | F
+# and along the PMOS row:
+#   VPWR [a] ip . ip [on_p] x . x [hold_p] bp [xb] VPWR [RB] bp | F
+# where "." is a post whose device is in the other row. The forward inverter
+# F sits beyond a cut that holds its poly contact, its output column feeds
+# the next latch's input along lane B, and its source column is the next
+# latch's rail column. Met1: x on track 1, RB on 2, clkn on 3, clkp on 4,
+# and the feedback node bp on 5.
+LATCHES = ("M1", "S1", "M2", "S2")
+
+
+def _latch(name, master, before, wires):
+    """Stations from the first clock gate to the forward inverter."""
+    L = name
+    stations = [
+        Post(f"{L}2", n=f"MN{L}IC", pad="low"),
+        Diff(f"{L}2d", n=(f"MN{L}IC.d",), p=(f"MP{L}IC.s",), n_plain=True, p_plain=True),
+        Post(f"{L}3", p=f"MP{L}IC", pad="high"),
+        Diff(f"{L}3d", n=(f"MN{L}BC.d",), p=(f"MP{L}IC.d", f"MP{L}BC.d")),
+        Post(f"{L}4", n=f"MN{L}BC", join=f"{L}3"),
+        Diff(f"{L}4d", n=(f"MN{L}BC.s",), p=(f"MP{L}BC.d",), n_plain=True, p_plain=True),
+        Post(f"{L}5", p=f"MP{L}BC", pad="high"),
+        Diff(f"{L}5d", n=(f"MN{L}B.d",), p=(f"MP{L}BC.s", f"MP{L}B.d"), n_plain=True),
+        Post(f"{L}6", n=f"MN{L}B", p=f"MP{L}B", pad="high"),
+        Diff(f"{L}6d", n=(f"MN{L}B.s", f"MN{L}BR.d"), p=(f"MP{L}B.s", f"MP{L}BR.s"), n_plain=True),
+        Post(f"{L}7", n=f"MN{L}BR", p=f"MP{L}BR", pad="low"),
+        Diff(f"{L}7d", n=(f"MN{L}BR.s",), p=(f"MP{L}BR.d",)),
+        Cut(f"{L}f", pad=f"{L}F"),
+        Diff(f"{L}x", n=(f"MN{L}F.d",), p=(f"MP{L}F.d",)),
+        Post(f"{L}F", n=f"MN{L}F", p=f"MP{L}F"),
+    ]
+    wires["x"].append(Track(1, ((f"{L}3d", "x"), (f"{L}f", "pad"))))
+    wires["x"].append(Track(5, ((f"{L}5d", "p"), (f"{L}7d", "p"))))
+    clkn = wires["clkn"]
+    clkp = wires["clkp"]
+    if master:
+        clkn += [(f"{L}2", "pad"), (f"{L}5", "pad")]
+        clkp += [(f"{L}3", "pad")]
+    else:
+        clkp += [(f"{L}2", "pad"), (f"{L}5", "pad")]
+        clkn += [(f"{L}3", "pad")]
+    wires["reset"].append((f"{L}7", "pad"))
+    return stations
+
+
+def sync2(drive):
+    wires = {"x": [], "clkn": [], "clkp": [], "reset": []}
+
+    # first latch input: RESET_B and D, whose pins sit left of every clock wire
+    stations = [
+        Diff("m0", n=("MNM1IR.s",), p=("MPM1IR.d",)),
+        Post("m0g", n="MNM1IR", p="MPM1IR", pad="low", pin=(3, 4), align=True),
+        Diff("m0d", n=("MNM1IR.d", "MNM1I.s"), p=("MPM1IR.s", "MPM1I.s"), n_plain=True),
+        Post("m1g", n="MNM1I", p="MPM1I", pad="low", pin=(3, 4), align=True),
+        Diff("m1d", n=("MNM1I.d",), p=("MPM1I.d",)),
+        Cut("mcut"),
+    ]
+    wires["reset"].append(("m0g", "pad"))
+
+    # clock buffer: CLK to clkn, clkn to clkp
+    stations += [
+        Diff("b0", n=("MNCN.s",), p=("MPCN.s",)),
+        Post("bclk", n="MNCN", p="MPCN", pad="low", pin=(3, 4), align=True),
+        Diff("bn", n=("MNCN.d",), p=("MPCN.d",)),
+        Cut("bcut", pad="bclkn"),
+        Diff("bp", n=("MNCP.d",), p=("MPCP.d",)),
+        Post("bclkn", n="MNCP", p="MPCP"),
+        Diff("b1", n=("MNCP.s",), p=("MPCP.s",)),
+        Cut("bcut2"),
+    ]
+    wires["clkn"] += [("bn", "x"), ("bcut", "pad")]
+    wires["clkp"] += [("bp", "x")]
+
+    # first latch, joined to its input across the buffer on tracks 1 and 5
+    stations.append(Diff("M1r", n=("MNM1IC.s",), p=("MPM1IC.s",)))
+    extra = [Track(1, (("m1d", "n"), ("M1r", "n"))), Track(5, (("m0", "p"), ("m1d", "p"), ("M1r", "p")))]
+    previous = None
+    for index, name in enumerate(LATCHES):
+        if previous:
+            stations += [
+                Diff(f"{name}0", n=(f"MN{previous}F.s", f"MN{name}I.s"), p=(f"MP{previous}F.s", f"MP{name}I.s")),
+                Post(f"{name}1", n=f"MN{name}I", p=f"MP{name}I", pad="high"),
+                Diff(f"{name}1d", n=(f"MN{name}I.d",), p=(f"MP{name}I.d",), n_plain=True, p_plain=True),
+            ]
+            extra.append(Lane("B", ((f"{previous}6", "pad"), (f"{previous}x", "x"), (f"{name}1", "pad"))))
+        stations += _latch(name, name.startswith("M"), previous, wires)
+        previous = name
+
+    # x1 inverter and output stage
+    stations += [
+        Diff("o0", n=("MNS2F.s", "MNX.s"), p=("MPS2F.s", "MPX.s")),
+        Post("X", n="MNX", p="MPX", pad="high"),
+        Diff("xq", n=("MNX.d",), p=("MPX.d",)),
+        Cut("ocut", pad="O0"),
+    ]
+    extra.append(Lane("B", (("S26", "pad"), ("S2x", "x"), ("X", "pad"))))
+    extra.append(Lane("A", (("xq", "x"), ("ocut", "pad"))))
+    outputs = []
+    for finger in range(drive):
+        inner = "d" if finger % 2 == 0 else "s"
+        if finger == 0:
+            stations.append(Diff("orail0", n=("MNO0.s",), p=("MPO0.s",)))
+        stations.append(Post(f"O{finger}", n=f"MNO{finger}", p=f"MPO{finger}",
+                             join=f"O{finger - 1}" if finger else None))
+        n = [f"MNO{finger}.{inner}"]
+        p = [f"MPO{finger}.{inner}"]
+        if finger + 1 < drive:
+            n.append(f"MNO{finger + 1}.{inner}")
+            p.append(f"MPO{finger + 1}.{inner}")
+        column = f"oq{finger}" if inner == "d" else f"orail{finger + 1}"
+        first_output = inner == "d" and not outputs
+        stations.append(Diff(column, n=tuple(n), p=tuple(p), pin=(2, 3) if first_output else (),
+                             align=first_output))
+        if inner == "d":
+            outputs.append((column, "x"))
+    if len(outputs) > 1:
+        extra.append(Track(3, tuple(outputs)))
+
+    wire_list = wires["x"] + extra + [
+        Track(2, tuple(wires["reset"])),
+        Track(3, tuple(wires["clkn"])),
+        Track(4, tuple(wires["clkp"])),
+    ]
+    return ClockedRecipe("sync2", stations, wires=wire_list)
+
+# ----------------------------------------------------------------------------
 # Cells with no devices
 # ----------------------------------------------------------------------------
 # ----------------------------------------------------------------------------
@@ -208,7 +400,7 @@ def fill(sites):
     return Recipe("fill", [], kind="fill", sites=sites)
 
 
-FUNCTIONS = {"inv": inv, "buf": buf, "tie": tie, "c2": c2, "c2r": c2r}
+FUNCTIONS = {"inv": inv, "buf": buf, "tie": tie, "c2": c2, "c2r": c2r, "sync2": sync2}
 
 
 def recipe_for(cell):

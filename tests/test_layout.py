@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from dimple_sync import layout, recipes, rules
+from dimple_sync import draw, layout, recipes, rules
 from dimple_sync import template as tp
 from dimple_sync.cells import CELLS
 from dimple_sync.netlist import NetlistError, read_netlist
@@ -71,7 +71,7 @@ def drawn(netlist_dir):
     cells = {}
     for cell in CELLS:
         netlist = read_netlist(netlist_dir / f"{cell}.spice", cell)
-        cells[cell] = (netlist, layout.draw(cell, recipes.recipe_for(cell), netlist))
+        cells[cell] = (netlist, draw.draw(cell, recipes.recipe_for(cell), netlist))
     return cells
 
 
@@ -218,7 +218,7 @@ def test_layout_refuses_netlist(case, cell, devices):
     name = f"{LIB}__{cell}"
     netlist = read_netlist(CASES / case, name)
     with pytest.raises(layout.LayoutError) as error:
-        layout.draw(name, recipes.recipe_for(name), netlist)
+        draw.draw(name, recipes.recipe_for(name), netlist)
     for device in devices:
         check_message(error.value, name, device)
 
@@ -265,7 +265,7 @@ def test_recipe_names_missing_device(cell, edit, drawn):
     name = f"{LIB}__{cell}"
     netlist, _ = drawn[name]
     with pytest.raises(layout.LayoutError) as error:
-        layout.draw(name, edit(recipes.recipe_for(name)), netlist)
+        draw.draw(name, edit(recipes.recipe_for(name)), netlist)
     check_message(error.value, name, "MN7")
 
 
@@ -275,7 +275,7 @@ def test_recipe_places_device_twice(drawn):
     recipe = recipes.recipe_for(name)
     second = recipe.slots.index(Gate("MN1", "MP1"))
     with pytest.raises(layout.LayoutError) as error:
-        layout.draw(name, replace_slot(recipe, second, Gate("MN0", "MP0")), netlist)
+        draw.draw(name, replace_slot(recipe, second, Gate("MN0", "MP0")), netlist)
     check_message(error.value, name, "MN0")
     assert "twice" in str(error.value)
 
@@ -387,7 +387,7 @@ def variant_text(netlist_dir, cell, n_width=None, p_width=None, plain_inner=Fals
 def draw_variant(netlist_dir, cell, **changes):
     name = f"{LIB}__{cell}"
     netlist = read_netlist(variant_text(netlist_dir, cell, **changes), name)
-    return netlist, layout.draw(name, recipes.recipe_for(name), netlist)
+    return netlist, draw.draw(name, recipes.recipe_for(name), netlist)
 
 
 def covered(box, rects):
@@ -502,7 +502,7 @@ def test_pfet_beside_hvt_output_finger(netlist_dir):
     text = variant_text(netlist_dir, "buf_2").replace(f"XMPI0 X ab VPWR VPB {HVT}", f"XMPI0 X ab VPWR VPB {PLAIN}")
     netlist = read_netlist(text, name)
     with pytest.raises(layout.LayoutError) as error:
-        layout.draw(name, recipes.recipe_for(name), netlist)
+        draw.draw(name, recipes.recipe_for(name), netlist)
     check_message(error.value, name, "MPI0")
     check_message(error.value, name, "MPI1")
 
@@ -580,7 +580,7 @@ def test_hvtp_pieces_reach_the_gds(netlist_dir, tmp_path):
     for cell, text in cells.items():
         name = f"{LIB}__{cell}"
         netlist = read_netlist(text, name)
-        drawn_cell = layout.draw(name, recipes.recipe_for(name), netlist)
+        drawn_cell = draw.draw(name, recipes.recipe_for(name), netlist)
         boxes = drawn_cell.mask_hints["HVTP"]
         pieces = sorted((x1, x2) for x1, _, x2, _ in boxes)
         assert len(pieces) == (3 if cell == "c2r_1" else 2)
