@@ -10,8 +10,8 @@ import shutil
 import subprocess
 
 from .area import AreaError, lef_area
+from .characterise.tables import LibertyError, cell_arcs, lookup
 from .template import LIBRARY
-from .verilog import VerilogError, cell_arcs, lookup
 
 STOCK_PLATFORM = "sky130hd"
 PLATFORM       = "sky130ds"
@@ -281,7 +281,7 @@ def liberty_delay(liberty_text, cell, input_pin, edge, slew, load):
     """Largest table delay of one arc, over its conditions, in the Liberty units (ns, pF)."""
     try:
         arcs = [tables for pin, _, tables in cell_arcs(liberty_text, cell) if pin == input_pin]
-    except VerilogError as error:
+    except LibertyError as error:
         raise BlockError(str(error))
     delays = [lookup(tables[edge], slew, load) for tables in arcs if edge in tables]
     if not delays:

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from dimple_sync import verilog
+from dimple_sync.characterise import tables
 from dimple_sync.verilog import VerilogError
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -21,12 +22,12 @@ def read(name):
 
 def test_lookup_on_a_grid_point_and_between():
     table = ([0.01, 0.1], [0.001, 0.011], np.array([[1.0, 2.0], [3.0, 5.0]]))
-    assert verilog.lookup(table, 0.01, 0.001) == 1.0
-    assert verilog.lookup(table, 0.1, 0.011) == 5.0
+    assert tables.lookup(table, 0.01, 0.001) == 1.0
+    assert tables.lookup(table, 0.1, 0.011) == 5.0
     # halfway on both axes: the mean of the four corners
-    assert verilog.lookup(table, 0.055, 0.006) == pytest.approx(2.75)
+    assert tables.lookup(table, 0.055, 0.006) == pytest.approx(2.75)
     # outside the table the nearest edge holds
-    assert verilog.lookup(table, 2.0, 0.001) == 3.0
+    assert tables.lookup(table, 2.0, 0.001) == 3.0
 
 
 def test_inverter_delays_come_from_its_tables():
