@@ -86,7 +86,7 @@ def model(cell, liberty_text, liberty_name):
         function, drive = function_of(cell)
     except CharacteriseError:
         function, drive = None, drive_of(cell)
-    if function and function.constants:
+    if getattr(function, "constants", ()):
         return constant_model(cell, function, liberty_name)
     load = LOAD_PER_DRIVE * drive
     try:
