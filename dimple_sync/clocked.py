@@ -409,6 +409,10 @@ class _Drawer:
 
     # -- placement -------------------------------------------------------------
     def place(self):
+        self.pack(0)
+
+    def pack(self, shift):
+        self.x = {}
         placed = []
         previous = None
         last_column_x = None
@@ -416,7 +420,7 @@ class _Drawer:
         for station in self.recipe.stations:
             local = self.local_shapes(station)
             if previous is None:
-                lowest = tp.EDGE_DIFF + r.LICON_5A + HALF
+                lowest = tp.EDGE_DIFF + r.LICON_5A + HALF + shift
             else:
                 lowest = self.x[previous] + 5
             if isinstance(station, Diff) and last_column_x is not None and \

@@ -260,7 +260,8 @@ def c2r(drive):
 # F sits beyond a cut that holds its poly contact, its output column feeds
 # the next latch's input along lane B, and its source column is the next
 # latch's rail column. Met1: x on track 1, RB on 2, clkn on 3, clkp on 4,
-# and the feedback node bp on 5.
+# and the feedback node bp on 5. The pins of RESET_B, D and CLK cover
+# tracks 3 and 4 beyond the ends of the clock wires, Q covers 1 and 2.
 LATCHES = ("M1", "S1", "M2", "S2")
 
 
@@ -307,30 +308,13 @@ def sync2(drive):
         Post("m0g", n="MNM1IR", p="MPM1IR", pad="low", pin=(3, 4), align=True),
         Diff("m0d", n=("MNM1IR.d", "MNM1I.s"), p=("MPM1IR.s", "MPM1I.s"), n_plain=True),
         Post("m1g", n="MNM1I", p="MPM1I", pad="low", pin=(3, 4), align=True),
-        Diff("m1d", n=("MNM1I.d",), p=("MPM1I.d",)),
-        Cut("mcut"),
+        Diff("m1d", n=("MNM1I.d", "MNM1IC.s"), p=("MPM1I.d", "MPM1IC.s"), n_plain=True),
     ]
     wires["reset"].append(("m0g", "pad"))
+    extra = [Track(5, (("m0", "p"), ("m1d", "p")))]
 
-    # clock buffer: CLK to clkn, clkn to clkp
-    stations += [
-        Diff("b0", n=("MNCN.s",), p=("MPCN.s",)),
-        Post("bclk", n="MNCN", p="MPCN", pad="low", pin=(3, 4), align=True),
-        Diff("bn", n=("MNCN.d",), p=("MPCN.d",)),
-        Cut("bcut", pad="bclkn"),
-        Diff("bp", n=("MNCP.d",), p=("MPCP.d",)),
-        Post("bclkn", n="MNCP", p="MPCP"),
-        Diff("b1", n=("MNCP.s",), p=("MPCP.s",)),
-        Cut("bcut2"),
-    ]
-    wires["clkn"] += [("bn", "x"), ("bcut", "pad")]
-    wires["clkp"] += [("bp", "x")]
-
-    # first latch, joined to its input across the buffer on tracks 1 and 5
-    stations.append(Diff("M1r", n=("MNM1IC.s",), p=("MPM1IC.s",)))
-    extra = [Track(1, (("m1d", "n"), ("M1r", "n"))), Track(5, (("m0", "p"), ("m1d", "p"), ("M1r", "p")))]
     previous = None
-    for index, name in enumerate(LATCHES):
+    for name in LATCHES:
         if previous:
             stations += [
                 Diff(f"{name}0", n=(f"MN{previous}F.s", f"MN{name}I.s"), p=(f"MP{previous}F.s", f"MP{name}I.s")),
@@ -341,7 +325,7 @@ def sync2(drive):
         stations += _latch(name, name.startswith("M"), previous, wires)
         previous = name
 
-    # x1 inverter and output stage
+    # x1 inverter and output stage; Q's pin covers tracks 1 and 2, under the clocks
     stations += [
         Diff("o0", n=("MNS2F.s", "MNX.s"), p=("MPS2F.s", "MPX.s")),
         Post("X", n="MNX", p="MPX", pad="high"),
@@ -364,12 +348,26 @@ def sync2(drive):
             p.append(f"MPO{finger + 1}.{inner}")
         column = f"oq{finger}" if inner == "d" else f"orail{finger + 1}"
         first_output = inner == "d" and not outputs
-        stations.append(Diff(column, n=tuple(n), p=tuple(p), pin=(2, 3) if first_output else (),
+        stations.append(Diff(column, n=tuple(n), p=tuple(p), pin=(1, 2) if first_output else (),
                              align=first_output))
         if inner == "d":
             outputs.append((column, "x"))
     if len(outputs) > 1:
-        extra.append(Track(3, tuple(outputs)))
+        extra.append(Track(1, tuple(outputs)))
+
+    # clock buffer at the right end, so CLK's pin lies beyond both clock wires
+    stations += [
+        Cut("bcut0"),
+        Diff("b1", n=("MNCP.s",), p=("MPCP.s",)),
+        Post("bclkn", n="MNCP", p="MPCP"),
+        Diff("bp", n=("MNCP.d",), p=("MPCP.d",)),
+        Cut("bcut", pad="bclkn"),
+        Diff("bn", n=("MNCN.d",), p=("MPCN.d",)),
+        Post("bclk", n="MNCN", p="MPCN", pad="low", pin=(3, 4), align=True),
+        Diff("b0", n=("MNCN.s",), p=("MPCN.s",)),
+    ]
+    wires["clkn"] += [("bn", "x"), ("bcut", "pad")]
+    wires["clkp"] += [("bp", "x")]
 
     wire_list = wires["x"] + extra + [
         Track(2, tuple(wires["reset"])),
@@ -377,6 +375,7 @@ def sync2(drive):
         Track(4, tuple(wires["clkp"])),
     ]
     return ClockedRecipe("sync2", stations, wires=wire_list)
+
 
 # ----------------------------------------------------------------------------
 # Cells with no devices
