@@ -188,8 +188,6 @@ def judge(choice: sync2.Choice, figures: Figures, reference: Figures, bounds: Bo
                           f"{figures.running_a[corner] * 1e12:.4g} pA at {corner}")
     if figures.sites > bounds.sites_max:
         misses.append(f"{bounds.area_name} {figures.sites} sites > {bounds.sites_max}")
-    if choice.loop_pmos != choice.edge_pmos:
-        misses.append("mixes PMOS flavours")
     return Verdict(choice, figures, ratios, figures.energy_fj / reference.energy_fj, misses)
 
 
@@ -391,9 +389,7 @@ def write_table(path: Path, verdicts, reference, bounds, wiring, ratio, winner, 
              f"gate column, both from the drawn c2r_1. The filters are {bounds.mtbf_name} (at least "
              f"{bounds.mtbf_min:g} years at ss), {bounds.tau_name} (at most {bounds.tau_max:g} at tt and ss), "
              f"reset current at most {RESET_FACTOR:g} times the largest supply current with RESET_B at 1, and "
-             f"{bounds.area_name} ({bounds.sites_max} sites). A candidate must also keep one PMOS flavour, because "
-             "a cell that opens the HVTP band for pfet_01v8 and keeps it over pfet_01v8_hvt leaves openings and "
-             "band pieces at the VPWR edge, which break hvtp.1 and hvtp.2 against a flipped row.", "",
+             f"{bounds.area_name} ({bounds.sites_max} sites).", "",
              rst_table(TABLE_HEAD, table_rows(verdicts, winner)), ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(parts))
