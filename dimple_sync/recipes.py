@@ -87,8 +87,8 @@ class Post:
     name: str
     n: str = None
     p: str = None
-    pad: str = None          # "low" or "high" poly contact at this column
-    join: str = None         # name of a post whose gate this one reaches in poly
+    pad: bool = False        # poly contact at this column
+    join: str = None         # post whose poly contact this one reaches in poly
     pin: tuple = ()
     align: bool = False
     space: int = 0
@@ -96,10 +96,9 @@ class Post:
 
 @dataclass(frozen=True)
 class Cut:
-    """Both rows' diffusion stops, and may hold a poly contact bridged right."""
+    """Both rows' diffusion stops; may hold a poly contact bridged to a post."""
     name: str
-    pad: str = None          # post reached by the bridge, which crosses the next column
-    pad_row: str = "low"
+    pad: str = None          # post reached by the bridge, across the next column
     pin: tuple = ()
     align: bool = False
     space: int = 0
@@ -107,13 +106,18 @@ class Cut:
 
 @dataclass(frozen=True)
 class Lane:
-    lane: str                # "A" or "B"
-    anchors: tuple           # (station, side): side n, p or x for columns, pad for posts and splits
+    anchors: tuple           # (station, side): n, p or x for columns, pad for posts and cuts
 
 
 @dataclass(frozen=True)
 class Track:
     track: int
+    anchors: tuple
+
+
+@dataclass(frozen=True)
+class Rail:
+    """Poly above the PMOS row joining the gates of the named posts."""
     anchors: tuple
 
 
@@ -251,89 +255,85 @@ def c2r(drive):
 # ----------------------------------------------------------------------------
 # Each latch is drawn with its clocked input and clocked feedback crossed:
 # the input's PMOS clock and the feedback's NMOS clock share a phase and meet
-# in poly across the storage column, and the other phase is one gate in
+# in poly across the storage column x, and the other phase is one gate in
 # each row. Along the NMOS row of a latch:
 #   VGND [a] in [on_n] x . x [hold_n] bn . bn [xb] br [RB] VGND | F
 # and along the PMOS row:
 #   VPWR [a] ip . ip [on_p] x . x [hold_p] bp [xb] VPWR [RB] bp | F
 # where "." is a post whose device is in the other row. The forward inverter
-# F sits beyond a cut that holds its poly contact, its output column feeds
-# the next latch's input along lane B, and its source column is the next
-# latch's rail column. Met1: x on track 1, RB on 2, clkn on 3, clkp on 4,
-# and the feedback node bp on 5. The pins of RESET_B, D and CLK cover
-# tracks 3 and 4 beyond the ends of the clock wires, Q covers 1 and 2.
+# F sits beyond a cut that holds its poly contact, and its source column is
+# the next latch's rail column. Met1: xb on track 1, clkp on 2, clkn on 3, x
+# on 4 and the feedback node bp on 5. The reset gates share a poly rail above
+# the PMOS row. The pins of RESET_B, D and CLK cover tracks 2 and 3 beyond
+# the ends of the clock wires, and Q covers 4 and 5.
 LATCHES = ("M1", "S1", "M2", "S2")
 
 
-def _latch(name, master, before, wires):
+def _latch(name, master, wires):
     """Stations from the first clock gate to the forward inverter."""
     L = name
     stations = [
-        Post(f"{L}2", n=f"MN{L}IC", pad="low"),
+        Post(f"{L}2", n=f"MN{L}IC", pad=True),
         Diff(f"{L}2d", n=(f"MN{L}IC.d",), p=(f"MP{L}IC.s",), n_plain=True, p_plain=True),
-        Post(f"{L}3", p=f"MP{L}IC", pad="high"),
+        Post(f"{L}3", p=f"MP{L}IC", pad=True),
         Diff(f"{L}3d", n=(f"MN{L}BC.d",), p=(f"MP{L}IC.d", f"MP{L}BC.d")),
         Post(f"{L}4", n=f"MN{L}BC", join=f"{L}3"),
         Diff(f"{L}4d", n=(f"MN{L}BC.s",), p=(f"MP{L}BC.d",), n_plain=True, p_plain=True),
-        Post(f"{L}5", p=f"MP{L}BC", pad="high"),
+        Post(f"{L}5", p=f"MP{L}BC", pad=True),
         Diff(f"{L}5d", n=(f"MN{L}B.d",), p=(f"MP{L}BC.s", f"MP{L}B.d"), n_plain=True),
-        Post(f"{L}6", n=f"MN{L}B", p=f"MP{L}B", pad="high"),
+        Post(f"{L}6", n=f"MN{L}B", p=f"MP{L}B", pad=True),
         Diff(f"{L}6d", n=(f"MN{L}B.s", f"MN{L}BR.d"), p=(f"MP{L}B.s", f"MP{L}BR.s"), n_plain=True),
-        Post(f"{L}7", n=f"MN{L}BR", p=f"MP{L}BR", pad="low"),
+        Post(f"{L}7", n=f"MN{L}BR", p=f"MP{L}BR"),
         Diff(f"{L}7d", n=(f"MN{L}BR.s",), p=(f"MP{L}BR.d",)),
         Cut(f"{L}f", pad=f"{L}F"),
         Diff(f"{L}x", n=(f"MN{L}F.d",), p=(f"MP{L}F.d",)),
         Post(f"{L}F", n=f"MN{L}F", p=f"MP{L}F"),
     ]
-    wires["x"].append(Track(1, ((f"{L}3d", "x"), (f"{L}f", "pad"))))
-    wires["x"].append(Track(5, ((f"{L}5d", "p"), (f"{L}7d", "p"))))
-    clkn = wires["clkn"]
-    clkp = wires["clkp"]
-    if master:
-        clkn += [(f"{L}2", "pad"), (f"{L}5", "pad")]
-        clkp += [(f"{L}3", "pad")]
-    else:
-        clkp += [(f"{L}2", "pad"), (f"{L}5", "pad")]
-        clkn += [(f"{L}3", "pad")]
-    wires["reset"].append((f"{L}7", "pad"))
+    wires["local"] += [
+        Track(4, ((f"{L}3d", "x"), (f"{L}f", "pad"))),
+        Track(5, ((f"{L}5d", "p"), (f"{L}7d", "p"))),
+        Track(1, ((f"{L}6", "pad"), (f"{L}x", "x"))),
+    ]
+    on_n, on_p = ("clkn", "clkp") if master else ("clkp", "clkn")
+    wires[on_n] += [(f"{L}2", "pad"), (f"{L}5", "pad")]
+    wires[on_p] += [(f"{L}3", "pad")]
+    wires["reset"].append(f"{L}7")
     return stations
 
 
 def sync2(drive):
-    wires = {"x": [], "clkn": [], "clkp": [], "reset": []}
+    wires = {"local": [], "clkn": [], "clkp": [], "reset": ["m0g"]}
 
-    # first latch input: RESET_B and D, whose pins sit left of every clock wire
+    # first latch input: RESET_B and D, whose pins lie left of every clock wire
     stations = [
         Diff("m0", n=("MNM1IR.s",), p=("MPM1IR.d",)),
-        Post("m0g", n="MNM1IR", p="MPM1IR", pad="low", pin=(3, 4), align=True),
+        Post("m0g", n="MNM1IR", p="MPM1IR", pad=True, pin=(2, 3), align=True),
         Diff("m0d", n=("MNM1IR.d", "MNM1I.s"), p=("MPM1IR.s", "MPM1I.s"), n_plain=True),
-        Post("m1g", n="MNM1I", p="MPM1I", pad="low", pin=(3, 4), align=True),
+        Post("m1g", n="MNM1I", p="MPM1I", pad=True, pin=(2, 3), align=True),
         Diff("m1d", n=("MNM1I.d", "MNM1IC.s"), p=("MPM1I.d", "MPM1IC.s"), n_plain=True),
     ]
-    wires["reset"].append(("m0g", "pad"))
-    extra = [Track(5, (("m0", "p"), ("m1d", "p")))]
+    wires["local"].append(Track(5, (("m0", "p"), ("m1d", "p"))))
 
     previous = None
     for name in LATCHES:
         if previous:
             stations += [
                 Diff(f"{name}0", n=(f"MN{previous}F.s", f"MN{name}I.s"), p=(f"MP{previous}F.s", f"MP{name}I.s")),
-                Post(f"{name}1", n=f"MN{name}I", p=f"MP{name}I", pad="high"),
+                Post(f"{name}1", n=f"MN{name}I", p=f"MP{name}I", pad=True),
                 Diff(f"{name}1d", n=(f"MN{name}I.d",), p=(f"MP{name}I.d",), n_plain=True, p_plain=True),
             ]
-            extra.append(Lane("B", ((f"{previous}6", "pad"), (f"{previous}x", "x"), (f"{name}1", "pad"))))
-        stations += _latch(name, name.startswith("M"), previous, wires)
+            wires["local"].append(Lane(((f"{previous}x", "x"), (f"{name}1", "pad"))))
+        stations += _latch(name, name.startswith("M"), wires)
         previous = name
 
-    # x1 inverter and output stage; Q's pin covers tracks 1 and 2, under the clocks
+    # x1 inverter and output stage
     stations += [
         Diff("o0", n=("MNS2F.s", "MNX.s"), p=("MPS2F.s", "MPX.s")),
-        Post("X", n="MNX", p="MPX", pad="high"),
+        Post("X", n="MNX", p="MPX", pad=True),
         Diff("xq", n=("MNX.d",), p=("MPX.d",)),
         Cut("ocut", pad="O0"),
     ]
-    extra.append(Lane("B", (("S26", "pad"), ("S2x", "x"), ("X", "pad"))))
-    extra.append(Lane("A", (("xq", "x"), ("ocut", "pad"))))
+    wires["local"] += [Lane((("S2x", "x"), ("X", "pad"))), Lane((("xq", "x"), ("ocut", "pad")))]
     outputs = []
     for finger in range(drive):
         inner = "d" if finger % 2 == 0 else "s"
@@ -348,12 +348,12 @@ def sync2(drive):
             p.append(f"MPO{finger + 1}.{inner}")
         column = f"oq{finger}" if inner == "d" else f"orail{finger + 1}"
         first_output = inner == "d" and not outputs
-        stations.append(Diff(column, n=tuple(n), p=tuple(p), pin=(1, 2) if first_output else (),
+        stations.append(Diff(column, n=tuple(n), p=tuple(p), pin=(4, 5) if first_output else (),
                              align=first_output))
         if inner == "d":
             outputs.append((column, "x"))
     if len(outputs) > 1:
-        extra.append(Track(1, tuple(outputs)))
+        wires["local"].append(Track(1, tuple(outputs)))
 
     # clock buffer at the right end, so CLK's pin lies beyond both clock wires
     stations += [
@@ -363,16 +363,16 @@ def sync2(drive):
         Diff("bp", n=("MNCP.d",), p=("MPCP.d",)),
         Cut("bcut", pad="bclkn"),
         Diff("bn", n=("MNCN.d",), p=("MPCN.d",)),
-        Post("bclk", n="MNCN", p="MPCN", pad="low", pin=(3, 4), align=True),
+        Post("bclk", n="MNCN", p="MPCN", pad=True, pin=(2, 3), align=True),
         Diff("b0", n=("MNCN.s",), p=("MPCN.s",)),
     ]
     wires["clkn"] += [("bn", "x"), ("bcut", "pad")]
     wires["clkp"] += [("bp", "x")]
 
-    wire_list = wires["x"] + extra + [
-        Track(2, tuple(wires["reset"])),
+    wire_list = wires["local"] + [
+        Track(2, tuple(wires["clkp"])),
         Track(3, tuple(wires["clkn"])),
-        Track(4, tuple(wires["clkp"])),
+        Rail(tuple(wires["reset"])),
     ]
     return ClockedRecipe("sync2", stations, wires=wire_list)
 

@@ -30,3 +30,4 @@ HVTP_1     = 380     # hvtp width
 HVTP_2     = 380     # hvtp spacing
 HVTP_3     = 180     # hvtp enclosure of an hvt pfet gate
 HVTP_4     = 180     # hvtp spacing to a pfet gate outside it
+NPC_2      = 270     # npc spacing

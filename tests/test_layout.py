@@ -75,6 +75,10 @@ def drawn(netlist_dir):
     return cells
 
 
+def clocked(cell):
+    return recipes.recipe_for(cell).kind == "clocked"
+
+
 def read_properties(path):
     properties = {}
     for line in path.read_text().splitlines():
@@ -104,7 +108,15 @@ def check_bands(cell, drawn_cell, tmp_path):
         }
     assert set(hints) == set(expected) | {"HVTP"}
     for mask, bands in expected.items():
-        assert sorted(hints[mask]) == sorted((0, y1, width, y2) for y1, y2 in bands), f"{cell}: {mask}"
+        if clocked(cell):
+            # inside a clocked cell PSDM steps up over the high poly contacts and
+            # NPC grows round the contacts, but both side edges keep the row's bands
+            for edge in (0, width):
+                touching = sorted((y1, y2) for x1, y1, x2, y2 in hints[mask] if edge in (x1, x2))
+                assert touching == sorted(bands), f"{cell}: {mask} at x {edge}"
+            assert all(x1 >= 0 and x2 <= width for x1, _, x2, _ in hints[mask]), f"{cell}: {mask}"
+        else:
+            assert sorted(hints[mask]) == sorted((0, y1, width, y2) for y1, y2 in bands), f"{cell}: {mask}"
 
     # HVTP in pieces reaching both side edges, of the full band height, or
     # short of the VPWR edge by an hvtp spacing in a cell with no hvt gate
@@ -134,8 +146,9 @@ def test_bands_reach_both_edges(cell, drawn, tmp_path):
     _, drawn_cell = drawn[cell]
     check_bands(cell, drawn_cell, tmp_path)
 
-    # every PMOS of the library is hvt, so the band is whole
-    assert drawn_cell.mask_hints["HVTP"] == [(0, tp.HVTP_BAND[0], drawn_cell.width, tp.HVTP_BAND[1])]
+    # every PMOS of the cells with no clock is hvt, so their band is whole
+    if not clocked(cell):
+        assert drawn_cell.mask_hints["HVTP"] == [(0, tp.HVTP_BAND[0], drawn_cell.width, tp.HVTP_BAND[1])]
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=short)
