@@ -121,9 +121,20 @@ def check_bands(cell, drawn_cell, tmp_path):
     # HVTP in pieces reaching both side edges, of the full band height, or
     # short of the VPWR edge by an hvtp spacing in a cell with no hvt gate
     pieces = sorted(hints["HVTP"])
-    hvt = any(layer == "pmoshvt" for _, layer, _, _ in drawn_cell.pfets)
-    top = tp.HVTP_BAND[1] if hvt or not drawn_cell.pfets else tp.HVTP_BAND[1] - rules.HVTP_2
-    assert all((y1, y2) == (tp.HVTP_BAND[0], top) for _, y1, _, y2 in pieces), f"{cell}: HVTP {pieces}"
+    if clocked(cell):
+        # a clocked cell closes its openings under one strip that is whole
+        # along the VPWR edge, so a flipped row always meets whole band
+        strips = [box for box in pieces if box[3] == tp.HVTP_BAND[1]]
+        assert len(strips) == 1 and strips[0][0] == 0 and strips[0][2] == width, f"{cell}: HVTP {pieces}"
+        opening_top = strips[0][1]
+        assert tp.ROW_HEIGHT - opening_top >= rules.HVTP_1
+        pieces = [box for box in pieces if box not in strips]
+        assert all((y1, y2) == (tp.HVTP_BAND[0], opening_top) for _, y1, _, y2 in pieces), f"{cell}: HVTP"
+        assert all(x2 - x1 >= rules.HVTP_1 for x1, _, x2, _ in pieces), f"{cell}: HVTP piece under hvtp.1"
+    else:
+        hvt = any(layer == "pmoshvt" for _, layer, _, _ in drawn_cell.pfets)
+        top = tp.HVTP_BAND[1] if hvt or not drawn_cell.pfets else tp.HVTP_BAND[1] - rules.HVTP_2
+        assert all((y1, y2) == (tp.HVTP_BAND[0], top) for _, y1, _, y2 in pieces), f"{cell}: HVTP {pieces}"
     assert pieces[0][0] == 0 and pieces[-1][2] == width, f"{cell}: HVTP {pieces} misses a side edge"
 
     # the same bands as Magic reads them from the .mag
