@@ -13,8 +13,8 @@ tap and fill cells. The x grid and the met1 tracks are those of the OpenROAD
 sky130hd platform.
 
 This release contains the inverter, the buffer, the tie, the majority-form
-C-element, the C-element with reset, the tap and the fill cells, and the
-circuit of the synchroniser ``sync2`` as schematics (section 3.8). The full names
+C-element, the C-element with reset, the two-flop synchroniser ``sync2``, and
+the tap and fill cells. The full names
 follow the kit (``sky130_ds_sc_7t__c2r_1``).
 Supply pins are VPWR, VGND, VPB and VNB, as in sky130_fd_sc_hd.
 
@@ -85,6 +85,9 @@ Cell                       Function                              Sites  Area um2
 ``c2r_1``                  C-element, Q = 0 while RESET_B = 0    12     13.1376    16.2656    maj3_1 and and2_1 in the loop
 ``c2r_2``                  C-element, Q = 0 while RESET_B = 0    13     14.2324    18.7680    maj3_2 and and2_2 in the loop
 ``c2r_4``                  C-element, Q = 0 while RESET_B = 0    14     15.3272    22.5216    maj3_4 and and2_4 in the loop
+``sync2_1``                two-flop synchroniser                 53     58.0244    55.0528    two dfrtp_1 in series
+``sync2_2``                two-flop synchroniser                 53     58.0244    57.8054    two dfrtp_2 in series
+``sync2_4``                two-flop synchroniser                 55     60.2140    63.3107    two dfrtp_4 in series
 ``tap_1``                  well ties                             1      1.0948     1.2512     tapvpwrvgnd_1
 ``fill_1``                 none                                  1      1.0948     1.2512     fill_1
 ``fill_2``                 none                                  2      2.1896     2.5024     fill_2
@@ -93,7 +96,8 @@ Cell                       Function                              Sites  Area um2
 =========================  ====================================  =====  =========  =========  ================================
 
 ``buf_1`` misses its bound by one site and stands in signoff/pending (section
-3.3). ``c2r_1`` also meets its stretch row of 13.8258 um2.
+3.3). ``sync2_1`` misses its bound by three sites and ``sync2_2`` by one
+(section 3.8). ``c2r_1`` also meets its stretch row of 13.8258 um2.
 
 The stretch row of ``c2_1`` (8.5082 um2, 7 sites) is missed by two sites. The
 feedback device, the two-input stacks and the output stage need the channel
@@ -349,12 +353,10 @@ c2r_4      RESET_B      1.63 (2.42)  1.59 (2.44)
 ----------------
 
 ``sync2`` is a two-flop synchroniser. Q takes the value of D two rising CLK
-edges after D was sampled, and RESET_B at 0 clears Q to 0 at any time. This
-release holds the circuit chosen by the study of section 4.4 as the
-schematics ``sync2_1``, ``sync2_2`` and ``sync2_4`` (written by
-tools/draw_schematics.py from schematics/sync2.toml) and the user symbol
-symbols/sync2.sym. Its layout, LEF, Liberty and Verilog follow, so the cell
-is not yet in signoff's cell list and its rows stand in signoff/pending.
+edges after D was sampled, and RESET_B at 0 clears Q to 0 at any time. Its
+circuit was chosen by the study of section 4.4. The schematics ``sync2_1``,
+``sync2_2`` and ``sync2_4`` are written by tools/draw_schematics.py from
+schematics/sync2.toml, and the user symbol is symbols/sync2.sym.
 
 =========  =========  ===============================================
 Pin        Direction  Function
@@ -394,6 +396,56 @@ device but the output fingers, so they share one tau.
 The loops use ``pfet_01v8`` of 0.42 um and ``nfet_01v8`` of 0.42 um, and
 the clock buffer, the x1 inverter and the output stage use
 ``pfet_01v8_hvt``. The cell has 58 devices at x1.
+
+The layout is drawn by dimple_sync/clocked.py from the recipe ``sync2`` in
+dimple_sync/recipes.py. A clocked inverter takes opposite clock phases in
+its two rows, so a latch cannot put its four clock devices on shared poly.
+Each latch is drawn with its input and feedback crossed. The input's PMOS
+clock device and the feedback's NMOS clock device take the same phase, lie on
+either side of the storage column and meet in poly under it, and the other
+phase is one gate in each row. A post whose device is in one row leaves the
+other row's diffusion running under it. The rows of one latch are listed
+below, left to right, where ``.`` is such a post and ``|`` a cut in both rows.
+
+=========  ==================================================================================
+Row        Devices and nodes
+=========  ==================================================================================
+NMOS       VGND [a] in [on] x . x [hold] bn . bn [xb] br [RB] VGND | xb [F] VGND
+PMOS       VPWR [a] ip . ip [on] x . x [hold] bp [xb] VPWR [RB] bp | xb [F] VPWR
+=========  ==================================================================================
+
+Every PMOS finger starts at the bottom of its row. A ``pfet_01v8`` finger of
+0.42 um ends 0.605 um below VPWR, so the HVTP band opens 0.18 um round each
+such gate and closes above it under a strip 0.425 um high that is whole along
+the VPWR edge. A flipped row therefore always meets whole band (section 4.2).
+With the PMOS fingers low there is room for one row of poly contacts only.
+The gates of RESET_B reach a poly rail above the PMOS row (y = 2.115 to
+2.265), clear of every other gate's end by a poly space, and the five met1
+tracks carry the rest. The met1 tracks of a latch are listed below.
+
+=========  =======  ==================================================================
+Track      y um     Net
+=========  =======  ==================================================================
+1          0.51     the forward output xb, from the feedback gate to the inverter
+2          0.85     ``clkp``, along the cell
+3          1.19     ``clkn``, along the cell
+4          1.53     the storage node x, to the forward inverter's gate
+5          1.87     the feedback node bp, between its two columns
+=========  =======  ==================================================================
+
+The forward inverter's output feeds the next latch's input in li1 along the
+poly contact row. The clock buffer sits at the right end. The pins of
+RESET_B and D (left end) and CLK (right end) cover tracks 2 and 3 beyond the
+ends of the clock wires, and Q covers tracks 4 and 5, which are free over the
+output stage. The drawer packs each column and post against every shape
+already placed and then checks the spacing of li1, met1, mcon and poly
+between nets itself, before Magic runs.
+
+``sync2_1`` and ``sync2_2`` are 53 sites wide and ``sync2_4`` 55. The area
+rows of ``sync2_1`` (50 sites) and ``sync2_2`` (52 sites) are missed and
+stand in signoff/pending. Each latch spends about 0.9 um on its cut for the
+forward inverter and on the storage column, which is widened so that its li1
+clears the poly contact of the clock gate beside it.
 
 4. Devices and sizing
 =====================
@@ -499,7 +551,9 @@ The refusal costs little here. The cheapest refused candidates of ``c2_4``
 cheapest refused candidate of ``c2_1`` (``pfet_01v8`` output stage, 64.33 fJ)
 saves 0.05 fJ, and no other cell would gain. A ``pfet_01v8`` finger that ends
 at least 0.56 um below VPWR, at most 0.465 um wide at the bottom of the PMOS
-row, would close its opening inside the cell. It is not drawn yet.
+row, closes its opening inside the cell. The loops of ``sync2`` are drawn so
+(section 3.8), and signoff's abutment check passes them beside every cell in
+every flip.
 
 4.3 Study tables
 ----------------

@@ -18,6 +18,7 @@ FAULTS = {
     "c2_1_ab_swap":     ("sky130_ds_sc_7t__c2_1", ("A", "B")),
     "c2r_1_reset_swap": ("sky130_ds_sc_7t__c2r_1", ("RESET_B", "A")),
     "tie_1_swap":       ("sky130_ds_sc_7t__tie_1", ("HI", "LO")),
+    "sync2_1_reset_swap": ("sky130_ds_sc_7t__sync2_1", ("RESET_B", "D")),
 }
 
 
@@ -117,9 +118,10 @@ def test_patch_says_it_is_a_test_bug(name):
 def test_configuration_lists_the_faults():
     with open(os.path.join(ROOT, "signoff", "library.toml"), "rb") as handle:
         faults = {entry["name"]: entry for entry in tomllib.load(handle).get("fault", [])}
-    assert set(faults) == {"c2r_reset_swap", "tie_swap"}
+    assert set(faults) == {"c2r_reset_swap", "tie_swap", "sync2_reset_swap"}
     assert faults["c2r_reset_swap"]["patch"] == "tests/faults/c2r_1_reset_swap.patch"
     assert faults["tie_swap"]["patch"] == "tests/faults/tie_1_swap.patch"
+    assert faults["sync2_reset_swap"]["patch"] == "tests/faults/sync2_1_reset_swap.patch"
     for entry in faults.values():
         assert entry["fails"] == "logic"
         assert os.path.isfile(os.path.join(ROOT, entry["patch"]))
