@@ -36,6 +36,7 @@ PAD_POLY_X   = HALF + r.LICON_8
 SVT_HVT      = HVTP_GAP                      # pfet_01v8 gate to pfet_01v8_hvt gate
 SPLIT        = 2 * (HALF + r.LICON_5A) + r.DIFFTAP_3
 SVT_TOP_MAX  = tp.ROW_HEIGHT - r.HVTP_1 - r.HVTP_4
+PIN_SLIP     = 40                            # a pin strip may sit this far beside its pad or column
 
 SPACING = {"li": r.LI_3, "poly": r.POLY_2, "metal1": r.M1_2, "mcon": r.CT_2, "licon": r.LICON_2}
 
@@ -343,6 +344,11 @@ class _Drawer:
         spans += [track_span(track) for track in station.pin]
         return min(s[0] for s in spans), max(s[1] for s in spans)
 
+    def pin_net(self, station):
+        if isinstance(station, Diff):
+            return self.rows[station.name]["n"][0]
+        return self.pad_net(station)
+
     def side_net(self, station, side):
         if side == "pad":
             return self.pad_net(station)
@@ -398,6 +404,11 @@ class _Drawer:
                                 y[1] + r.LICON_8A, net))
             low, high = self.pad_li(station)
             shapes.append(Shape("li", centre - HALF, low, centre + HALF, high, net))
+        if station.pin:
+            low = min(track_span(t)[0] for t in station.pin)
+            high = max(track_span(t)[1] for t in station.pin)
+            shapes.append(Shape("li", centre - HALF - PIN_SLIP, low, centre + HALF + PIN_SLIP, high,
+                                self.pin_net(station)))
         for side, track in self.vias.get(station.name, []):
             net = self.side_net(station, side)
             y = tp.track_y(track)
@@ -418,7 +429,7 @@ class _Drawer:
         for station in self.recipe.stations:
             local = self.local_shapes(station)
             if previous is None:
-                lowest = tp.EDGE_DIFF + r.LICON_5A + HALF
+                lowest = tp.EDGE_POLY + PAD_POLY_X if isinstance(station, Cut) else tp.EDGE_DIFF + r.LICON_5A + HALF
             else:
                 lowest = self.x[previous] + 5
             before = self.stations.get(previous)
@@ -434,6 +445,8 @@ class _Drawer:
                     lowest = max([lowest] + [x + tp.GATE_L + SVT_HVT for x in svt_gates])
             if isinstance(station, Diff) and isinstance(before, Post):
                 lowest = max(lowest, self.x[previous] + tp.GATE_L + r.LICON_11 + HALF)
+            if isinstance(station, Diff):
+                lowest = max(lowest, tp.EDGE_DIFF + r.LICON_5A + HALF)
             x = lowest
             for shape in local:
                 for other in placed:
@@ -447,8 +460,9 @@ class _Drawer:
             if station.align:
                 offset = tp.GATE_L // 2 if isinstance(station, Post) else 0
                 centre = x + offset
-                centre = tp.PIN_TRACK_OFFSET + tp.SITE_WIDTH * -(-(centre - tp.PIN_TRACK_OFFSET) // tp.SITE_WIDTH)
-                x = centre - offset
+                track = tp.PIN_TRACK_OFFSET + tp.SITE_WIDTH * -(-(centre - PIN_SLIP - tp.PIN_TRACK_OFFSET)
+                                                                // tp.SITE_WIDTH)
+                x = max(centre, track - PIN_SLIP) - offset
             x = -(-x // 5) * 5
             self.x[station.name] = x
             placed += [Shape(s.layer, s.x1 + x, s.y1, s.x2 + x, s.y2, s.net) for s in local]
@@ -696,13 +710,15 @@ class _Painter:
                 net = d.pad_net(station)
                 if isinstance(station, Post):
                     x += tp.GATE_L // 2
-            if (x - tp.PIN_TRACK_OFFSET) % tp.SITE_WIDTH:
+            track = tp.PIN_TRACK_OFFSET + tp.SITE_WIDTH * round((x - tp.PIN_TRACK_OFFSET) / tp.SITE_WIDTH)
+            if abs(track - x) > PIN_SLIP:
                 raise LayoutError(f"{d.name}: pin {net} at {station.name} is off the pin tracks (x {x})")
             if net not in d.netlist.ports:
                 raise LayoutError(f"{d.name}: the pin at {station.name} is on {net}, not a port")
             low = min(track_span(t)[0] for t in station.pin)
             high = max(track_span(t)[1] for t in station.pin)
-            self.cell.label(net, "locali", x - HALF, low, x + HALF, high)
+            self.add("locali", min(x, track) - HALF, low, max(x, track) + HALF, high, net)
+            self.cell.label(net, "locali", track - HALF, low, track + HALF, high)
 
 
 # ----------------------------------------------------------------------------
@@ -752,5 +768,8 @@ def _bands(drawer, cell):
             merged[-1] = [last[0], max(last[1], box[1]), min(last[2], box[2]), max(last[3], box[3])]
         else:
             merged.append(box)
+    # a box near a side edge runs to it, so abutted cells' boxes merge
     for x1, x2, y1, y2 in merged:
+        x1 = 0 if x1 < r.NPC_2 else x1
+        x2 = cell.width if cell.width - x2 < r.NPC_2 else x2
         cell.hint("NPC", min(y1, tp.NPC_BAND[0]), max(y2, tp.NPC_BAND[1]), x1, x2)

@@ -263,7 +263,7 @@ def c2r(drive):
 # where "." is a post whose device is in the other row. The forward inverter
 # F sits beyond a cut that holds its poly contact, and its source column is
 # the next latch's rail column. Met1: xb on track 1, clkp on 2, clkn on 3, x
-# on 4 and the feedback node bp on 5. The reset gates share a poly rail above
+# on 4 and the feedback node bp on 5 (x on 5 and bp on 4 in a slave). The reset gates share a poly rail above
 # the PMOS row. The pins of RESET_B, D and CLK cover tracks 2 and 3 beyond
 # the ends of the clock wires, and Q covers 4 and 5.
 LATCHES = ("M1", "S1", "M2", "S2")
@@ -289,9 +289,12 @@ def _latch(name, master, wires):
         Diff(f"{L}x", n=(f"MN{L}F.d",), p=(f"MP{L}F.d",)),
         Post(f"{L}F", n=f"MN{L}F", p=f"MP{L}F"),
     ]
+    # x and bp swap tracks in a slave, so that neither meets the clock
+    # contact beside it on the next track
+    x_track, bp_track = (4, 5) if master else (5, 4)
     wires["local"] += [
-        Track(4, ((f"{L}3d", "x"), (f"{L}f", "pad"))),
-        Track(5, ((f"{L}5d", "p"), (f"{L}7d", "p"))),
+        Track(x_track, ((f"{L}3d", "x"), (f"{L}f", "pad"))),
+        Track(bp_track, ((f"{L}5d", "p"), (f"{L}7d", "p"))),
         Track(1, ((f"{L}6", "pad"), (f"{L}x", "x"))),
     ]
     on_n, on_p = ("clkn", "clkp") if master else ("clkp", "clkn")
@@ -304,10 +307,12 @@ def _latch(name, master, wires):
 def sync2(drive):
     wires = {"local": [], "clkn": [], "clkp": [], "reset": ["m0g"]}
 
-    # first latch input: RESET_B and D, whose pins lie left of every clock wire
+    # first latch input: RESET_B and D, whose pins lie left of every clock
+    # wire; RESET_B's poly contact sits over the first column's channel
     stations = [
+        Cut("rcut", pad="m0g", pin=(2, 3), align=True),
         Diff("m0", n=("MNM1IR.s",), p=("MPM1IR.d",)),
-        Post("m0g", n="MNM1IR", p="MPM1IR", pad=True, pin=(2, 3), align=True),
+        Post("m0g", n="MNM1IR", p="MPM1IR"),
         Diff("m0d", n=("MNM1IR.d", "MNM1I.s"), p=("MPM1IR.s", "MPM1I.s"), n_plain=True),
         Post("m1g", n="MNM1I", p="MPM1I", pad=True, pin=(2, 3), align=True),
         Diff("m1d", n=("MNM1I.d", "MNM1IC.s"), p=("MPM1I.d", "MPM1IC.s"), n_plain=True),
@@ -335,7 +340,14 @@ def sync2(drive):
     ]
     wires["local"] += [Lane((("S2x", "x"), ("X", "pad"))), Lane((("xq", "x"), ("ocut", "pad")))]
     outputs = []
-    for finger in range(drive):
+    if drive == 1:
+        # Q's column first, which puts its pin on a track with no extra space
+        stations += [
+            Diff("oq0", n=("MNO0.d",), p=("MPO0.d",), pin=(4, 5), align=True),
+            Post("O0", n="MNO0", p="MPO0"),
+            Diff("orail1", n=("MNO0.s",), p=("MPO0.s",)),
+        ]
+    for finger in range(drive if drive > 1 else 0):
         inner = "d" if finger % 2 == 0 else "s"
         if finger == 0:
             stations.append(Diff("orail0", n=("MNO0.s",), p=("MPO0.s",)))

@@ -85,9 +85,9 @@ Cell                       Function                              Sites  Area um2
 ``c2r_1``                  C-element, Q = 0 while RESET_B = 0    12     13.1376    16.2656    maj3_1 and and2_1 in the loop
 ``c2r_2``                  C-element, Q = 0 while RESET_B = 0    13     14.2324    18.7680    maj3_2 and and2_2 in the loop
 ``c2r_4``                  C-element, Q = 0 while RESET_B = 0    14     15.3272    22.5216    maj3_4 and and2_4 in the loop
-``sync2_1``                two-flop synchroniser                 53     58.0244    55.0528    two dfrtp_1 in series
-``sync2_2``                two-flop synchroniser                 53     58.0244    57.8054    two dfrtp_2 in series
-``sync2_4``                two-flop synchroniser                 55     60.2140    63.3107    two dfrtp_4 in series
+``sync2_1``                two-flop synchroniser                 50     54.7400    55.0528    two dfrtp_1 in series
+``sync2_2``                two-flop synchroniser                 51     55.8348    57.8054    two dfrtp_2 in series
+``sync2_4``                two-flop synchroniser                 53     58.0244    63.3107    two dfrtp_4 in series
 ``tap_1``                  well ties                             1      1.0948     1.2512     tapvpwrvgnd_1
 ``fill_1``                 none                                  1      1.0948     1.2512     fill_1
 ``fill_2``                 none                                  2      2.1896     2.5024     fill_2
@@ -96,8 +96,7 @@ Cell                       Function                              Sites  Area um2
 =========================  ====================================  =====  =========  =========  ================================
 
 ``buf_1`` misses its bound by one site and stands in signoff/pending (section
-3.3). ``sync2_1`` misses its bound by three sites and ``sync2_2`` by one
-(section 3.8). ``c2r_1`` also meets its stretch row of 13.8258 um2.
+3.3). ``c2r_1`` also meets its stretch row of 13.8258 um2.
 
 The stretch row of ``c2_1`` (8.5082 um2, 7 sites) is missed by two sites. The
 feedback device, the two-input stacks and the output stage need the channel
@@ -429,8 +428,8 @@ Track      y um     Net
 1          0.51     the forward output xb, from the feedback gate to the inverter
 2          0.85     ``clkp``, along the cell
 3          1.19     ``clkn``, along the cell
-4          1.53     the storage node x, to the forward inverter's gate
-5          1.87     the feedback node bp, between its two columns
+4          1.53     the storage node x to the forward inverter's gate (master), bp (slave)
+5          1.87     the feedback node bp between its two columns (master), x (slave)
 =========  =======  ==================================================================
 
 The forward inverter's output feeds the next latch's input in li1 along the
@@ -441,11 +440,15 @@ output stage. The drawer packs each column and post against every shape
 already placed and then checks the spacing of li1, met1, mcon and poly
 between nets itself, before Magic runs.
 
-``sync2_1`` and ``sync2_2`` are 53 sites wide and ``sync2_4`` 55. The area
-rows of ``sync2_1`` (50 sites) and ``sync2_2`` (52 sites) are missed and
-stand in signoff/pending. Each latch spends about 0.9 um on its cut for the
-forward inverter and on the storage column, which is widened so that its li1
-clears the poly contact of the clock gate beside it.
+``sync2_1`` is 50 sites wide, ``sync2_2`` 51 and ``sync2_4`` 53, each within
+its area row. Each latch spends about 0.9 um on its cut for the forward
+inverter and on the storage column, which is widened so that its li1 clears
+the poly contact of the clock gate beside it. In a slave latch x takes track
+5 and bp track 4, so that neither contact sits beside the clock contact on
+the next track. A pin strip may lie up to 0.04 um beside its poly contact or
+column, and RESET_B's poly contact sits in a cut at the left edge, over the
+first column's channel, which together keep the three left pins from costing
+a site each.
 
 4. Devices and sizing
 =====================

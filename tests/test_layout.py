@@ -113,7 +113,14 @@ def check_bands(cell, drawn_cell, tmp_path):
             # NPC grows round the contacts, but both side edges keep the row's bands
             for edge in (0, width):
                 touching = sorted((y1, y2) for x1, y1, x2, y2 in hints[mask] if edge in (x1, x2))
-                assert touching == sorted(bands), f"{cell}: {mask} at x {edge}"
+                if mask == "NPC":
+                    # a poly contact by the edge takes its NPC box to the edge,
+                    # where it covers the band and merges with the neighbour's
+                    (band,) = bands
+                    assert band in touching, f"{cell}: NPC at x {edge}"
+                    assert all(y1 <= band[0] and y2 == band[1] for y1, y2 in touching), f"{cell}: NPC at {edge}"
+                else:
+                    assert touching == sorted(bands), f"{cell}: {mask} at x {edge}"
             assert all(x1 >= 0 and x2 <= width for x1, _, x2, _ in hints[mask]), f"{cell}: {mask}"
         else:
             assert sorted(hints[mask]) == sorted((0, y1, width, y2) for y1, y2 in bands), f"{cell}: {mask}"
