@@ -1,18 +1,25 @@
 // ============================================================================
-// bridge.v: four-phase handshake bridge of sky130_ds_sc_7t cells
+// bridge.v: handshake bridge between a Muller pipeline and a clocked domain
 // ============================================================================
 // Three requests (a, b, c) are joined by a tree of C-elements into a
-// three-stage Muller pipeline, whose output is forked to two sinks (x, y)
-// and whose acknowledge from them is joined again. Every stage is reset low
-// by reset_b. The joins see only stage outputs and ports, which the
-// environment must hold low during reset, so the whole block starts from one
-// known state. The synchroniser side towards the clocked domain is added once
-// sync2 is built.
+// three-stage Muller pipeline. Its output is forked to two sinks (x, y) and
+// to the clocked domain of clk, and the three acknowledges are joined again.
+// Every stage and synchroniser is reset low by reset_b. The joins see only
+// stage outputs, synchroniser outputs and ports, which the environment must
+// hold low during reset, so the whole block starts from one known state.
+//
+// The pipeline's request enters the clocked domain through u_sync_req. The
+// clocked side acknowledges two cycles later through u_ack_clk, whose two
+// flops take their input from the clock domain and so act as a plain delay.
+// That acknowledge returns to the pipeline through a C-element, which accepts
+// a clocked input as it accepts any other. The joined acknowledge re-enters
+// the clocked domain through u_sync_taken as the flag taken.
 //
 // done is a sticky flag set by the first token out of the pipeline. rev is a
 // constant revision code. Both exist so that the tie cells hold real
 // constant inputs and outputs.
 module bridge (
+    input  wire       clk,
     input  wire       reset_b,
     input  wire       req_a,
     input  wire       req_b,
@@ -24,13 +31,15 @@ module bridge (
     output wire       req_y,
     input  wire       ack_x,
     input  wire       ack_y,
+    output wire       taken,
     output wire       done,
     output wire [1:0] rev
 );
 
-    wire join_ab, join_in, join_out;
+    wire join_ab, join_in, join_xy, join_out;
     wire stage1, stage2, stage3;
     wire ack1_n, ack2_n, ack3_n;
+    wire req_clk, ack_clk;
     wire high, low_unused;
 
     // input join
@@ -45,8 +54,14 @@ module bridge (
     sky130_ds_sc_7t__c2r_4 u_stage3 (.A(stage2), .B(ack3_n), .RESET_B(reset_b), .Q(stage3));
     sky130_ds_sc_7t__inv_4 u_ack3   (.A(join_out), .Y(ack3_n));
 
+    // clocked side
+    sky130_ds_sc_7t__sync2_1 u_sync_req   (.CLK(clk), .D(stage3), .RESET_B(reset_b), .Q(req_clk));
+    sky130_ds_sc_7t__sync2_2 u_ack_clk    (.CLK(clk), .D(req_clk), .RESET_B(reset_b), .Q(ack_clk));
+    sky130_ds_sc_7t__sync2_4 u_sync_taken (.CLK(clk), .D(join_out), .RESET_B(reset_b), .Q(taken));
+
     // output acknowledge join
-    sky130_ds_sc_7t__c2_4 u_join_out (.A(ack_x), .B(ack_y), .Q(join_out));
+    sky130_ds_sc_7t__c2_4 u_join_xy  (.A(ack_x), .B(ack_y), .Q(join_xy));
+    sky130_ds_sc_7t__c2_1 u_join_out (.A(join_xy), .B(ack_clk), .Q(join_out));
 
     // port drivers
     sky130_ds_sc_7t__buf_1 u_ack_a (.A(stage1), .X(ack_a));

@@ -35,11 +35,19 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.50
 
-# The stock flow unbuffers, resizes and buffers ports, which would change
-# the cells of the netlist. Every instance is kept as written.
+# The stock flow unbuffers, resizes and buffers ports and repairs timing
+# after CTS, which would change the cells of the netlist. Every instance is
+# kept as written, and the clock tree adds the only logic cells.
 export PRE_FLOORPLAN_TCL       = $(BLOCK_DIR)/dont_touch.tcl
 export DONT_BUFFER_PORTS       = 1
 export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_CTS_REPAIR_TIMING  = 1
+
+# ----------------------------------------------------------------------------
+# Clock tree
+# ----------------------------------------------------------------------------
+export PRE_CTS_TCL  = $(BLOCK_DIR)/pre_cts.tcl
+export POST_CTS_TCL = $(BLOCK_DIR)/post_cts.tcl
 
 # ----------------------------------------------------------------------------
 # Repeatable runs

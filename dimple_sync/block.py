@@ -159,33 +159,78 @@ def check_netlist(path, library):
 # ----------------------------------------------------------------------------
 # Routed database
 # ----------------------------------------------------------------------------
+# TritonCTS names its tree buffers clkbuf_*, its latency buffers delaybuf_*
+# and its dummy loads clkload<n>.
+TREE_NAME     = re.compile(r"^(?:clkbuf_\w+|delaybuf_\w+|clkload\d+)$")
+TREE_FUNCTION = "buf"
+
 _ODB_SCRIPT = """
 read_db {odb}
 foreach inst [[ord::get_db_block] getInsts] {{
-    puts "master [[$inst getMaster] getName]"
+    puts "instance [$inst getName] [[$inst getMaster] getName]"
+    foreach iterm [$inst getITerms] {{
+        set type [[$iterm getMTerm] getSigType]
+        if {{($type == "POWER" || $type == "GROUND") && [$iterm getNet] == "NULL"}} {{
+            puts "floating [$inst getName] [[$iterm getMTerm] getName]"
+        }}
+    }}
 }}
 puts "end of instances"
 """
 
 
-def odb_cells(odb, timeout=120):
-    """Count each master placed in an OpenROAD database."""
+def odb_instances(odb, timeout=120):
+    """Master of each instance placed in an OpenROAD database.
+
+    A supply pin left without a net fails, since cells added after
+    floorplanning miss the global connection unless the flow repeats it."""
     if not os.path.isfile(odb):
         raise BlockError(f"{odb}: no database")
     result = _openroad(_ODB_SCRIPT.format(odb=os.path.abspath(odb)), f"read {odb}", timeout)
-    return parse_masters(result.stdout, odb, result.returncode)
+    return parse_instances(result.stdout, odb, result.returncode)
 
 
-def parse_masters(text, odb="database", returncode=0):
+def parse_instances(text, odb="database", returncode=0):
     if returncode != 0 or "end of instances" not in text:
         raise BlockError(f"openroad did not finish reading {odb}")
-    counts = collections.Counter()
+    instances = {}
+    floating = []
     for line in text.splitlines():
-        if line.startswith("master "):
-            counts[line.split()[1]] += 1
-    if not counts:
+        if line.startswith("floating "):
+            floating.append("/".join(line.split()[1:]))
+        if not line.startswith("instance "):
+            continue
+        words = line.split()
+        if len(words) != 3:
+            raise BlockError(f"{odb}: unreadable instance line: {line}")
+        if words[1] in instances:
+            raise BlockError(f"{odb}: instance {words[1]} listed twice")
+        instances[words[1]] = words[2]
+    if not instances:
         raise BlockError(f"{odb}: no instance")
-    return counts
+    if floating:
+        raise BlockError(f"{odb}: supply pins without a net: {', '.join(floating)}")
+    return instances
+
+
+def cell_counts(instances):
+    return collections.Counter(instances.values())
+
+
+def is_tree_cell(name, master):
+    return (bool(TREE_NAME.match(name)) and master.startswith(f"{LIBRARY}__")
+            and function_of(master) == TREE_FUNCTION)
+
+
+def tree_cells(instances):
+    """Count of each master among the cells that clock tree synthesis added."""
+    return collections.Counter(master for name, master in instances.items() if is_tree_cell(name, master))
+
+
+def routed_cells(odb):
+    """Count of each master in the routed block, and of those the clock tree added."""
+    instances = odb_instances(odb)
+    return cell_counts(instances), tree_cells(instances)
 
 
 def function_of(cell):
@@ -196,31 +241,54 @@ def is_physical(cell):
     return function_of(cell) in PHYSICAL
 
 
-def compare_counts(netlist, routed):
+def compare_counts(netlist, routed, tree=None):
     """Differences between the netlist's cells and the routed block's.
 
-    The flow adds taps and fills, so only those may appear in the routed
-    block alone. Every other cell must have the netlist's count exactly."""
+    The flow adds taps and fills, and clock tree synthesis adds library
+    buffers under its own instance names. Once the tree's cells are taken
+    out, every other cell must have the netlist's count exactly."""
+    tree = tree or collections.Counter()
     problems = []
-    for cell in sorted(set(netlist) | set(routed)):
-        written, placed = netlist.get(cell, 0), routed.get(cell, 0)
-        if written == placed:
+    for cell in sorted(set(netlist) | set(routed) | set(tree)):
+        written, placed, added = netlist.get(cell, 0), routed.get(cell, 0), tree.get(cell, 0)
+        if written == placed - added:
             continue
-        if written == 0 and is_physical(cell):
+        if written == 0 and added == 0 and is_physical(cell):
             continue
-        problems.append(f"{cell}: {written} in the netlist, {placed} in the routed block")
+        problem = f"{cell}: {written} in the netlist, {placed} in the routed block"
+        if added:
+            problem += f", {added} of them in the clock tree"
+        problems.append(problem)
     return problems
 
 
 # ----------------------------------------------------------------------------
-# Worst path
+# Timing
 # ----------------------------------------------------------------------------
+# The handshake budget's paths form OpenSTA's path group "path delay", and
+# the clocked paths the group of their clock.
+HANDSHAKE_GROUP = "path delay"
+SECTIONS        = ("handshake", "skew", "setup", "hold")
+
 _STA_SCRIPT = """
 read_liberty {liberty}
 read_db {odb}
 read_sdc {sdc}
 read_spef {spef}
-report_checks -path_delay max -fields {{slew cap input_pins}} -digits 4
+set_propagated_clock [all_clocks]
+
+puts "section handshake"
+report_checks -path_delay max -path_group [list "{handshake}"] -fields {{slew cap input_pins}} -digits 4
+
+puts "section skew"
+report_clock_skew -setup -digits 4
+report_clock_skew -hold -digits 4
+
+puts "section setup"
+report_checks -path_delay max -path_group [list {clock}] -digits 4
+
+puts "section hold"
+report_checks -path_delay min -path_group [list {clock}] -digits 4
 puts "end of report"
 """
 
@@ -228,27 +296,85 @@ puts "end of report"
 _PATH_LINE = re.compile(r"^\s*(?:(?P<cap>\d+\.\d+)\s+)?(?P<slew>\d+\.\d+)\s+(?P<delay>-?\d+\.\d+)\s+"
                         r"(?P<time>-?\d+\.\d+)\s+(?P<edge>[v^])\s+(?P<pin>\S+)\s+\((?P<cell>[^)]+)\)\s*$")
 _SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)", re.M)
+_SECTION = re.compile(r"^section (\w+)$", re.M)
+_CLOCK = re.compile(r"^Clock (\S+)$", re.M)
+_SKEW = re.compile(r"^\s*(-?\d+\.\d+) (setup|hold) skew\s*$", re.M)
+_LATENCY = re.compile(r"^\s*-?\d+\.\d+ (?:source|target) latency \S+ [v^]\s*$|^\s*-?\d+\.\d+ CRPR\s*$|^-+$")
 
 
 def run_sta(odb, spef, sdc, liberty, timeout=300):
     for path in (odb, spef, sdc, liberty):
         if not os.path.isfile(path):
             raise BlockError(f"{path}: missing")
-    script = _STA_SCRIPT.format(**{name: os.path.abspath(path) for name, path in
-                                   (("liberty", liberty), ("odb", odb), ("sdc", sdc), ("spef", spef))})
+    paths = {name: os.path.abspath(path) for name, path in
+             (("liberty", liberty), ("odb", odb), ("sdc", sdc), ("spef", spef))}
+    script = _STA_SCRIPT.format(handshake=HANDSHAKE_GROUP, clock=sdc_clock(sdc), **paths)
     result = _openroad(script, f"time {odb}", timeout)
     if result.returncode != 0 or "end of report" not in result.stdout:
         raise BlockError(f"openroad did not finish timing {odb}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return result.stdout
 
 
-def parse_path(text):
-    """Stages, arrival and slack of the first path of report_checks."""
+def sections(text):
+    """Text of each section of a run_sta report; a missing or repeated one fails."""
+    marks = list(_SECTION.finditer(text))
+    names = [mark.group(1) for mark in marks]
+    if names != list(SECTIONS):
+        raise BlockError(f"timing report has sections {', '.join(names) or 'none'}, "
+                         f"not {', '.join(SECTIONS)}")
+    ends = [mark.start() for mark in marks[1:]] + [len(text)]
+    return {mark.group(1): text[mark.end():end] for mark, end in zip(marks, ends)}
+
+
+def parse_timing(text, clock):
+    """Worst handshake path, skew and worst setup and hold paths of one corner."""
+    parts = sections(text)
+    timing = {"path": parse_path(parts["handshake"], HANDSHAKE_GROUP),
+              "skew": parse_skew(parts["skew"], clock)}
+    for check in ("setup", "hold"):
+        timing[check] = parse_check(parts[check], clock)
+    return timing
+
+
+def _path_heads(text, group):
+    if len(re.findall(r"^Startpoint: ", text, re.M)) > 1:
+        raise BlockError("timing report holds more than one path")
     start = re.search(r"^Startpoint: (\S+)", text, re.M)
     end = re.search(r"^Endpoint: (\S+)", text, re.M)
-    arrival = re.search(r"^\s*(-?\d+\.\d+)\s+data arrival time", text, re.M)
+    found = re.search(r"^Path Group: (.+?)\s*$", text, re.M)
     slack = _SLACK.search(text)
-    if not (start and end and arrival and slack):
+    if not (start and end and found and slack):
+        raise BlockError("timing report has no complete path")
+    if group is not None and found.group(1) != group:
+        raise BlockError(f"timing report path is in group {found.group(1)}, not {group}")
+    return start, end, slack
+
+
+def parse_check(text, group):
+    """Ends and slack of the one path of report_checks, which must be in group."""
+    start, end, slack = _path_heads(text, group)
+    return {"start": start.group(1), "end": end.group(1), "slack": float(slack.group(1))}
+
+
+def parse_skew(text, clock):
+    """Setup and hold skew of one clock from report_clock_skew."""
+    clocks = _CLOCK.findall(text)
+    if clocks != [clock, clock]:
+        raise BlockError(f"clock skew report names {', '.join(clocks) or 'no clock'}, not {clock} twice")
+    for line in text.splitlines():
+        if line.strip() and not (_CLOCK.match(line) or _SKEW.match(line) or _LATENCY.match(line)):
+            raise BlockError(f"clock skew report has an unread line: {line.strip()}")
+    skews = _SKEW.findall(text)
+    if [kind for _, kind in skews] != ["setup", "hold"]:
+        raise BlockError("clock skew report lacks the setup or the hold skew")
+    return {kind: float(value) for value, kind in skews}
+
+
+def parse_path(text, group=None):
+    """Stages, arrival and slack of the one path of report_checks."""
+    start, end, slack = _path_heads(text, group)
+    arrival = re.search(r"^\s*(-?\d+\.\d+)\s+data arrival time", text, re.M)
+    if not arrival:
         raise BlockError("timing report has no complete path")
     pins = []
     for line in text[start.end():arrival.start()].splitlines():
@@ -369,20 +495,27 @@ def _table(header, rows):
     return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
 
 
-def write_report(path, run, metrics, netlist, routed, paths, budget_ns):
+def write_report(path, run, metrics, netlist, routed, tree, timing, budget_ns, period_ns):
     """The block's figures as a reStructuredText page."""
-    placed = sum(count for cell, count in routed.items() if not is_physical(cell))
-    figures = [
+    logic = sum(count for cell, count in routed.items() if not is_physical(cell))
+    added = sum(tree.values())
+    summary = [
         ("Die area", f"{metrics['die_um2']:.1f} um2"),
         ("Core area", f"{metrics['core_um2']:.1f} um2"),
         ("Cell area, taps included", f"{metrics['cells_um2']:.2f} um2"),
         ("Utilisation", f"{100 * metrics['utilisation']:.1f} %"),
-        ("Logic instances", f"{placed}"),
-        ("Taps and fills", f"{sum(routed.values()) - placed}"),
+        ("Netlist instances", f"{logic - added}"),
+        ("Clock tree cells", f"{added}"),
+        ("Taps and fills", f"{sum(routed.values()) - logic}"),
         ("Wire length", f"{metrics['wire_um']:.0f} um"),
         ("Router violations at the end", f"{metrics['route_errors']:.0f}"),
     ]
-    counts = [(f"``{cell}``", netlist.get(cell, 0), routed.get(cell, 0)) for cell in sorted(set(netlist) | set(routed))]
+    cells = sorted(set(netlist) | set(routed))
+    counts = [(f"``{cell}``", netlist.get(cell, 0), tree.get(cell, 0), routed.get(cell, 0)) for cell in cells]
+    clock = [(corner, f"{1000 * figures['skew']['setup']:.1f}", f"{1000 * figures['skew']['hold']:.1f}",
+              f"{figures['setup']['slack']:.3f}", f"``{figures['setup']['end']}``",
+              f"{figures['hold']['slack']:.3f}", f"``{figures['hold']['end']}``")
+             for corner, figures in timing.items()]
     text = [
         ".. Written by python -m dimple_sync block-report; do not edit.",
         "",
@@ -391,10 +524,12 @@ def write_report(path, run, metrics, netlist, routed, paths, budget_ns):
         "=======================",
         "",
         "The block joins three request channels into a three-stage Muller pipeline of",
-        "C-elements with reset, forks its output to two sinks and joins their",
-        "acknowledges. Its netlist is ``block/bridge.v`` and its flow settings are in",
-        "``block/``. It was placed and routed by OpenROAD-flow-scripts on the platform",
-        f"that ``make platform`` assembles. The figures below come from {run}.",
+        "C-elements with reset, forks its output to two sinks and to a clocked domain,",
+        "and joins their acknowledges. The request enters the clocked domain through",
+        "``sync2``, and the joined acknowledge re-enters it through another. Its netlist",
+        "is ``block/bridge.v`` and its flow settings are in ``block/``. It was placed",
+        "and routed by OpenROAD-flow-scripts on the platform that ``make platform``",
+        f"assembles. The figures below come from {run}.",
         "",
         "1. Figures",
         "==========",
@@ -404,27 +539,44 @@ def write_report(path, run, metrics, netlist, routed, paths, budget_ns):
         "rows, the cell area from the LEF sizes of the placed cells and the wire",
         "length from the centre lines of the DEF's routes.",
         "",
-        _table(("Figure", "Value"), figures),
+        _table(("Figure", "Value"), summary),
         "",
         "2. Cells",
         "========",
         "",
-        "Each cell of the netlist is placed exactly as often as it is written.",
-        "Taps and fills are added by the flow.",
+        "Each cell of the netlist is placed exactly as often as it is written. Taps",
+        "and fills are added by the flow, and clock tree synthesis adds the",
+        "library's own buffers, which the table counts apart.",
         "",
-        _table(("Cell", "Netlist", "Routed"), counts),
+        _table(("Cell", "Netlist", "Clock tree", "Routed"), counts),
         "",
-        "3. Worst path",
-        "=============",
+        "3. Clock",
+        "========",
         "",
-        f"Each path from an input to an output is held to {budget_ns:.1f} ns. OpenSTA times the",
-        "routed netlist with the parasitics that the flow extracted at its nominal",
-        "corner, so the ss figures use nominal wires with ss cells. The table",
-        "column is a lookup of the stage's input slew and lumped load in this",
-        "library's Liberty, as a check of the timer's figure.",
+        f"The clock ``clk`` has a period of {period_ns:.1f} ns ({1000 / period_ns:.0f} MHz). OpenSTA propagates",
+        "it through the routed tree with the parasitics that the flow extracted at",
+        "its nominal corner, so the ss figures use nominal wires with ss cells. The",
+        "skew is the largest difference in clock latency between a launching and a",
+        "capturing register, as ``report_clock_skew`` gives it for setup and for",
+        "hold checks. The paths into D of the synchronisers are false paths, so the",
+        "worst slacks belong to clocked paths only.",
+        "",
+        "The following table gives the skew and the worst slacks at each corner.",
+        "",
+        _table(("Corner", "Setup skew ps", "Hold skew ps", "Setup slack ns", "Setup endpoint",
+                "Hold slack ns", "Hold endpoint"), clock),
+        "",
+        "4. Worst handshake path",
+        "=======================",
+        "",
+        "Each path from an input, or from the clock pin of ``u_ack_clk``, to an output",
+        f"is held to {budget_ns:.1f} ns. The table column is a lookup of the stage's input",
+        "slew and lumped load in this library's Liberty, as a check of the timer's",
+        "figure.",
         "",
     ]
-    for corner, worst in paths.items():
+    for corner, figures in timing.items():
+        worst = figures["path"]
         text += [f"At {corner}, the worst path runs from ``{worst['start']}`` to ``{worst['end']}``. "
                  f"It arrives at {worst['arrival']:.3f} ns, with {worst['slack']:.3f} ns of slack.", ""]
         rows = [(stage["instance"], stage["cell"].rsplit("__", 1)[-1], f"{stage['input']} {stage['edge']}",
@@ -433,13 +585,6 @@ def write_report(path, run, metrics, netlist, routed, paths, budget_ns):
         text += [_table(("Instance", "Cell", "Arc", "Load fF", "Slew in ps", "Delay ps", "Table ps"), rows), ""]
     with open(path, "w") as handle:
         handle.write("\n".join(text))
-
-
-def sdc_budget(sdc):
-    match = re.search(r"^set budget_ns\s+(\d+(?:\.\d+)?)", _read(sdc), re.M)
-    if not match:
-        raise BlockError(f"{sdc}: no budget_ns")
-    return float(match.group(1))
 
 
 def def_wire_length(def_path):
@@ -476,3 +621,29 @@ def def_areas(def_path, site_um2):
     x0, y0, x1, y1 = (int(value) for value in die.groups())
     sites = sum(int(across) * int(up) for across, up in rows)
     return (x1 - x0) * (y1 - y0) / scale ** 2, sites * site_um2
+
+
+# ----------------------------------------------------------------------------
+# Constraints
+# ----------------------------------------------------------------------------
+def _sdc_number(sdc, name):
+    match = re.search(rf"^set {name}\s+(\d+(?:\.\d+)?)\s*$", _read(sdc), re.M)
+    if not match:
+        raise BlockError(f"{sdc}: no {name}")
+    return float(match.group(1))
+
+
+def sdc_budget(sdc):
+    return _sdc_number(sdc, "budget_ns")
+
+
+def sdc_period(sdc):
+    return _sdc_number(sdc, "period_ns")
+
+
+def sdc_clock(sdc):
+    """Name of the one clock of a constraints file."""
+    clocks = re.findall(r"^\s*create_clock\b.*?-name\s+(\S+)", _read(sdc), re.M)
+    if len(clocks) != 1:
+        raise BlockError(f"{sdc}: {len(clocks)} clocks, not one")
+    return clocks[0]

@@ -3,6 +3,7 @@
 # ============================================================================
 import collections
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -40,8 +41,8 @@ def test_bridge_uses_every_drive_of_every_logic_cell():
     counts = block.check_netlist(NETLIST, CELLS)
     logic = {cell for cell in CELLS if not block.is_physical(cell)}
     assert set(counts) == logic
-    assert counts[name("c2r", 1)] == 2 and counts[name("buf", 1)] == 3
-    assert sum(counts.values()) == 18
+    assert counts[name("c2r", 1)] == 2 and counts[name("c2", 1)] == 2 and counts[name("buf", 1)] == 3
+    assert sum(counts.values()) == 22
 
 
 def test_statement_that_is_not_an_instance_fails():
@@ -103,40 +104,99 @@ def test_written_tap_that_vanishes_fails():
     assert block.compare_counts(netlist, collections.Counter()) != []
 
 
-@pytest.mark.parametrize("text, returncode", [
-    ("master sky130_ds_sc_7t__inv_1\n", 0),
-    ("master sky130_ds_sc_7t__inv_1\nend of instances\n", 1),
-    ("end of instances\n", 0),
+# ----------------------------------------------------------------------------
+# Clock tree cells
+# ----------------------------------------------------------------------------
+SMALL_NETLIST = collections.Counter({name("inv", 1): 1, name("buf", 4): 1, name("sync2", 1): 1})
+
+
+def small_instances(*extra):
+    text = (CASES / "instances.txt").read_text().replace("end of instances\n", "")
+    text += "".join(f"instance {line}\n" for line in extra) + "end of instances\n"
+    return block.parse_instances(text, "case.odb")
+
+
+def test_tree_buffers_and_dummy_load_are_counted_apart():
+    instances = small_instances()
+    tree = block.tree_cells(instances)
+    assert tree == collections.Counter({name("buf", 4): 2, name("buf", 1): 1})
+    assert block.compare_counts(SMALL_NETLIST, block.cell_counts(instances), tree) == []
+
+
+@pytest.mark.parametrize("extra, cell", [
+    (f"rebuffer1 {name('buf', 4)}", name("buf", 4)),
+    (f"hold1 {name('buf', 1)}", name("buf", 1)),
+    (f"clkbuf_2_0_clk {name('inv', 1)}", name("inv", 1)),
+    ("clkbuf_2_1_clk sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_4"),
+    (f"clkload1x {name('buf', 1)}", name("buf", 1)),
 ])
-def test_unfinished_or_empty_database_read_fails(text, returncode):
+def test_cell_outside_the_tree_fails(extra, cell):
+    instances = small_instances(extra)
+    [problem] = block.compare_counts(SMALL_NETLIST, block.cell_counts(instances), block.tree_cells(instances))
+    assert problem.startswith(f"{cell}:")
+
+
+def test_netlist_buffer_missing_beside_the_tree_fails():
+    instances = small_instances()
+    del instances["u_buf"]
+    [problem] = block.compare_counts(SMALL_NETLIST, block.cell_counts(instances), block.tree_cells(instances))
+    assert problem == f"{name('buf', 4)}: 1 in the netlist, 2 in the routed block, 2 of them in the clock tree"
+
+
+def test_counts_without_the_tree_fail():
+    instances = small_instances()
+    assert len(block.compare_counts(SMALL_NETLIST, block.cell_counts(instances))) == 2
+
+
+@pytest.mark.parametrize("text, returncode", [
+    ("instance u_inv sky130_ds_sc_7t__inv_1\n", 0),
+    ("instance u_inv sky130_ds_sc_7t__inv_1\nend of instances\n", 1),
+    ("end of instances\n", 0),
+    ("instance u_inv\nend of instances\n", 0),
+    ("instance u_inv sky130_ds_sc_7t__inv_1\ninstance u_inv sky130_ds_sc_7t__inv_2\nend of instances\n", 0),
+])
+def test_unfinished_empty_or_garbled_database_read_fails(text, returncode):
     with pytest.raises(block.BlockError):
-        block.parse_masters(text, "case.odb", returncode)
+        block.parse_instances(text, "case.odb", returncode)
+
+
+def test_supply_pin_without_a_net_fails():
+    text = (CASES / "instances.txt").read_text()
+    text = text.replace("end of instances", "floating clkbuf_0_clk VPWR\nend of instances")
+    with pytest.raises(block.BlockError, match="supply pins without a net: clkbuf_0_clk/VPWR"):
+        block.parse_instances(text, "case.odb")
 
 
 def test_missing_database_fails():
     with pytest.raises(block.BlockError, match="no database"):
-        block.odb_cells(CASES / "no_such.odb")
+        block.routed_cells(CASES / "no_such.odb")
 
 
 # ----------------------------------------------------------------------------
 # Routed block
 # ----------------------------------------------------------------------------
 def test_routed_block_holds_each_cell_as_often_as_the_netlist():
-    routed = block.odb_cells(ROUTED)
-    assert block.compare_counts(block.check_netlist(NETLIST, CELLS), routed) == []
+    routed, tree = block.routed_cells(ROUTED)
+    assert block.compare_counts(block.check_netlist(NETLIST, CELLS), routed, tree) == []
     assert set(routed) == set(CELLS)
+
+
+def test_clock_tree_is_built_from_the_library_buffers():
+    routed, tree = block.routed_cells(ROUTED)
+    assert sum(tree.values()) >= 1
+    assert {block.function_of(cell) for cell in tree} == {"buf"}
 
 
 def test_second_run_gives_the_same_cell_counts(tmp_path):
     flow_home = os.environ.get("FLOW_HOME")
     assert flow_home, "FLOW_HOME is not set"
-    first = block.odb_cells(ROUTED)
+    first = block.routed_cells(ROUTED)
     cores = max(1, len(os.sched_getaffinity(0)) // 2)
     result = subprocess.run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={ROOT}/block/config.mk",
                              f"WORK_HOME={tmp_path}", f"NUM_CORES={cores}"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=1200)
     assert result.returncode == 0, result.stdout[-3000:]
-    second = block.odb_cells(tmp_path / "results" / block.PLATFORM / "bridge" / "base" / "6_final.odb")
+    second = block.routed_cells(tmp_path / "results" / block.PLATFORM / "bridge" / "base" / "6_final.odb")
     assert second == first
 
 
@@ -152,7 +212,7 @@ def test_cell_area_equals_the_sum_of_lef_sizes():
 
 def test_routed_utilisation_against_lef_sizes():
     metrics = block.flow_metrics(LOGS)
-    area = block.cell_area(block.odb_cells(ROUTED), str(ROOT / "build" / "lef" / "{cell}.lef"))
+    area = block.cell_area(block.routed_cells(ROUTED)[0], str(ROOT / "build" / "lef" / "{cell}.lef"))
     assert area == pytest.approx(metrics["cells_um2"], abs=0.01)
     assert area / metrics["core_um2"] == pytest.approx(metrics["utilisation"], rel=1e-3)
 
@@ -285,7 +345,110 @@ def test_arc_missing_from_the_liberty_fails():
         block.liberty_delay(liberty, "first_larger", "B", "rise", 0.01, 0.001)
 
 
+def test_path_of_another_group_fails():
+    text = (CASES / "report_checks_tt.txt").read_text()
+    with pytest.raises(block.BlockError, match="group path delay, not clk"):
+        block.parse_path(text, "clk")
+
+
+def test_second_path_in_a_report_fails():
+    text = (CASES / "report_checks_tt.txt").read_text()
+    with pytest.raises(block.BlockError, match="more than one path"):
+        block.parse_path(text + text)
+
+
+# ----------------------------------------------------------------------------
+# Clock skew and slack
+# ----------------------------------------------------------------------------
+def timing_text():
+    return (CASES / "timing_tt.txt").read_text()
+
+
+def test_corner_timing_is_read_section_by_section():
+    timing = block.parse_timing(timing_text(), "clk")
+    assert timing["skew"] == {"setup": pytest.approx(0.0001), "hold": pytest.approx(0.0001)}
+    assert timing["setup"] == {"start": "u_sync_taken", "end": "taken", "slack": pytest.approx(3.4071)}
+    assert timing["hold"] == {"start": "u_sync_req", "end": "u_ack_clk", "slack": pytest.approx(0.3259)}
+    assert (timing["path"]["start"], timing["path"]["end"]) == ("req_b", "req_y")
+    assert timing["path"]["slack"] == pytest.approx(0.7230)
+
+
+@pytest.mark.parametrize("setup, hold", [("0.0123", "0.0456"), ("0.0456", "0.0123")])
+def test_setup_and_hold_skew_keep_their_own_values(setup, hold):
+    text = timing_text().replace(" 0.0001 setup skew", f" {setup} setup skew")
+    text = text.replace(" 0.0001 hold skew", f" {hold} hold skew")
+    skew = block.parse_timing(text, "clk")["skew"]
+    assert skew == {"setup": float(setup), "hold": float(hold)}
+
+
+@pytest.mark.parametrize("old, new, found", [
+    ("section skew\n", "", "sections handshake, setup, hold"),
+    ("section hold\n", "section setup\n", "sections handshake, skew, setup, setup"),
+    (" 0.0001 hold skew", " nan hold skew", "unread line: nan hold skew"),
+    (" 0.0001 setup skew\n", "", "lacks the setup or the hold skew"),
+    ("-0.2297 target latency u_sync_taken/CLK ^", "-0.2297 target latency", "unread line"),
+    ("Clock clk\n", "Clock clk_other\n", "not clk twice"),
+    ("Path Group: clk\nPath Type: min", "Path Group: path delay\nPath Type: min", "not clk"),
+    ("0.3259   slack (MET)", "0.3259   slack", "no complete path"),
+])
+def test_garbled_or_missing_section_fails(old, new, found):
+    text = timing_text()
+    assert old in text
+    with pytest.raises(block.BlockError, match=re.escape(found)):
+        block.parse_timing(text.replace(old, new, 1), "clk")
+
+
+def test_section_without_a_path_fails():
+    text = timing_text()
+    start = text.index("section hold\n") + len("section hold\n")
+    end = text.index("end of report")
+    with pytest.raises(block.BlockError, match="no complete path"):
+        block.parse_timing(text[:start] + "No paths found.\n\n" + text[end:], "clk")
+
+
+def test_report_gives_skew_and_slacks_at_each_corner(tmp_path):
+    timing = {}
+    for corner, change in (("tt", 1.0), ("ss", 2.0)):
+        text = timing_text().replace("3.4071   slack", f"{3.4071 - change:.4f}   slack")
+        timing[corner] = block.parse_timing(text, "clk")
+        for stage in timing[corner]["path"]["stages"]:
+            stage["table"] = stage["delay"]
+    metrics = dict(small_metrics(), utilisation=0.1, route_errors=0)
+    routed = collections.Counter({name("buf", 4): 3, name("sync2", 1): 1})
+    tree = collections.Counter({name("buf", 4): 2})
+    netlist = collections.Counter({name("buf", 4): 1, name("sync2", 1): 1})
+    block.write_report(tmp_path / "block.rst", "a test", metrics, netlist, routed, tree, timing, 3.0, 5.0)
+    text = (tmp_path / "block.rst").read_text()
+    assert "period of 5.0 ns (200 MHz)" in text
+    assert re.search(r"^tt\s+0\.1\s+0\.1\s+2\.407\s+``taken``\s+0\.326\s+``u_ack_clk``$", text, re.M)
+    assert re.search(r"^ss\s+0\.1\s+0\.1\s+1\.407\s+``taken``", text, re.M)
+    assert re.search(rf"^``{name('buf', 4)}``\s+1\s+2\s+3$", text, re.M)
+
+
+def test_routed_timing_is_read_at_tt():
+    liberty = ROOT / "lib" / f"{LIBRARY}__tt_025C_1v80.lib"
+    text = block.run_sta(ROUTED, RESULTS / "6_final.spef", ROOT / "block" / "bridge.sdc", liberty)
+    timing = block.parse_timing(text, "clk")
+    assert timing["setup"]["slack"] > 0 and timing["hold"]["slack"] > 0
+
+
+# ----------------------------------------------------------------------------
+# Constraints
+# ----------------------------------------------------------------------------
+def test_constraints_of_the_block():
+    sdc = ROOT / "block" / "bridge.sdc"
+    assert (block.sdc_clock(sdc), block.sdc_period(sdc), block.sdc_budget(sdc)) == ("clk", 5.0, 3.0)
+
+
 def test_missing_budget_fails(tmp_path):
     (tmp_path / "case.sdc").write_text("set_load 0.005 [all_outputs]\n")
     with pytest.raises(block.BlockError, match="no budget_ns"):
         block.sdc_budget(tmp_path / "case.sdc")
+
+
+@pytest.mark.parametrize("clocks", [0, 2])
+def test_other_than_one_clock_fails(tmp_path, clocks):
+    lines = [f"create_clock -name clk{index} -period 5.0 [get_ports clk{index}]\n" for index in range(clocks)]
+    (tmp_path / "case.sdc").write_text("".join(lines))
+    with pytest.raises(block.BlockError, match=f"{clocks} clocks, not one"):
+        block.sdc_clock(tmp_path / "case.sdc")
