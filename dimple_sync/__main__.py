@@ -107,7 +107,7 @@ def command_block_cells(args):
     try:
         counts = block.check_netlist(args.netlist, CELLS)
         if args.odb:
-            problems = block.compare_counts(counts, block.odb_cells(args.odb))
+            problems = block.compare_counts(counts, *block.routed_cells(args.odb))
             if problems:
                 raise block.BlockError("routed block differs from the netlist:\n  " + "\n  ".join(problems))
     except block.BlockError as error:
@@ -121,23 +121,26 @@ def command_block_report(args):
     logs = os.path.join(args.flow, "logs", block.PLATFORM, "bridge", "base")
     try:
         netlist = block.check_netlist(args.netlist, CELLS)
-        routed = block.odb_cells(args.odb)
-        problems = block.compare_counts(netlist, routed)
+        routed, tree = block.routed_cells(args.odb)
+        problems = block.compare_counts(netlist, routed, tree)
         metrics = block.flow_metrics(logs)
         problems += block.cross_check(metrics, routed, args.lef, os.path.join(results, "6_final.def"),
                                       tp.SITE_WIDTH * tp.ROW_HEIGHT / 1e6)
-        paths = {}
+        clock = block.sdc_clock(args.sdc)
+        timing = {}
         for corner in ("tt", "ss"):
             liberty_path = glob.glob(os.path.join(args.lib, f"{LIBRARY}__{corner}_*.lib"))
             if len(liberty_path) != 1:
                 raise block.BlockError(f"{args.lib}: not one {corner} Liberty")
             text = block.run_sta(args.odb, os.path.join(results, "6_final.spef"), args.sdc, liberty_path[0])
-            paths[corner] = block.parse_path(text)
+            timing[corner] = block.parse_timing(text, clock)
             with open(liberty_path[0]) as handle:
-                problems += [f"{corner}: {problem}" for problem in block.check_stages(paths[corner]["stages"], handle.read())]
+                problems += [f"{corner}: {problem}"
+                             for problem in block.check_stages(timing[corner]["path"]["stages"], handle.read())]
         if problems:
             raise block.BlockError("\n  ".join(["block report refused:"] + problems))
-        block.write_report(args.out, args.made_by, metrics, netlist, routed, paths, block.sdc_budget(args.sdc))
+        block.write_report(args.out, args.made_by, metrics, netlist, routed, tree, timing,
+                           block.sdc_budget(args.sdc), block.sdc_period(args.sdc))
     except block.BlockError as error:
         raise SystemExit(f"error: {error}")
     print(f"wrote {args.out}")
@@ -266,7 +269,7 @@ def main(argv=None):
     cells.add_argument("--odb", help="routed database whose cell counts must equal the netlist's")
     cells.set_defaults(run=command_block_cells)
 
-    report = commands.add_parser("block-report", help="figures and worst paths of the routed block")
+    report = commands.add_parser("block-report", help="figures, clock and worst paths of the routed block")
     report.add_argument("--netlist", default="block/bridge.v")
     report.add_argument("--sdc", default="block/bridge.sdc")
     report.add_argument("--odb", default="build/block/6_final.odb")
