@@ -9,7 +9,8 @@ from dataclasses import asdict, dataclass, field
 from itertools import product
 from pathlib import Path
 
-from . import draw, energy_bench, layout, recipes, schematics
+from . import energy_bench, layout, recipes, schematics
+from .draw import draw as draw_cell
 from .area import AreaError, lef_area, listed_misses, read_limits
 from . import template as tp
 from .characterise.corners import corner as corner_named
@@ -297,7 +298,7 @@ def draw(candidate, folder):
     try:
         netlist_path = schematics.xschem_netlist(candidate.cell, folder / "schematics", folder / "netlist")
         netlist = read_netlist(netlist_path, candidate.cell)
-        drawn = draw.draw(candidate.cell, recipes.recipe_for(candidate.cell), netlist)
+        drawn = draw_cell(candidate.cell, recipes.recipe_for(candidate.cell), netlist)
     except (NetlistError, layout.LayoutError, schematics.SchematicError) as error:
         raise SizeError(f"{who}: {error}") from error
     (folder / "mag").mkdir(exist_ok=True)

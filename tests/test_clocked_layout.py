@@ -10,7 +10,7 @@ import pytest
 from dimple_sync import clocked, draw, recipes
 from dimple_sync.layout import LayoutError
 from dimple_sync.netlist import read_netlist
-from dimple_sync.recipes import Cut, Diff, Post, Track
+from dimple_sync.recipes import Track
 
 ROOT      = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
