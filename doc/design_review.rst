@@ -148,6 +148,15 @@ architecture now contains its fix.
        CI on the same database. dont_touch also makes the flow skip the
        supply pins of the kept instances in ``global_connect``, so
        block/dont_touch.tcl joins the supplies first (datasheet, section 6).
+       With the clocked side, clock tree synthesis adds buffers of the
+       library's own ``buf`` cells. block/pre_cts.tcl releases only the
+       ``sync2`` instances from dont_touch while the tree is built, and
+       block/post_cts.tcl joins the tree's supplies and keeps every
+       instance again. The count admits a cell beyond the netlist only
+       under the tree's instance names and only as a library ``buf``
+       (``test_tree_buffers_and_dummy_load_are_counted_apart``,
+       ``test_cell_outside_the_tree_fails``,
+       ``test_clock_tree_is_built_from_the_library_buffers``).
    * - 8
      - The planned operating-point check of tau cannot run inside a signoff
        bench, and it is 41 % off for an unbalanced latch.
@@ -395,8 +404,15 @@ built.
        every drive (the architecture, section 3). Covered for ``sync2`` by
        ``tests/test_sync2.py::test_drives_share_every_stage``: every device
        but the output fingers is the same in x1, x2 and x4, and only the x1
-       inverter's output reaches the fingers. The same test for ``mhdfrtp``
-       comes with that cell (release 2).
+       inverter's output reaches the fingers. On the drawn cells,
+       ``tests/test_clocked_layout.py`` shows that every loop node of x1, x2
+       and x4 carries the same devices in the schematic
+       (``test_loop_nodes_carry_the_same_devices_in_every_drive``), that
+       every station of the latches is placed alike
+       (``test_latch_stations_sit_alike_in_every_drive``), and that the
+       extracted loop nodes hold the same devices and wiring capacitance
+       within 1 % (``test_extracted_loop_nodes_match_in_every_drive``).
+       The same tests for ``mhdfrtp`` come with that cell (release 2).
 
 
 Fourth review

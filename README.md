@@ -39,7 +39,7 @@ every stage.
 
 ## Required tools
 
-The build uses xschem, Magic, netgen, ngspice and KLayout, the SKY130 PDK in
+The build uses xschem, Magic, netgen, ngspice, KLayout and Icarus Verilog (the tests simulate the clocked models), the SKY130 PDK in
 `$PDK_ROOT` (sky130A), OpenROAD, Yosys and GNU time with
 OpenROAD-flow-scripts in `$FLOW_HOME` (its sky130hd platform) and Python 3.11 or newer with NumPy, which
 `.ci/run` installs into `.venv` from pyproject.toml. Sign-off needs `signoff`,
@@ -54,7 +54,7 @@ unless signoff/pending lists that row with a reason that does not start with
 
 | Folder or file          | Contents                                                      |
 |-------------------------|---------------------------------------------------------------|
-| `dimple_sync/`          | the generator: template, rules, schematic writer, netlist reader, recipes, layout (with the buffer and tie placement), Magic scripts, area check, characteriser, Verilog writer, energy bench, sizing study, metastability bench, `sync2` circuit and its study, flow platform and block checks |
+| `dimple_sync/`          | the generator: template, rules, schematic writer, netlist reader, recipes, layout (with the buffer and tie placement and the drawer of the clocked cells), Magic scripts, area check, characteriser, Verilog writer, energy bench, sizing study, metastability bench, `sync2` circuit and its study, flow platform and block checks |
 | `schematics/`           | one xschem schematic for each cell and drive, written by tools/draw_schematics.py, sizing.toml (the sizing study's choice) and sync2.toml (the circuit study's choice) |
 | `symbols/`              | xschem symbols of the cell functions                          |
 | `lef/`                  | committed LEF of every cell and the site `unitds`             |
