@@ -1013,8 +1013,14 @@ three-stage Muller pipeline of ``c2r`` cells with ``inv`` on the
 acknowledges. The pipeline output is forked through ``buf`` cells to two
 sinks, whose acknowledges are joined by a ``c2``. A ``c2r`` with one input
 tied high records the first token, and two ties drive a constant revision
-code. Every drive of every row cell is used at least once. The synchroniser
-side towards the clocked domain is added with ``sync2``.
+code. Every drive of every row cell is used at least once.
+
+The clocked side runs on ``clk`` at 200 MHz. The pipeline's last request
+enters the clock domain through ``sync2_1``. ``sync2_2`` takes that
+synchronised request as a clocked input, so its two flops act as a delay,
+and its output is the clocked acknowledge. A ``c2`` joins it with the
+acknowledges of the two sinks, and that join re-enters the clock domain
+through ``sync2_4``, which drives the output ``taken``.
 
 ``make block`` assembles an OpenROAD-flow-scripts platform in build/platform
 (``make platform``) and runs the flow on it. The platform takes the
@@ -1034,17 +1040,24 @@ met1 followpins                0.48 um, on the cell rails
 Kept instances                 every instance dont_touch before floorplanning
 Port buffers                   none (DONT_BUFFER_PORTS = 1)
 Incremental repair             skipped (SKIP_INCREMENTAL_REPAIR = 1)
-Constraints                    block/bridge.sdc: 3.0 ns from every input to every output
+Constraints                    block/bridge.sdc: 3.0 ns from every input, and from ``u_ack_clk/CLK``, to every output; ``clk`` at 5.0 ns; false paths into D of the two synchronisers
+Clock tree                     ``buf_1``, ``buf_2`` and ``buf_4`` (CTS_BUF_LIST)
+Timing repair after CTS        skipped (SKIP_CTS_REPAIR_TIMING = 1)
 Seed                           OR_SEED = 42
 =============================  ==================================================
 
 dont_touch keeps the flow from removing, resizing or adding buffers, but
 OpenROAD's ``global_connect`` also skips the supply pins of such instances.
 block/dont_touch.tcl therefore joins the supplies before it marks the
-instances. ``make block`` refuses a netlist that names a cell missing from
-the library before the flow starts, and it compares the count of each cell in
-the routed database with the netlist afterwards. signoff's routed check then
-judges the block in DRC and LVS.
+instances. Clock tree synthesis must reach the CLK pins of the
+synchronisers, so block/pre_cts.tcl releases those three instances from
+dont_touch, and block/post_cts.tcl joins the tree's supplies and keeps every
+instance again. ``make block`` refuses a netlist that names a cell missing
+from the library before the flow starts, and it compares the count of each
+cell in the routed database with the netlist afterwards. A cell beyond the
+netlist is admitted only under the tree's instance names (``clkbuf_``,
+``delaybuf_``, ``clkload``) and only as a library ``buf``. signoff's routed
+check then judges the block in DRC and LVS.
 
 The figures of the block (areas, cell counts, wire length and the worst path
 at tt and ss) are in doc/block.rst, which ``make block-report`` writes.
