@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from . import area, block, circuit_study, energy_bench, layout, magic, metastability, recipes, size, verilog
 from .cells import CELLS, LOGIC_CELLS
 from .characterise import CharacteriseError
-from .characterise import liberty, runner
+from .characterise import jobs, liberty
 from . import template as tp
 from .template import LIBRARY
 from .netlist import NetlistError, read_netlist
@@ -70,7 +70,7 @@ def command_characterise(args):
     cells = args.cells or LOGIC_CELLS
     try:
         areas = {cell: area.lef_area(args.lef.format(cell=cell), cell) for cell in cells}
-        results = runner.run_all(cells, args.corners, args.extracted, args.work, args.jobs)
+        results = jobs.run_all(cells, args.corners, args.extracted, args.work, args.jobs)
         os.makedirs(args.lib, exist_ok=True)
         for corner in args.corners:
             path = os.path.join(args.lib, f"{liberty.library_name(LIBRARY, corner)}.lib")

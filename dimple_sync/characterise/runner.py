@@ -8,7 +8,6 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -336,32 +335,3 @@ def load_index(max_load):
     loads = [MIN_LOAD * ratio ** (step / (LOAD_POINTS - 1)) for step in range(LOAD_POINTS)]
     loads = [round(load * 1e17) / 1e17 for load in loads[:-1]] + [max_load]
     return loads
-
-
-# ----------------------------------------------------------------------------
-# All jobs
-# ----------------------------------------------------------------------------
-def run_all(cells, corners, extracted, work, workers):
-    """Runs the limit corner's jobs first, since the others take its largest loads."""
-    if LIMIT_CORNER not in corners:
-        raise CharacteriseError(f"the {LIMIT_CORNER} corner must be characterised: it sets the largest loads")
-    for name in corners:
-        corner_named(name)
-
-    def job(cell, corner_name, max_load=None):
-        netlist = extracted.format(cell=cell)
-        folder = os.path.join(work, cell, corner_name)
-        return Job(cell, corner_name, netlist, folder, max_load).run()
-
-    results = {}
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        first = {cell: pool.submit(job, cell, LIMIT_CORNER) for cell in cells}
-        later = {}
-        for cell in cells:
-            results[(cell, LIMIT_CORNER)] = first[cell].result()
-            for name in corners:
-                if name != LIMIT_CORNER:
-                    later[(cell, name)] = pool.submit(job, cell, name, results[(cell, LIMIT_CORNER)]["max_load"])
-        for key, future in later.items():
-            results[key] = future.result()
-    return results
