@@ -2,6 +2,7 @@
 # liberty.py: Liberty writer for the characterised cells
 # ============================================================================
 from . import CharacteriseError
+from .clocked import clocked_of
 from .corners import corner as corner_named
 from .functions import function_of
 
@@ -69,6 +70,16 @@ HEADER = """library ("{name}") {{
         variable_1 : "input_transition_time";
         index_1 ("1, 2, 3, 4, 5");
     }}
+    lu_table_template ("constraint_template_3x3") {{
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }}
+    lu_table_template ("constraint_template_3") {{
+        variable_1 : "related_pin_transition";
+        index_1 ("1, 2, 3");
+    }}
 """
 
 PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
@@ -100,13 +111,13 @@ class Writer:
     def attribute(self, name, value):
         self.lines.append("    " * self.depth + f"{name} : {value};")
 
-    def table(self, name, template, index_1, values, scale, index_2=None):
+    def table(self, name, template, index_1, values, scale, index_2=None, index_2_scale=PF):
         self.open(f'{name} ("{template}")')
         self.lines.append("    " * self.depth + f"index_1 ({row(index_1, NS)});")
         if index_2 is None:
             self.lines.append("    " * self.depth + f"values ({row(values, scale)});")
         else:
-            self.lines.append("    " * self.depth + f"index_2 ({row(index_2, PF)});")
+            self.lines.append("    " * self.depth + f"index_2 ({row(index_2, index_2_scale)});")
             rows = [row(line, scale) for line in values]
             indent = "    " * (self.depth + 1)
             self.lines.append("    " * self.depth + "values (" + (", \\\n" + indent).join(rows) + ");")
@@ -118,6 +129,9 @@ class Writer:
 # ----------------------------------------------------------------------------
 def write_cell(writer, result, area):
     cell = result["cell"]
+    if clocked_of(cell):
+        write_clocked_cell(writer, result, area)
+        return
     function, _ = function_of(cell)
     slews, loads = result["slews"], result["loads"]
     if not function.constants and (len(slews) != 5 or len(loads) != 5):
@@ -222,6 +236,159 @@ def write_cell(writer, result, area):
         if when:
             writer.attribute("when", f'"{when}"')
             writer.attribute("sdf_cond", f'"{when}"')
+        for arc in sorted(arcs, key=lambda arc: arc["edge"]):
+            writer.table(f"cell_{arc['edge']}", "delay_template_5x5", slews, arc["delay"], NS, loads)
+            writer.table(f"{arc['edge']}_transition", "delay_template_5x5", slews, arc["slew"], NS, loads)
+        writer.close()
+    writer.close()
+    writer.close()
+
+
+# ----------------------------------------------------------------------------
+# Clocked cells
+# ----------------------------------------------------------------------------
+def cell_head(writer, cell, result, area):
+    """Area, leakage and supply pins, as every cell starts."""
+    writer.open(f'cell ("{cell}")')
+    writer.attribute("area", f"{area:.4f}")
+    leakage = result["leakage"]
+    if not leakage:
+        raise CharacteriseError(f"{cell}: no leakage state")
+    writer.attribute("cell_leakage_power", number(sum(state["power"] for state in leakage) / len(leakage) * NW))
+    for state in leakage:
+        writer.open("leakage_power ()")
+        writer.attribute("value", number(state["power"] * NW))
+        writer.attribute("when", f'"{state["when"]}"')
+        writer.close()
+    for name, kind, bias in PG_PINS:
+        writer.open(f'pg_pin ("{name}")')
+        writer.attribute("pg_type", f'"{kind}"')
+        if bias:
+            writer.attribute("related_bias_pin", f'"{bias}"')
+        else:
+            writer.attribute("physical_connection", '"device_layer"')
+        writer.attribute("voltage_name", f'"{name}"')
+        writer.close()
+
+
+def constraint_group(writer, related, kind, tables, slews, output=None):
+    """One timing group of constraints against a related pin: 3 by 3 tables
+    of related and constrained slew, or rows of the related slew alone."""
+    writer.open("timing ()")
+    writer.attribute("related_pin", f'"{related}"')
+    if output:
+        writer.attribute("related_output_pin", f'"{output}"')
+    writer.attribute("timing_type", f'"{kind}"')
+    for edge in ("rise", "fall"):
+        if edge not in tables:
+            continue
+        values = tables[edge]
+        if len(values) != len(slews) or (isinstance(values[0], list) and
+                                         any(len(line) != len(slews) for line in values)):
+            raise CharacteriseError(f"{kind} {edge} table from {related} is not {len(slews)} wide")
+        if isinstance(values[0], list):
+            writer.table(f"{edge}_constraint", "constraint_template_3x3", slews, values, NS, slews, NS)
+        else:
+            writer.table(f"{edge}_constraint", "constraint_template_3", slews, values, NS)
+    writer.close()
+
+
+def write_clocked_cell(writer, result, area):
+    cell = result["cell"]
+    function, _ = clocked_of(cell)
+    slews, loads = result["slews"], result["loads"]
+    if len(slews) != 5 or len(loads) != 5:
+        raise CharacteriseError(f"{cell}: tables must be 5 by 5")
+    constraints = result.get("constraints")
+    if not constraints:
+        raise CharacteriseError(f"{cell}: no constraint tables")
+    try:
+        grid = constraints["slews"]
+        tables = constraints["tables"]
+        pulses = constraints["pulses"]
+        wanted = {
+            function.clock: [("min_pulse_width", function.clock, pulses[function.clock], function.output)],
+            function.data: [("setup_rising", function.clock, tables["setup"], None),
+                            ("hold_rising", function.clock, tables["hold"], None)],
+            function.clear: [("recovery_rising", function.clock, tables["recovery"], None),
+                             ("removal_rising", function.clock, tables["removal"], None),
+                             ("min_pulse_width", function.clear, pulses[function.clear], function.output)],
+        }
+    except KeyError as error:
+        raise CharacteriseError(f"{cell}: no {error.args[0]} constraints") from None
+    for kind, edges in (("setup", ("rise", "fall")), ("hold", ("rise", "fall")), ("recovery", ("rise",)),
+                        ("removal", ("rise",))):
+        if set(tables[kind]) != set(edges):
+            raise CharacteriseError(f"{cell}: {kind} tables hold {sorted(tables[kind])}, not {list(edges)}")
+    if set(pulses[function.clock]) != {"rise", "fall"} or set(pulses[function.clear]) != {"fall"}:
+        raise CharacteriseError(f"{cell}: pulse widths of {sorted(pulses[function.clock])} on "
+                                f"{function.clock} and {sorted(pulses[function.clear])} on {function.clear}")
+
+    cell_head(writer, cell, result, area)
+    for state, inverted, next_state in function.ff_groups():
+        writer.open(f'ff ("{state}","{inverted}")')
+        writer.attribute("clear", f'"!{function.clear}"')
+        writer.attribute("clocked_on", f'"{function.clock}"')
+        writer.attribute("next_state", f'"{next_state}"')
+        writer.close()
+
+    # inputs
+    for pin in function.inputs:
+        capacitance = result["capacitance"].get(pin)
+        if capacitance is None:
+            raise CharacteriseError(f"{cell}: no capacitance for pin {pin}")
+        writer.open(f'pin ("{pin}")')
+        writer.attribute("direction", '"input"')
+        if pin == function.clock:
+            writer.attribute("clock", '"true"')
+        writer.attribute("capacitance", number((capacitance["rise"] + capacitance["fall"]) / 2 * PF))
+        writer.attribute("rise_capacitance", number(capacitance["rise"] * PF))
+        writer.attribute("fall_capacitance", number(capacitance["fall"] * PF))
+        writer.attribute("max_transition", number(MAX_TRANSITION))
+        writer.attribute("related_ground_pin", '"VGND"')
+        writer.attribute("related_power_pin", '"VPWR"')
+        hidden = result["input_power"].get(pin, {})
+        if hidden:
+            writer.open("internal_power ()")
+            for edge in ("rise", "fall"):
+                if edge in hidden:
+                    writer.table(f"{edge}_power", "energy_template_5", slews, hidden[edge], PJ)
+            writer.close()
+        for kind, related, values, output in wanted[pin]:
+            try:
+                constraint_group(writer, related, kind, values, grid, output)
+            except CharacteriseError as error:
+                raise CharacteriseError(f"{cell}: {error}") from None
+        writer.close()
+
+    # output
+    writer.open(f'pin ("{function.output}")')
+    writer.attribute("direction", '"output"')
+    writer.attribute("function", f'"{function.liberty_function}"')
+    writer.attribute("max_capacitance", number(result["max_load"] * PF))
+    writer.attribute("max_transition", number(MAX_TRANSITION))
+    writer.attribute("related_ground_pin", '"VGND"')
+    writer.attribute("related_power_pin", '"VPWR"')
+    groups = {}
+    for arc in result["timing"]:
+        groups.setdefault(arc["pin"], []).append(arc)
+    if sorted(groups) != sorted((function.clock, function.clear)):
+        raise CharacteriseError(f"{cell}: arcs from {sorted(groups)}, not from {function.clock} and {function.clear}")
+    for pin, arcs in sorted(groups.items()):
+        writer.open("internal_power ()")
+        writer.attribute("related_pin", f'"{pin}"')
+        for arc in sorted(arcs, key=lambda arc: arc["edge"]):
+            writer.table(f"{arc['edge']}_power", "energy_template_5x5", slews, arc["energy"], PJ, loads)
+        writer.close()
+    for pin, arcs in sorted(groups.items()):
+        kinds = {(arc["type"], arc["sense"]) for arc in arcs}
+        if len(kinds) != 1:
+            raise CharacteriseError(f"{cell}: arcs from {pin} differ in type or sense")
+        kind, sense = kinds.pop()
+        writer.open("timing ()")
+        writer.attribute("related_pin", f'"{pin}"')
+        writer.attribute("timing_sense", f'"{sense}"')
+        writer.attribute("timing_type", f'"{kind}"')
         for arc in sorted(arcs, key=lambda arc: arc["edge"]):
             writer.table(f"cell_{arc['edge']}", "delay_template_5x5", slews, arc["delay"], NS, loads)
             writer.table(f"{arc['edge']}_transition", "delay_template_5x5", slews, arc["slew"], NS, loads)
