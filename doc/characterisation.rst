@@ -162,6 +162,123 @@ A tour to an arc's start state may itself switch Q. In ``c2r`` some arcs are
 therefore met more than once in a transient, and each meeting writes the same
 table entry.
 
+6.1 Clocked cells
+-----------------
+
+The synchroniser ``sync2`` is written with two ``ff`` groups, ``IQ1`` with
+``next_state : "D"`` and ``IQ2`` with ``next_state : "IQ1"``, both
+``clocked_on : "CLK"`` and ``clear : "!RESET_B"``, and Q has
+``function : "IQ2"``. Its groups follow the kit's ``sky130_fd_sc_hd__dfrtp_1``.
+CLK carries ``clock : "true"``, a ``rising_edge`` arc (``non_unate``) runs from
+CLK to Q, and a ``clear`` arc (``positive_unate``, fall tables only) from
+RESET_B to Q. D has ``setup_rising`` and ``hold_rising`` groups, RESET_B has
+``recovery_rising`` and ``removal_rising``, and ``min_pulse_width`` groups
+bound CLK high, CLK low and RESET_B low.
+
+The arc job of each drive runs one transient for each point of the 5 by 5
+grid over a fixed tour of 24 toggles. A first clock cycle with D low moves no
+latch. The data sequence 1 0 1 1 then raises Q with the first stage switching,
+lowers it likewise and raises it with the first stage holding. The clear comes
+with CLK high, where the second stage is cleared through its master, so Q
+falls over 50 % later than with CLK low. The sequence 1 0 0 then lowers Q with
+the first stage holding, and RESET_B falls once more with Q already low. The
+delay of each arc is that of the slower side state at every grid point. The
+energy of an arc of Q is that of the side state in which the first stage
+holds, and the energy of CLK is that of its toggles that move no latch. The
+first stage's own switching, on the CLK edge after D changes, is therefore
+left out of the Liberty, since most clock edges of a synchroniser move no
+data.
+
+The settling term of a window (section 3) is 0.3 ns for a toggle that leaves
+Q unchanged, and 0.45 ns plus 1.5 ns times the load over the largest load for
+one that switches Q. The first stage's output ``q1`` must also lie within 2 %
+of its rail at the end of each window. The largest time step is
+20 ps, or a 25th of the settling time where that is longer.
+
+The leakage states are every level of the inputs with every stored value they
+allow, 20 in all, since with RESET_B low both stages hold 0. Both nodes of
+each latch are set by ``.nodeset`` from their levels in an operating point
+of the cleared cell. The ``when`` of a state names the inputs and Q, so each
+one holds the mean of the first stage's two values.
+
+Setup, hold, recovery and removal are 3 by 3 tables of the CLK slew
+(``index_1``) and the slew of D or RESET_B (``index_2``), at 0.01, 0.5 and
+1.5 ns, and the pulse widths are rows of the pulsed pin's slew. Each figure
+is the smallest value at which the cell stores correctly, found to 2 ps. Each
+trial is a transient of its own, in which every edge that is not timed has a
+10 ps slew. The trials are set up as listed below.
+
+======================  ===================================  ========================================================
+Figure                  Value                                Trial
+======================  ===================================  ========================================================
+setup, D rise (fall)    CLK less D, at 50 %                  D rises to 1 (falls to 0 after one CLK edge stored 1)
+hold, D rise (fall)     D less CLK, at 50 %                  D holds 0 (1) from 1.5 ns or more before CLK, then moves
+recovery                CLK less RESET_B rising, at 50 %     D is 1, RESET_B releases the cleared cell
+removal                 RESET_B rising less CLK, at 50 %     D is 1, and the cell must stay cleared
+CLK high pulse          CLK high, 50 % to 50 %               D is 1, and the cleared cell must store it
+CLK low pulse           CLK low, 50 % to 50 %                D rises while CLK is high, and the low pulse must take it
+RESET_B low pulse       RESET_B low, 50 % to 50 %            both stages hold 1 and must clear
+======================  ===================================  ========================================================
+
+A trial stores correctly when all of the following hold.
+
+- ``q1`` crosses half the supply exactly once, towards the value to be
+  stored, or never in a removal trial.
+- Its delay from CLK (from RESET_B for the RESET_B pulse) at 50 % is at most
+  10 % longer than in the nominal trial, in which D moves 1.5 ns or more
+  before CLK, or RESET_B stays low for 4.7 ns.
+- ``q1`` lies within 2 % of its rail 1 ns after the last ramp ends and at
+  least 2 ns after the timed edge's ramp ends, and in a RESET_B pulse Q lies
+  within 2 % of 0 then.
+- At the value found, a full trial lets CLK fall and rise once more, and Q
+  lies within 2 % of the stored value 2 ns after that edge. A job fails when
+  it does not.
+
+The delay is taken at ``q1`` and not at Q, because the second stage re-times
+Q. Q moves on the next CLK edge whatever the first stage's delay was, until
+the first stage fails outright.
+
+The first point of a table is searched from 0 (the pulse widths from 0.2 ns)
+in steps of 64 ps. Every other point starts from a guess made from the points
+already found, the plane through three neighbours inside the table and a
+straight line along its first row and column, in steps of 8 ps inside and
+16 ps along the edges. The steps double until one trial stores and the one
+beside it fails, and the bisection between them takes at most 12 steps,
+enough to bring 4.7 ns below 2 ps. A job fails when no storing value lies
+from -1.5 to 3.2 ns (0 to 4.7 ns for a pulse), when the cell stores at the
+lower end, or when a bracket would need more than 12 steps. Both ramps of a
+pulse keep the table's slew, so a pulse narrower than its ramp turns back
+before it reaches the other rail. The trials run with a largest step of
+50 ps, which moved three points at tt by at most 1.2 ps against a step of
+10 ps.
+
+The drives x2 and x4 share every stage of x1, so the constraints and pulse
+widths of ``sync2_1`` are written for all three drives at each corner. The
+constraint work of a corner runs as five jobs of its own (setup, hold,
+recovery, removal and the pulse widths), which start ahead of the arc jobs.
+
+The tests below hold the figures that signoff does not simulate, or compares
+only roughly, to second simulations. A grid point is taken where the table
+lies farthest from zero, and a table whose every point lies within 30 ps of
+zero is a listed miss.
+
+============================================================  ====================================================
+Test                                                          Comparison
+============================================================  ====================================================
+test_constraint_stores_at_its_value_and_fails_short_of_it     ``sync2_1`` at tt stores at each table's value and
+                                                              fails with the margin cut by the larger of 30 % of
+                                                              the value and 10 ps, and cut by 4 ps, for the four
+                                                              kinds and the pulse widths at 1.5 ns
+test_larger_drives_agree_with_the_carried_constraints         a bisection from 8 ps either side finds each kind's
+                                                              value on ``sync2_2`` and ``sync2_4`` within 4 ps of
+                                                              ``sync2_1``'s
+test_pin_capacitance_and_energy_against_a_second_simulation   a deck of its own gives the charge of D and CLK
+                                                              within 5 %, and the energy of a CLK edge that
+                                                              raises Q within 3 %
+test_leakage_against_operating_points_of_its_own              state ``!CLK&D&RESET_B&Q`` with ``q1`` and ``q2``
+                                                              steered alone gives the Liberty leakage within 2 %
+============================================================  ====================================================
+
 7. Verilog models
 =================
 
