@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from dimple_sync.characterise import CharacteriseError
-from dimple_sync.characterise import constraints, decks, liberty, sequential
+from dimple_sync.characterise import constraints, decks, jobs, liberty, sequential
 from dimple_sync.characterise.clocked import SEARCH_TOUR, SYNC2, idle, side, tour
 from dimple_sync.characterise.constraints import RESOLUTION, STEPS
 from dimple_sync.characterise.sequential import ClockedJob
@@ -127,6 +127,35 @@ def fifty_percent_width(points):
     return hits[1][0] - hits[0][0]
 
 
+def test_unknown_trial_kind_is_refused():
+    with pytest.raises(CharacteriseError, match="unknown kind setup_falling"):
+        constraints.plan("setup_falling", "rise", 0.01e-9, 0.01e-9, 0.1e-9)
+
+
+def test_constraint_jobs_on_different_slews_do_not_merge():
+    part = {"cell": CELL, "corner": "tt", "slews": [0.01e-9, 0.5e-9, 1.5e-9], "tables": {}, "pulses": {},
+            "trials": 3}
+    merged = jobs.merge([part, dict(part, tables={"setup": {"rise": [[0.0]]}})])
+    assert merged["trials"] == 6 and merged["tables"] == {"setup": {"rise": [[0.0]]}}
+    with pytest.raises(CharacteriseError, match="different slews"):
+        jobs.merge([part, dict(part, slews=[0.01e-9, 0.5e-9, 1.0e-9])])
+
+
+def test_run_without_the_limit_corner_is_refused(tmp_path):
+    with pytest.raises(CharacteriseError, match="the ss corner must be characterised"):
+        jobs.run_all([CELL], ["tt"], str(CASES / "{cell}.spice"), str(tmp_path), 1)
+
+
+def test_drives_carry_the_constraints_of_x1():
+    assert jobs.constraint_source(f"{PREFIX}__sync2_4") == CELL
+    assert jobs.constraint_source(CELL) == CELL
+
+
+def test_unknown_constraint_group_is_refused(tmp_path):
+    with pytest.raises(CharacteriseError, match="unknown constraint group 'width'"):
+        constraints.ConstraintJob(CELL, "tt", str(CASES / "sync2_1_d_open.spice"), str(tmp_path), "width")
+
+
 @pytest.mark.parametrize("width", [0.05e-9, 0.8e-9, 2.4e-9, 3.0e-9])
 def test_pulse_is_its_width_apart_at_half_the_supply(width):
     slew = 1.5e-9
@@ -198,6 +227,16 @@ def test_tour_meets_every_arc_and_side_state():
             if pin == "CLK" and idle(SYNC2, before, after)} == {0, 1}
     assert {(pin, SYNC2.q(after)) for pin, before, after in tour(SYNC2, SEARCH_TOUR)
             if SYNC2.q(before) != SYNC2.q(after)} == {("CLK", 1), ("CLK", 0)}
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 3.0), (3.0, 1.0)])
+def test_arc_energy_is_the_holding_side_else_the_largest(first, second):
+    holding = [[2.0, 2.0]]
+    assert sequential.arc_energy({"first stage switches": [[first, second]], "first stage holds": holding}) \
+        .tolist() == holding
+    largest = sequential.arc_energy({"CLK=1, first stage switches": [[first, 1.0]],
+                                     "CLK=0, first stage switches": [[second, 2.0]]})
+    assert largest.tolist() == [[3.0, 2.0]]
 
 
 def test_tour_that_repeats_a_level_is_refused():

@@ -41,6 +41,17 @@ HOLDING = "first stage holds"
 ARCS = {"CLK": ("rise", "rising_edge", "non_unate"), "RESET_B": ("fall", "clear", "positive_unate")}
 
 
+def arc_energy(by_side):
+    """Energy table of an arc from its side states' tables.
+
+    The side state in which the first stage holds gives it, where the tour
+    meets it, because the first stage's own switching falls on the CLK
+    edge before.  Otherwise the largest value at each grid point is taken."""
+    if HOLDING in by_side:
+        return np.asarray(by_side[HOLDING])
+    return np.max([np.asarray(table) for table in by_side.values()], axis=0)
+
+
 def first_output_node(function):
     return f"xdut.{function.first_output}"
 
@@ -342,12 +353,7 @@ class ClockedJob(Job):
         for (pin, out_edge), by_side in sorted(arcs.items()):
             candidates = {name: (tables["delay"], tables["slew"]) for name, tables in by_side.items()}
             delay, slew = measure.slowest(candidates)
-            # The first stage's switching is booked on the CLK edge before,
-            # where it switches alone, so it is not counted twice.
-            if HOLDING in by_side:
-                energy = by_side[HOLDING]["energy"]
-            else:
-                energy = np.max([tables["energy"] for tables in by_side.values()], axis=0)
+            energy = arc_energy({name: tables["energy"] for name, tables in by_side.items()})
             _, kind, sense = ARCS[pin]
             timing.append({"pin": pin, "when": "", "edge": out_edge, "type": kind, "sense": sense,
                            "sides": sorted(by_side), "delay": delay.tolist(), "slew": slew.tolist(),
