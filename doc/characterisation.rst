@@ -176,10 +176,11 @@ RESET_B to Q. D has ``setup_rising`` and ``hold_rising`` groups, RESET_B has
 bound CLK high, CLK low and RESET_B low.
 
 The arc job of each drive runs one transient for each point of the 5 by 5
-grid over a fixed tour of 24 toggles. A first clock cycle with D low moves no
+grid over a fixed tour of 26 toggles. A first clock cycle with D low moves no
 latch. The data sequence 1 0 1 1 then raises Q with the first stage switching,
-lowers it likewise and raises it with the first stage holding. The clear comes
-with CLK high, where the second stage is cleared through its master, so Q
+lowers it likewise and raises it with the first stage holding. D then falls
+and rises while CLK is high, so that its charge and energy are means over both
+clock levels. The clear comes with CLK high, where the second stage is cleared through its master, so Q
 falls over 50 % later than with CLK low. The sequence 1 0 0 then lowers Q with
 the first stage holding, and RESET_B falls once more with Q already low. The
 delay of each arc is that of the slower side state at every grid point. The
@@ -273,7 +274,7 @@ test_larger_drives_agree_with_the_carried_constraints         a bisection from 8
                                                               value on ``sync2_2`` and ``sync2_4`` within 4 ps of
                                                               ``sync2_1``'s
 test_pin_capacitance_and_energy_against_a_second_simulation   a deck of its own gives the charge of D and CLK
-                                                              within 5 %, and the energy of a CLK edge that
+                                                              within 2 %, and the energy of a CLK edge that
                                                               raises Q within 3 %
 test_leakage_against_operating_points_of_its_own              state ``!CLK&D&RESET_B&Q`` with ``q1`` and ``q2``
                                                               steered alone gives the Liberty leakage within 2 %

@@ -640,18 +640,20 @@ def test_pin_capacitance_and_energy_against_a_second_simulation(tmp_path):
     """One transient with its own deck measures the charge into D and CLK over
     each toggle, and the supply energy of a CLK edge that raises Q while the
     first stage holds, from the start of its ramp over the window the
-    characteriser gives that grid point."""
+    characteriser gives that grid point.  The tour moves D twice each way
+    with CLK low and once with CLK high, and the D figures here are weighted
+    alike."""
     figures = cell_figures()
     slew, load = figures["slews"][SECOND_SLEW], figures["loads"][SECOND_LOAD]
     settle = sequential.SETTLE_BASE + 1.5e-9 * load / figures["max_load"]
     window = 0.3e-9 + slew * RAMP + 5 * settle
-    edge = 13e-9
+    edge = 16e-9
     start = edge - slew * RAMP / 2
-    clock = ramped([7e-9, 10e-9, edge], slew)
-    data = ramped([1e-9, 4e-9, 5.5e-9], slew)
+    clock = ramped([7e-9, 13e-9, edge], slew)
+    data = ramped([1e-9, 3e-9, 5e-9, 9e-9, 11e-9], slew)
     reset = ramped([0.2e-9], 0.01e-9)
-    windows = {"d_rise": ("vd", 1e-9), "d_fall": ("vd", 4e-9), "clk_rise": ("vclk", 7e-9),
-               "clk_fall": ("vclk", 10e-9)}
+    windows = {"d_rise_low": ("vd", 1e-9), "d_fall_low": ("vd", 3e-9), "d_fall_high": ("vd", 9e-9),
+               "d_rise_high": ("vd", 11e-9), "clk_rise": ("vclk", 7e-9), "clk_fall": ("vclk", 13e-9)}
     measures = [f".meas tran {name} integ i({source}) from={moment - 0.5e-9:.6e} to={moment + 1.4e-9:.6e}"
                 for name, (source, moment) in windows.items()]
     measures.append(f".meas tran supplied integ par('i(vpwr)+i(vpb)') from={start:.6e} to={start + window:.6e}")
@@ -666,12 +668,13 @@ def test_pin_capacitance_and_energy_against_a_second_simulation(tmp_path):
     values = parse_measures(log, list(windows) + ["supplied"], "second simulation")
     vdd = 1.8
 
-    for (name, (source, _)), sign in zip(windows.items(), (-1, 1, -1, 1)):
-        pin = "D" if source == "vd" else "CLK"
-        own = sign * values[name] / vdd
-        table = figures[(pin, name.split("_")[1])]
-        print(f"{CELL} tt {pin} {name.split('_')[1]}: {own * 1e15:.4f} fF here, {table * 1e15:.4f} fF in Liberty")
-        assert own == pytest.approx(table, rel=0.05)
+    # a source that charges the pin draws a negative current
+    charge = {name: -value / vdd if "rise" in name else value / vdd for name, value in values.items()}
+    own = {("D", edge): (2 * charge[f"d_{edge}_low"] + charge[f"d_{edge}_high"]) / 3 for edge in ("rise", "fall")}
+    own.update({("CLK", edge): charge[f"clk_{edge}"] for edge in ("rise", "fall")})
+    for (pin, edge), value in own.items():
+        print(f"{CELL} tt {pin} {edge}: {value * 1e15:.4f} fF here, {figures[(pin, edge)] * 1e15:.4f} fF in Liberty")
+        assert value == pytest.approx(figures[(pin, edge)], rel=0.02)
 
     leak = figures["leakage"]["CLK&D&RESET_B&Q"]
     energy = -vdd * values["supplied"] - leak * window - load * vdd * vdd

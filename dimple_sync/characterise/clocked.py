@@ -137,11 +137,14 @@ def clocked_of(cell):
 # ----------------------------------------------------------------------------
 # Tour of the arcs
 # ----------------------------------------------------------------------------
-# The first clock cycle, with D low, moves no latch.  The data sequence 1 0 1 1 takes Q up with the first stage switching, down
-# with it switching and up with it holding.  The clear comes with CLK high,
-# where the second stage is cleared through its master and Q falls about
-# 50 % later than with CLK low.  After the clear, 1 0 0 takes Q down with the
-# first stage holding, and the last toggle of RESET_B finds Q already low.
+# The first clock cycle, with D low, moves no latch.  The data sequence
+# 1 0 1 1 then takes Q up with the first stage switching, down with it
+# switching and up with it holding.  D then toggles while CLK is high, where
+# it reaches no latch, so that its charge and energy are means over both
+# clock levels.  The clear comes with CLK high, where the second stage is
+# cleared through its master and Q falls over 50 % later than with CLK low.
+# After the clear, 1 0 0 takes Q down with the first stage holding, and the
+# last toggle of RESET_B finds Q already low.
 TOUR = (
     ("RESET_B", 1),
     ("CLK", 1), ("CLK", 0),
@@ -149,6 +152,7 @@ TOUR = (
     ("D", 0), ("CLK", 1), ("CLK", 0),
     ("D", 1), ("CLK", 1), ("CLK", 0),
     ("CLK", 1),
+    ("D", 0), ("D", 1),
     ("RESET_B", 0), ("RESET_B", 1),
     ("CLK", 0), ("CLK", 1), ("CLK", 0),
     ("D", 0), ("CLK", 1), ("CLK", 0),

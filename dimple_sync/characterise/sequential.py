@@ -37,7 +37,7 @@ STEP_SHARES = 25
 # side state whose energy an arc of Q carries, where it is met
 HOLDING = "first stage holds"
 
-# input edge and Liberty timing type of each input that can switch Q
+# input edge, Liberty timing type and sense of each input that can switch Q
 ARCS = {"CLK": ("rise", "rising_edge", "non_unate"), "RESET_B": ("fall", "clear", "positive_unate")}
 
 
