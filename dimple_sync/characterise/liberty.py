@@ -127,16 +127,9 @@ class Writer:
 # ----------------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------------
-def write_cell(writer, result, area):
-    cell = result["cell"]
-    if clocked_of(cell):
-        write_clocked_cell(writer, result, area)
-        return
-    function, _ = function_of(cell)
-    slews, loads = result["slews"], result["loads"]
-    if not function.constants and (len(slews) != 5 or len(loads) != 5):
-        raise CharacteriseError(f"{cell}: tables must be 5 by 5")
-
+def cell_head(writer, cell, result, area):
+    """Area, leakage and supply pins, as every cell starts; a state with no
+    condition (a tie's) gives the cell's leakage alone."""
     writer.open(f'cell ("{cell}")')
     writer.attribute("area", f"{area:.4f}")
     leakage = result["leakage"]
@@ -159,6 +152,19 @@ def write_cell(writer, result, area):
             writer.attribute("physical_connection", '"device_layer"')
         writer.attribute("voltage_name", f'"{name}"')
         writer.close()
+
+
+def write_cell(writer, result, area):
+    cell = result["cell"]
+    if clocked_of(cell):
+        write_clocked_cell(writer, result, area)
+        return
+    function, _ = function_of(cell)
+    slews, loads = result["slews"], result["loads"]
+    if not function.constants and (len(slews) != 5 or len(loads) != 5):
+        raise CharacteriseError(f"{cell}: tables must be 5 by 5")
+
+    cell_head(writer, cell, result, area)
 
     # statetable of a sequential function
     if function.statetable:
@@ -247,30 +253,6 @@ def write_cell(writer, result, area):
 # ----------------------------------------------------------------------------
 # Clocked cells
 # ----------------------------------------------------------------------------
-def cell_head(writer, cell, result, area):
-    """Area, leakage and supply pins, as every cell starts."""
-    writer.open(f'cell ("{cell}")')
-    writer.attribute("area", f"{area:.4f}")
-    leakage = result["leakage"]
-    if not leakage:
-        raise CharacteriseError(f"{cell}: no leakage state")
-    writer.attribute("cell_leakage_power", number(sum(state["power"] for state in leakage) / len(leakage) * NW))
-    for state in leakage:
-        writer.open("leakage_power ()")
-        writer.attribute("value", number(state["power"] * NW))
-        writer.attribute("when", f'"{state["when"]}"')
-        writer.close()
-    for name, kind, bias in PG_PINS:
-        writer.open(f'pg_pin ("{name}")')
-        writer.attribute("pg_type", f'"{kind}"')
-        if bias:
-            writer.attribute("related_bias_pin", f'"{bias}"')
-        else:
-            writer.attribute("physical_connection", '"device_layer"')
-        writer.attribute("voltage_name", f'"{name}"')
-        writer.close()
-
-
 def constraint_group(writer, related, kind, tables, slews, output=None):
     """One timing group of constraints against a related pin: 3 by 3 tables
     of related and constrained slew, or rows of the related slew alone."""
