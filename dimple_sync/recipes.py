@@ -331,14 +331,28 @@ def sync2(drive):
         stations += _latch(name, name.startswith("M"), wires)
         previous = name
 
-    # x1 inverter and output stage
+    # x1 inverter, then the clock buffer, so that the clock wires end before
+    # the output stage and have the same length in every drive; qb crosses
+    # the buffer on track 1, and CLK's pin lies beyond both clock wires
     stations += [
         Diff("o0", n=("MNS2F.s", "MNX.s"), p=("MPS2F.s", "MPX.s")),
         Post("X", n="MNX", p="MPX", pad=True),
         Diff("xq", n=("MNX.d",), p=("MPX.d",)),
+        Cut("bcut0"),
+        Diff("b1", n=("MNCP.s",), p=("MPCP.s",)),
+        Post("bclkn", n="MNCP", p="MPCP"),
+        Diff("bp", n=("MNCP.d",), p=("MPCP.d",)),
+        Cut("bcut", pad="bclkn"),
+        Diff("bn", n=("MNCN.d",), p=("MPCN.d",)),
+        Post("bclk", n="MNCN", p="MPCN", pad=True, pin=(2, 3), align=True),
+        Diff("b0", n=("MNCN.s",), p=("MPCN.s",)),
         Cut("ocut", pad="O0"),
     ]
-    wires["local"] += [Lane((("S2x", "x"), ("X", "pad"))), Lane((("xq", "x"), ("ocut", "pad")))]
+    wires["clkn"] += [("bn", "x"), ("bcut", "pad")]
+    wires["clkp"] += [("bp", "x")]
+    wires["local"] += [Lane((("S2x", "x"), ("X", "pad"))), Track(1, (("xq", "x"), ("ocut", "pad")))]
+
+    # output stage
     outputs = []
     if drive == 1:
         # Q's column first, which puts its pin on a track with no extra space
@@ -366,20 +380,6 @@ def sync2(drive):
             outputs.append((column, "x"))
     if len(outputs) > 1:
         wires["local"].append(Track(1, tuple(outputs)))
-
-    # clock buffer at the right end, so CLK's pin lies beyond both clock wires
-    stations += [
-        Cut("bcut0"),
-        Diff("b1", n=("MNCP.s",), p=("MPCP.s",)),
-        Post("bclkn", n="MNCP", p="MPCP"),
-        Diff("bp", n=("MNCP.d",), p=("MPCP.d",)),
-        Cut("bcut", pad="bclkn"),
-        Diff("bn", n=("MNCN.d",), p=("MPCN.d",)),
-        Post("bclk", n="MNCN", p="MPCN", pad=True, pin=(2, 3), align=True),
-        Diff("b0", n=("MNCN.s",), p=("MPCN.s",)),
-    ]
-    wires["clkn"] += [("bn", "x"), ("bcut", "pad")]
-    wires["clkp"] += [("bp", "x")]
 
     wire_list = wires["local"] + [
         Track(2, tuple(wires["clkp"])),

@@ -16,8 +16,10 @@ ROOT      = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
 DRIVES    = ("sky130_ds_sc_7t__sync2_1", "sky130_ds_sc_7t__sync2_2", "sky130_ds_sc_7t__sync2_4")
 
-# storage nodes of the four latches and the last stage's output
+# storage nodes of the four latches and the last stage's output, and the
+# clocks, whose wires end before the output stage
 LOOP_NETS = ("m1", "m1b", "s1", "q1", "m2", "m2b", "s2", "q2")
+CLOCK_NETS = ("clkn", "clkp")
 
 
 @pytest.fixture(scope="module")
@@ -158,7 +160,7 @@ def test_latch_stations_sit_alike_in_every_drive(netlists):
         drawer.read_rows()
         drawer.place()
         placed[cell] = {name: x for name, x in drawer.x.items()
-                        if not re.match(r"(O\d|oq|orail|bcut|b[01np]|bclk)", name)}
+                        if not re.match(r"(O\d|oq|orail)", name)}
     assert placed[DRIVES[1]] == placed[DRIVES[0]]
     assert placed[DRIVES[2]] == placed[DRIVES[0]]
 
@@ -183,7 +185,7 @@ def test_extracted_loop_nodes_match_in_every_drive():
     reference = extracted(DRIVES[0])
     for cell in DRIVES[1:]:
         devices, capacitance = extracted(cell)
-        for net in LOOP_NETS:
+        for net in LOOP_NETS + CLOCK_NETS:
             mine = sorted((model, f.get("w"), nets.index(net) == 1) for nets, model, f in devices if net in nets)
             theirs = sorted((model, f.get("w"), nets.index(net) == 1) for nets, model, f in reference[0]
                             if net in nets)
