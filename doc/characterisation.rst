@@ -13,7 +13,9 @@ own runs differ only by the simulator settings. The models are the kit's
 ``libs.tech/combined`` models, included as the section of the corner in
 ``sky130.lib.spice`` lists them.
 
-The characteriser runs one job per cell and corner. A job drives a single
+The characteriser runs one job per cell and corner, and for a clocked cell
+five more per corner for its constraints and pulse widths (section 6.1). A
+job drives a single
 ngspice process in pipe mode from its own folder under build/characterise,
 with one thread (``num_threads=1`` in the folder's .spiceinit). Every sweep of
 the job runs in that process, so the models are read once for the sweeps. The
@@ -511,4 +513,5 @@ energy of the Liberty files with its own ngspice runs at every corner. The
 energy bench figures are not simulated again by signoff, so the two energy
 bench tests stand for them, the metastability tests for tau, T_w and MTBF,
 and the reset and fill tests stand for the figures
-of their benches.
+of their benches. The constraints, pulse widths, capacitance, energy and
+leakage of the clocked cells have tests of their own (section 6.1).

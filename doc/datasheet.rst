@@ -433,10 +433,12 @@ Track      y um     Net
 =========  =======  ==================================================================
 
 The forward inverter's output feeds the next latch's input in li1 along the
-poly contact row. The clock buffer sits at the right end. The pins of
-RESET_B and D (left end) and CLK (right end) cover tracks 2 and 3 beyond the
-ends of the clock wires, and Q covers tracks 4 and 5, which are free over the
-output stage. The drawer packs each column and post against every shape
+poly contact row. The clock buffer sits between the x1 inverter and the
+output stage, so the clock wires end before the output fingers and load the
+buffer alike in every drive, and ``qb`` crosses the buffer on track 1. The
+pins of RESET_B and D (left end) and CLK (beside the output stage) cover
+tracks 2 and 3 beyond the ends of the clock wires, and Q covers tracks 4 and
+5, which are free over the output stage. The drawer packs each column and post against every shape
 already placed and then checks the spacing of li1, met1, mcon and poly
 between nets itself, before Magic runs.
 
