@@ -2,6 +2,7 @@
 # jobs.py: every job of a characterisation run, on a pool of workers
 # ============================================================================
 import os
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 from . import CharacteriseError
@@ -43,16 +44,22 @@ def run_all(cells, corners, extracted, work, workers):
         corner_named(name)
     sources = sorted({constraint_source(cell) for cell in cells if clocked_of(cell)})
 
+    def timed_run(job, label):
+        start = time.monotonic()
+        result = job.run()
+        print(f"job {label}: {time.monotonic() - start:.0f} s", flush=True)
+        return result
+
     def arcs(cell, corner_name, max_load=None):
         netlist = extracted.format(cell=cell)
         folder = os.path.join(work, cell, corner_name)
         kind = ClockedJob if clocked_of(cell) else Job
-        return kind(cell, corner_name, netlist, folder, max_load).run()
+        return timed_run(kind(cell, corner_name, netlist, folder, max_load), f"{cell} {corner_name}")
 
     def constraints(cell, corner_name, group):
         netlist = extracted.format(cell=cell)
         folder = os.path.join(work, cell, f"{corner_name}-{group}")
-        return ConstraintJob(cell, corner_name, netlist, folder, group).run()
+        return timed_run(ConstraintJob(cell, corner_name, netlist, folder, group), f"{cell} {corner_name} {group}")
 
     results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
