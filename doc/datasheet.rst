@@ -1061,11 +1061,15 @@ netlist is admitted only under the tree's instance names (``clkbuf_``,
 ``delaybuf_``, ``clkload``) and only as a library ``buf``. signoff's routed
 check then judges the block in DRC and LVS.
 
-The figures of the block (areas, cell counts, wire length and the worst path
-at tt and ss) are in doc/block.rst, which ``make block-report`` writes.
-With the cells of the sizing study, the worst path at ss (from ``req_b``
-through five C-elements and ``buf_4``) takes 3.722 ns and misses the 3.0 ns
-of block/bridge.sdc by 0.722 ns, where the full-height cells took 2.693 ns.
-The narrower inner stages slow the fall of Q, and each cell stays within its
+The figures of the block (areas, cell counts, the clock's skew and slacks,
+wire length and the worst handshake path at tt and ss) are in doc/block.rst,
+which ``make block-report`` writes. In the run named there, clock tree
+synthesis added three ``buf_4`` and one ``buf_1`` as a dummy load, the skew
+is 4.5 ps at tt and 6.5 ps at ss, the worst setup slack 3.145 ns (tt) and
+2.625 ns (ss) and the worst hold slack 0.393 ns (tt) and 0.635 ns (ss). The
+worst handshake path at ss (from ``req_b`` through five C-elements and
+``buf_4``) takes 3.716 ns and misses the 3.0 ns of block/bridge.sdc by
+0.716 ns, where the full-height cells took 2.693 ns. The narrower inner
+stages of the sizing study slow the fall of Q, and each cell stays within its
 own delay row. signoff does not judge the block's timing, and the budget is
 left as it is.
