@@ -19,7 +19,7 @@ from dimple_sync.characterise.constraints import RESOLUTION, STEPS
 from dimple_sync.characterise.sequential import ClockedJob
 from dimple_sync.schematics import xschem_netlist
 from dimple_sync.size import parse_measures, run_deck
-from dimple_sync.verilog import block, numbers
+from dimple_sync.characterise.tables import block, numbers
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests" / "cases" / "sequential"
