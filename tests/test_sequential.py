@@ -39,13 +39,7 @@ CUT_SHARE     = 0.30
 CUT_LEAST     = 10e-12
 
 # Comparisons that miss, kept in as listed misses with the figures of their run
-LISTED_MISSES = {
-    "sync2_4 hold": "listed miss: on ff4df52 with the extracted netlists of c92c3d0, sync2_4's hold of a "
-                    "falling D at CLK 1.5 ns, D 10 ps is 369.1 ps at tt against the 357.1 ps carried from "
-                    "sync2_1 (+12 ps), and its first stage's nominal delay there is 802 ps against 788 ps. The "
-                    "clock nets of the wider cell load its clock buffer more, so the carried hold is short for "
-                    "sync2_4",
-}
+LISTED_MISSES = {}
 
 
 def threshold(boundary, count=None):
