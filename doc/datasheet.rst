@@ -442,6 +442,33 @@ tracks 2 and 3 beyond the ends of the clock wires, and Q covers tracks 4 and
 already placed and then checks the spacing of li1, met1, mcon and poly
 between nets itself, before Magic runs.
 
+The timing of ``sync2_1`` from the committed Liberty of this release is given
+below beside ``dfrtp_1`` of the kit, one flop of the construct. Delays are
+at a 50 ps input slew into 5 fF, constraints and pulse widths at 10 ps slews,
+and a recovery or removal is the kit's own figure as its Liberty gives it.
+
+=====================  ==========  ==========  ==========  ==========
+Figure, ps             sync2_1 tt  dfrtp_1 tt  sync2_1 ss  dfrtp_1 ss
+=====================  ==========  ==========  ==========  ==========
+CLK to Q, rise         625         332         1017        654
+CLK to Q, fall         471         368         773         748
+RESET_B to Q, fall     697         210         1109        427
+setup, D rise          78          57          158         128
+setup, D fall          172         107         260         268
+hold, D rise           -62         -32         -130        -73
+hold, D fall           68          -40         130         -90
+recovery               82          -229        164         -465
+removal                -80         301         -160        621
+CLK high, least        248         154         418         326
+CLK low, least         300         210         490         464
+RESET_B low, least     228         181         348         372
+=====================  ==========  ==========  ==========  ==========
+
+Clock to Q is slower than the kit's flop. CLK passes two inverters whose
+outputs run along the whole cell (about 6 fF of wire each), and Q follows
+the second stage through the x1 inverter and the output stage. The cleared
+Q falls through the same two gates.
+
 ``sync2_1`` is 50 sites wide, ``sync2_2`` 51 and ``sync2_4`` 53, each within
 its area row. Each latch spends about 0.9 um on its cut for the forward
 inverter and on the storage column, which is widened so that its li1 clears
