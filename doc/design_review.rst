@@ -12,11 +12,13 @@ cells with logic, the energy, reset, tap and fill benches, the sizing study of
 ``inv``, ``buf``, ``c2`` and ``c2r``, the planted faults of ``c2r`` and
 ``tie``, the routed block ``bridge``, the sign-off configuration run in CI,
 the metastability bench (run by signoff on two ``dfrtp_1`` in series), the
-circuit study of ``sync2`` with its schematics, and the tests.
+circuit study of ``sync2``, the synchroniser ``sync2`` in drives 1, 2 and 4
+with its layout, Liberty, Verilog and planted fault, the clocked side of
+the routed block, and the tests.
 
-Not built yet: the layout, Liberty and Verilog of ``sync2``, the cells
-``sync3``, ``mhdfrtp``, ``c3``, ``c4``, ``or2`` and ``drlatch``, the
-synchroniser side of the routed block and the planted faults of those
+Not built yet: the figures of the drawn ``sync2`` in signoff's benches
+(energy, tau and MTBF, reset current), the cells ``sync3``, ``mhdfrtp``,
+``c3``, ``c4``, ``or2`` and ``drlatch``, and the planted faults of those
 cells.
 
 
@@ -296,8 +298,10 @@ description and the case's key goes on signoff's pending list.
        The study measures the supply current with RESET_B at 0 for every
        state of D and CLK at tt and ss, and refuses a candidate that draws
        more than twice its largest current with RESET_B at 1 (fourth
-       review, case 1). The drawn cell's reset bench in signoff comes with
-       the layout of ``sync2``. Pending as ``review:sync_reset_current``.
+       review, case 1). The drawn cells pass signoff's lvs against that
+       schematic, so the cut D driver is drawn as the study measured it.
+       The drawn cell's reset bench in signoff comes with its figures in
+       the next step. Pending as ``review:sync_reset_current``.
    * - 5
      - Least-energy sizing has no delay or drive limit, so it picks the
        weakest devices. An ``inv_4`` sized this way would be nearly twice as
@@ -453,17 +457,27 @@ netlists.
      - The offset-method runs go in parallel processes
        (tests/test_offset_method.py), and the two-core time of .ci/run is
        measured in this delivery: 841 s, of which 326 s for the tests and
-       201 s for ``signoff run`` (datasheet, section 4.5). Constraints once
-       per corner on the x1 cell, carried into x2 and x4, come with the
-       Liberty of ``sync2``.
+       201 s for ``signoff run`` (datasheet, section 4.5). The constraints
+       and pulse widths of ``sync2`` are characterised once per corner on
+       ``sync2_1``, as five jobs of their own that start first, and carried
+       into ``sync2_2`` and ``sync2_4``. Each bisection starts from a guess
+       made from the grid points already found
+       (characterisation, section 6.1), and
+       ``tests/test_sequential.py::test_larger_drives_agree_with_the_carried_constraints``
+       shows at one grid point of each kind that x2 and x4 agree within
+       4 ps. The two-core time with ``sync2`` is given in the datasheet,
+       section 4.5.
    * - 3
      - Cutting a negative hold by 30 % of its value moves the edge away from
        the clock, so a correct cell still stores and the constraint test
        fails.
-     - not built yet
+     - fixed
      - The margin is cut by the larger of 30 % of the value's magnitude and
-       10 ps, at a grid point more than 30 ps from zero. It comes with the
-       constraint re-simulation of ``sync2``.
+       10 ps, at a grid point more than 30 ps from zero.
+       ``tests/test_sequential.py::test_constraint_stores_at_its_value_and_fails_short_of_it``
+       shows on the extracted ``sync2_1`` at tt that the cell stores at
+       the table's value of setup, hold, recovery and removal and fails
+       with the margin so cut, at the grid point farthest from zero.
    * - 4
      - A synchroniser chosen on schematic netlists, which carry no wiring,
        can pass the MTBF filter and miss it once drawn, because the library's
