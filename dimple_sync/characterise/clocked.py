@@ -26,6 +26,9 @@ class Clocked:
     first_output: str
     stages: int
 
+    # no output is tied, so the arc job sweeps as for any gate
+    constants = ()
+
     @property
     def inputs(self):
         return (self.clock, self.data, self.clear)

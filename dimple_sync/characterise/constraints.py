@@ -4,7 +4,6 @@
 import json
 import math
 import os
-import shutil
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -14,7 +13,7 @@ from . import decks, measure
 from .clocked import clocked_of
 from .corners import corner as corner_named
 from .corners import model_header
-from .runner import MIN_LOAD, Session, read_waves
+from .runner import MIN_LOAD, fresh_session, read_waves
 
 SLEWS       = (0.01e-9, 0.5e-9, 1.5e-9)
 RESOLUTION  = 2e-12
@@ -353,16 +352,10 @@ class ConstraintJob:
         self.nominals = {}
 
     def start(self):
-        if os.path.isdir(self.folder):
-            shutil.rmtree(self.folder)
-        os.makedirs(self.folder)
-        with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
-            handle.write(decks.SPICEINIT)
         header = model_header(self.corner)
-        with open(os.path.join(self.folder, "trials.sp"), "w") as handle:
-            handle.write(decks.sweep_deck(self.cell, self.function, self.ports, self.netlist, self.corner, header))
+        trials = decks.sweep_deck(self.cell, self.function, self.ports, self.netlist, self.corner, header)
+        self.session = fresh_session(self.folder, "trials.sp", trials, self.cell)
         self.log = open(os.path.join(self.folder, "trials.log"), "w")
-        self.session = Session("trials.sp", self.folder, self.cell)
         self.session.command(f"alter cload = {LOAD:.6e}")
 
     def stop(self):

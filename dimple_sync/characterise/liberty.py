@@ -154,6 +154,30 @@ def cell_head(writer, cell, result, area):
         writer.close()
 
 
+def open_input(writer, cell, pin, result, slews, clock=False):
+    """Opens an input pin's group with its capacitance and internal power."""
+    capacitance = result["capacitance"].get(pin)
+    if capacitance is None:
+        raise CharacteriseError(f"{cell}: no capacitance for pin {pin}")
+    writer.open(f'pin ("{pin}")')
+    writer.attribute("direction", '"input"')
+    if clock:
+        writer.attribute("clock", '"true"')
+    writer.attribute("capacitance", number((capacitance["rise"] + capacitance["fall"]) / 2 * PF))
+    writer.attribute("rise_capacitance", number(capacitance["rise"] * PF))
+    writer.attribute("fall_capacitance", number(capacitance["fall"] * PF))
+    writer.attribute("max_transition", number(MAX_TRANSITION))
+    writer.attribute("related_ground_pin", '"VGND"')
+    writer.attribute("related_power_pin", '"VPWR"')
+    hidden = result["input_power"].get(pin, {})
+    if hidden:
+        writer.open("internal_power ()")
+        for edge in ("rise", "fall"):
+            if edge in hidden:
+                writer.table(f"{edge}_power", "energy_template_5", slews, hidden[edge], PJ)
+        writer.close()
+
+
 def write_cell(writer, result, area):
     cell = result["cell"]
     if clocked_of(cell):
@@ -176,24 +200,7 @@ def write_cell(writer, result, area):
 
     # inputs
     for pin in function.inputs:
-        capacitance = result["capacitance"].get(pin)
-        if capacitance is None:
-            raise CharacteriseError(f"{cell}: no capacitance for pin {pin}")
-        writer.open(f'pin ("{pin}")')
-        writer.attribute("direction", '"input"')
-        writer.attribute("capacitance", number((capacitance["rise"] + capacitance["fall"]) / 2 * PF))
-        writer.attribute("rise_capacitance", number(capacitance["rise"] * PF))
-        writer.attribute("fall_capacitance", number(capacitance["fall"] * PF))
-        writer.attribute("max_transition", number(MAX_TRANSITION))
-        writer.attribute("related_ground_pin", '"VGND"')
-        writer.attribute("related_power_pin", '"VPWR"')
-        hidden = result["input_power"].get(pin, {})
-        if hidden:
-            writer.open("internal_power ()")
-            for edge in ("rise", "fall"):
-                if edge in hidden:
-                    writer.table(f"{edge}_power", "energy_template_5", slews, hidden[edge], PJ)
-            writer.close()
+        open_input(writer, cell, pin, result, slews)
         writer.close()
 
     # constant outputs of a tie
@@ -316,26 +323,7 @@ def write_clocked_cell(writer, result, area):
 
     # inputs
     for pin in function.inputs:
-        capacitance = result["capacitance"].get(pin)
-        if capacitance is None:
-            raise CharacteriseError(f"{cell}: no capacitance for pin {pin}")
-        writer.open(f'pin ("{pin}")')
-        writer.attribute("direction", '"input"')
-        if pin == function.clock:
-            writer.attribute("clock", '"true"')
-        writer.attribute("capacitance", number((capacitance["rise"] + capacitance["fall"]) / 2 * PF))
-        writer.attribute("rise_capacitance", number(capacitance["rise"] * PF))
-        writer.attribute("fall_capacitance", number(capacitance["fall"] * PF))
-        writer.attribute("max_transition", number(MAX_TRANSITION))
-        writer.attribute("related_ground_pin", '"VGND"')
-        writer.attribute("related_power_pin", '"VPWR"')
-        hidden = result["input_power"].get(pin, {})
-        if hidden:
-            writer.open("internal_power ()")
-            for edge in ("rise", "fall"):
-                if edge in hidden:
-                    writer.table(f"{edge}_power", "energy_template_5", slews, hidden[edge], PJ)
-            writer.close()
+        open_input(writer, cell, pin, result, slews, clock=pin == function.clock)
         for kind, related, values, output in wanted[pin]:
             try:
                 constraint_group(writer, related, kind, values, grid, output)

@@ -97,6 +97,18 @@ def read_waves(path, names, stop, cell):
     return data[:, 0], {name: data[:, column + 1] for column, name in enumerate(names)}
 
 
+def fresh_session(folder, deck_name, deck, cell):
+    """Empties a job's folder, writes its deck and starts ngspice on it."""
+    if os.path.isdir(folder):
+        shutil.rmtree(folder)
+    os.makedirs(folder)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(decks.SPICEINIT)
+    with open(os.path.join(folder, deck_name), "w") as handle:
+        handle.write(deck)
+    return Session(deck_name, folder, cell)
+
+
 # ----------------------------------------------------------------------------
 # Job
 # ----------------------------------------------------------------------------
@@ -113,17 +125,11 @@ class Job:
 
     def start(self):
         """Writes the job's decks and starts its ngspice session."""
-        if os.path.isdir(self.folder):
-            shutil.rmtree(self.folder)
-        os.makedirs(self.folder)
-        with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
-            handle.write(decks.SPICEINIT)
         header = model_header(self.corner)
-        with open(os.path.join(self.folder, "sweep.sp"), "w") as handle:
-            handle.write(decks.sweep_deck(self.cell, self.function, self.ports, self.netlist, self.corner, header))
+        sweep = decks.sweep_deck(self.cell, self.function, self.ports, self.netlist, self.corner, header)
+        self.session = fresh_session(self.folder, "sweep.sp", sweep, self.cell)
         with open(os.path.join(self.folder, "leakage.sp"), "w") as handle:
             handle.write(decks.leakage_deck(self.cell, self.function, self.ports, self.netlist, self.corner, header))
-        self.session = Session("sweep.sp", self.folder, self.cell)
 
     def stop(self):
         self.session.close()

@@ -1,10 +1,8 @@
 # ============================================================================
 # sequential.py: clock-to-Q, clear, energy and leakage of clocked cells
 # ============================================================================
-import json
 import os
 import re
-import shutil
 
 import numpy as np
 
@@ -13,7 +11,7 @@ from . import decks, measure
 from .clocked import SEARCH_TOUR, TOUR, clocked_of, idle, side, tour
 from .corners import corner as corner_named
 from .corners import model_header
-from .runner import LIMIT_CORNER, SLEWS, TAIL, TARGET_SLEW, Job, Session, load_index, read_waves
+from .runner import SLEWS, TAIL, TARGET_SLEW, Job, fresh_session, read_waves
 from ..metastability import MetastabilityError, find_latches, read_circuit
 
 # Windows of toggles that leave Q alone end after the first stage settles,
@@ -94,33 +92,10 @@ class ClockedJob(Job):
         self.runs = 0
 
     def start(self):
-        if os.path.isdir(self.folder):
-            shutil.rmtree(self.folder)
-        os.makedirs(self.folder)
-        with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
-            handle.write(decks.SPICEINIT)
+        # the leakage states are decks of their own, written as they run
         self.header = model_header(self.corner)
-        with open(os.path.join(self.folder, "sweep.sp"), "w") as handle:
-            handle.write(decks.sweep_deck(self.cell, self.function, self.ports, self.netlist, self.corner,
-                                          self.header))
-        self.session = Session("sweep.sp", self.folder, self.cell)
-
-    def run(self):
-        self.start()
-        try:
-            if self.max_load is None:
-                if self.corner.name != LIMIT_CORNER:
-                    raise CharacteriseError(f"{self.cell}: the largest load comes from the {LIMIT_CORNER} job")
-                self.max_load = self.search_max_load()
-            loads = load_index(self.max_load)
-            grid = [[self.tour(slew, load) for load in loads] for slew in SLEWS]
-            leakage = self.leakage()
-        finally:
-            self.stop()
-        result = self.collect(loads, grid, leakage)
-        with open(os.path.join(self.folder, "result.json"), "w") as handle:
-            json.dump(result, handle, indent=1, sort_keys=True)
-        return result
+        sweep = decks.sweep_deck(self.cell, self.function, self.ports, self.netlist, self.corner, self.header)
+        self.session = fresh_session(self.folder, "sweep.sp", sweep, self.cell)
 
     def search_max_load(self):
         self.moves = SEARCH_TOUR
