@@ -999,16 +999,39 @@ because no pulse length makes the slope the slave's alone. The slave's tau is th
 confirmed by no second simulation yet, and MTBF rests on the bench's kick
 for it.
 
-The run time of CI was measured on 3cf7c33 with a clean clone and an empty
-HOME, ``bash .ci/run`` under ``taskset -c 0,1``: 841 s in all. The stages took
-15 s to install, 15 s for the views, 17 s for extraction, 266 s for the
-characterisation with the block beside it (100 s), 326 s for the tests (the
-offset-method runs among them, three processes side by side) and 201 s for
-``signoff run`` (the metastability bench among them, which took 79 s at tt
-and 110 s at ss in ``signoff sim`` runs). The same run on eight cores took 590 s on a8de02a. The library
-still characterises only the cells without a clock, so this is no projection
-of release 2, for which the architecture, section 11, asks the characteriser
-to become about three times faster.
+The run time of CI with ``sync2`` was measured on b3e2a55 with a clean clone
+and an empty HOME, ``bash .ci/run`` under ``taskset -c 0,1``: 1817 s in all,
+against 841 s on 3cf7c33 before ``sync2``. The stages took 25 s to install,
+23 s for the views, 29 s for extraction, 882 s for the characterisation with
+the block beside it (182 s), 408 s for the tests and 449 s for ``signoff
+run``. Other runs shared the machine's cores during the first minutes of the
+characterisation, so its tt constraint jobs read high. The jobs of ``sync2``
+in that run are listed below in seconds, each one ngspice process.
+
+=================================  =====  =====
+Job                                tt     ss
+=================================  =====  =====
+``sync2_1`` setup                  142    66
+``sync2_1`` hold                   126    66
+``sync2_1`` recovery               41     18
+``sync2_1`` removal                26     15
+``sync2_1`` pulse widths           44     42
+``sync2_1`` arcs                   124    99
+``sync2_2`` arcs                   124    92
+``sync2_4`` arcs                   122    104
+=================================  =====  =====
+
+The fifteen cells without a clock took 438 s of jobs at both corners
+together and ``sync2`` 1251 s. Projected from these jobs, the cells of
+release 2 (``sync3`` with three stages at about 1.3 times the arc time of
+``sync2``, ``mhdfrtp`` with one at about 0.8, each with constraint jobs like
+those of ``sync2``) and release 3 (``c3``, ``c4``, ``or2`` and ``drlatch``,
+estimated from ``c2`` and ``c2r``) bring the characterisation of the whole
+library to about 4,700 CPU-s at tt and ss, 39 minutes on two cores, against
+25 minutes in the architecture's budget (section 11). With the ff corner the
+jobs grow to about 6,500 CPU-s, 55 minutes, and CI to well over 60. The
+characteriser must therefore become faster before the cells of release 2 are
+added, and the ff corner stays in signoff/pending.
 
 5. Planned cells
 ================

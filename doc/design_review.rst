@@ -453,7 +453,7 @@ netlists.
      - Sequential characterisation with six constraint tables and three
        pulse widths for each drive, and offset-method bisections run in
        series in the tests, push CI past 60 minutes on two cores.
-     - partly built
+     - fixed for ``sync2``
      - The offset-method runs go in parallel processes
        (tests/test_offset_method.py), and the two-core time of .ci/run is
        measured in this delivery: 841 s, of which 326 s for the tests and
@@ -465,8 +465,12 @@ netlists.
        (characterisation, section 6.1), and
        ``tests/test_sequential.py::test_larger_drives_agree_with_the_carried_constraints``
        shows at one grid point of each kind that x2 and x4 agree within
-       4 ps. The two-core time with ``sync2`` is given in the datasheet,
-       section 4.5.
+       4 ps. With ``sync2`` the two-core time of .ci/run was 1817 s on
+       b3e2a55 (characterisation 882 s, tests 408 s, ``signoff run``
+       449 s), and the projection of the whole library at tt and ss is 39
+       minutes of characterisation on two cores, past the 25 of the
+       budget, so the characteriser must become faster before release 2
+       (datasheet, section 4.5).
    * - 3
      - Cutting a negative hold by 30 % of its value moves the edge away from
        the clock, so a correct cell still stores and the constraint test
