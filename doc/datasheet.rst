@@ -465,9 +465,10 @@ RESET_B low, least     228         181         348         372
 =====================  ==========  ==========  ==========  ==========
 
 Clock to Q is slower than the kit's flop. CLK passes two inverters whose
-outputs run along the whole cell (about 6 fF of wire each), and Q follows
-the second stage through the x1 inverter and the output stage. The cleared
-Q falls through the same two gates.
+outputs run along the whole cell (6.3 fF on ``clkn`` and 5.9 fF on ``clkp``
+in the extracted ``sync2_1``), and Q follows the second stage through the x1
+inverter and the output stage. The cleared Q falls through the same two
+gates.
 
 ``sync2_1`` is 50 sites wide, ``sync2_2`` 51 and ``sync2_4`` 53, each within
 its area row. Each latch spends about 0.9 um on its cut for the forward
