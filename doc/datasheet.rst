@@ -1000,39 +1000,54 @@ because no pulse length makes the slope the slave's alone. The slave's tau is th
 confirmed by no second simulation yet, and MTBF rests on the bench's kick
 for it.
 
-The run time of CI with ``sync2`` was measured on b3e2a55 with a clean clone
-and an empty HOME, ``bash .ci/run`` under ``taskset -c 0,1``: 1817 s in all,
-against 841 s on 3cf7c33 before ``sync2``. The stages took 25 s to install,
-23 s for the views, 29 s for extraction, 882 s for the characterisation with
-the block beside it (182 s), 408 s for the tests and 449 s for ``signoff
-run``. Other runs shared the machine's cores during the first minutes of the
-characterisation, so its tt constraint jobs read high. The jobs of ``sync2``
-in that run are listed below in seconds, each one ngspice process.
+The run time of CI with ``sync2`` was measured twice with a clean clone and
+an empty HOME, ``bash .ci/run`` under ``taskset -c 0,1``: 1817 s on b3e2a55
+and 2385 s on 927513f, against 841 s on 3cf7c33 before ``sync2``. The stages
+are listed below in seconds. The machine's speed varied between the two
+runs, which ran the same work.
 
-=================================  =====  =====
-Job                                tt     ss
-=================================  =====  =====
-``sync2_1`` setup                  142    66
-``sync2_1`` hold                   126    66
-``sync2_1`` recovery               41     18
-``sync2_1`` removal                26     15
-``sync2_1`` pulse widths           44     42
-``sync2_1`` arcs                   124    99
-``sync2_2`` arcs                   124    92
-``sync2_4`` arcs                   122    104
-=================================  =====  =====
+=================================================  =======  =======
+Stage                                              b3e2a55  927513f
+=================================================  =======  =======
+install                                            25       22
+views                                              23       25
+extraction                                         29       28
+characterisation (the block beside it)             882      1046
+block                                              182      205
+tests                                              408      538
+``signoff run``                                    449      724
+total                                              1817     2385
+=================================================  =======  =======
 
-The fifteen cells without a clock took 438 s of jobs at both corners
-together and ``sync2`` 1251 s. Projected from these jobs, the cells of
-release 2 (``sync3`` with three stages at about 1.3 times the arc time of
-``sync2``, ``mhdfrtp`` with one at about 0.8, each with constraint jobs like
-those of ``sync2``) and release 3 (``c3``, ``c4``, ``or2`` and ``drlatch``,
-estimated from ``c2`` and ``c2r``) bring the characterisation of the whole
-library to about 4,700 CPU-s at tt and ss, 39 minutes on two cores, against
-25 minutes in the architecture's budget (section 11). With the ff corner the
-jobs grow to about 6,500 CPU-s, 55 minutes, and CI to well over 60. The
-characteriser must therefore become faster before the cells of release 2 are
-added, and the ff corner stays in signoff/pending.
+The block runs beside the first jobs, which are the constraint jobs at tt,
+so those read high. The jobs of ``sync2`` in the two runs are listed below
+in seconds, each one ngspice process.
+
+=================================  =============  =============
+Job                                tt             ss
+=================================  =============  =============
+``sync2_1`` setup                  142 / 144      66 / 92
+``sync2_1`` hold                   126 / 137      66 / 105
+``sync2_1`` recovery               41 / 24        18 / 28
+``sync2_1`` removal                26 / 30        15 / 19
+``sync2_1`` pulse widths           44 / 68        42 / 63
+``sync2_1`` arcs                   124 / 129      99 / 124
+``sync2_2`` arcs                   124 / 133      92 / 115
+``sync2_4`` arcs                   122 / 134      104 / 125
+=================================  =============  =============
+
+The fifteen cells without a clock took 438 s and 538 s of jobs at both
+corners together, and ``sync2`` 1251 s and 1470 s. Projected from these
+jobs, the cells of release 2 (``sync3`` with three stages at about 1.3 times
+the arc time of ``sync2``, ``mhdfrtp`` with one at about 0.8, each with
+constraint jobs like those of ``sync2``) and release 3 (``c3``, ``c4``,
+``or2`` and ``drlatch``, estimated from ``c2`` and ``c2r``) bring the
+characterisation of the whole library to 4,700 to 5,600 CPU-s at tt and ss,
+39 to 47 minutes on two cores, against 25 minutes in the architecture's
+budget (section 11). With the ff corner the jobs grow to 6,500 to 7,800
+CPU-s, 55 to 65 minutes, and CI to well over 60. The characteriser must
+therefore become faster before the cells of release 2 are added, and the ff
+corner stays in signoff/pending.
 
 5. Planned cells
 ================

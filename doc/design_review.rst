@@ -466,11 +466,10 @@ netlists.
        ``tests/test_sequential.py::test_larger_drives_agree_with_the_carried_constraints``
        shows at one grid point of each kind that x2 and x4 agree within
        4 ps. With ``sync2`` the two-core time of .ci/run was 1817 s on
-       b3e2a55 (characterisation 882 s, tests 408 s, ``signoff run``
-       449 s), and the projection of the whole library at tt and ss is 39
-       minutes of characterisation on two cores, past the 25 of the
-       budget, so the characteriser must become faster before release 2
-       (datasheet, section 4.5).
+       b3e2a55 and 2385 s on 927513f, and the projection of the whole
+       library at tt and ss is 39 to 47 minutes of characterisation on two
+       cores, past the 25 of the budget, so the characteriser must become
+       faster before release 2 (datasheet, section 4.5).
    * - 3
      - Cutting a negative hold by 30 % of its value moves the edge away from
        the clock, so a correct cell still stores and the constraint test
