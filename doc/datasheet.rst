@@ -471,7 +471,7 @@ inverter and the output stage. The cleared Q falls through the same two
 gates.
 
 ``sync2_1`` is 50 sites wide, ``sync2_2`` 51 and ``sync2_4`` 53, each within
-its area row. Each latch spends about 0.9 um on its cut for the forward
+its area row. Each latch spends about 0.6 um on its cut for the forward
 inverter and on the storage column, which is widened so that its li1 clears
 the poly contact of the clock gate beside it. In a slave latch x takes track
 5 and bp track 4, so that neither contact sits beside the clock contact on
