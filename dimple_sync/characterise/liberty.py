@@ -154,6 +154,13 @@ def cell_head(writer, cell, result, area):
         writer.close()
 
 
+def delay_tables(writer, arcs, slews, loads):
+    """Delay and transition tables of each edge of a timing group."""
+    for arc in sorted(arcs, key=lambda arc: arc["edge"]):
+        writer.table(f"cell_{arc['edge']}", "delay_template_5x5", slews, arc["delay"], NS, loads)
+        writer.table(f"{arc['edge']}_transition", "delay_template_5x5", slews, arc["slew"], NS, loads)
+
+
 def open_input(writer, cell, pin, result, slews, clock=False):
     """Opens an input pin's group with its capacitance and internal power."""
     capacitance = result["capacitance"].get(pin)
@@ -249,9 +256,7 @@ def write_cell(writer, result, area):
         if when:
             writer.attribute("when", f'"{when}"')
             writer.attribute("sdf_cond", f'"{when}"')
-        for arc in sorted(arcs, key=lambda arc: arc["edge"]):
-            writer.table(f"cell_{arc['edge']}", "delay_template_5x5", slews, arc["delay"], NS, loads)
-            writer.table(f"{arc['edge']}_transition", "delay_template_5x5", slews, arc["slew"], NS, loads)
+        delay_tables(writer, arcs, slews, loads)
         writer.close()
     writer.close()
     writer.close()
@@ -359,9 +364,7 @@ def write_clocked_cell(writer, result, area):
         writer.attribute("related_pin", f'"{pin}"')
         writer.attribute("timing_sense", f'"{sense}"')
         writer.attribute("timing_type", f'"{kind}"')
-        for arc in sorted(arcs, key=lambda arc: arc["edge"]):
-            writer.table(f"cell_{arc['edge']}", "delay_template_5x5", slews, arc["delay"], NS, loads)
-            writer.table(f"{arc['edge']}_transition", "delay_template_5x5", slews, arc["slew"], NS, loads)
+        delay_tables(writer, arcs, slews, loads)
         writer.close()
     writer.close()
     writer.close()

@@ -97,6 +97,22 @@ def read_waves(path, names, stop, cell):
     return data[:, 0], {name: data[:, column + 1] for column, name in enumerate(names)}
 
 
+def edge_figures(time, waves, pin, out, supply, vdd, in_rising, before, after, start, end, output):
+    """Figures of one input edge in its window: the delay and slew where the
+    output switches, the supply energy and the charge into the pin."""
+    figures = {"out_rising": None}
+    if after != before:
+        out_rising = after == 1
+        figures["out_rising"] = out_rising
+        figures["delay"] = measure.delay(time, waves[f"v({decks.node(pin)})"], out, vdd, in_rising, out_rising,
+                                         start, end, what=output)
+        figures["slew"] = measure.slew(time, out, vdd, out_rising, start, end, what=output)
+    measure.settled(time, out, vdd, after, end, what=output)
+    figures["supplied"] = measure.supply_energy(time, supply, vdd, start, end)
+    figures["charge"] = -measure.integral(time, waves[f"i({decks.source(pin)})"], start, end)
+    return figures
+
+
 def fresh_session(folder, deck_name, deck, cell):
     """Empties a job's folder, writes its deck and starts ngspice on it."""
     if os.path.isdir(folder):
@@ -196,17 +212,9 @@ class Job:
                     f"from {self.function.state_condition(state)} at slew {slew * 1e9:.4g} ns, " \
                     f"load {load * 1e15:.4g} fF"
             try:
-                event = {"index": index, "state": state, "in_rising": in_rising,
-                         "out_rising": None, "window": end - start}
-                if after[1] != state[1]:
-                    out_rising = after[1] == 1
-                    event["out_rising"] = out_rising
-                    event["delay"] = measure.delay(time, waves[f"v({decks.node(pin)})"], out, vdd,
-                                                   in_rising, out_rising, start, end, what=output)
-                    event["slew"] = measure.slew(time, out, vdd, out_rising, start, end, what=output)
-                measure.settled(time, out, vdd, after[1], end, what=output)
-                event["supplied"] = measure.supply_energy(time, supply, vdd, start, end)
-                event["charge"] = -measure.integral(time, waves[f"i({decks.source(pin)})"], start, end)
+                event = {"index": index, "state": state, "in_rising": in_rising, "window": end - start}
+                event.update(edge_figures(time, waves, pin, out, supply, vdd, in_rising, state[1], after[1],
+                                          start, end, output))
             except measure.MeasureError as error:
                 raise CharacteriseError(f"{where}: {error}") from None
             measured.append(event)

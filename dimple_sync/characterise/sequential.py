@@ -11,7 +11,7 @@ from . import decks, measure
 from .clocked import SEARCH_TOUR, TOUR, clocked_of, idle, side, tour
 from .corners import corner as corner_named
 from .corners import model_header
-from .runner import SLEWS, TAIL, TARGET_SLEW, Job, fresh_session, read_waves
+from .runner import SLEWS, TAIL, TARGET_SLEW, Job, edge_figures, fresh_session, read_waves
 from ..metastability import MetastabilityError, find_latches, read_circuit
 
 # Windows of toggles that leave Q alone end after the first stage settles,
@@ -158,16 +158,9 @@ class ClockedJob(Job):
             event = {"pin": pin, "before": before, "after": after, "in_rising": in_rising,
                      "out_rising": None, "window": end - start}
             try:
-                if function.q(after) != function.q(before):
-                    out_rising = function.q(after) == 1
-                    event["out_rising"] = out_rising
-                    event["delay"] = measure.delay(time, waves[f"v({decks.node(pin)})"], out, vdd, in_rising,
-                                                   out_rising, start, end, what=function.output)
-                    event["slew"] = measure.slew(time, out, vdd, out_rising, start, end, what=function.output)
-                measure.settled(time, out, vdd, function.q(after), end, what=function.output)
+                event.update(edge_figures(time, waves, pin, out, supply, vdd, in_rising, function.q(before),
+                                          function.q(after), start, end, function.output))
                 measure.settled(time, stage, vdd, function.q1(after), end, what=function.first_output)
-                event["supplied"] = measure.supply_energy(time, supply, vdd, start, end)
-                event["charge"] = -measure.integral(time, waves[f"i({decks.source(pin)})"], start, end)
             except measure.MeasureError as error:
                 raise CharacteriseError(f"{where}: {error}") from None
             measured.append(event)
