@@ -1,11 +1,13 @@
 # ============================================================================
 # Makefile: builds every view of sky130_ds_sc_7t and signs it off
 # ============================================================================
-PYTHON  ?= .venv/bin/python
+VENV    := .venv/bin/python
+PYTHON  ?= $(VENV)
 PREFIX  := sky130_ds_sc_7t
-CELLS   := $(shell $(PYTHON) -c "from dimple_sync.cells import CELLS; print(' '.join(CELLS))")
+# the cell list needs only the standard library, so a fresh clone has it too
+CELLS   := $(shell python3 -c "from dimple_sync.cells import CELLS; print(' '.join(CELLS))")
 KIT     := $(foreach drive,1 2 4,sky130_fd_sc_hd__inv_$(drive) sky130_fd_sc_hd__buf_$(drive) sky130_fd_sc_hd__maj3_$(drive) sky130_fd_sc_hd__and2_$(drive)) \
-           sky130_fd_sc_hd__dfrtp_1
+           $(foreach drive,1 2 4,sky130_fd_sc_hd__dfrtp_$(drive))
 JOBS    ?= $(shell nproc)
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 MAG     := $(CELLS:%=build/mag/%.mag)
@@ -19,11 +21,18 @@ BLOCK_CORES ?= $(shell echo $$(( ($(JOBS) + 1) / 2 )))
 all: models block
 
 # ----------------------------------------------------------------------------
+# Python environment, made on first use unless PYTHON names another
+# ----------------------------------------------------------------------------
+$(VENV):
+	python3 -m venv .venv
+	$(VENV) -m pip install -q --disable-pip-version-check -e ".[test]"
+
+# ----------------------------------------------------------------------------
 # Netlists, layouts, GDS and LEF
 # ----------------------------------------------------------------------------
 netlists: $(NETLIST)
 
-build/netlist/%.spice: schematics/%.sch
+build/netlist/%.spice: schematics/%.sch | $(filter $(VENV),$(PYTHON))
 	$(PYTHON) -m dimple_sync netlist $*
 
 layouts: $(MAG)
@@ -37,7 +46,7 @@ build/views.stamp: $(MAG)
 	$(PYTHON) -m dimple_sync views
 	touch $@
 
-$(SITE): dimple_sync/magic.py dimple_sync/template.py
+$(SITE): dimple_sync/magic.py dimple_sync/template.py | $(filter $(VENV),$(PYTHON))
 	mkdir -p build/lef
 	$(PYTHON) -m dimple_sync site --out $@
 

@@ -7,7 +7,8 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import area, block, circuit_study, draw, energy_bench, layout, magic, metastability, recipes, size, verilog
+from . import (area, bench_runs, block, circuit_study, clocked_bench, draw, energy_bench, layout, magic, metastability,
+               recipes, size, verilog)
 from .cells import CELLS, LOGIC_CELLS
 from .characterise import CharacteriseError
 from .characterise import jobs, liberty
@@ -15,7 +16,7 @@ from . import template as tp
 from .template import LIBRARY
 from .netlist import NetlistError, read_netlist
 from .schematics import SIZING_FILE, SchematicError, xschem_netlist
-from .size import SizeError
+from .spice import SpiceError
 
 
 def command_netlist(args):
@@ -85,6 +86,26 @@ def command_energy_bench(args):
     with open(args.out, "w") as handle:
         handle.write(energy_bench.deck(energy_bench.ENTRIES))
     print(f"wrote {args.out}")
+    with open(args.clocked_out, "w") as handle:
+        handle.write(clocked_bench.bench_deck())
+    print(f"wrote {args.clocked_out}")
+
+
+def print_figures(run, *arguments):
+    try:
+        printed = run(*arguments)
+    except bench_runs.BenchError as error:
+        raise SystemExit(f"error: {error}")
+    for name, value in printed:
+        print(f"{name} = {value:.6g}")
+
+
+def command_energy(args):
+    print_figures(bench_runs.run_energy)
+
+
+def command_sync_reset(args):
+    print_figures(bench_runs.run_reset, args.cells)
 
 
 def command_verilog(args):
@@ -154,7 +175,7 @@ def command_size(args):
         results, winners = size.run(args.function, os.path.join(args.work, args.function), args.extracted,
                                     args.limits, args.pending, args.lef, args.jobs, args.sizing,
                                     args.schematics, args.made_by)
-    except (size.SizeError, ValueError) as error:
+    except (SpiceError, ValueError) as error:
         raise SystemExit(f"error: {error}")
     for drive, (verdicts, _, _) in results.items():
         winner = winners[drive]
@@ -169,7 +190,7 @@ def command_circuit_study(args):
         verdicts, winner = circuit_study.run(os.path.join(args.work, args.function), args.extracted, args.limits,
                                              args.lef, args.jobs, args.made_by)
         paths = circuit_study.write_schematics(winner.choice, args.schematics)
-    except (SizeError, metastability.MetastabilityError, ValueError) as error:
+    except (SpiceError, metastability.MetastabilityError, ValueError) as error:
         raise SystemExit(f"error: {error}")
     figures = winner.figures
     print(f"sync2: {len(verdicts)} candidates, winner {winner.choice.tag}: tau {figures.tau('ss') * 1e12:.1f} ps "
@@ -246,7 +267,15 @@ def main(argv=None):
 
     energy = commands.add_parser("energy-bench", help="the energy bench deck against sky130_fd_sc_hd")
     energy.add_argument("--out", default="benches/energy.sp")
+    energy.add_argument("--clocked-out", default="benches/energy_sync2.sp")
     energy.set_defaults(run=command_energy_bench)
+
+    run_energy = commands.add_parser("energy", help="the energy bench, run by signoff")
+    run_energy.set_defaults(run=command_energy)
+
+    sync_reset = commands.add_parser("sync-reset", help="supply current of synchronisers in reset, run by signoff")
+    sync_reset.add_argument("cells", nargs="+")
+    sync_reset.set_defaults(run=command_sync_reset)
 
     models = commands.add_parser("verilog", help="Verilog models with specify delays from Liberty")
     models.add_argument("cells", nargs="*")

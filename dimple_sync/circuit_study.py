@@ -17,6 +17,7 @@ from . import template as tp
 from .area import AreaError, lef_area, read_limits
 from .schematics import NFET_W, PFET_MODELS, PFET_W
 from .size import SizeError, rst_table, run_deck
+from .spice import SpiceError
 
 FUNCTION     = "sync2"
 CELL         = f"{tp.LIBRARY}__sync2_1"
@@ -319,7 +320,7 @@ def study(work: Path, extracted: str, limits: str, lef: str, jobs: int):
                     except metastability.MetastabilityError as error:
                         unmeasured.append(f"{name}: {error}")
                         done[name] = {"taus": {}, "mtbf_years": math.nan, "tw": math.nan, "nominal": math.nan}
-            except SizeError as error:
+            except SpiceError as error:
                 failed.append(f"{choice.tag}: {error}")
                 continue
             fets = sync2.circuit(choice, 1)

@@ -3,14 +3,16 @@
 # ============================================================================
 import math
 
+from .cells import full_name
 from .characterise.decks import LEAKAGE_OPTIONS
 from .energy_bench import BANNER, KIT, RULE, aligned, measures
-from .size import SizeError, parse_measures
+from .spice import SpiceError, parse_measures
 from .sync2 import FIRST_OUTPUT
 from .template import LIBRARY
 
 PARTS    = ("own", "ref")
 KIT_FLOP = f"{KIT}__dfrtp_1"
+DRIVES   = (1, 2, 4)
 
 # energy bench timing, ns
 PERIOD   = 5.0
@@ -42,7 +44,7 @@ MATCH    = 1e-6
 ENERGY_HEAD = f"""\
 {LIBRARY} clocked energy bench
 {BANNER}
-* energy per clock cycle of sync2 against two {KIT_FLOP}
+* energy per clock cycle of sync2 against two {KIT}__dfrtp_N in series
 {BANNER}
 
 {RULE}
@@ -121,17 +123,18 @@ def checked_parts(parts):
     return [label for label in PARTS if label in parts]
 
 
-def part_rows(label, cell):
+def part_rows(label, cell, pair):
+    """The sync2 cell, or with pair the flop twice in series, with its own sense sources."""
     supply = [[f"Vpwr_{label}", "vdd", f"pwr_{label}", "0"],
               [f"Vpb_{label}", "vdd", f"pb_{label}", "0"],
               [f"Vd_{label}", "d", f"d_{label}", "0"],
               [f"Vclk_{label}", "clk", f"clk_{label}", "0"]]
     rails = f"0 0 pb_{label} pwr_{label}"
-    if label == "own":
-        cells = [[f"X{label}", f"clk_{label} d_{label} rst q_{label} {rails}", cell]]
-    else:
+    if pair:
         cells = [[f"X{label}_1", f"clk_{label} d_{label} rst {rails} q1_{label}", cell],
                  [f"X{label}_2", f"clk_{label} q1_{label} rst {rails} q_{label}", cell]]
+    else:
+        cells = [[f"X{label}", f"clk_{label} d_{label} rst q_{label} {rails}", cell]]
     return supply + cells + [[f"C{label}", f"q_{label}", "0", "{load}"]]
 
 
@@ -158,16 +161,8 @@ def window_rows(label, window):
     return rows
 
 
-def energy_deck(parts):
-    """Energy bench body for parts, a mapping or (label, cell) pairs: "own" to
-    the sync2 subcircuit, "ref" to the flop placed twice in series (None for
-    dfrtp_1)."""
-    cells = dict(parts)
-    labels = checked_parts(cells)
-    if "ref" in cells and cells["ref"] is None:
-        cells["ref"] = KIT_FLOP
-    if "own" in cells and not cells["own"]:
-        raise ValueError("the own part needs the name of its subcircuit")
+def deck_of(units, ratios=()):
+    """Deck for units, (label, cell, pair) each, and ratio rows (label over label)."""
     windows = [f".param {start_of(window):<8} = {ns(FIRST + first * PERIOD)}" for window, first in WINDOWS.items()]
     end = FIRST + EDGES * PERIOD - LEAD
     lines = ENERGY_HEAD.splitlines() + windows + [f".param t_end    = {ns(end)}", ""]
@@ -183,17 +178,51 @@ def energy_deck(parts):
               "* a 5 ps step.",
               ".option method=gear gmin=1e-15", ".tran 1p {t_end} 0 10p"]
 
-    titles = {"own": "sync2", "ref": f"two {KIT_FLOP} in series"}
-    for label in labels:
+    for label, cell, pair in units:
         rows = [[f"{label}_i_leak", "avg", f"par('i(vpwr_{label})+i(vpb_{label})')",
                  "from={t_quiet}", "to={t_still}"]]
         for window in WINDOWS:
             rows += window_rows(label, window)
         rows.append([f"{label}_clock_fj", f"param='max({label}_clock0_fj, {label}_clock1_fj)'"])
-        lines += ["", RULE, f"* {titles[label]} ({label}), with its own sense sources", RULE]
-        lines += aligned(part_rows(label, cells[label]))
+        title = f"two {cell} in series" if pair else cell
+        lines += ["", RULE, f"* {title} ({label}), with its own sense sources", RULE]
+        lines += aligned(part_rows(label, cell, pair))
         lines += ["", *measures(rows)]
+
+    if ratios:
+        rows = []
+        for own, ref in ratios:
+            rows += [[f"{own}_ratio", f"param='{own}_fj/{ref}_fj'"],
+                     [f"{own}_clock_ratio", f"param='{own}_clock_fj/{ref}_clock_fj'"]]
+        lines += ["", RULE, "* Ratios to the kit, with D toggling and with D held", RULE, *measures(rows)]
     return "\n".join(lines + ["", ".end"]) + "\n"
+
+
+def energy_deck(parts):
+    """Deck of the circuit study for parts, a mapping or (label, cell) pairs:
+    "own" to the sync2 subcircuit, "ref" to the flop placed twice in series
+    (None for dfrtp_1)."""
+    cells = dict(parts)
+    labels = checked_parts(cells)
+    if "ref" in cells and cells["ref"] is None:
+        cells["ref"] = KIT_FLOP
+    if "own" in cells and not cells["own"]:
+        raise ValueError("the own part needs the name of its subcircuit")
+    return deck_of([(label, cells[label], label == "ref") for label in labels])
+
+
+def bench_deck(drives=DRIVES):
+    """Deck of the energy bench: each drive of sync2 beside two dfrtp of that drive."""
+    if not drives:
+        raise ValueError("no drives to simulate")
+    units, ratios = [], []
+    for drive in drives:
+        if drive not in DRIVES or drives.count(drive) > 1:
+            raise ValueError(f"drive {drive!r} is unknown or listed twice (known: {', '.join(map(str, DRIVES))})")
+        own, ref = f"sync2_{drive}", f"ref_sync2_{drive}"
+        units += [(own, full_name("sync2", drive), False), (ref, f"{KIT}__dfrtp_{drive}", True)]
+        ratios.append((own, ref))
+    return deck_of(units, ratios)
 
 
 # ----------------------------------------------------------------------------
@@ -213,10 +242,10 @@ def energy_figures(log, parts, who="clocked energy bench"):
         energy = {field: values[f"{label}_{field}"] for field in ENERGY_FIELDS}
         for field, value in energy.items():
             if not value > 0:
-                raise SizeError(f"{who}: {label}_{field} is {value:g}, not above 0")
+                raise SpiceError(f"{who}: {label}_{field} is {value:g}, not above 0")
         larger = max(energy["clock0_fj"], energy["clock1_fj"])
         if not math.isclose(energy["clock_fj"], larger, rel_tol=MATCH):
-            raise SizeError(f"{who}: {label}_clock_fj is {energy['clock_fj']:g}, "
+            raise SpiceError(f"{who}: {label}_clock_fj is {energy['clock_fj']:g}, "
                             f"not the larger held figure {larger:g}")
         result[label] = energy
     return result
@@ -310,7 +339,7 @@ def reset_figures(log, latches, who="clocked reset bench"):
     values = parse_measures(log, wanted, who)
     supply = values["supply"]
     if not supply > 0:
-        raise SizeError(f"{who}: supply is {supply:g} V")
+        raise SpiceError(f"{who}: supply is {supply:g} V")
 
     currents = {0: [], 1: []}
     for name, reset_b, d, clk, stored in states:
@@ -319,10 +348,10 @@ def reset_figures(log, latches, who="clocked reset bench"):
             volts = values[f"{name}_{label}"]
             held = volts > (1 - MARGIN) * supply if level else volts < MARGIN * supply
             if not held:
-                raise SizeError(f"{who}: {name}: {label} is at {volts:g} V, not {level}, "
+                raise SpiceError(f"{who}: {name}: {label} is at {volts:g} V, not {level}, "
                                 f"drawing {current:g} A")
         if not current > 0:
-            raise SizeError(f"{who}: {name}: supply current is {current:g} A, not above 0")
+            raise SpiceError(f"{who}: {name}: supply current is {current:g} A, not above 0")
         currents[reset_b].append(current)
 
     reset_a, running_a = max(currents[0]), max(currents[1])

@@ -4,8 +4,8 @@
 from __future__ import annotations
 
 import math
-import os
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,7 +15,7 @@ from .characterise import CharacteriseError
 from .characterise.corners import corner as corner_named
 from .characterise.corners import model_header
 from .characterise.runner import Session
-from .size import SPICEINIT
+from .spice import SPICEINIT, SpiceError, signoff_inputs
 
 RAILS  = ("VPWR", "VGND", "VPB", "VNB")
 KIT    = "sky130_fd_sc_hd"
@@ -688,22 +688,19 @@ def short_name(cell: str) -> str:
 def run_signoff(cells: list[str]) -> list[tuple[str, float]]:
     """Figures of each named cell at the corner that signoff sets in the environment."""
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        work = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        raise MetastabilityError(f"{error.args[0]} is not set: run under signoff") from None
-    except (OSError, ValueError) as error:
+        header, netlist, work, vdd = signoff_inputs()
+    except SpiceError as error:
         raise MetastabilityError(str(error)) from None
     if FLOP not in cells:
         cells = [FLOP] + cells
-    printed = []
-    figures = {}
-    for cell in cells:
-        setup = setup_of(cell, netlist)
-        figures[cell] = measure(setup, header, netlist, vdd, work / short_name(cell))
-        printed += figures[cell].printed()
+    setups = {cell: setup_of(cell, netlist) for cell in cells}
+
+    # one ngspice process a cell, side by side
+    with ThreadPoolExecutor(max_workers=len(cells)) as pool:
+        started = {cell: pool.submit(measure, setups[cell], header, netlist, vdd, work / short_name(cell))
+                   for cell in cells}
+        figures = {cell: future.result() for cell, future in started.items()}
+    printed = [row for cell in cells for row in figures[cell].printed()]
     for cell in cells:
         if cell != FLOP:
             printed.append((f"{short_name(cell)}_tau_ratio", figures[cell].tau / figures[FLOP].tau))

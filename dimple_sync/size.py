@@ -2,7 +2,6 @@
 # size.py: least-energy sizing study of the combinational cells
 # ============================================================================
 import json
-import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
@@ -18,6 +17,7 @@ from .characterise.corners import model_header
 from .characterise import CharacteriseError
 from .netlist import NetlistError, read_netlist
 from .schematics import NFET_W, PFET_MODELS, PFET_W, Sizing
+from .spice import SpiceError, parse_measures, run_text
 
 FUNCTIONS    = ("inv", "buf", "c2", "c2r")
 DRIVES       = (1, 2, 4)
@@ -26,12 +26,7 @@ ENERGY_AT    = "tt"
 LEAK_WINDOW  = 10e-9
 INNER_WIDTHS = ((0.42, 0.42), (0.42, 0.60), (0.52, 0.60), (NFET_W, PFET_W))
 FLAVOUR_TAG  = {"pfet_01v8_hvt": "hvt", "pfet_01v8": "svt"}
-SPICEINIT    = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 TIMEOUT      = 600
-
-PRINTED = re.compile(r"^(\w+)\s+=\s+(\S+)", re.MULTILINE)
-FAILED  = re.compile(r"^\s*\.meas\s+tran\s+(\w+)\s.*failed!\s*$", re.MULTILINE)
-ERROR   = re.compile(r"^Error.*$", re.MULTILINE)
 
 
 # A pfet_01v8 finger ends 0.235 um below VPWR, too close for a whole hvtp
@@ -40,7 +35,7 @@ ERROR   = re.compile(r"^Error.*$", re.MULTILINE)
 OPEN_AT_VPWR = "abutment: HVTP band open at the VPWR edge"
 
 
-class SizeError(Exception):
+class SizeError(SpiceError):
     pass
 
 
@@ -194,49 +189,16 @@ def pick(verdicts):
 # ----------------------------------------------------------------------------
 # ngspice runs
 # ----------------------------------------------------------------------------
-def parse_measures(log, wanted, who):
-    """The named figures of one ngspice log; a missing or failed one stops the study."""
-    failed = set(FAILED.findall(log))
-    errors = ERROR.findall(log)
-    if errors:
-        raise SizeError(f"{who}: ngspice: {errors[0]}")
-    figures = {}
-    for name, value in PRINTED.findall(log):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            failed.add(name)
-    missing = [name for name in wanted if name in failed or name not in figures]
-    if missing:
-        raise SizeError(f"{who}: no figure {', '.join(missing)} in the ngspice output")
-    return {name: figures[name] for name in wanted}
-
-
 def run_deck(folder, text, netlists, corner_name, who):
-    """One ngspice run of an energy-bench deck on the given extracted netlists."""
-    corner = corner_named(corner_name)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    """One ngspice run of a bench deck on the given extracted netlists at a corner."""
     try:
+        corner = corner_named(corner_name)
         cells = "".join(Path(path).read_text() for path in netlists)
         header = model_header(corner)
     except (OSError, CharacteriseError) as error:
         raise SizeError(f"{who}: {error}") from error
-    (folder / "cells.spice").write_text(cells)
-    title, body = text.split("\n", 1)
-    lines = [title, header, f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ".include cells.spice", body]
-    (folder / "run.sp").write_text("\n".join(lines))
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SizeError(f"{who}: ngspice did not finish: {error}") from error
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise SizeError(f"{who}: ngspice exited with {result.returncode}; see {folder / 'run.log'}")
-    return log
+    header += f"\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}"
+    return run_text(folder, text, header, cells, who, TIMEOUT)
 
 
 def measure(folder, short, part, netlists, corner_name, who):

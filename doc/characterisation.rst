@@ -299,9 +299,17 @@ single delay of its one edge.
 8. Energy bench
 ===============
 
-The energy bench is benches/energy.sp, a [[bench]] of signoff/library.toml
-that signoff runs at tt and ss on the extracted netlists of the cells and of
-the nearest sky130_fd_sc_hd constructs, all in one transient. The constructs
+The energy bench is a command bench of signoff/library.toml (``python -m
+dimple_sync energy``, in dimple_sync/bench_runs.py) that signoff runs at tt
+and ss on the extracted netlists of the cells and of the nearest
+sky130_fd_sc_hd constructs. It runs two decks as two ngspice processes side
+by side, with signoff's model header and netlist, and prints every measure
+of both: benches/energy.sp holds the cells without a clock in one transient
+of 11 ns, and benches/energy_sync2.sp holds ``sync2`` in one of 60 ns. In a
+trial at tt, one deck holding both took 346 s against 30 s for the 11 ns
+deck alone, because every cell then runs the whole 60 ns. A measure missing from a log,
+or named in both decks, fails the bench. The decks without a clock are
+described first. The constructs
 are ``sky130_fd_sc_hd__inv_N`` for ``inv_N``, ``sky130_fd_sc_hd__buf_N`` for
 ``buf_N``, ``sky130_fd_sc_hd__maj3_N`` with X fed back to input C for
 ``c2_N``, and ``sky130_fd_sc_hd__maj3_N`` whose X drives
@@ -334,9 +342,39 @@ because a window that opened on the edge lost 1 % of the charge into a known
 capacitor. The locked rows bind ``CELL_ratio`` at 1.0 and
 ``CELL_delay_ratio`` at 1.2.
 
-The deck is written by ``python -m dimple_sync energy-bench`` from
-dimple_sync/energy_bench.py, and a test holds the committed file to that
-output. The sizing study takes its one-cell decks from the same module, with
+The ``sync2`` deck places each drive beside two
+``sky130_fd_sc_hd__dfrtp_N`` of the same drive in series, the first Q
+driving the second D, each with its own sense sources on VPWR and VPB
+together, on CLK and on D, and 5 fF on Q. RESET_B is released at 0.5 ns and
+the leakage is taken from 2.5 ns to 4 ns with CLK and D low. CLK runs at
+200 MHz with 50 ps ramps from 5 ns, and D changes only at falling CLK edges,
+so setup and hold are met. Each figure covers two whole cycles from 0.5 ns
+before a rising CLK edge, because with D toggling Q rises in one cycle and
+falls in the next. The transient uses Gear integration, because the
+trapezoidal rule rings on the supply current after the release, and
+``gmin`` of 1e-15. The figures are defined below, for ``CELL`` = ``sync2_N``
+and its construct ``ref_sync2_N``.
+
+=========================  ====================================================================
+Figure                     Definition
+=========================  ====================================================================
+``CELL_fj``                supply energy of the cycles from rising CLK edge 9 on, with D
+                           toggling, less the leakage over them, plus the supply voltage times
+                           the charge into CLK and D on their rising edges, a cycle
+``CELL_clock0_fj``,        the same from edge 0 with D at 0, and from edge 5 with D at 1
+``CELL_clock1_fj``
+``CELL_clock_fj``          the larger of ``CELL_clock0_fj`` and ``CELL_clock1_fj``
+``CELL_ratio``,            ``CELL_fj`` and ``CELL_clock_fj`` over the construct's
+``CELL_clock_ratio``
+=========================  ====================================================================
+
+The locked rows bind ``sync2_N_ratio`` and ``sync2_N_clock_ratio`` at 1.25.
+The circuit study of ``sync2`` takes its decks from the same module,
+dimple_sync/clocked_bench.py, with one candidate or the construct alone.
+
+Both decks are written by ``python -m dimple_sync energy-bench`` from
+dimple_sync/energy_bench.py and dimple_sync/clocked_bench.py, and tests hold
+the committed files to that output. The sizing study takes its one-cell decks from the same module, with
 the library cell or the construct alone, so both measure by one definition.
 For the study, the energy per operation is ``CELL_fj`` at tt plus the supply
 voltage times ``CELL_i_leak`` (the leakage current with every input low) over
@@ -345,7 +383,7 @@ voltage times ``CELL_i_leak`` (the leakage current with every input low) over
 9. Reset, tap and fill benches
 ==============================
 
-Three more benches of signoff/library.toml bind rows of the project's own
+Four more benches of signoff/library.toml bind rows of the project's own
 configuration at tt and ss.
 
 =============  ==============================================================================
@@ -355,6 +393,16 @@ reset          benches/reset.sp holds each ``c2r_N`` with RESET_B at 0 in four c
                for each state of A and B, with ``gmin`` at 1e-15. Each copy draws VPWR and
                VPB through its own sense source, and ``c2r_N_reset_pa`` is the largest mean
                current from 2 ns to 4 ns, at most 50 pA.
+sync_reset     ``python -m dimple_sync sync-reset`` (dimple_sync/bench_runs.py) solves one
+               operating point for each instance of ``sync2_N``, with ``gmin`` at 1e-15:
+               RESET_B at 0 with each state of D and CLK, and RESET_B at 1 with each
+               state of D and CLK and each stored value, every storage node set by
+               ``.nodeset`` to its level. Each instance draws VPWR and VPB through its own
+               sense source. Every storage node, ``q1`` and Q must lie within 10 % of its
+               rail, or the bench fails. ``sync2_N_reset_pa`` and ``sync2_N_running_pa``
+               are the largest currents with RESET_B at 0 and at 1, and
+               ``sync2_N_reset_ratio``, their ratio, is at most 2. The storage pairs come
+               from schematics/sync2.toml, one ngspice process a drive.
 tap            benches/tap.py places ``tap_1`` beside ``inv_1`` from their GDS, extracts the
                pair with Magic, and solves its operating point with VPWR and VGND driven and
                every other net held through 1 GOhm to VDD/2. ``vpb_drop_mv`` and
@@ -372,11 +420,12 @@ cells, through the ``bench`` key of each cell's [[cell]] entry.
 
 The metastability bench is a command bench of signoff/library.toml
 (``python -m dimple_sync metastability``, in dimple_sync/metastability.py)
-that signoff runs at tt and ss on the netlists of ``signoff extract``. Until
-``sync2`` is drawn it measures the construct that the ``sync2`` rows compare
+that signoff runs at tt and ss on the netlists of ``signoff extract``. It
+measures ``sync2_1`` and the construct that the ``sync2`` rows compare
 with, two ``sky130_fd_sc_hd__dfrtp_1`` in series, the first Q driving the
-second D. Each corner is one ngspice process with one thread, which loads the
-models once and runs every sweep and transient of the corner.
+second D. Each cell at each corner is one ngspice process with one thread,
+which loads the models once and runs every sweep and transient of the cell,
+and the two cells run side by side.
 
 Extraction names the flop's internal nets by position (``a_543_47`` and so
 on), so the bench finds the storage pairs from the circuit. Nets joined
@@ -443,7 +492,7 @@ cycle, less t_cq, and the first slave during the low half, less t_su:
     MTBF = exp((T/2 - t_cq) / tau_m1 + (T/2 - t_su) / tau_s1) / (T_w f_clk f_data)
 
 with T = 5 ns, given in years of 365.25 days. The figures are printed for the
-label ``dfrtp_1`` (the construct) and, once drawn, ``sync2_1``.
+labels ``dfrtp_1`` (the construct) and ``sync2_1``.
 
 =========================  ====================================================================
 Figure                     Definition
@@ -466,8 +515,8 @@ the delay at ten offsets spread evenly in ln over the three decades from
 that distance is the first master's tau. For the first slave, CLK is held high
 only for the first stage's nominal delay t_cq, so that a master near its
 boundary has not resolved when CLK falls, and the same fit is meant to give
-the slave's tau. It reads 30 to 39 % low on ``dfrtp_1`` and ``sync2_1``
-(datasheet, section 4.5).
+the slave's tau. It reads 30 to 39 % low on ``dfrtp_1`` and 22.5 % low on
+the extracted ``sync2_1`` at tt (datasheet, section 4.5).
 
 11. Tests
 =========
@@ -506,11 +555,22 @@ test_first_slave_agrees_with_a_short_clock_pulse     the slope with a short CLK 
                                                      bench's first slave
 test_known_loads_add_their_energy                    20 fF on D or Q of the clocked energy deck adds
                                                      C V^2 / 2 a cycle within 0.5 % (own) and 3 % (two flops)
+test_cycle_energy_against_the_liberty                ``sync2_1_clock_fj`` at tt is the Liberty's CLK rise
+                                                     and fall energy plus C V^2 of CLK, and ``sync2_1_fj``
+                                                     adds half of Q's and D's energies and of the load's
+                                                     C V^2, each within a factor of 1.35
+test_kit_pair_energy_against_the_kit_liberty         ``ref_sync2_1_clock_fj`` at tt is twice the CLK energy
+                                                     of dfrtp_1 in sky130_fd_sc_hd's own Liberty within a
+                                                     factor of 1.35
+test_reset_current_against_the_liberty_leakage       ``sync2_1_reset_pa`` at tt times 1.8 V equals the
+                                                     largest Liberty leakage with RESET_B low within 5 %
+test_largest_current_in_either_order                 the reset figures take the larger of two unequal
+                                                     currents given in either order
 ===================================================  ==========================================================
 
 signoff's arcs check compares the delay, slew, capacitance, leakage and
 energy of the Liberty files with its own ngspice runs at every corner. The
-energy bench figures are not simulated again by signoff, so the two energy
+energy bench figures are not simulated again by signoff, so the energy
 bench tests stand for them, the metastability tests for tau, T_w and MTBF,
 and the reset and fill tests stand for the figures
 of their benches. The constraints, pulse widths, capacitance, energy and

@@ -49,9 +49,8 @@ Taps                          cells are tapless; ``tap_1`` ties both wells
 The NSDM and PSDM bands leave the channel from y = 0.92 to 1.23 without
 implant. Poly contacts must keep 0.11 from PSDM, and the gap is what lets
 ``tap_1`` hold its reversed implants 0.38 from the neighbours' bands of the
-same implant. For that gap the PMOS row starts at y = 1.355, 0.005 above the
-architecture's 1.35, so one p-finger is 0.79 wide where the architecture
-allows 0.795.
+same implant. For that gap the PMOS row starts at y = 1.355, so one p-finger
+is at most 0.79 wide.
 
 ``tap_1`` places its ptap at y = 0.315 to 0.725 and its ntap at y = 1.425 to
 2.065, both inside the row and joined to the rails in li1. PSDM is reversed
@@ -479,6 +478,118 @@ the next track. A pin strip may lie up to 0.04 um beside its poly contact or
 column, and RESET_B's poly contact sits in a cut at the left edge, over the
 first column's channel, which together keep the three left pins from costing
 a site each.
+
+3.9 Synchroniser figures
+------------------------
+
+The figures below come from the energy, reset and metastability benches in
+the run of ``signoff run signoff/library.toml`` on RUNCOMMIT, whose logs are
+build/signoff/library/spec/BENCH/CORNER/command.log. Each bench simulates the
+extracted ``sync2`` cells beside two extracted ``sky130_fd_sc_hd__dfrtp_N``
+in series, the first Q driving the second D, in the same run
+(characterisation, sections 8 to 10).
+
+Energy is taken over whole cycles of a 200 MHz clock with 50 ps ramps and
+5 fF on Q, with the charge into CLK and D counted and the leakage removed.
+With D toggling, D changes at every falling CLK edge, so Q rises in one cycle
+and falls in the next. With D held, the figure is the larger of the cycles
+with D at 0 and at 1. The rows bound both ratios at 1.25, with a target
+of 1.0. The energy per cycle is listed below.
+
+=======  ======  =============  =============  =====  =============  =============  =====
+Cell     Corner  Toggling fJ    Kit fJ         Ratio  Held fJ        Kit fJ         Ratio
+=======  ======  =============  =============  =====  =============  =============  =====
+sync2_1  tt      177.6          191.8          0.926  89.6           100.4          0.893
+sync2_2  tt      181.4          201.5          0.900  89.6           100.4          0.892
+sync2_4  tt      190.6          226.7          0.841  89.6           100.4          0.892
+sync2_1  ss      141.8          150.8          0.940  71.5           79.5           0.899
+sync2_2  ss      144.7          158.4          0.914  71.5           79.5           0.899
+sync2_4  ss      151.9          177.8          0.854  71.5           79.5           0.899
+=======  ======  =============  =============  =====  =============  =============  =====
+
+Every energy row is met. With D held, CLK moves no latch's data, so the
+three drives draw the same, and the output stage of x2 and x4 adds energy
+only with D toggling. ``clkn`` and ``clkp`` run the length of the cell with
+6.3 and 5.9 fF of wire (section 3.8), which alone take about 40 fJ a cycle at
+tt (C V^2).
+
+The reset bench holds each drive in reset with D and CLK in each of their
+four states, and released with both stored values in each of them, one
+operating point an instance, with every storage node steered to its level
+and checked within 10 % of its rail. The largest supply current in reset and
+released, and their ratio, are listed below. The rows bound the ratio at 2
+(architecture, section 3).
+
+=======  ======  ==============  ===============  =====
+Cell     Corner  Reset pA        Released pA      Ratio
+=======  ======  ==============  ===============  =====
+sync2_1  tt      53.6            79.1             0.677
+sync2_2  tt      55.0            79.1             0.695
+sync2_4  tt      58.0            79.3             0.731
+sync2_1  ss      506.6           904.9            0.560
+sync2_2  ss      506.6           905.8            0.559
+sync2_4  ss      508.7           908.5            0.560
+=======  ======  ==============  ===============  =====
+
+In reset every node sits at a rail and no stack fights another, so the cell
+draws leakage alone. The ``pfet_01v8`` loops leak about 9.5 times as much at
+ss as at tt. The energy bench's pair of ``dfrtp_1``, whose loops use
+``pfet_01v8_hvt``, draws 18 pA at tt and 26 pA at ss, released with CLK and D
+low, against 54 pA and 506 pA for ``sync2_1``.
+
+The metastability figures of ``sync2_1``, whose stages the x2 and x4 cells
+share, are listed below beside the pair of ``dfrtp_1``. MTBF is taken at
+f_clk = 200 MHz and f_data = 20 MHz. Its rows bound the tau ratio (the
+largest tau of ``sync2_1`` over the largest of the pair) at 1.0 and MTBF at
+1e9 years, at every corner.
+
+=====================  ==========  ==========  ==========  ==========
+Figure                 sync2_1 tt  dfrtp_1 tt  sync2_1 ss  dfrtp_1 ss
+=====================  ==========  ==========  ==========  ==========
+tau, first master, ps  57.70       79.24       118.86      189.57
+tau, first slave, ps   57.95       87.93       119.62      268.30
+tau, second master     57.71                   118.88
+tau, second slave      58.04                   118.09
+tau ratio              0.660                   0.446
+T_w, ps                1.30        7.83        2.76        13.84
+t_cq, ps               484.5       321.7       793.8       551.0
+t_su, ps               76.5        51.5        156.6       108.9
+MTBF, years            1.31e22     1.09e12     1.58e3      1.24e-4
+=====================  ==========  ==========  ==========  ==========
+
+The tau row is met at both corners. The MTBF row is met at tt and missed at
+ss by more than five orders of magnitude, and it stays in signoff/pending. The
+four latches share one circuit and one wiring pattern, and their taus lie
+within 1.3 % of each other. T_w is a fifth to a sixth of the pair's at the two
+corners, but t_cq, timed to ``q1`` through the first slave, is 1.44 times
+the pair's at ss, so the first phase leaves 1.71 ns of the 2.5 ns half
+period for the first master to resolve.
+
+The circuit was chosen by the study of section 4.4 on schematic netlists
+with 0.516 fF on each internal net. The drawn cell is compared with the
+study's figures below.
+
+=============================  ============  ============
+Figure                         Study         Drawn
+=============================  ============  ============
+tau m1 / s1 at tt, ps          45.5 / 45.5   57.7 / 58.0
+tau m1 / s1 at ss, ps          91.7 / 91.7   118.9 / 119.6
+tau m2 / s2 at ss, ps          92 / 91       118.9 / 118.1
+MTBF at ss, years              1.30e9        1.58e3
+energy, D toggling, tt, fJ     109.6         177.6
+energy, D held, tt, fJ         39.8          89.6
+energy ratio, D toggling, tt   0.571         0.926
+=============================  ============  ============
+
+In the extracted ``sync2_1`` of the same run, each loop node carries 1.31
+to 1.39 fF (``m1`` 1.31 fF, ``m1b`` 1.34 fF, ``s1`` 1.39 fF, ``q1`` 1.35
+fF), of which 0.26 to 0.43 fF couples to ``clkn`` and ``clkp``, against the
+study's 0.516 fF, and each latch resolves 1.27 times slower at tt and 1.30
+times slower at ss. A
+coupling to a clock wire acts as capacitance to ground while a latch
+resolves, because the clock is static then. The clock wires, which the study
+did not carry, more than double the energy with D held. The study is
+therefore to be run again on drawn, extracted candidates.
 
 4. Devices and sizing
 =====================
@@ -940,22 +1051,13 @@ tg       nand    hvt   svt   0.52/0.79    69.2   57.5   -      -      -/-       
 -----------------
 
 The metastability bench (characterisation, section 10) runs in ``signoff
-run`` at tt and ss on two extracted ``sky130_fd_sc_hd__dfrtp_1`` in series,
-the construct that the ``sync2`` rows compare with. Its figures are listed
-below, from ``signoff sim signoff/library.toml metastability`` on 5abb063.
-The bench finds the master pair ``a_543_47`` / ``a_761_289`` and the slave
-pair ``a_1108_47`` / ``a_1283_21`` from the circuit.
-
-=====================  ==============  ==============
-Figure                 tt              ss
-=====================  ==============  ==============
-tau, first master      79.24 ps        189.57 ps
-tau, first slave       87.93 ps        268.30 ps
-T_w                    7.83 ps         13.84 ps
-t_cq                   321.67 ps       551.01 ps
-t_su                   51.47 ps        108.92 ps
-MTBF, 200 / 20 MHz     1.09e12 years   1.24e-4 years
-=====================  ==============  ==============
+run`` at tt and ss on the extracted ``sync2_1`` (section 3.9) and on two
+extracted ``sky130_fd_sc_hd__dfrtp_1`` in series, the construct that the
+``sync2`` rows compare with. The construct's figures are listed below, from
+``signoff sim signoff/library.toml metastability`` on 5abb063, and the run
+on RUNCOMMIT gave the same figures. The bench finds the master pair
+``a_543_47`` / ``a_761_289`` and the slave pair ``a_1108_47`` /
+``a_1283_21`` from the circuit.
 
 On its extracted netlist the flop is slower to resolve than the kit's SPICE
 netlist suggests (about 45 ps at tt by the offset method, architecture,
@@ -988,17 +1090,17 @@ by D as the slave's input closes. The delay then follows that race as well
 as the slave's own growth, so the short-pulse run reads low. The bench's kick
 measures each latch alone at its balance point and is not subject to it.
 
-tests/test_offset_method.py runs the same pair on the schematic netlist of
+tests/test_offset_method.py runs the same pair on the extracted netlist of
 ``sync2_1`` at tt in CI, the two bisections and the bench's kick in three
-processes side by side. On f38573d the first master's slope was 29.75 ps
-against the bench's 31.23 ps (-4.7 %), and the first slave's 19.71 ps against
-31.25 ps (-36.9 %). The slave comparison misses its 30 % and stays in the
-test as a listed miss with these figures. The slope moves with the pulse: in
-runs on 10bb1fb, pulses of 200, 250 and 300 ps gave 19.7, 21.4 and 25.2 ps,
-the last within 30 %. The test keeps the rule of t_cq (about 200 ps here),
-because no pulse length makes the slope the slave's alone. The slave's tau is therefore
-confirmed by no second simulation yet, and MTBF rests on the bench's kick
-for it.
+processes side by side, so the second simulation sees the drawn cell's
+wiring. Extraction keeps the labelled ``q1`` that both methods time. In the
+run on RUNCOMMIT the first master's slope was 54.66 ps against the bench's
+57.70 ps (-5.3 %), and the first slave's 44.93 ps against 57.95 ps
+(-22.5 %). Both agree within the test's 30 %, so the slave comparison has
+left the list of misses. On the schematic netlist the slave's slope had read
+36.9 % low (f38573d). The short pulse still mixes the master's resolution
+into the slave's, so the slave's pass is weaker evidence than the master's,
+and the slave's tau rests mainly on the bench's kick.
 
 The run time of CI with ``sync2`` was measured twice with a clean clone and
 an empty HOME, ``bash .ci/run`` under ``taskset -c 0,1``: 1817 s on b3e2a55
@@ -1059,12 +1161,6 @@ signoff/pending until its part is built.
 ===========================  ================================================================
 Part                         Rule
 ===========================  ================================================================
-``sync2`` layout             Supply current in reset is checked by signoff's reset bench for
-                             every D and CLK state at every corner, at most twice the cell's
-                             largest supply current with RESET_B at 1.
-``sync2`` layout             The storage nets and q1 keep their labels through extraction, so
-                             the metastability bench times q1 and prints ``sync2_1_tau_ratio``
-                             against two ``dfrtp_1`` of the same run.
 ``mhdfrtp``                  The last stage drives the output stage through an x1 inverter in
                              every drive, so the loop nodes of x1, x2 and x4 carry the same
                              devices.

@@ -13,11 +13,11 @@ cells with logic, the energy, reset, tap and fill benches, the sizing study of
 ``tie``, the routed block ``bridge``, the sign-off configuration run in CI,
 the metastability bench (run by signoff on two ``dfrtp_1`` in series), the
 circuit study of ``sync2``, the synchroniser ``sync2`` in drives 1, 2 and 4
-with its layout, Liberty, Verilog and planted fault, the clocked side of
-the routed block, and the tests.
+with its layout, Liberty, Verilog and planted fault, the figures of the
+drawn ``sync2`` in signoff's energy, metastability and reset benches, the
+clocked side of the routed block, and the tests.
 
-Not built yet: the figures of the drawn ``sync2`` in signoff's benches
-(energy, tau and MTBF, reset current), the cells ``sync3``, ``mhdfrtp``,
+Not built yet: the cells ``sync3``, ``mhdfrtp``,
 ``c3``, ``c4``, ``or2`` and ``drlatch``, and the planted faults of those
 cells.
 
@@ -130,12 +130,17 @@ architecture now contains its fix.
      - medium
      - The energy bench prints the ratio with D toggling, and the clock
        energy and clock ratio with D held (the architecture, section 8.1).
-     - Runs now: the energy bench (benches/energy.sp) prints ``CELL_fj``,
-       ``CELL_ratio`` and ``CELL_delay_ratio`` for ``inv`` and ``c2``, and
-       the energy and delay rows of these cells are judged by ``signoff run``
-       in CI. tests/test_energy_bench.py checks that the printed ratios are
-       exactly the locked rows. Not built yet: ``CELL_clock_fj`` and
-       ``CELL_clock_ratio`` with D held, which come with ``sync2``.
+     - Runs now: the energy bench prints ``CELL_fj``, ``CELL_ratio`` and
+       ``CELL_delay_ratio`` for the cells without a clock
+       (benches/energy.sp), and ``sync2_N_fj``, ``sync2_N_ratio``,
+       ``sync2_N_clock_fj`` and ``sync2_N_clock_ratio`` for the drawn
+       ``sync2`` beside two ``dfrtp_N`` (benches/energy_sync2.sp). Every
+       energy row of ``sync2``, with D toggling and held, is judged by
+       ``signoff run`` in CI and met (datasheet, section 3.9).
+       tests/test_energy_bench.py checks that the printed ratios are
+       exactly the locked rows, and
+       ``tests/test_bench_runs.py::test_cycle_energy_against_the_liberty``
+       holds both ``sync2_1`` figures to its Liberty.
    * - 7
      - The stock OpenROAD flow removes and adds buffers, so buffer instances
        of the block vanish and the routed check fails.
@@ -211,8 +216,10 @@ architecture now contains its fix.
        The circuit study of ``sync2`` keeps only candidates with an MTBF of
        at least 1e9 years at ss, and every candidate with
        ``pfet_01v8_hvt`` loops misses it (datasheet, section 4.4). The
-       metastability rows of ``sync2_1`` stay pending until the cell is
-       drawn. A ``pfet_01v8`` finger at the template's full height cannot
+       drawn ``sync2_1``, with ``pfet_01v8`` loops, is judged by the row
+       ``mtbf_sync2_1`` in ``signoff run`` at tt and ss: 1.31e22 years at
+       tt and 1.58e3 years at ss, so the row stays pending at ss
+       (datasheet, section 3.9). A ``pfet_01v8`` finger at the template's full height cannot
        be drawn so that it abuts every neighbour (datasheet, section 4.2),
        so the loops of the drawn ``sync2`` need fingers that end at least
        0.56 um below VPWR.
@@ -265,7 +272,9 @@ description and the case's key goes on signoff's pending list.
        written out step by step in the test: 2.687e9 and 1.467e10 years, and
        ``test_a_slower_slave_lowers_mtbf_by_its_phase``). On two
        ``dfrtp_1`` at ss the slave is the slower latch (268 ps against
-       190 ps).
+       190 ps). The drawn ``sync2_1`` is measured in ``signoff run``, where
+       the bench prints the tau of all four latches and takes MTBF over the
+       first master's and the first slave's phases (row ``mtbf_sync2_1``).
    * - 2
      - T_w taken at the synchroniser's Q shrinks to the bisection step,
        because Q moves only after the next edge. This overstates MTBF by
@@ -277,7 +286,9 @@ description and the case's key goes on signoff's pending list.
        at least one tau of the first master near the capture boundary.
        Covered by tests/test_metastability.py
        (``test_delay_that_does_not_grow_fails``, and
-       ``test_least_growth_is_one_tau`` at 0.99 and 1.01 tau).
+       ``test_least_growth_is_one_tau`` at 0.99 and 1.01 tau). On the drawn
+       ``sync2_1`` the bench times the labelled ``q1`` of its extracted
+       netlist in ``signoff run`` (T_w 1.30 ps at tt, 2.76 ps at ss).
    * - 3
      - Taps placed under the rails are covered by the neighbouring row's
        implant band, so the ptap also gets NSDM and the ntap also gets PSDM.
@@ -291,7 +302,7 @@ description and the case's key goes on signoff's pending list.
      - In reset, the single reset device fights the driver of the first
        latch's D input. The cell then draws DC current, and no check or row
        would see it.
-     - partly built
+     - fixed
      - Every candidate of the circuit study cuts the first stage's D
        driver with RESET_B, outside the loop
        (``tests/test_sync2.py::test_clock_is_buffered_once_and_reset_cuts_the_d_driver``).
@@ -300,8 +311,11 @@ description and the case's key goes on signoff's pending list.
        more than twice its largest current with RESET_B at 1 (fourth
        review, case 1). The drawn cells pass signoff's lvs against that
        schematic, so the cut D driver is drawn as the study measured it.
-       The drawn cell's reset bench in signoff comes with its figures in
-       the next step. Pending as ``review:sync_reset_current``.
+       signoff's ``sync_reset`` bench holds every drive of the drawn cell in
+       reset for every D and CLK state at tt and ss, and the rows
+       ``reset_ratio_sync2_N`` bound the largest current at twice the
+       largest released one. They are met at 0.56 to 0.73
+       (datasheet, section 3.9).
    * - 5
      - Least-energy sizing has no delay or drive limit, so it picks the
        weakest devices. An ``inv_4`` sized this way would be nearly twice as
@@ -373,16 +387,17 @@ built.
      - The offset-method test fits the tau of the first master but compares
        it with the larger tau of all latches, so a correct bench fails and a
        bench with a halved slave tau passes.
-     - fixed, slave open
+     - fixed, slave weak
      - Each latch's tau is printed. The offset slope is compared with the
        first master's tau, and a second offset run with a short CLK high
        pulse is compared with the first slave's tau (the architecture,
-       section 8.2). Both run in tests/test_offset_method.py on ``sync2_1``
-       at tt. The master agrees within 4.7 %. The slave's slope reads
-       36.9 % low and is a listed miss of that test, because the short
-       pulse hands the slave a race with D, not a balanced node (datasheet,
-       section 4.5). A halved slave tau in the bench would therefore not be
-       caught by the second simulation yet.
+       section 8.2). Both run in tests/test_offset_method.py on the
+       extracted ``sync2_1`` at tt. The master agrees within 5.3 % and the
+       slave within 22.5 % (low), inside the test's 30 %. The short pulse
+       mixes the master's resolution into the slave's, so the slave's
+       comparison is weak. It catches a halved slave tau, but passes any
+       bench figure from 0.60 to 1.11 times today's (datasheet, section
+       4.5).
    * - 3
      - T_w computed with the larger tau of all latches overstates MTBF about
        five times with a master of 80 ps and a slave of 107 ps.
@@ -390,7 +405,9 @@ built.
      - T_w takes the first master's tau (the architecture, section 8.2).
        Covered by ``tests/test_metastability.py::test_tw_uses_the_first_master``,
        with master and slave taus of 80 ps and 107 ps given in both
-       orders (20.0 ps against 8.47 ps from the same two delays).
+       orders (20.0 ps against 8.47 ps from the same two delays). The drawn
+       ``sync2_1``'s T_w comes from the same code in ``signoff run``
+       (row ``mtbf_sync2_1``).
    * - 4
      - The plan read as if ``tap_1`` kept the full-width implant bands,
        which would leave slivers of NSDM and PSDM beside its taps.
@@ -448,7 +465,11 @@ netlists.
        study applies it at tt and ss (``tests/test_circuit_study.py``: 201
        pA against twice 100 pA is refused, 200 pA passes), and the reset
        deck checks that every state held (``tests/test_clocked_bench.py``).
-       The drawn cell's reset rows come with its layout.
+       signoff's ``sync_reset`` bench applies the same rule to the drawn
+       ``sync2_1``, ``sync2_2`` and ``sync2_4`` at tt and ss (rows
+       ``reset_ratio_sync2_N``, met at 0.56 to 0.73). The largest current
+       in reset agrees with the Liberty leakage
+       (``tests/test_bench_runs.py::test_reset_current_against_the_liberty_leakage``).
    * - 2
      - Sequential characterisation with six constraint tables and three
        pulse widths for each drive, and offset-method bisections run in
@@ -492,6 +513,11 @@ netlists.
        a drawn cell. The bench compares extracted netlists only: on two
        extracted ``dfrtp_1`` it gives a master tau of 79 ps at tt, against
        about 45 ps on the kit's SPICE netlist (datasheet, section 4.5).
-       The tau and MTBF rows of ``sync2_1`` are judged on its extracted
-       netlist once it is drawn.
+       The fix did not hold: the drawn ``sync2_1`` carries 1.31 to 1.39 fF
+       on each loop node, and its extracted tau is 1.27 times the study's
+       at tt and 1.30 times at ss, so its MTBF at ss is 1.58e3 years
+       against the study's 1.30e9 (datasheet, section 3.9). The rows
+       ``tau_sync2_1`` (met) and ``mtbf_sync2_1`` (pending) are judged on
+       the extracted netlist in ``signoff run``, and the study is to be run
+       again on drawn, extracted candidates.
 

@@ -11,7 +11,7 @@ import pytest
 
 from dimple_sync import clocked_bench as bench
 from dimple_sync import size, sync2
-from dimple_sync.size import SPICEINIT, SizeError
+from dimple_sync.spice import SPICEINIT, SpiceError
 from dimple_sync.sync2 import Latch
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -109,14 +109,14 @@ def test_energy_figures_of_a_run():
 def test_larger_held_figure_in_either_order(low, high):
     log = with_value(with_value(case("energy_tt.txt"), "own_clock0_fj", low), "own_clock1_fj", high)
     assert bench.energy_figures(with_value(log, "own_clock_fj", 40.0), ("own",))["own"]["clock_fj"] == 40.0
-    with pytest.raises(SizeError, match="not the larger held figure 40"):
+    with pytest.raises(SpiceError, match="not the larger held figure 40"):
         bench.energy_figures(with_value(log, "own_clock_fj", 30.0), ("own",))
 
 
 def test_larger_held_figure_just_past_the_match():
     log = case("energy_tt.txt")
     assert bench.energy_figures(with_value(log, "own_clock_fj", 36.6854 * (1 + 0.5e-6)), ("own",))
-    with pytest.raises(SizeError, match="own_clock_fj"):
+    with pytest.raises(SpiceError, match="own_clock_fj"):
         bench.energy_figures(with_value(log, "own_clock_fj", 36.6854 * (1 + 2e-6)), ("own",))
 
 
@@ -124,7 +124,7 @@ def test_larger_held_figure_just_past_the_match():
 def test_figure_at_zero_fails(name):
     log = case("energy_tt.txt")
     assert bench.energy_figures(with_value(log, name, 1e-18), ("own", "ref"))
-    with pytest.raises(SizeError, match=f"{name} is 0, not above 0"):
+    with pytest.raises(SpiceError, match=f"{name} is 0, not above 0"):
         bench.energy_figures(with_value(log, name, 0.0), ("own", "ref"))
 
 
@@ -133,7 +133,7 @@ def test_missing_part_fails_and_the_other_part_alone_passes():
     for name in ("ref_fj", "ref_clock0_fj", "ref_clock1_fj", "ref_clock_fj", "ref_i_leak"):
         log = without(log, name)
     assert set(bench.energy_figures(log, ("own",))) == {"own"}
-    with pytest.raises(SizeError, match="no figure ref_fj"):
+    with pytest.raises(SpiceError, match="no figure ref_fj"):
         bench.energy_figures(log, ("own", "ref"))
 
 
@@ -145,7 +145,7 @@ def test_missing_part_fails_and_the_other_part_alone_passes():
     (lambda log: "", "no figure"),
 ])
 def test_garbled_energy_log_fails(edit, match):
-    with pytest.raises(SizeError, match=match):
+    with pytest.raises(SpiceError, match=match):
         bench.energy_figures(edit(case("energy_tt.txt")), ("own", "ref"))
 
 
@@ -204,14 +204,14 @@ def test_state_just_past_its_rail_fails(name, level, inside, past):
     log = case("reset_tt.txt")
     assert bench.reset_figures(with_value(log, name, inside), LATCHES)
     state, label = re.match(r"(\w+_clk\d)_(\w+)", name).groups()
-    with pytest.raises(SizeError, match=f"{state}: {label} is at {past:g} V, not {level}"):
+    with pytest.raises(SpiceError, match=f"{state}: {label} is at {past:g} V, not {level}"):
         bench.reset_figures(with_value(log, name, past), LATCHES)
 
 
 def test_supply_current_at_zero_fails():
     log = case("reset_tt.txt")
     assert bench.reset_figures(with_value(log, "stored1_d0_clk1_i", 1e-18), LATCHES)
-    with pytest.raises(SizeError, match="stored1_d0_clk1: supply current is 0 A"):
+    with pytest.raises(SpiceError, match="stored1_d0_clk1: supply current is 0 A"):
         bench.reset_figures(with_value(log, "stored1_d0_clk1_i", 0.0), LATCHES)
 
 
@@ -224,7 +224,7 @@ def test_supply_current_at_zero_fails():
     (lambda log: "", "no figure supply"),
 ])
 def test_garbled_reset_log_fails(edit, match):
-    with pytest.raises(SizeError, match=match):
+    with pytest.raises(SpiceError, match=match):
         bench.reset_figures(edit(case("reset_tt.txt")), LATCHES)
 
 

@@ -7,27 +7,27 @@ from pathlib import Path
 import pytest
 
 from dimple_sync import metastability as ms
-from dimple_sync.schematics import xschem_netlist
 
 ROOT      = Path(__file__).resolve().parent.parent
 CELL      = "sky130_ds_sc_7t__sync2_1"
+EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
 CORNER    = "tt"
 AGREEMENT = 0.30
 
-# Comparisons that miss, kept in as listed misses with the figures of their run
-LISTED_MISSES = {
-    "s1": "listed miss: on f38573d the short-pulse slope was 19.71 ps against the bench's 31.25 ps "
-          "(-36.9 %). When CLK falls, the first slave's node has not settled near its balance, and the "
-          "master, open again, is driven by D while the slave's input closes, so the delay follows that "
-          "race as well as the slave's growth (datasheet, section 4.5)",
-}
+# Comparisons that miss, kept in as listed misses with the figures of their run.
+# The short-pulse slave run was listed while it ran on the schematic netlist;
+# on the extracted netlist it agrees within 30 % (datasheet, section 4.5).
+LISTED_MISSES = {}
 
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
+    # extraction keeps the labelled q1 that the method times, so both methods
+    # see the drawn cell's wiring
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} is missing; run make extract")
     work = tmp_path_factory.mktemp("offset")
-    netlist_path = xschem_netlist(CELL, ROOT / "schematics", work / "netlist")
-    netlist = Path(netlist_path).read_text()
+    netlist = EXTRACTED.read_text()
     header, vdd = ms.corner_header(CORNER)
     setup = ms.setup_of(CELL, netlist)
 

@@ -177,7 +177,7 @@ def test_measures_are_read():
     ("", "c2_1_fj"),
 ])
 def test_missing_measure_stops_the_study_with_its_name(log, word):
-    with pytest.raises(size.SizeError) as error:
+    with pytest.raises(size.SpiceError) as error:
         size.parse_measures(log, ["c2_1_fj", "c2_1_fall_ps"], "c2_1.hvt-svt.n420p420 at ss")
     assert "c2_1.hvt-svt.n420p420 at ss" in str(error.value)
     assert word in str(error.value)

@@ -30,12 +30,34 @@ doc/block.rst.
 | `python -m dimple_sync size FUNCTION --made-by "..."` | runs the sizing study of `inv`, `buf`, `c2` or `c2r`, writes the winners to schematics/sizing.toml and the schematics, and its tables to build/size |
 | `python -m dimple_sync size sync2 --made-by "..."` | runs the circuit study of `sync2` on 48 candidates, writes the winner to schematics/sync2.toml and the schematics of `sync2_1`, `_2` and `_4`, and its table to build/size/sync2 |
 | `python -m dimple_sync offset CELL --netlist FILE [--pulse-ps N]` | tau of the first master (or, with a short CLK pulse, the first slave) by the offset method |
-| `python -m dimple_sync energy-bench` | writes benches/energy.sp |
+| `python -m dimple_sync energy-bench` | writes benches/energy.sp and benches/energy_sync2.sp |
+| `python -m dimple_sync energy`, `sync-reset CELL ...`, `metastability CELL ...` | the energy, synchroniser reset and metastability benches, run by signoff |
 
 `make check` is the test command. CI runs it through `.ci/run`, which first
 installs what the build needs into `.venv`. The block runs beside the
 characterisation with half the cores, and `make check` prints the time of
 every stage.
+
+## Release 1
+
+Release 1 holds `inv`, `buf`, `tie`, `c2` and `c2r` in drives 1, 2 and 4,
+`sync2` in drives 1, 2 and 4, `tap_1`, `fill_1`, `fill_2`, `fill_4` and
+`fill_8`, with every view at tt and ss, and the routed block `bridge`. Every
+cell is drawn, extracted, characterised and signed off in drc, lvs, pex,
+lef, abutment, original, logic, liberty, arcs, rebuilt and routed. The rows
+of release 1 that are still open stand in signoff/pending with their
+reasons, and CI prints them:
+
+| Row                | Figure and cause |
+|--------------------|------------------|
+| `mtbf_sync2_1`     | 1.58e3 years at ss against at least 1e9; the drawn loops resolve 1.30 times slower than the circuit study assumed, and `sync2` is to be chosen again on drawn, extracted candidates |
+| `area_buf_1`       | 4.3792 um2 (four sites) against 3.7536 |
+| area rows marked `tool:` | signoff's spec check reads the bounding box; `python -m dimple_sync area` holds the LEF sizes to the rows |
+| `handshake_ss`     | the block's worst handshake path at ss takes 3.716 ns against the 3.0 ns of block/bridge.sdc |
+
+The other rows of signoff/pending belong to releases 2 and 3 (`sync3`,
+`mhdfrtp`, the ff corner, `c3`, `c4`, `or2` and `drlatch`). The figures of
+`sync2` are in doc/datasheet.rst, section 3.9.
 
 ## Required tools
 
@@ -60,7 +82,7 @@ unless signoff/pending lists that row with a reason that does not start with
 | `lef/`                  | committed LEF of every cell and the site `unitds`             |
 | `lib/`                  | committed Liberty at tt and ss                                |
 | `verilog/`              | committed Verilog model of every cell with logic              |
-| `benches/`              | benches that signoff runs (energy, reset, tap, fill); the metastability bench is `python -m dimple_sync metastability` |
+| `benches/`              | decks and scripts of the benches that signoff runs (energy, reset, tap, fill); the energy, synchroniser reset and metastability benches are commands of `python -m dimple_sync` |
 | `block/`                | the routed block: netlist, constraints, flow settings and the platform's own files |
 | `signoff/`              | sign-off configuration, locked limits and the pending list    |
 | `tests/`                | pytest; `cases/` inputs, `fixtures/` files from elsewhere, `faults/` planted-bug patches |
