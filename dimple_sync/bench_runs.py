@@ -40,7 +40,7 @@ def deck_cells(decks):
     return sorted({cell for text in decks.values() for cell in INSTANCE.findall(text)})
 
 
-def energy_figures(logs, decks):
+def deck_figures(logs, decks):
     """Every measure of every deck as (name, value), in deck order; a name
     measured in two decks, or missing from a log, is an error."""
     printed, seen = [], {}
@@ -71,7 +71,7 @@ def run_energy(root="."):
             logs = {name: future.result() for name, future in started.items()}
         except spice.SpiceError as error:
             raise BenchError(str(error)) from None
-    return energy_figures(logs, decks)
+    return deck_figures(logs, decks)
 
 
 # ----------------------------------------------------------------------------

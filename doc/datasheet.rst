@@ -483,7 +483,7 @@ a site each.
 ------------------------
 
 The figures below come from the energy, reset and metastability benches in
-the run of ``signoff run signoff/library.toml`` on RUNCOMMIT, whose logs are
+the run of ``signoff run signoff/library.toml`` on 9073c45, whose logs are
 build/signoff/library/spec/BENCH/CORNER/command.log. Each bench simulates the
 extracted ``sync2`` cells beside two extracted ``sky130_fd_sc_hd__dfrtp_N``
 in series, the first Q driving the second D, in the same run
@@ -1055,7 +1055,7 @@ run`` at tt and ss on the extracted ``sync2_1`` (section 3.9) and on two
 extracted ``sky130_fd_sc_hd__dfrtp_1`` in series, the construct that the
 ``sync2`` rows compare with. The construct's figures are listed below, from
 ``signoff sim signoff/library.toml metastability`` on 5abb063, and the run
-on RUNCOMMIT gave the same figures. The bench finds the master pair
+on 9073c45 gave the same figures. The bench finds the master pair
 ``a_543_47`` / ``a_761_289`` and the slave pair ``a_1108_47`` /
 ``a_1283_21`` from the circuit.
 
@@ -1094,7 +1094,7 @@ tests/test_offset_method.py runs the same pair on the extracted netlist of
 ``sync2_1`` at tt in CI, the two bisections and the bench's kick in three
 processes side by side, so the second simulation sees the drawn cell's
 wiring. Extraction keeps the labelled ``q1`` that both methods time. In the
-run on RUNCOMMIT the first master's slope was 54.66 ps against the bench's
+run on 9073c45 the first master's slope was 54.66 ps against the bench's
 57.70 ps (-5.3 %), and the first slave's 44.93 ps against 57.95 ps
 (-22.5 %). Both agree within the test's 30 %, so the slave comparison has
 left the list of misses. On the schematic netlist the slave's slope had read

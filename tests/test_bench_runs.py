@@ -133,7 +133,7 @@ def test_bad_drives_raise(drives):
 # ----------------------------------------------------------------------------
 def test_figures_of_both_decks_in_deck_order():
     decks = bench_runs.energy_decks(ROOT)
-    printed = bench_runs.energy_figures(case_logs(), decks)
+    printed = bench_runs.deck_figures(case_logs(), decks)
     names = [name for name, _ in printed]
     assert names == spice.measured_names(decks["combinational"]) + spice.measured_names(decks["clocked"])
     values = dict(printed)
@@ -154,7 +154,7 @@ def test_a_name_in_both_decks_fails():
     logs = case_logs()
     logs["clocked"] += "inv_1_fj = 1\n"
     with pytest.raises(bench_runs.BenchError, match="inv_1_fj is measured in both combinational and clocked"):
-        bench_runs.energy_figures(logs, decks)
+        bench_runs.deck_figures(logs, decks)
 
 
 @pytest.mark.parametrize("deck, edit, match", [
@@ -169,14 +169,14 @@ def test_garbled_log_fails(deck, edit, match):
     logs = case_logs()
     logs[deck] = edit(logs[deck])
     with pytest.raises(bench_runs.BenchError, match=match):
-        bench_runs.energy_figures(logs, bench_runs.energy_decks(ROOT))
+        bench_runs.deck_figures(logs, bench_runs.energy_decks(ROOT))
 
 
 def test_missing_log_or_deck_fails(tmp_path):
     logs = case_logs()
     del logs["clocked"]
     with pytest.raises(bench_runs.BenchError, match="no log of the clocked deck"):
-        bench_runs.energy_figures(logs, bench_runs.energy_decks(ROOT))
+        bench_runs.deck_figures(logs, bench_runs.energy_decks(ROOT))
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "energy.sp").write_text((ROOT / "benches" / "energy.sp").read_text())
     with pytest.raises(bench_runs.BenchError, match="energy_sync2.sp"):
