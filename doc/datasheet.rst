@@ -543,19 +543,19 @@ f_clk = 200 MHz and f_data = 20 MHz. Its rows bound the tau ratio (the
 largest tau of ``sync2_1`` over the largest of the pair) at 1.0 and MTBF at
 1e9 years, at every corner.
 
-=====================  ==========  ==========  ==========  ==========
-Figure                 sync2_1 tt  dfrtp_1 tt  sync2_1 ss  dfrtp_1 ss
-=====================  ==========  ==========  ==========  ==========
-tau, first master, ps  57.70       79.24       118.86      189.57
-tau, first slave, ps   57.95       87.93       119.62      268.30
-tau, second master     57.71                   118.88
-tau, second slave      58.04                   118.09
-tau ratio              0.660                   0.446
-T_w, ps                1.30        7.83        2.76        13.84
-t_cq, ps               484.5       321.7       793.8       551.0
-t_su, ps               76.5        51.5        156.6       108.9
-MTBF, years            1.31e22     1.09e12     1.58e3      1.24e-4
-=====================  ==========  ==========  ==========  ==========
+========================  ==========  ==========  ==========  ==========
+Figure                    sync2_1 tt  dfrtp_1 tt  sync2_1 ss  dfrtp_1 ss
+========================  ==========  ==========  ==========  ==========
+tau, first master, ps     57.70       79.24       118.86      189.57
+tau, first slave, ps      57.95       87.93       119.62      268.30
+tau, second master, ps    57.71                   118.88
+tau, second slave, ps     58.04                   118.09
+tau ratio                 0.660                   0.446
+T_w, ps                   1.30        7.83        2.76        13.84
+t_cq, ps                  484.5       321.7       793.8       551.0
+t_su, ps                  76.5        51.5        156.6       108.9
+MTBF, years               1.31e22     1.09e12     1.58e3      1.24e-4
+========================  ==========  ==========  ==========  ==========
 
 The tau row is met at both corners. The MTBF row is met at tt and missed at
 ss by more than five orders of magnitude, and it stays in signoff/pending. The
@@ -569,27 +569,27 @@ The circuit was chosen by the study of section 4.4 on schematic netlists
 with 0.516 fF on each internal net. The drawn cell is compared with the
 study's figures below.
 
-=============================  ============  ============
-Figure                         Study         Drawn
-=============================  ============  ============
-tau m1 / s1 at tt, ps          45.5 / 45.5   57.7 / 58.0
-tau m1 / s1 at ss, ps          91.7 / 91.7   118.9 / 119.6
-tau m2 / s2 at ss, ps          92 / 91       118.9 / 118.1
-MTBF at ss, years              1.30e9        1.58e3
-energy, D toggling, tt, fJ     109.6         177.6
-energy, D held, tt, fJ         39.8          89.6
-energy ratio, D toggling, tt   0.571         0.926
-=============================  ============  ============
+=============================  ==============  ==============
+Figure                         Study           Drawn
+=============================  ==============  ==============
+tau m1 / s1 at tt, ps          45.5 / 45.5     57.7 / 58.0
+tau m1 / s1 at ss, ps          91.7 / 91.7     118.9 / 119.6
+tau m2 / s2 at ss, ps          92 / 91         118.9 / 118.1
+MTBF at ss, years              1.30e9          1.58e3
+energy, D toggling, tt, fJ     109.6           177.6
+energy, D held, tt, fJ         39.8            89.6
+energy ratio, D toggling, tt   0.571           0.926
+=============================  ==============  ==============
 
 In the extracted ``sync2_1`` of the same run, each loop node carries 1.31
 to 1.39 fF (``m1`` 1.31 fF, ``m1b`` 1.34 fF, ``s1`` 1.39 fF, ``q1`` 1.35
 fF), of which 0.26 to 0.43 fF couples to ``clkn`` and ``clkp``, against the
 study's 0.516 fF, and each latch resolves 1.27 times slower at tt and 1.30
-times slower at ss. A
-coupling to a clock wire acts as capacitance to ground while a latch
-resolves, because the clock is static then. The clock wires, which the study
-did not carry, more than double the energy with D held. The study is
-therefore to be run again on drawn, extracted candidates.
+times slower at ss. A coupling to a clock wire acts as capacitance to ground
+while a latch resolves, because the clock is static then. With D held the
+drawn cell takes 2.25 times the study's energy, and ``clkn`` and ``clkp``,
+which the study gave 0.516 fF each, alone take about 40 fJ a cycle of it. The
+study is therefore to be run again on drawn, extracted candidates.
 
 4. Devices and sizing
 =====================
