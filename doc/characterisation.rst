@@ -566,6 +566,10 @@ test_reset_current_against_the_liberty_leakage       ``sync2_1_reset_pa`` at tt 
                                                      largest Liberty leakage with RESET_B low within 5 %
 test_largest_current_in_either_order                 the reset figures take the larger of two unequal
                                                      currents given in either order
+test_planted_path_against_the_ratio                  a resistor from VPWR to RESET_B inside ``sync2_1``,
+                                                     sized to bring the reset current to 1.95 and 2.05
+                                                     times the released one, reads those ratios within
+                                                     0.2 %, one inside the row's 2 and one past it
 ===================================================  ==========================================================
 
 signoff's arcs check compares the delay, slew, capacitance, leakage and

@@ -373,6 +373,27 @@ def test_reset_current_against_the_liberty_leakage(reset_run):
     assert reset_run["sync2_1_reset_ratio"] < circuit_study.RESET_FACTOR
 
 
+def planted(netlist, ohms):
+    """A resistor from VPWR to RESET_B inside sync2_1, which draws V/R only in reset."""
+    changed, count = re.subn(rf"^(\.subckt {CELL} .*?)^\.ends", rf"\g<1>Rplant VPWR RESET_B {ohms:.6e}\n.ends",
+                             netlist, count=1, flags=re.MULTILINE | re.DOTALL)
+    assert count == 1
+    return changed
+
+
+@pytest.mark.parametrize("share, inside", [(1.95, True), (2.05, False)])
+def test_planted_path_against_the_ratio(reset_run, tmp_path, monkeypatch, share, inside):
+    """A path that raises the largest reset current to just inside or just
+    past twice the released one reads a ratio just inside or past the row's 2."""
+    reset, running = reset_run["sync2_1_reset_pa"] * 1e-12, reset_run["sync2_1_running_pa"] * 1e-12
+    ohms = VDD / (share * running - reset)
+    signoff_environment(monkeypatch, tmp_path, "tt", planted(extracted(CELL), ohms))
+    figures = dict(bench_runs.run_reset([CELL], ROOT))
+    assert figures["sync2_1_running_pa"] == pytest.approx(reset_run["sync2_1_running_pa"], rel=1e-6)
+    assert figures["sync2_1_reset_ratio"] == pytest.approx(share, rel=0.002)
+    assert (figures["sync2_1_reset_ratio"] <= circuit_study.RESET_FACTOR) == inside
+
+
 def test_reset_bench_uses_the_committed_choice():
     choice = read_choice(ROOT / CHOICE_FILE)
     assert [latch.name for latch in latches(choice)] == ["M1", "S1", "M2", "S2"]
