@@ -1102,24 +1102,46 @@ left the list of misses. On the schematic netlist the slave's slope had read
 into the slave's, so the slave's pass is weaker evidence than the master's,
 and the slave's tau rests mainly on the bench's kick.
 
-The run time of CI with ``sync2`` was measured twice with a clean clone and
-an empty HOME, ``bash .ci/run`` under ``taskset -c 0,1``: 1817 s on b3e2a55
-and 2385 s on 927513f, against 841 s on 3cf7c33 before ``sync2``. The stages
-are listed below in seconds. The machine's speed varied between the two
-runs, which ran the same work.
+The run time of CI with ``sync2`` was measured with a clean clone and an
+empty HOME, ``bash .ci/run`` under ``taskset -c 0,1``: 1817 s on b3e2a55 and
+2385 s on 927513f, against 841 s on 3cf7c33 before ``sync2``, and 2530 s on
+9073c45, the first run with the figures of the drawn ``sync2`` in signoff's
+energy, metastability and reset benches. The stages are listed below in
+seconds. The machine's speed varied between the first two runs, which ran
+the same work.
 
-=================================================  =======  =======
-Stage                                              b3e2a55  927513f
-=================================================  =======  =======
-install                                            25       22
-views                                              23       25
-extraction                                         29       28
-characterisation (the block beside it)             882      1046
-block                                              182      205
-tests                                              408      538
-``signoff run``                                    449      724
-total                                              1817     2385
-=================================================  =======  =======
+=================================================  =======  =======  =======
+Stage                                              b3e2a55  927513f  9073c45
+=================================================  =======  =======  =======
+install                                            25       22       21
+views                                              23       25       32
+extraction                                         29       28       30
+characterisation (the block beside it)             882      1046     983
+block                                              182      205      199
+tests                                              408      538      561
+``signoff run``                                    449      724      902
+total                                              1817     2385     2530
+=================================================  =======  =======  =======
+
+In the run on 9073c45 the checks of ``signoff run`` took the times below,
+side by side on the two cores. The spec check holds the benches, and the
+metastability bench at ss (``sync2_1`` and the pair of ``dfrtp_1``, one
+process each) is its longest run.
+
+==========================  =======
+Check                       Seconds
+==========================  =======
+arcs                        615
+logic                       497
+spec                        471
+faults                      284
+abutment                    205
+drc                         48
+routed                      41
+lvs, pex                    28
+original, lef               23
+liberty, rebuilt, lock      4 or less
+==========================  =======
 
 The block runs beside the first jobs, which are the constraint jobs at tt,
 so those read high. The jobs of ``sync2`` in the two runs are listed below
