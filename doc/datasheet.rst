@@ -1125,8 +1125,9 @@ total                                              1817     2385     2530
 
 In the run on 9073c45 the checks of ``signoff run`` took the times below,
 side by side on the two cores. The spec check holds the benches, and the
-metastability bench at ss (``sync2_1`` and the pair of ``dfrtp_1``, one
-process each) is its longest run.
+metastability bench (``sync2_1`` and the pair of ``dfrtp_1``, one process
+each) is its longest run, about 290 s at each corner, against about 95 s
+for the energy bench and 20 s or less for each other bench.
 
 ==========================  =======
 Check                       Seconds
