@@ -13,7 +13,7 @@ import numpy as np
 
 from .characterise import CharacteriseError
 from .characterise.corners import corner as corner_named
-from .characterise.corners import model_header
+from .characterise.corners import bench_header
 from .characterise.runner import Session
 from .spice import SPICEINIT, SpiceError, signoff_inputs
 
@@ -714,10 +714,10 @@ def corner_header(corner_name: str) -> tuple[str, float]:
     """The header signoff writes for a corner: models, temperature and supply."""
     try:
         corner = corner_named(corner_name)
-        header = model_header(corner)
+        header = bench_header(corner)
     except CharacteriseError as error:
         raise MetastabilityError(str(error)) from None
-    return f"{header}\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n", corner.vdd
+    return header, corner.vdd
 
 
 def setup_of(cell: str, netlist: str) -> Setup:

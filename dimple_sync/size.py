@@ -13,7 +13,7 @@ from .draw import draw as draw_cell
 from .area import AreaError, lef_area, listed_misses, read_limits
 from . import template as tp
 from .characterise.corners import corner as corner_named
-from .characterise.corners import model_header
+from .characterise.corners import bench_header
 from .characterise import CharacteriseError
 from .netlist import NetlistError, read_netlist
 from .schematics import NFET_W, PFET_MODELS, PFET_W, Sizing
@@ -194,10 +194,9 @@ def run_deck(folder, text, netlists, corner_name, who):
     try:
         corner = corner_named(corner_name)
         cells = "".join(Path(path).read_text() for path in netlists)
-        header = model_header(corner)
+        header = bench_header(corner)
     except (OSError, CharacteriseError) as error:
         raise SizeError(f"{who}: {error}") from error
-    header += f"\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}"
     return run_text(folder, text, header, cells, who, TIMEOUT)
 
 

@@ -12,7 +12,7 @@ import pytest
 
 from dimple_sync import bench_runs, circuit_study, clocked_bench, spice
 from dimple_sync.__main__ import main
-from dimple_sync.characterise.corners import corner, model_header
+from dimple_sync.characterise.corners import bench_header, corner
 from dimple_sync.characterise.tables import block, cell_body, groups, lookup, read_table
 from dimple_sync.schematics import CHOICE_FILE, read_choice
 from dimple_sync.sync2 import latches
@@ -68,7 +68,7 @@ def signoff_environment(monkeypatch, folder, corner_name, cells):
     """The environment that signoff gives a command bench, for one corner."""
     setting = corner(corner_name)
     header = folder / "header.spice"
-    header.write_text(f"{model_header(setting)}\n.temp {setting.temp:g}\n.param vdd={setting.vdd:g}\n")
+    header.write_text(bench_header(setting))
     netlist = folder / "cells.spice"
     netlist.write_text(cells)
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
@@ -278,9 +278,7 @@ def clocked_run(tmp_path_factory):
     need_ngspice()
     deck = clocked_bench.bench_deck((1,))
     folder = tmp_path_factory.mktemp("clocked_energy")
-    setting = corner("tt")
-    header = f"{model_header(setting)}\n.temp {setting.temp:g}\n.param vdd={setting.vdd:g}"
-    log = spice.run_text(folder, deck, header, extracted(CELL, FLOP), "clocked energy, drive 1")
+    log = spice.run_text(folder, deck, bench_header(corner("tt")), extracted(CELL, FLOP), "clocked energy, drive 1")
     return spice.parse_measures(log, spice.measured_names(deck), "clocked energy, drive 1")
 
 

@@ -68,3 +68,8 @@ def model_header(corner):
         else:
             raise CharacteriseError(f"unexpected line in section {corner.process} of {library}: {line}")
     return "\n".join(lines)
+
+
+def bench_header(corner):
+    """The header that signoff writes for a bench at one corner: models, temperature and supply."""
+    return f"{model_header(corner)}\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n"
