@@ -34,7 +34,7 @@ def command_layout(args):
     for cell in args.cells or CELLS:
         try:
             netlist = read_netlist(os.path.join(args.netlists, f"{cell}.spice"), cell)
-            drawn = draw.draw(cell, recipes.recipe_for(cell), netlist)
+            drawn = draw.draw(cell, recipes.recipe_for(cell, netlist), netlist)
             layout.write_mag(drawn, os.path.join(args.out, f"{cell}.mag"))
             print(f"{cell:32s} {drawn.width / 1000:6.2f} um  {drawn.area_um2:7.4f} um2")
         except (NetlistError, layout.LayoutError, KeyError) as error:
@@ -188,14 +188,15 @@ def command_size(args):
 def command_circuit_study(args):
     try:
         verdicts, winner = circuit_study.run(os.path.join(args.work, args.function), args.extracted, args.limits,
-                                             args.lef, args.jobs, args.made_by)
+                                             args.jobs, args.made_by)
         paths = circuit_study.write_schematics(winner.choice, args.schematics)
     except (SpiceError, metastability.MetastabilityError, ValueError) as error:
         raise SystemExit(f"error: {error}")
     figures = winner.figures
-    print(f"sync2: {len(verdicts)} candidates, winner {winner.choice.tag}: tau {figures.tau('ss') * 1e12:.1f} ps "
-          f"at ss ({winner.tau_ratios['ss']:.3f} of two dfrtp_1), MTBF {figures.mtbf_years:.3g} years, "
-          f"{figures.energy_fj:.1f} fJ ({winner.energy_ratio:.3f})")
+    area = " (area row missed)" if winner.misses else ""
+    print(f"sync2: {len(verdicts)} candidates, winner {winner.choice.tag}{area}: tau {figures.tau('ss') * 1e12:.1f} ps "
+          f"at ss ({winner.tau_ratios['ss']:.3f} of two dfrtp_1), MTBF {figures.mtbf_years['ss']:.3g} years at ss, "
+          f"{figures.energy_fj:.1f} fJ ({winner.energy_ratio:.3f}), {figures.sites} sites")
     print(f"wrote {os.path.join(args.work, args.function + '.rst')} and {', '.join(str(p) for p in paths)}")
 
 

@@ -6,91 +6,125 @@ from __future__ import annotations
 import hashlib
 import json
 import math
-import re
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
-from itertools import product
 from pathlib import Path
 
-from . import clocked_bench, metastability, schematics, sync2
+from . import clocked, clocked_bench, draw, layout, metastability, recipes, schematics, sync2
 from . import template as tp
-from .area import AreaError, lef_area, read_limits
-from .schematics import NFET_W, PFET_MODELS, PFET_W
+from .area import AreaError, read_limits
+from .devices import PFET_MODELS
+from .netlist import NetlistError, read_netlist
 from .size import SizeError, rst_table, run_deck
 from .spice import SpiceError
 
-FUNCTION     = "sync2"
-CELL         = f"{tp.LIBRARY}__sync2_1"
-REFERENCE    = metastability.FLOP
-CORNERS      = ("tt", "ss")
-MTBF_AT      = "ss"
-ENERGY_AT    = "tt"
-RESET_FACTOR = 2.0
-WIRING_FROM  = f"{tp.LIBRARY}__c2r_1"
-FLAVOUR_TAG  = {"pfet_01v8_hvt": "hvt", "pfet_01v8": "svt"}
+FUNCTION       = "sync2"
+CELL           = f"{tp.LIBRARY}__sync2_1"
+REFERENCE      = metastability.FLOP
+CORNERS        = ("tt", "ss")
+ENERGY_AT      = "tt"
+RESET_FACTOR   = 2.0
+FLAVOUR_TAG    = {"pfet_01v8_hvt": "hvt", "pfet_01v8": "svt"}
+HVT, SVT       = PFET_MODELS
+EXTRACT_TIMEOUT = 300
 
 
 # ----------------------------------------------------------------------------
 # Candidates
 # ----------------------------------------------------------------------------
-# Loop widths run from the smallest the models bin to the row's full height.
-LOOP_WIDTHS = ((0.42, 0.42), (0.42, 0.60), (NFET_W, PFET_W))
+# First stage: latch style, loop widths and fingers (a jamb latch's write
+# and reset devices share its NMOS island, so they take the loop nfet
+# width). The clock buffer, the second stage and the reset then vary around
+# one base a style.
+FIRST_STAGES = ((0.42, 0.42, 1, 0), (0.52, 0.42, 1, 0), (0.52, 0.46, 1, 0), (0.42, 0.42, 2, 0),
+                (0.52, 0.42, 2, 0))
+BASES        = {"clocked": dict(loop_n=0.52, loop_p=0.42, fingers=2, forward_fingers=3),
+                "jamb":    dict(loop_n=0.52, loop_p=0.42)}
 
 
 def candidates() -> list[sync2.Choice]:
-    """The fixed list: latch style, reset, loop and edge PMOS flavours, loop widths."""
-    return [sync2.Choice(style=style, reset=reset, loop_pmos=loop, edge_pmos=edge, loop_n=n, loop_p=p)
-            for style, reset, loop, edge, (n, p)
-            in product(sync2.STYLES, sync2.RESETS, PFET_MODELS[::-1], PFET_MODELS, LOOP_WIDTHS)]
+    """The fixed list of the study."""
+    common = dict(reset="nand", loop_pmos=SVT, edge_pmos=HVT)
+    listed = []
+    for style, base in BASES.items():
+        for n, p, fingers, forward in FIRST_STAGES:
+            listed.append(sync2.Choice(style=style, loop_n=n, loop_p=p, fingers=fingers, forward_fingers=forward,
+                                       **common))
+        listed += [sync2.Choice(style=style, **base, **common),
+                   sync2.Choice(style=style, **base, clock_fingers=2, **common),
+                   sync2.Choice(style=style, **base, clock_pmos=SVT, **common),
+                   sync2.Choice(style=style, **base, clock_pmos=SVT, clock_fingers=2, **common),
+                   sync2.Choice(style=style, **base, clock_pmos=SVT, clock_fingers=2, late_pmos=HVT, **common),
+                   sync2.Choice(style=style, **base, **{**common, "reset": "device"})]
+    # a jamb loop of two pfet_01v8_hvt fingers, weaker against its writes
+    listed.append(sync2.Choice(style="jamb", loop_n=0.52, loop_p=0.42, fingers=2, **{**common, "loop_pmos": HVT}))
+    return list(dict.fromkeys(listed))
 
 
 # ----------------------------------------------------------------------------
-# Wiring allowance and area from a drawn cell
+# Drawing and extraction of one candidate
 # ----------------------------------------------------------------------------
-CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
+class DrawError(SizeError):
+    """A candidate that the recipe or the drawer cannot draw, or signoff cannot extract."""
 
 
-def wiring_capacitance(netlist: str, cell: str) -> float:
-    """Mean capacitance on the internal nets of an extracted cell, in farads."""
-    ports = None
-    totals: dict[str, float] = {}
-    for line in netlist.splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"] and len(words) > 1 and words[1] == cell:
-            ports = set(words[2:])
-            continue
-        match = CAPACITOR.match(line)
-        if match and ports is not None:
-            try:
-                value = float(match.group(3))
-            except ValueError:
-                raise SizeError(f"{cell}: cannot read capacitor line: {line}") from None
-            for net in match.group(1, 2):
-                if net not in ports:
-                    totals[net] = totals.get(net, 0.0) + value
-    if ports is None:
-        raise SizeError(f"no subcircuit {cell} in its extracted netlist")
-    if not totals:
-        raise SizeError(f"{cell}: no capacitance on an internal net")
-    return sum(totals.values()) / len(totals)
+CONFIG = """\
+# Written by python -m dimple_sync size sync2 for one candidate.
+include = "{limits}"
+name    = "candidate"
+
+[library]
+cells     = ["{cell}"]
+layout    = "build/mag/{{cell}}.mag"
+schematic = "build/netlist/{{cell}}.spice"
+"""
 
 
-def sites_per_column(lef_path: str, netlist: str, cell: str) -> float:
-    """Sites of the drawn cell over its gate columns (the longer device row)."""
+def sites_of_recipe(netlist) -> int:
+    """Width in sites from the recipe's packing, before anything is drawn."""
     try:
-        area = lef_area(lef_path, cell)
-    except AreaError as error:
-        raise SizeError(str(error)) from error
-    sites = round(area / (tp.um(tp.SITE_WIDTH) * tp.um(tp.ROW_HEIGHT)))
-    circuit = metastability.read_circuit(netlist, cell)
-    counts = [sum(1 for device in circuit.devices if kind in device.model) for kind in ("nfet", "pfet")]
-    if not max(counts):
-        raise SizeError(f"{cell}: no devices in its extracted netlist")
-    return sites / max(counts)
+        recipe = recipes.recipe_for(CELL, netlist)
+        drawer = clocked._Drawer(CELL, recipe, netlist)
+        drawer.check_devices()
+        drawer.read_rows()
+        drawer.place()
+    except (recipes.RecipeError, layout.LayoutError) as error:
+        raise DrawError(str(error).strip("'\"")) from None
+    return drawer.width // tp.SITE_WIDTH
 
 
-def sites_of(columns: int, ratio: float) -> int:
-    return math.ceil(columns * ratio - 1e-9)
+def draw_candidate(choice: sync2.Choice, folder: Path, limits: str) -> tuple[int, Path]:
+    """Sites, and the netlist that signoff extracts from the candidate's own layout."""
+    folder = Path(folder)
+    for part in ("build/netlist", "build/mag", "signoff"):
+        (folder / part).mkdir(parents=True, exist_ok=True)
+    source = folder / "build" / "netlist" / f"{CELL}.spice"
+    source.write_text(sync2.spice_netlist(CELL, sync2.circuit(choice, 1)))
+    try:
+        netlist = read_netlist(source, CELL)
+    except NetlistError as error:
+        raise DrawError(str(error)) from None
+    sites = sites_of_recipe(netlist)
+    try:
+        cell = draw.draw(CELL, recipes.recipe_for(CELL, netlist), netlist)
+    except (recipes.RecipeError, layout.LayoutError) as error:
+        raise DrawError(str(error).strip("'\"")) from None
+    layout.write_mag(cell, str(folder / "build" / "mag" / f"{CELL}.mag"))
+
+    config = folder / "signoff" / "candidate.toml"
+    config.write_text(CONFIG.format(limits=Path(limits).resolve(), cell=CELL))
+    extracted = folder / "build" / "extracted" / f"{CELL}.spice"
+    extracted.unlink(missing_ok=True)
+    try:
+        run = subprocess.run(["signoff", "extract", str(config.relative_to(folder)), CELL], cwd=folder,
+                             capture_output=True, text=True, timeout=EXTRACT_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SizeError(f"{choice.tag}: signoff extract did not run: {error}") from None
+    if run.returncode or not extracted.is_file():
+        tail = " ".join((run.stdout + run.stderr).strip().splitlines()[-3:])
+        raise DrawError(f"signoff extract failed: {tail}")
+    return sites, extracted
 
 
 # ----------------------------------------------------------------------------
@@ -141,17 +175,18 @@ def bounds_from(limits_path: str) -> Bounds:
 @dataclass
 class Figures:
     taus: dict = field(default_factory=dict)          # corner: {latch: s}
-    mtbf_years: float = math.nan
-    tw: float = math.nan
-    clock_to_output: float = math.nan
+    mtbf_years: dict = field(default_factory=dict)    # corner: years
+    tw: dict = field(default_factory=dict)            # corner: s
+    clock_to_output: dict = field(default_factory=dict)
+    setup: dict = field(default_factory=dict)
     energy_fj: float = math.nan                        # D toggling
     clock_fj: float = math.nan                         # D held
     reset_a: dict = field(default_factory=dict)        # corner: largest, RESET_B at 0
     running_a: dict = field(default_factory=dict)      # corner: largest, RESET_B at 1
     devices: int = 0
-    columns: int = 0
     sites: int = 0
-    unmeasured: str = ""                                # why a latch's tau has no figure
+    unmeasured: str = ""                                # why a figure is missing
+    undrawn: str = ""                                   # why the candidate has no layout
 
     def tau(self, corner: str) -> float:
         taus = self.taus.get(corner)
@@ -164,54 +199,62 @@ class Verdict:
     figures: Figures
     tau_ratios: dict
     energy_ratio: float
-    misses: list
+    misses: list                                        # (kind, text)
 
     @property
     def passes(self) -> bool:
         return not self.misses
 
+    @property
+    def kinds(self) -> list[str]:
+        return sorted({kind for kind, _ in self.misses})
+
 
 def judge(choice: sync2.Choice, figures: Figures, reference: Figures, bounds: Bounds) -> Verdict:
+    if figures.undrawn:
+        return Verdict(choice, figures, {corner: math.nan for corner in CORNERS}, math.nan,
+                       [("drawing", f"cannot be drawn: {figures.undrawn}")])
     ratios = {corner: figures.tau(corner) / reference.tau(corner) for corner in CORNERS}
     misses = []
     if figures.unmeasured:
-        misses.append(f"{bounds.tau_name} not measured: {figures.unmeasured}")
-    if not figures.mtbf_years >= bounds.mtbf_min:
-        misses.append(f"{bounds.mtbf_name} {figures.mtbf_years:.3g} < {bounds.mtbf_min:g} years at {MTBF_AT}")
+        misses.append(("measure", f"not measured: {figures.unmeasured}"))
     for corner in CORNERS:
-        if figures.unmeasured and math.isnan(ratios[corner]):
-            pass
-        elif not ratios[corner] <= bounds.tau_max:
-            misses.append(f"{bounds.tau_name} {ratios[corner]:.3f} > {bounds.tau_max:g} at {corner}")
-        limit = RESET_FACTOR * figures.running_a[corner]
-        if not figures.reset_a[corner] <= limit:
-            misses.append(f"reset current {figures.reset_a[corner] * 1e12:.4g} pA > {RESET_FACTOR:g} x "
-                          f"{figures.running_a[corner] * 1e12:.4g} pA at {corner}")
-    if figures.sites > bounds.sites_max:
-        misses.append(f"{bounds.area_name} {figures.sites} sites > {bounds.sites_max}")
+        years = figures.mtbf_years.get(corner, math.nan)
+        if not years >= bounds.mtbf_min:
+            misses.append(("MTBF", f"{bounds.mtbf_name} {years:.3g} < {bounds.mtbf_min:g} years at {corner}"))
+        if not ratios[corner] <= bounds.tau_max:
+            misses.append(("tau", f"{bounds.tau_name} {ratios[corner]:.3f} > {bounds.tau_max:g} at {corner}"))
+        running = figures.running_a.get(corner, math.nan)
+        reset = figures.reset_a.get(corner, math.nan)
+        if not reset <= RESET_FACTOR * running:
+            misses.append(("reset", f"reset current {reset * 1e12:.4g} pA > {RESET_FACTOR:g} x "
+                                    f"{running * 1e12:.4g} pA at {corner}"))
+    if not figures.energy_fj > 0:
+        misses.append(("measure", "no energy figure"))
+    if not figures.sites <= bounds.sites_max:
+        misses.append(("area", f"{bounds.area_name} {figures.sites} sites > {bounds.sites_max}"))
     return Verdict(choice, figures, ratios, figures.energy_fj / reference.energy_fj, misses)
 
 
 def pick(verdicts: list[Verdict]) -> Verdict:
-    """Least energy with D toggling among the candidates that pass every filter."""
+    """Least energy with D toggling among the candidates that pass every filter.
+
+    Where none does, the least energy among those that miss the area row
+    alone, so that the MTBF row is met before the area row.
+    """
     if not verdicts:
         raise SizeError("no candidates to pick from")
     eligible = [verdict for verdict in verdicts if verdict.passes]
     if not eligible:
-        raise SizeError(f"none of the {len(verdicts)} candidates passes the filters")
+        eligible = [verdict for verdict in verdicts if verdict.kinds == ["area"]]
+    if not eligible:
+        raise SizeError(f"none of the {len(verdicts)} candidates passes the filters, the area row apart")
     return min(eligible, key=lambda verdict: (verdict.figures.energy_fj, verdict.choice.tag))
 
 
 # ----------------------------------------------------------------------------
 # Runs of one candidate or the reference
 # ----------------------------------------------------------------------------
-def write_candidate(choice: sync2.Choice, folder: Path, wiring: float) -> Path:
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{CELL}.spice"
-    path.write_text(sync2.subckt(CELL, sync2.circuit(choice, 1), wiring))
-    return path
-
-
 # A job's figures are kept beside its runs under a key of its netlist and
 # deck, so a study stopped late can be run again without repeating them.
 def cached(folder: Path, key: str, measure):
@@ -232,20 +275,19 @@ def key_of(*texts: str) -> str:
     return hashlib.sha256("\0".join(texts).encode()).hexdigest()
 
 
-def metastability_job(cell: str, netlist: Path, corner: str, folder: Path, window: bool) -> dict:
+def metastability_job(cell: str, netlist: Path, corner: str, folder: Path) -> dict:
     text = netlist.read_text()
 
     def run():
         header, vdd = metastability.corner_header(corner)
         setup = metastability.setup_of(cell, text)
-        figures = metastability.measure(setup, header, text, vdd, folder, window)
+        figures = metastability.measure(setup, header, text, vdd, folder, True)
         return {"taus": {name: float(tau) for name, tau in figures.taus.items()},
                 "mtbf_years": float(figures.mtbf_years), "tw": float(figures.tw),
-                "nominal": float(figures.nominal)}
+                "nominal": float(figures.nominal), "setup": float(figures.setup_time)}
     # the bench's own source is part of the key, so a change of method measures again
     method = Path(metastability.__file__).read_text()
-    return cached(Path(folder).parent / f"{Path(folder).name}.figures", key_of(text, corner, str(window), method),
-                  run)
+    return cached(Path(folder).parent / f"{Path(folder).name}.figures", key_of(text, corner, "window", method), run)
 
 
 def energy_job(part: str, netlist: Path, folder: Path, who: str) -> dict:
@@ -269,136 +311,159 @@ def reset_job(choice: sync2.Choice, netlist: Path, corner: str, folder: Path, wh
     return cached(Path(folder).parent / f"{Path(folder).name}.figures", key_of(text, deck, corner), run)
 
 
-def study(work: Path, extracted: str, limits: str, lef: str, jobs: int):
+def figures_of(choice: sync2.Choice, done: dict, sites: int) -> Figures:
+    """A candidate's figures from its finished jobs; a job that failed leaves its reason."""
+    missing = [f"{name}: {value}" for name, value in done.items() if isinstance(value, str)]
+    figures = Figures(devices=len(sync2.circuit(choice, 1)), sites=sites, unmeasured="; ".join(missing))
+    for corner in CORNERS:
+        run = done.get(corner)
+        if isinstance(run, dict):
+            figures.taus[corner] = run["taus"]
+            figures.mtbf_years[corner] = run["mtbf_years"]
+            figures.tw[corner] = run["tw"]
+            figures.clock_to_output[corner] = run["nominal"]
+            figures.setup[corner] = run["setup"]
+        reset = done.get(f"reset_{corner}")
+        if isinstance(reset, dict):
+            figures.reset_a[corner] = reset["reset_a"]
+            figures.running_a[corner] = reset["running_a"]
+    energy = done.get("energy")
+    if isinstance(energy, dict):
+        figures.energy_fj, figures.clock_fj = energy["fj"], energy["clock_fj"]
+    return figures
+
+
+def outcome(future) -> dict | str:
+    """A job's figures, or the reason a bench could not give them."""
+    try:
+        return future.result()
+    except (metastability.MetastabilityError, SpiceError) as error:
+        return str(error)
+
+
+def study(work: Path, extracted: str, limits: str, jobs: int):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     bounds = bounds_from(limits)
-    drawn = Path(extracted.format(cell=WIRING_FROM))
     flop = Path(extracted.format(cell=REFERENCE))
-    for path in (drawn, flop):
-        if not path.is_file():
-            raise SizeError(f"extracted netlist missing: {path} (run make extract)")
-    wiring = wiring_capacitance(drawn.read_text(), WIRING_FROM)
-    ratio = sites_per_column(lef.format(cell=WIRING_FROM), drawn.read_text(), WIRING_FROM)
+    if not flop.is_file():
+        raise SizeError(f"extracted netlist missing: {flop} (run make extract)")
 
+    # draw and extract every candidate first; one that cannot be drawn is a miss
     listed = candidates()
-    netlists = {choice.tag: write_candidate(choice, work / choice.tag, wiring)
-                for choice in listed}
+    drawn = {}
+    for choice in listed:
+        try:
+            drawn[choice.tag] = draw_candidate(choice, work / choice.tag, limits)
+        except DrawError as error:
+            drawn[choice.tag] = str(error)
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        reference_jobs = {
-            "tt": pool.submit(metastability_job, REFERENCE, flop, "tt", work / "reference" / "tt", False),
-            "ss": pool.submit(metastability_job, REFERENCE, flop, "ss", work / "reference" / "ss", True),
-            "energy": pool.submit(energy_job, "ref", flop, work / "reference" / "energy", "two dfrtp_1"),
-        }
+        reference_jobs = {corner: pool.submit(metastability_job, REFERENCE, flop, corner, work / "reference" / corner)
+                          for corner in CORNERS}
+        reference_jobs["energy"] = pool.submit(energy_job, "ref", flop, work / "reference" / "energy",
+                                               "two dfrtp_1")
         futures = {}
         for choice in listed:
-            path = netlists[choice.tag]
-            folder = path.parent
+            if isinstance(drawn[choice.tag], str):
+                continue
+            _, path = drawn[choice.tag]
+            folder = work / choice.tag
             futures[choice.tag] = {
-                "ss": pool.submit(metastability_job, CELL, path, "ss", folder / "ss", True),
-                "tt": pool.submit(metastability_job, CELL, path, "tt", folder / "tt", False),
+                **{corner: pool.submit(metastability_job, CELL, path, corner, folder / corner) for corner in CORNERS},
                 "energy": pool.submit(energy_job, "own", path, folder / "energy", choice.tag),
                 **{f"reset_{corner}": pool.submit(reset_job, choice, path, corner, folder / f"reset_{corner}",
                                                   f"{choice.tag} reset at {corner}") for corner in CORNERS},
             }
-        reference = Figures()
         done = {name: future.result() for name, future in reference_jobs.items()}
-        reference.taus = {corner: done[corner]["taus"] for corner in CORNERS}
-        reference.mtbf_years, reference.tw = done["ss"]["mtbf_years"], done["ss"]["tw"]
-        reference.clock_to_output = done["ss"]["nominal"]
-        reference.energy_fj, reference.clock_fj = done["energy"]["fj"], done["energy"]["clock_fj"]
+        reference = Figures(energy_fj=done["energy"]["fj"], clock_fj=done["energy"]["clock_fj"])
+        for corner in CORNERS:
+            reference.taus[corner] = done[corner]["taus"]
+            reference.mtbf_years[corner] = done[corner]["mtbf_years"]
+            reference.tw[corner] = done[corner]["tw"]
+            reference.clock_to_output[corner] = done[corner]["nominal"]
+            reference.setup[corner] = done[corner]["setup"]
 
-        verdicts, failed = [], []
+        verdicts = []
         for choice in listed:
-            # A latch whose growth the kick cannot fit leaves the candidate
-            # unmeasured, which is a miss; any other error stops the study.
-            done, unmeasured = {}, []
-            try:
-                for name, future in futures[choice.tag].items():
-                    try:
-                        done[name] = future.result()
-                    except metastability.MetastabilityError as error:
-                        unmeasured.append(f"{name}: {error}")
-                        done[name] = {"taus": {}, "mtbf_years": math.nan, "tw": math.nan, "nominal": math.nan}
-            except SpiceError as error:
-                failed.append(f"{choice.tag}: {error}")
-                continue
-            fets = sync2.circuit(choice, 1)
-            figures = Figures(taus={corner: done[corner]["taus"] for corner in CORNERS},
-                              mtbf_years=done["ss"]["mtbf_years"], tw=done["ss"]["tw"],
-                              clock_to_output=done["ss"]["nominal"], unmeasured="; ".join(unmeasured),
-                              energy_fj=done["energy"]["fj"], clock_fj=done["energy"]["clock_fj"],
-                              reset_a={corner: done[f"reset_{corner}"]["reset_a"] for corner in CORNERS},
-                              running_a={corner: done[f"reset_{corner}"]["running_a"] for corner in CORNERS},
-                              devices=len(fets), columns=sync2.columns(fets))
-            figures.sites = sites_of(figures.columns, ratio)
+            if isinstance(drawn[choice.tag], str):
+                figures = Figures(devices=len(sync2.circuit(choice, 1)), undrawn=drawn[choice.tag])
+            else:
+                results = {name: outcome(future) for name, future in futures[choice.tag].items()}
+                figures = figures_of(choice, results, drawn[choice.tag][0])
             verdicts.append(judge(choice, figures, reference, bounds))
-    if failed:
-        raise SizeError("candidates without figures:\n  " + "\n  ".join(failed))
-    return verdicts, reference, bounds, wiring, ratio
+    return verdicts, reference, bounds
 
 
 # ----------------------------------------------------------------------------
 # Results
 # ----------------------------------------------------------------------------
-TABLE_HEAD = ("style", "reset", "loop", "edge", "loop n/p um", "m1 tt", "s1 tt", "m1 ss", "s1 ss",
-              "m2/s2 ss", "ratio ss", "MTBF years", "E fJ", "E held fJ", "E ratio", "reset / run pA ss",
-              "devices", "sites", "result")
-
-
-def miss_kinds(misses: list[str]) -> list[str]:
-    kinds = ["tau not measured"] if any(" not measured" in miss for miss in misses) else []
-    for kind, marker in (("MTBF", "mtbf_"), ("tau", "tau_"), ("reset", "reset current"), ("area", "area_")):
-        if any(miss.startswith(marker) and " not measured" not in miss for miss in misses):
-            kinds.append(kind)
-    return kinds
+TABLE_HEAD = ("style", "first n/p um", "loop", "late", "edge", "reset", "fingers", "m1/s1 tt ps", "m1/s1 ss ps",
+              "MTBF tt years", "MTBF ss years", "t_cq ss ps", "E fJ", "E held fJ", "E ratio", "reset ratio ss",
+              "sites", "result")
 
 
 def table_rows(verdicts: list[Verdict], winner: Verdict | None) -> list[tuple]:
     rows = []
     for verdict in verdicts:
         choice, figures = verdict.choice, verdict.figures
-        tt, ss = figures.taus["tt"], figures.taus["ss"]
 
-        def ps(taus, name, digits=1):
-            return f"{taus[name] * 1e12:.{digits}f}" if name in taus else "-"
+        def pair(corner):
+            taus = figures.taus.get(corner, {})
+            if "m1" not in taus or "s1" not in taus:
+                return "-"
+            return f"{taus['m1'] * 1e12:.1f} / {taus['s1'] * 1e12:.1f}"
+
+        def number(value, form):
+            return "-" if value is None or not math.isfinite(value) else format(value, form)
+
         if verdict is winner:
-            result = "**winner**"
+            result = "**winner**" + (" (area row missed)" if verdict.misses else "")
         elif verdict.misses:
-            result = "misses " + ", ".join(miss_kinds(verdict.misses))
+            result = "misses " + ", ".join(verdict.kinds)
         else:
             result = "passes"
-        rows.append((choice.style, choice.reset, FLAVOUR_TAG[choice.loop_pmos], FLAVOUR_TAG[choice.edge_pmos],
-                     f"{choice.loop_n:.2f}/{choice.loop_p:.2f}",
-                     ps(tt, "m1"), ps(tt, "s1"), ps(ss, "m1"), ps(ss, "s1"),
-                     f"{ps(ss, 'm2', 0)}/{ps(ss, 's2', 0)}", f"{verdict.tau_ratios['ss']:.3f}",
-                     f"{figures.mtbf_years:.2e}", f"{figures.energy_fj:.1f}", f"{figures.clock_fj:.1f}",
-                     f"{verdict.energy_ratio:.3f}",
-                     f"{figures.reset_a['ss'] * 1e12:.0f} / {figures.running_a['ss'] * 1e12:.0f}",
-                     figures.devices, figures.sites, result))
+        running = figures.running_a.get("ss")
+        ratio = figures.reset_a["ss"] / running if running else None
+        rows.append((choice.style, f"{choice.loop_n:.2f} / {choice.loop_p:.2f}", FLAVOUR_TAG[choice.loop_pmos],
+                     FLAVOUR_TAG[choice.second_pmos], FLAVOUR_TAG[choice.edge_pmos], choice.reset,
+                     f"{choice.fingers} / {choice.clock_fingers}", pair("tt"), pair("ss"),
+                     number(figures.mtbf_years.get("tt"), ".2e"), number(figures.mtbf_years.get("ss"), ".2e"),
+                     number(figures.clock_to_output.get("ss", math.nan) * 1e12, ".0f"),
+                     number(figures.energy_fj, ".1f"), number(figures.clock_fj, ".1f"),
+                     number(verdict.energy_ratio, ".3f"), number(ratio, ".2f"),
+                     figures.sites or "-", result))
     return rows
 
 
-def write_table(path: Path, verdicts, reference, bounds, wiring, ratio, winner, made_by):
+def write_table(path: Path, verdicts, reference, bounds, winner, made_by):
     tt, ss = reference.taus["tt"], reference.taus["ss"]
+    undrawn = [verdict for verdict in verdicts if verdict.figures.undrawn]
     parts = [f".. Written by python -m dimple_sync size sync2 ({made_by}).", "",
-             f"Two dfrtp_1 in series (extracted) have tau {tt['m1'] * 1e12:.1f} ps (master) and "
-             f"{tt['s1'] * 1e12:.1f} ps (slave) at tt, {ss['m1'] * 1e12:.1f} and {ss['s1'] * 1e12:.1f} ps at ss, "
-             f"an MTBF of {reference.mtbf_years:.3g} years at ss and {reference.energy_fj:.1f} fJ a cycle with D "
-             f"toggling ({reference.clock_fj:.1f} fJ with D held) at tt. Each candidate carries "
-             f"{wiring * 1e15:.3f} fF of wiring on every internal net and is counted at {ratio:.3f} sites a "
-             f"gate column, both from the drawn c2r_1. The filters are {bounds.mtbf_name} (at least "
-             f"{bounds.mtbf_min:g} years at ss), {bounds.tau_name} (at most {bounds.tau_max:g} at tt and ss), "
-             f"reset current at most {RESET_FACTOR:g} times the largest supply current with RESET_B at 1, and "
-             f"{bounds.area_name} ({bounds.sites_max} sites).", "",
+             f"Each candidate is drawn by the clocked recipe, extracted by signoff extract in a folder of its "
+             f"own and measured on that netlist. Two dfrtp_1 in series (extracted) have tau "
+             f"{tt['m1'] * 1e12:.1f} ps (master) and {tt['s1'] * 1e12:.1f} ps (slave) at tt, "
+             f"{ss['m1'] * 1e12:.1f} and {ss['s1'] * 1e12:.1f} ps at ss, an MTBF of "
+             f"{reference.mtbf_years['ss']:.3g} years at ss and {reference.energy_fj:.1f} fJ a cycle with D "
+             f"toggling ({reference.clock_fj:.1f} fJ with D held) at tt. The filters are {bounds.mtbf_name} "
+             f"(at least {bounds.mtbf_min:g} years at tt and ss), {bounds.tau_name} (at most {bounds.tau_max:g} "
+             f"at tt and ss), reset current at most {RESET_FACTOR:g} times the largest supply current with "
+             f"RESET_B at 1, and {bounds.area_name} ({bounds.sites_max} sites). Fingers are those of a "
+             f"first-stage loop device and of a clock buffer device.", "",
              rst_table(TABLE_HEAD, table_rows(verdicts, winner)), ""]
+    if undrawn:
+        parts += ["Candidates that were not drawn, with the drawer's reason:", ""]
+        parts += [f"- {verdict.choice.tag}: {verdict.figures.undrawn}" for verdict in undrawn] + [""]
+    unmeasured = [verdict for verdict in verdicts if verdict.figures.unmeasured]
+    if unmeasured:
+        parts += ["Candidates with a figure missing, with the bench's reason:", ""]
+        parts += [f"- {verdict.choice.tag}: {verdict.figures.unmeasured}" for verdict in unmeasured] + [""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(parts))
 
 
-def record_json(path: Path, verdicts, reference, bounds, wiring, ratio, winner, made_by):
-    out = {"function": FUNCTION, "made_by": made_by, "wiring_f": wiring, "sites_per_column": ratio,
-           "bounds": asdict(bounds), "reference": asdict(reference),
+def record_json(path: Path, verdicts, reference, bounds, winner, made_by):
+    out = {"function": FUNCTION, "made_by": made_by, "bounds": asdict(bounds), "reference": asdict(reference),
            "winner": winner.choice.tag if winner else None,
            "candidates": [{"choice": asdict(v.choice), "tag": v.choice.tag, "figures": asdict(v.figures),
                            "tau_ratios": v.tau_ratios, "energy_ratio": v.energy_ratio, "misses": v.misses}
@@ -406,15 +471,15 @@ def record_json(path: Path, verdicts, reference, bounds, wiring, ratio, winner, 
     path.write_text(json.dumps(out, indent=1))
 
 
-def run(work, extracted, limits, lef, jobs, made_by):
+def run(work, extracted, limits, jobs, made_by):
     work = Path(work)
-    verdicts, reference, bounds, wiring, ratio = study(work, extracted, limits, lef, jobs)
+    verdicts, reference, bounds = study(work, extracted, limits, jobs)
     try:
         winner = pick(verdicts)
     except SizeError:
         winner = None
-    write_table(work / "sync2.rst", verdicts, reference, bounds, wiring, ratio, winner, made_by)
-    record_json(work / "sync2.json", verdicts, reference, bounds, wiring, ratio, winner, made_by)
+    write_table(work / "sync2.rst", verdicts, reference, bounds, winner, made_by)
+    record_json(work / "sync2.json", verdicts, reference, bounds, winner, made_by)
     if winner is None:
         pick(verdicts)
     return verdicts, winner
@@ -436,5 +501,10 @@ def write_schematics(choice: sync2.Choice, folder) -> list[Path]:
         f'edge_pmos = "{choice.edge_pmos}"',
         f"loop_n    = {choice.loop_n:.2f}",
         f"loop_p    = {choice.loop_p:.2f}",
+        f'late_pmos = "{choice.late_pmos}"',
+        f"fingers   = {choice.fingers}",
+        f"forward_fingers = {choice.forward_fingers}",
+        f"clock_fingers = {choice.clock_fingers}",
+        f'clock_pmos = "{choice.clock_pmos}"',
         ""]))
     return [path] + schematics.write_sync2(folder, choice)

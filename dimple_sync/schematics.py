@@ -3,26 +3,21 @@
 # ============================================================================
 from __future__ import annotations
 
+import math
 import os
 import subprocess
 import tomllib
 from dataclasses import dataclass, field
+from itertools import zip_longest
 from pathlib import Path
-from typing import TYPE_CHECKING
 
-if TYPE_CHECKING:
-    from .sync2 import Choice, Latch
+from .devices import L, MIN_W, NFET_MODEL, NFET_W, PFET_MODELS, PFET_W, Fet, nfet, pfet
+from .sync2 import PORTS, Choice, CircuitError, Latch, build
 
 LIB            = "sky130_ds_sc_7t"
 XSCHEM_VERSION = "v {xschem version=3.4.7 file_version=1.2}"
 WRITER         = "tools/draw_schematics.py"
 
-NFET_MODEL  = "nfet_01v8"          # the symbol prefixes sky130_fd_pr__
-PFET_MODELS = ("pfet_01v8_hvt", "pfet_01v8")
-NFET_W      = 0.52
-PFET_W      = 0.79
-MIN_W       = 0.42
-L           = 0.15
 SIZING_FILE = "schematics/sizing.toml"
 CHOICE_FILE = "schematics/sync2.toml"
 
@@ -71,29 +66,6 @@ Point = tuple[int, int]
 
 class SchematicError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Fet:
-    name: str
-    kind: str      # "n" or "p"
-    d: str
-    g: str
-    s: str
-    w: float = 0.0
-    model: str = ""
-
-    @property
-    def b(self) -> str:
-        return "VNB" if self.kind == "n" else "VPB"
-
-
-def nfet(name: str, d: str, g: str, s: str, w: float = NFET_W) -> Fet:
-    return Fet(name, "n", d, g, s, w, NFET_MODEL)
-
-
-def pfet(name: str, d: str, g: str, s: str, w: float = PFET_W, model: str = PFET_MODELS[0]) -> Fet:
-    return Fet(name, "p", d, g, s, w, model)
 
 
 # ----------------------------------------------------------------------------
@@ -161,6 +133,8 @@ class Sheet:
     names: list[tuple[str, Point, bool]] = field(default_factory=list)   # net, point, text flipped
     inputs: dict[str, Point] = field(default_factory=dict)     # net: track y, x where it ends
     outputs: dict[str, Point] = field(default_factory=dict)    # net: track y, x where it starts
+    captions: list[tuple[str, Point]] = field(default_factory=list)
+    title_gap: int = TITLE_GAP
 
     def place(self, fet: Fet, x: int, y: int, flip: bool = False) -> Placed:
         self.placed[fet.name] = Placed(fet, x, y, flip)
@@ -424,307 +398,704 @@ def cells(sizes: dict[str, Sizing] | None = None) -> list[Cell]:
 
 
 # ----------------------------------------------------------------------------
+# Text boxes (xschem units, y grows downwards)
+# ----------------------------------------------------------------------------
+# xschem draws text of size s about 52 s units high. Widths go by character
+# class, a little wider than DejaVu Sans, so that an estimate never falls short.
+EM           = 52
+LINE         = 1.2       # line height, in em
+DEVICE_SIZE  = 0.2       # device name, model and parameters
+BODY_SIZE    = 0.33      # lab_pin and the port pins
+LABEL_SIZE   = 0.27      # lab_wire
+CAPTION_SIZE = 0.3
+MARGIN       = 3         # least gap between two texts
+WIRE_MARGIN  = 1         # least gap between a text and a wire
+SIGNS        = {"_": 0.5, "=": 0.84}     # ems of signs
+SPACE        = 0.34      # ems of a space, dot, slash or any other sign
+
+Box = tuple[float, float, float, float]   # left, top, right, bottom
+
+
+def text_width(text: str, size: float) -> float:
+    ems = 0.0
+    for char in text:
+        if char.isupper():
+            ems += 0.75
+        elif char.islower():
+            ems += 0.6
+        elif char.isdigit():
+            ems += 0.64
+        else:
+            ems += SIGNS.get(char, SPACE)
+    return ems * EM * size
+
+
+def text_height(size: float) -> float:
+    return LINE * EM * size
+
+
+def device_boxes(device: Placed) -> list[Box]:
+    """Name, model, parameters, HVT mark and body label of a placed device."""
+    fet, x, y = device.fet, device.x, device.y
+    high = text_height(DEVICE_SIZE)
+    boxes = [
+        (x + 5 - text_width(fet.name, DEVICE_SIZE), y - 30, x + 5, y - 30 + high),
+        (x + 30, y - 8.75 - high, x + 30 + text_width(fet.model, DEVICE_SIZE), y - 8.75),
+        (x + 31.25, y + 1.25, x + 31.25 + text_width("nf=1", DEVICE_SIZE), y + 1.25 + high),
+        (x + 31.25, y + 13.75, x + 31.25 + text_width(f"1 x {fmt(fet.w)} / {fmt(L)}", DEVICE_SIZE),
+         y + 13.75 + high),
+        (x + 67.5, y - 8.125, x + 67.5 + text_width(fet.b, BODY_SIZE), y - 8.125 + text_height(BODY_SIZE)),
+    ]
+    if fet.model.endswith("_hvt"):
+        boxes.append((x - text_width("HVT", 0.15), y + 7.5, x, y + 7.5 + text_height(0.15)))
+    if device.flip:
+        boxes = [(2 * x - right, top, 2 * x - left, bottom) for left, top, right, bottom in boxes]
+    return boxes
+
+
+def label_box(net: str, point: Point, flip: bool) -> Box:
+    """Text of a lab_wire label: above its point, right of it when flipped."""
+    x, y = point
+    width = text_width(net, LABEL_SIZE)
+    top, bottom = y - 1.25 - text_height(LABEL_SIZE), y - 1.25
+    return (x + 2.5, top, x + 2.5 + width, bottom) if flip else (x - 2.5 - width, top, x - 2.5, bottom)
+
+
+def boxes_meet(a: Box, b: Box, margin: float = 0) -> bool:
+    return a[0] < b[2] + margin and b[0] < a[2] + margin and a[1] < b[3] + margin and b[1] < a[3] + margin
+
+
+def wire_meets(box: Box, start: Point, end: Point, margin: float = 0) -> bool:
+    (x1, y1), (x2, y2) = start, end
+    wire = (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    return (box[0] - margin <= wire[2] and wire[0] <= box[2] + margin
+            and box[1] - margin <= wire[3] and wire[1] <= box[3] + margin)
+
+
+# ----------------------------------------------------------------------------
 # Two-flop synchroniser
 # ----------------------------------------------------------------------------
-# The clocked stacks hold three NMOS (clock, data, reset cut) under two PMOS,
-# so sync2 has rows and rails of its own. D and RESET_B run outside the rails
-# to leave the band between the rows to the latch nodes: D under VGND to the
-# first master, RESET_B under VGND to the NMOS cuts and over VPWR to the
-# PMOS pull-ups.
-SYNC_RAIL   = 380
-PMOS_ROWS   = (-320, -220)       # rail side first
-NMOS_ROWS   = (120, 220, 320)    # band side first
-P_MIDDLE    = -270               # between the PMOS rows
-N_MIDDLE    = (170, 270)         # between the NMOS rows
-LOOP_Y      = -150               # the node a latch keeps to itself
-CHAIN_Y     = -40                # CLK, stage to stage, qb
-D_Y         = SYNC_RAIL + 80
-RESET_LOW   = SYNC_RAIL + 120
-RESET_HIGH  = -SYNC_RAIL - 60
-NEAR_JOG    = 60                 # gate to a data jog, clear of the clock labels
-FAR_JOG     = 100                # gate to a data jog round a source loop
-DROP_JOG    = 40                 # RESET_B drop beside a gate wall
-TEXT_RIGHT  = 140                # device text right of the centre
-BARE_LEFT   = 40                 # device name left of the centre
-COLUMN_GAP  = 30
-STUB        = 80                 # clkp out of the clock buffer
-RISER_GAP   = 160                # last finger to the RESET_B riser
-CHAR        = 8                  # label character width
-CLOCKS      = ("clkn", "clkp")
+# The sync2 sheets are drawn from the devices that sync2.build makes, so every
+# latch style draws without a layout of its own. Each logic gate is a column,
+# with its PMOS network hanging from VPWR to the output and its NMOS network
+# from the output to VGND, and each transmission gate is a column too. The
+# columns of one latch stand together, and the latches follow the signal from
+# CLK and D to Q. Nets between columns run on tracks across the band between
+# the PMOS and NMOS rows, RESET_B runs outside the rails, and the clocks reach
+# the latches by name.
+ROW          = 100       # device row pitch
+TRACK_PITCH  = 30
+TRACK_GAP    = 40        # two nets on one track
+BAND_IN      = 70        # inner PMOS row to the first track
+BAND_OUT     = 60        # last track to the first NMOS row
+RAIL_OUT     = 60        # outer device row to its rail
+RESET_OUT    = 80        # rail to the RESET_B track past it
+JOIN         = 10        # parallel devices join this far past their pins
+LANE         = 10        # pitch of the gate lanes left of a column
+LANE_CLEAR   = 4         # first lane to the text of its column
+LOOP         = 40        # transmission-gate source loop past the device centre
+CLEAR        = 10        # text of one column to the lanes or text of the next
+GROUP_GAP    = 80
+RISER_GAP    = 160       # last device to the RESET_B riser
+CAPTION_GAP  = 40        # latch captions above the upper RESET_B track
+SYNC_TITLE   = 200       # title above VPWR
+CLOCKS       = ("clkn", "clkp")
+CONTROLS     = (*CLOCKS, "RESET_B")
+POWER        = ("VPWR", "VGND")
 
 
 @dataclass(frozen=True)
-class Chain:
+class Series:
+    parts: tuple       # top to bottom
+
+
+@dataclass(frozen=True)
+class Parallel:
+    parts: tuple       # left to right
+
+
+def leaves(tree) -> list[Fet]:
+    if isinstance(tree, Fet):
+        return [tree]
+    return [fet for part in tree.parts for fet in leaves(part)]
+
+
+def height(tree) -> int:
+    if isinstance(tree, Fet):
+        return 1
+    heights = [height(part) for part in tree.parts]
+    return sum(heights) if isinstance(tree, Series) else max(heights)
+
+
+def width(tree) -> int:
+    if tree is None:
+        return 0
+    if isinstance(tree, Fet):
+        return 1
+    widths = [width(part) for part in tree.parts]
+    return max(widths) if isinstance(tree, Series) else sum(widths)
+
+
+def network(fets: list[Fet], top: str, bottom: str, order: dict[str, int]):
+    """Series-parallel tree of the devices between two nets, top first.
+
+    A PMOS has its source above its drain on the sheet and an NMOS its drain
+    above its source, so each device is an edge pointing down the stack.
+    """
+    def rank(tree):
+        devices = leaves(tree)
+        return (all(fet.g in CONTROLS for fet in devices), min(order[fet.name] for fet in devices))
+
+    def in_parallel(trees):
+        parts = [part for tree in trees for part in (tree.parts if isinstance(tree, Parallel) else [tree])]
+        return Parallel(tuple(sorted(parts, key=rank)))
+
+    def in_series(upper, lower):
+        return Series(tuple(part for tree in (upper, lower)
+                            for part in (tree.parts if isinstance(tree, Series) else [tree])))
+
+    edges = [((fet.s, fet.d) if fet.kind == "p" else (fet.d, fet.s), fet) for fet in fets]
+    while True:
+        grouped: dict[tuple[str, str], list] = {}
+        for ends, tree in edges:
+            grouped.setdefault(ends, []).append(tree)
+        merged = len(grouped) < len(edges)
+        edges = [(ends, trees[0] if len(trees) == 1 else in_parallel(trees)) for ends, trees in grouped.items()]
+        for net in sorted({net for ends, _ in edges for net in ends} - {top, bottom}):
+            into = [edge for edge in edges if edge[0][1] == net]
+            out = [edge for edge in edges if edge[0][0] == net]
+            if len(into) == 1 and len(out) == 1:
+                edges.remove(into[0])
+                edges.remove(out[0])
+                edges.append(((into[0][0][0], out[0][0][1]), in_series(into[0][1], out[0][1])))
+                merged = True
+                break
+        if not merged:
+            break
+    if len(edges) != 1 or edges[0][0] != (top, bottom):
+        names = ", ".join(fet.name for fet in fets)
+        raise SchematicError(f"{names}: not a series-parallel network from {top} to {bottom}")
+    return edges[0][1]
+
+
+@dataclass(eq=False)
+class Column:
+    output: str
+    up: object           # PMOS network from VPWR, or None
+    down: object         # NMOS network to VGND, or None
+    first: int           # build order of its first device
+
+    @property
+    def width(self) -> int:
+        return max(width(self.up), width(self.down))
+
+    @property
+    def inputs(self) -> set[str]:
+        return {fet.g for tree in (self.up, self.down) if tree for fet in leaves(tree)}
+
+
+@dataclass(eq=False)
+class PassGate:
+    """Transmission gate from source to output."""
+    n: Fet
+    p: Fet
+    first: int
+    width: int = 1
+
+    @property
+    def output(self) -> str:
+        return self.n.d
+
+    @property
+    def source(self) -> str:
+        return self.n.s
+
+    @property
+    def inputs(self) -> set[str]:
+        return {self.source, self.n.g, self.p.g}
+
+
+@dataclass
+class Group:
+    latch: str | None
+    units: list
+
+
+def columns_of(fets: tuple[Fet, ...], latches: tuple[Latch, ...]) -> list:
+    """Columns and transmission gates of a circuit, in build order."""
+    order = {fet.name: index for index, fet in enumerate(fets)}
+    pairs: dict[tuple[str, str], list[Fet]] = {}
+    for fet in fets:
+        if fet.d not in POWER and fet.s not in POWER:
+            pairs.setdefault((fet.d, fet.s), []).append(fet)
+    units: list = []
+    for devices in pairs.values():
+        downs = [fet for fet in devices if fet.kind == "n"]
+        ups = [fet for fet in devices if fet.kind == "p"]
+        for down, up in zip(downs, ups):
+            units.append(PassGate(down, up, min(order[down.name], order[up.name])))
+    passed = {fet.name for gate in units for fet in (gate.n, gate.p)}
+    rest = [fet for fet in fets if fet.name not in passed]
+
+    # nets a gate drives or reads; the others lie inside a stack
+    named = set(PORTS) | {fet.g for fet in fets} | {net for latch in latches for net in (latch.x, latch.xb)}
+    named |= {net for gate in units for net in (gate.output, gate.source)}
+    inner = {net for fet in rest for net in (fet.d, fet.s)} - named
+
+    # devices joined through inner nets drive one output from one rail
+    parent = {fet.name: fet.name for fet in rest}
+
+    def root(name):
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
+
+    through: dict[str, str] = {}
+    for fet in rest:
+        for net in (fet.d, fet.s):
+            if net in inner:
+                parent[root(fet.name)] = root(through.setdefault(net, fet.name))
+    branches: dict[str, list[Fet]] = {}
+    for fet in rest:
+        branches.setdefault(root(fet.name), []).append(fet)
+    by_output: dict[str, dict[frozenset, list[Fet]]] = {}
+    for devices in branches.values():
+        kinds = {fet.kind for fet in devices}
+        rail = {"p": "VPWR", "n": "VGND"}.get(kinds.pop()) if len(kinds) == 1 else None
+        outside = {net for fet in devices for net in (fet.d, fet.s)} - inner
+        outputs = outside - set(POWER)
+        if rail is None or len(outputs) != 1 or outside != outputs | {rail}:
+            raise SchematicError(f"{', '.join(fet.name for fet in devices)}: not a pull-up or pull-down of one net")
+        data = frozenset(fet.g for fet in devices if fet.g not in CONTROLS)
+        by_output.setdefault(outputs.pop(), {}).setdefault(data, []).extend(devices)
+
+    # A device on controls alone (a reset pull-up, a NAND's reset PMOS) joins
+    # the one gate that drives its output, or stands alone beside several.
+    for output, by_data in by_output.items():
+        driven = [data for data in by_data if data]
+        if len(driven) == 1 and frozenset() in by_data:
+            by_data[driven[0]] += by_data.pop(frozenset())
+        for devices in by_data.values():
+            ups = [fet for fet in devices if fet.kind == "p"]
+            downs = [fet for fet in devices if fet.kind == "n"]
+            up = network(ups, "VPWR", output, order) if ups else None
+            down = network(downs, output, "VGND", order) if downs else None
+
+            # fingers of a plain gate stand as columns of their own
+            up_parts = list(up.parts) if isinstance(up, Parallel) else [up] * bool(up)
+            down_parts = list(down.parts) if isinstance(down, Parallel) else [down] * bool(down)
+            if len(up_parts) > 1 and len(down_parts) in (0, len(up_parts)) or len(down_parts) > 1 and not up_parts:
+                fingers = list(zip_longest(up_parts, down_parts))
+            else:
+                fingers = [(up, down)]
+            for finger in fingers:
+                first = min(order[fet.name] for tree in finger if tree for fet in leaves(tree))
+                units.append(Column(output, *finger, first))
+    return sorted(units, key=lambda unit: unit.first)
+
+
+def groups_of(units: list, latches: tuple[Latch, ...]) -> list[Group]:
+    """Latches, and the chains of gates between them, in build order."""
+    home = {net: latch.name for latch in latches for net in (latch.x, latch.xb)}
+    for unit in units:
+        if isinstance(unit, PassGate) and unit.output in home:
+            home.setdefault(unit.source, home[unit.output])
+    groups: list[Group] = []
+    for unit in units:
+        latch = home.get(unit.output)
+        if groups and groups[-1].latch == latch:
+            before = groups[-1].units[-1]
+            if latch or unit.output == before.output or before.output in unit.inputs:
+                groups[-1].units.append(unit)
+                continue
+        groups.append(Group(latch, [unit]))
+
+    # a latch's inputs from outside it come first
+    for group in groups:
+        if group.latch:
+            own = {unit.output for unit in group.units} | set(CONTROLS)
+            group.units.sort(key=lambda unit: not unit.inputs - own)
+    return groups
+
+
+@dataclass
+class Lane:
     net: str
-    x: int
-    shared: bool     # ends on a feedback jog that the next input takes over
+    way: str             # "band", "up" to the upper RESET_B track or "down" to the lower
+    devices: list        # (fet, side, row) served, as in Slot
+    x: int = 0
+
+
+@dataclass
+class Slot:
+    """One device column of a gate: its devices, gate lanes and extent."""
+    unit: object
+    index: int
+    devices: list = field(default_factory=list)    # (fet, side, row): side "p" or "n", row from the band out
+    labels: list = field(default_factory=list)     # clocks named at a gate pin
+    lanes: list = field(default_factory=list)
+    x: int = 0
+
+    def left(self) -> float:
+        """Leftmost text of the slot, relative to its x."""
+        edges = [5 - text_width(fet.name, DEVICE_SIZE) for fet, _, _ in self.devices]
+        edges += [-22.5 - text_width(net, LABEL_SIZE) for net in self.labels]
+        edges += [17.5 - text_width(net, LABEL_SIZE) for net in self.inner_nets()]
+        return min(edges)
+
+    def right(self) -> float:
+        edges = [box[2] for fet, _, _ in self.devices for box in device_boxes(Placed(fet, 0, 0))]
+        return max(edges)
+
+    def inner_nets(self) -> list[str]:
+        if self.index or not isinstance(self.unit, Column):
+            return []
+        return [net for tree in (self.unit.up, self.unit.down) if tree for net in series_nets(tree)]
+
+
+def series_nets(tree) -> list[str]:
+    """Nets between the parts of every stack in a tree."""
+    if isinstance(tree, Fet):
+        return []
+    nets = [net for part in tree.parts for net in series_nets(part)]
+    if isinstance(tree, Series):
+        nets += [bottom_net(part) for part in tree.parts[:-1]]
+    return nets
+
+
+def bottom_net(tree) -> str:
+    """Net below a tree: a PMOS drain or an NMOS source at its foot."""
+    if isinstance(tree, Fet):
+        return tree.d if tree.kind == "p" else tree.s
+    return bottom_net(tree.parts[-1] if isinstance(tree, Series) else tree.parts[0])
+
+
+def arrange(tree, column: int, row: int, out: list) -> None:
+    """(device, column, row) of a tree, rows counted from its top."""
+    if isinstance(tree, Fet):
+        out.append((tree, column, row))
+    elif isinstance(tree, Series):
+        for part in tree.parts:
+            arrange(part, column, row, out)
+            row += height(part)
+    else:
+        for part in tree.parts:
+            arrange(part, column, row, out)
+            column += width(part)
+
+
+def lane_order(lane: Lane) -> tuple:
+    # A lane from a row farther out lies farther left, so that its jog
+    # crosses no nearer lane, and RESET_B lies outside the band nets.
+    return lane.way != "band", max(row for _, _, row in lane.devices), lane.net
+
+
+def floor_grid(value: float) -> int:
+    return GRID * math.floor(value / GRID)
+
+
+def ceil_grid(value: float) -> int:
+    return GRID * math.ceil(value / GRID)
 
 
 class SyncDrawing:
-    """Places the devices of one sync2 build column by column, left to right."""
+    """Places the gates of one sync2 build left to right and wires them."""
 
-    def __init__(self, fets: tuple[Fet, ...]):
-        self.fets = {fet.name: fet for fet in fets}
-        self.sheet = Sheet(SYNC_RAIL)
-        self.cursor = 0
-        self.chain: Chain | None = None
-        self.pull_ups: list[int] = []
+    def __init__(self, fets: tuple[Fet, ...], latches: tuple[Latch, ...]):
+        self.units = columns_of(fets, latches)
+        self.groups = groups_of(self.units, latches)
+        self.group_of = {unit: group for group in self.groups for unit in group.units}
+        self.drivers = {unit.output: self.group_of[unit] for unit in self.units}
+        self.up_rows = max([height(unit.up) for unit in self.units if isinstance(unit, Column) and unit.up] + [1])
+        self.down_rows = max([height(unit.down) for unit in self.units
+                              if isinstance(unit, Column) and unit.down] + [1])
+        self.sheet = Sheet(0)
+        self.slots: list[Slot] = []
+        self.spines: dict[object, int] = {}       # unit: x of its output wire
+        self.taps: dict[str, dict[int, bool]] = {}   # net: x of a wire across the band, and whether it ends there
 
-    def has(self, name: str) -> bool:
-        return name in self.fets
+    # columns and lanes
+    def wired(self, net: str, unit) -> bool:
+        """A clock is wired inside the group that drives it and named elsewhere."""
+        return net not in CLOCKS or self.drivers.get(net) is self.group_of[unit]
 
-    def source(self, tag: str) -> str:
-        for name in (f"MP{tag}I", f"MP{tag}D"):
-            if self.has(name):
-                return self.fets[name].g
-        return self.fets[f"MP{tag}T"].s
-
-    # columns
-    def column(self, left: int, right: int, flip: bool = False, at: int | None = None) -> int:
-        if flip:
-            left, right = right, left
-        x = self.cursor + left if at is None else at
-        self.cursor = x + right + COLUMN_GAP
-        return x
-
-    def stack(self, x: int, flip: bool, ups: list[str], downs: list[str]) -> tuple[list[Placed], list[Placed]]:
-        """PMOS from the rail down, NMOS from the band down."""
-        up = [self.sheet.place(self.fets[name], x, y, flip) for y, name in zip(PMOS_ROWS[-len(ups):], ups)]
-        down = [self.sheet.place(self.fets[name], x, y, flip) for y, name in zip(NMOS_ROWS, downs)]
-        for row in (up, down):
-            for upper, lower in zip(row, row[1:]):
-                self.sheet.stack(upper, lower)
-        for device in (up[0], down[-1]):
-            if device.fet.s in RAILS:
-                self.sheet.to_rail(device)
-        return up, down
-
-    @staticmethod
-    def line(device: Placed) -> int:
-        return device.at("d")[0]
-
-    @staticmethod
-    def outward(device: Placed, reach: int) -> int:
-        x = device.at("g")[0]
-        return x + reach if device.flip else x - reach
-
-    # gates
-    def gates(self, devices: list[Placed]) -> None:
-        for device in devices:
-            if device.fet.g in CLOCKS:
-                self.sheet.name(device.fet.g, *device.at("g"), flip=device.flip)
-            elif device.fet.g == "RESET_B":
-                self.reset(device)
-
-    def reset(self, device: Placed, aside: int = 0) -> None:
-        x, y = device.at("g")
-        if device.fet.kind == "p":
-            self.sheet.wire("RESET_B", (x, y), (x, RESET_HIGH))
-            self.pull_ups.append(x)
-        elif aside:
-            self.sheet.wire("RESET_B", (x, y), (x - aside, y), (x - aside, RESET_LOW))
+    def slots_of(self, unit) -> list[Slot]:
+        slots = [Slot(unit, index) for index in range(unit.width)]
+        if isinstance(unit, PassGate):
+            slots[0].devices = [(unit.p, "p", 0), (unit.n, "n", 0)]
         else:
-            self.sheet.wire("RESET_B", (x, y), (x, RESET_LOW))
+            for tree, side in ((unit.up, "p"), (unit.down, "n")):
+                if tree is None:
+                    continue
+                placed: list = []
+                arrange(tree, 0, 0, placed)
+                tall = height(tree)
+                for fet, column, row in placed:
+                    slots[column].devices.append((fet, side, tall - 1 - row if side == "p" else row))
+        for slot in slots:
+            lanes: dict[tuple[str, str], Lane] = {}
+            for fet, side, row in slot.devices:
+                if fet.g == "RESET_B":
+                    way = "up" if side == "p" else "down"
+                elif self.wired(fet.g, unit):
+                    way = "band"
+                else:
+                    slot.labels.append(fet.g)
+                    continue
+                lanes.setdefault((fet.g, way), Lane(fet.g, way, [])).devices.append((fet, side, row))
+            slot.lanes = sorted(lanes.values(), key=lane_order)
+            if isinstance(unit, PassGate):
+                slot.lanes.append(Lane(unit.source, "loop", []))
+        return slots
 
-    def jog(self, upper: Placed, lower: Placed, reach: int, shared: bool = False) -> int:
-        """Joins a PMOS and an NMOS gate outside the column; shared reuses the jog already there."""
-        (x1, y1), (x2, y2) = upper.at("g"), lower.at("g")
-        x = self.outward(upper, reach)
-        if shared:
-            self.sheet.wire(upper.fet.g, (x1, y1), (x, y1))
-            self.sheet.wire(lower.fet.g, (x, y2), (x2, y2))
-        else:
-            self.sheet.wire(upper.fet.g, (x1, y1), (x, y1), (x, y2), (x2, y2))
-        return x
+    def place_columns(self) -> None:
+        cursor = None
+        for number, group in enumerate(self.groups):
+            for count, unit in enumerate(group.units):
+                for slot in self.slots_of(unit):
+                    first_lane = floor_grid(slot.left() - LANE_CLEAR)
+                    far = first_lane - LANE * (len(slot.lanes) - 1) if slot.lanes else slot.left()
+                    gap = GROUP_GAP if number and not count and not slot.index else 0
+                    slot.x = 0 if cursor is None else ceil_grid(cursor + CLEAR + gap - far)
+                    for index, lane in enumerate(slot.lanes):
+                        lane.x = slot.x + first_lane - LANE * index
+                    cursor = slot.x + slot.right()
+                    self.slots.append(slot)
+                self.spines[unit] = self.slots[-unit.width].x + 20
 
-    # nets
-    def label_after(self, net: str, x: int, y: int) -> None:
-        """Label on a track that leaves x, far enough along to clear the wire at x."""
-        width = CHAR * len(net) + 10
-        self.sheet.name(net, x + GRID * -(-width // GRID), y)
+    # tracks
+    def tap(self, net: str, x: int, ends: bool) -> None:
+        self.taps.setdefault(net, {})[x] = ends
 
-    def middles(self, up: list[Placed], down: list[Placed], skip: str = "") -> None:
-        pairs = [(up[0], P_MIDDLE)] if len(up) == 2 else []
-        pairs += list(zip(down, N_MIDDLE[:len(down) - 1]))
-        for upper, y in pairs:
-            net = upper.fet.d if upper.fet.kind == "p" else upper.fet.s
-            if net != skip:
-                self.sheet.name(net, self.line(upper), y, upper.flip)
+    def plan_tracks(self) -> None:
+        for unit in self.units:
+            both = isinstance(unit, PassGate) or (unit.up is not None and unit.down is not None)
+            self.tap(unit.output, self.spines[unit], not both)
+        for slot in self.slots:
+            for lane in slot.lanes:
+                if lane.way == "loop":
+                    self.tap(lane.net, lane.x, False)
+                elif lane.way == "band":
+                    sides = {side for _, side, _ in lane.devices}
+                    self.tap(lane.net, lane.x, len(sides) == 1)
+        xs = [slot.x for slot in self.slots]
+        self.left, self.right = min(xs) - PIN_GAP, max(xs) + OUT_GAP
+        for net in PORTS:
+            if net in self.taps and net != "RESET_B":
+                self.tap(net, self.left if PIN_DIR[net] == "in" else self.right, False)
 
-    def output(self, up: Placed, down: Placed) -> None:
-        self.sheet.wire(up.fet.d, up.at("d"), down.at("d"))
+        # left-edge packing, one net per track where they overlap
+        self.track: dict[str, int] = {}
+        ends: list[int] = []
+        spans = sorted((min(taps), max(taps), net) for net, taps in self.taps.items() if len(taps) > 1)
+        for start, end, net in spans:
+            free = [index for index, last in enumerate(ends) if last + TRACK_GAP <= start]
+            if free:
+                ends[free[0]] = end
+                self.track[net] = free[0]
+            else:
+                self.track[net] = len(ends)
+                ends.append(end)
+        self.tracks = max(len(ends), 1)
 
-    def source_loop(self, up: list[Placed], down: list[Placed], shared: bool = False) -> int:
-        """Joins the sources of a transmission gate round its gate side."""
-        x = self.line(up[-1])
-        loop = self.outward(up[-1], NEAR_JOG)
-        net = up[-1].fet.s
-        top = [(x, P_MIDDLE)] if len(up) == 2 else [up[-1].at("s"), (x, P_MIDDLE)]
-        bottom = [(x, N_MIDDLE[0])] if len(down) > 1 else [(x, N_MIDDLE[0]), down[0].at("s")]
-        if shared:
-            self.sheet.wire(net, *top, (loop, P_MIDDLE))
-            self.sheet.wire(net, (loop, N_MIDDLE[0]), *bottom)
-        else:
-            self.sheet.wire(net, *top, (loop, P_MIDDLE), (loop, N_MIDDLE[0]), *bottom)
-        if len(up) == 2:
-            self.sheet.name(net, x + 10 if up[-1].flip else x - 10, P_MIDDLE, up[-1].flip)
-        return loop
+    # rows
+    def plan_rows(self) -> None:
+        self.up_y = [-ROW * row for row in range(self.up_rows)]
+        self.track_y = [BAND_IN + TRACK_PITCH * index for index in range(self.tracks)]
+        first_down = self.track_y[-1] + BAND_OUT
+        self.down_y = [first_down + ROW * row for row in range(self.down_rows)]
+        top, bottom = self.up_y[-1] - RAIL_OUT, self.down_y[-1] + RAIL_OUT
+        if (bottom - top) % (2 * GRID):
+            bottom += GRID
+        middle = (top + bottom) // 2
+        self.up_y = [y - middle for y in self.up_y]
+        self.track_y = [y - middle for y in self.track_y]
+        self.down_y = [y - middle for y in self.down_y]
+        self.rail = bottom - middle
+        self.sheet.rail = self.rail
+        self.sheet.title_gap = SYNC_TITLE
+        self.reset_high = -self.rail - RESET_OUT
+        self.reset_low = self.rail + RESET_OUT
 
-    def pull_up(self, name: str, track: int) -> None:
-        """A lone PMOS on the inner row, from RESET_B, with its drain down to a track."""
-        x = self.column(BARE_LEFT, TEXT_RIGHT)
-        device = self.sheet.place(self.fets[name], x, PMOS_ROWS[1])
-        self.sheet.to_rail(device)
-        self.reset(device)
-        self.sheet.wire(device.fet.d, device.at("d"), (self.line(device), track))
+    def row_y(self, side: str, row: int) -> int:
+        return self.up_y[row] if side == "p" else self.down_y[row]
 
-    def inverter_column(self, up: str, down: str) -> Placed:
-        x = self.column(BARE_LEFT, TEXT_RIGHT)
-        inverter(self.sheet, [(self.fets[up], self.fets[down])], x, CHAIN_Y, CHAIN_Y, (PMOS_ROWS[1], NMOS_ROWS[0]))
-        return self.sheet.placed[up]
+    def band_y(self, net: str) -> int | None:
+        return self.track_y[self.track[net]] if net in self.track else None
 
-    # stages
-    def clock_buffer(self) -> None:
-        first = self.inverter_column("MPCN", "MNCN")
-        second = self.inverter_column("MPCP", "MNCP")
-        self.sheet.inputs["CLK"] = (CHAIN_Y, first.at("g")[0])
-        self.sheet.wire("clkn", (self.line(first), CHAIN_Y), (second.at("g")[0], CHAIN_Y))
-        self.label_after("clkn", self.line(first), CHAIN_Y)
-        end = self.line(second) + STUB
-        self.sheet.wire("clkp", (self.line(second), CHAIN_Y), (end, CHAIN_Y))
-        self.sheet.name("clkp", end, CHAIN_Y)
-        self.cursor = max(self.cursor, end + COLUMN_GAP)
+    # drawing
+    def draw(self) -> None:
+        for slot in self.slots:
+            for fet, side, row in slot.devices:
+                self.sheet.place(fet, slot.x, self.row_y(side, row))
+        for unit in self.units:
+            if isinstance(unit, PassGate):
+                self.draw_gate(unit)
+            else:
+                self.draw_column(unit)
+        for slot in self.slots:
+            for lane in slot.lanes:
+                self.draw_lane(lane)
+            for fet, side, row in slot.devices:
+                if fet.g in slot.labels:
+                    self.sheet.name(fet.g, *self.sheet.placed[fet.name].at("g"))
+        self.draw_tracks()
+        self.draw_reset()
+        for group in self.groups:
+            if group.latch:
+                slot = next(slot for slot in self.slots if slot.unit is group.units[0])
+                x = min([slot.x + slot.left()] + [lane.x for lane in slot.lanes])
+                self.sheet.captions.append((f"latch {group.latch}", (floor_grid(x), self.reset_high - CAPTION_GAP)))
 
-    def latch(self, latch: Latch, following: str) -> None:
-        """Input, forward gate and feedback of one latch, with its reset devices.
+    def tree_ends(self, tree) -> tuple[list[Point], list[Point]]:
+        """Draws a tree's inner wires and returns its top and bottom pins."""
+        if isinstance(tree, Fet):
+            device = self.sheet.placed[tree.name]
+            upper, lower = ("s", "d") if tree.kind == "p" else ("d", "s")
+            return [device.at(upper)], [device.at(lower)]
+        ends = [self.tree_ends(part) for part in tree.parts]
+        if isinstance(tree, Series):
+            for (_, bottoms), (tops, _), part in zip(ends, ends[1:], tree.parts):
+                net = bottom_net(part)
+                start = self.gather(net, bottoms, JOIN)
+                end = self.gather(net, tops, -JOIN)
+                self.sheet.wire(net, start, end)
+            return ends[0][0], ends[-1][1]
+        bottom = max(point[1] for _, bottoms in ends for point in bottoms)
+        lowest = []
+        for _, bottoms in ends:
+            for x, y in bottoms:
+                if y < bottom:
+                    self.sheet.wire(bottom_net(tree), (x, y), (x, bottom))
+                lowest.append((x, bottom))
+        return [point for tops, _ in ends for point in tops], lowest
 
-        A latch that hands xb to the next stage has its feedback mirrored, so
-        the feedback jog sits on the right where xb leaves, and the next input
-        takes the same jog.
-        """
-        tag = latch.name
-        passes_xb = following == latch.xb
-        x_track, xb_track = (LOOP_Y, CHAIN_Y) if passes_xb else (CHAIN_Y, LOOP_Y)
+    def gather(self, net: str, points: list[Point], offset: int) -> Point:
+        """Joins pins of one net on a line just past them; returns the spine end."""
+        if len(points) == 1:
+            return points[0]
+        y = points[0][1] + offset
+        for point in points:
+            self.sheet.wire(net, point, (point[0], y))
+        self.sheet.wire(net, (points[0][0], y), (points[-1][0], y))
+        return (points[0][0], y)
 
-        # input: clocked inverter, inverter and gate, or gate alone
-        if self.has(f"MP{tag}I"):
-            ups, downs, reach = [f"MP{tag}I", f"MP{tag}IC"], [f"MN{tag}IC", f"MN{tag}I"], NEAR_JOG
-        elif self.has(f"MP{tag}D"):
-            ups, downs, reach = [f"MP{tag}D", f"MP{tag}T"], [f"MN{tag}T", f"MN{tag}D"], FAR_JOG
-        else:
-            ups, downs, reach = [f"MP{tag}T"], [f"MN{tag}T"], NEAR_JOG
-        downs += [name for name in (f"MN{tag}IR", f"MN{tag}DR") if self.has(name)]
-        shared = self.chain is not None and self.chain.shared
+    def draw_column(self, unit: Column) -> None:
+        band = self.band_y(unit.output)
+        upper = lower = None
+        if unit.up is not None:
+            tops, bottoms = self.tree_ends(unit.up)
+            for x, y in tops:
+                self.sheet.wire("VPWR", (x, y), (x, -self.rail))
+            upper = self.gather(unit.output, bottoms, JOIN)
+        if unit.down is not None:
+            tops, bottoms = self.tree_ends(unit.down)
+            for x, y in bottoms:
+                self.sheet.wire("VGND", (x, y), (x, self.rail))
+            lower = self.gather(unit.output, tops, -JOIN)
+        if upper and lower:
+            self.sheet.wire(unit.output, upper, lower)
+        elif band is not None:
+            start = upper or lower
+            self.sheet.wire(unit.output, start, (start[0], band))
 
-        # the first input as a NAND with RESET_B: its parallel PMOS goes ahead of it
-        parallel = None
-        for name in (f"MP{tag}IR", f"MP{tag}DR"):
-            if self.has(name):
-                parallel = self.sheet.place(self.fets[name], self.column(BARE_LEFT, TEXT_RIGHT), PMOS_ROWS[0])
-                self.sheet.to_rail(parallel)
-                self.reset(parallel)
-        x = self.column(reach + 30, TEXT_RIGHT, at=self.chain.x + reach + 20 if shared else None)
-        up, down = self.stack(x, False, ups, downs)
-        self.gates(up + down)
-        if parallel:
-            self.sheet.wire(parallel.fet.d, parallel.at("d"), (self.line(parallel), P_MIDDLE),
-                            (self.line(up[0]), P_MIDDLE))
-        if len(up) == 2:
-            entry = self.jog(up[0], down[1], reach, shared)
-        if not self.has(f"MP{tag}I"):
-            loop = self.source_loop(up, down, shared and len(up) == 1)
-            if len(up) == 1:
-                entry = loop
-        self.middles(up, down, skip=up[-1].fet.s if self.has(f"MP{tag}D") else "")
-        self.output(up[-1], down[0])
-        if self.chain is None:
-            self.sheet.inputs["D"] = (D_Y, entry)
-            self.sheet.wire("D", (entry, D_Y), (entry, NMOS_ROWS[1]))
-        elif not shared:
-            self.sheet.wire(self.chain.net, (self.chain.x, CHAIN_Y), (entry, CHAIN_Y))
-        start = self.line(up[-1])
-        self.label_after(latch.x, start, x_track)
-        if self.has(f"MP{tag}S") and self.fets[f"MP{tag}S"].d == latch.x:
-            self.pull_up(f"MP{tag}S", x_track)
+    def draw_gate(self, unit: Gate) -> None:
+        up, down = self.sheet.placed[unit.p.name], self.sheet.placed[unit.n.name]
+        self.sheet.wire(unit.output, up.at("d"), down.at("d"))
+        lane = next(slot for slot in self.slots if slot.unit is unit).lanes[-1]
+        x = up.at("s")[0]
+        high, low = up.y - LOOP, down.y + LOOP
+        self.sheet.wire(unit.source, up.at("s"), (x, high), (lane.x, high), (lane.x, low), (x, low), down.at("s"))
 
-        # forward gate: inverter, with a cut or as a NAND with RESET_B
-        cut = self.has(f"MN{tag}FR")
-        x = self.column(BARE_LEFT + DROP_JOG * cut, TEXT_RIGHT)
-        up, down = self.stack(x, False, [f"MP{tag}F"], [f"MN{tag}F"] + [f"MN{tag}FR"] * cut)
-        if cut:
-            self.reset(down[1], aside=DROP_JOG)
-        self.middles(up, down)
-        forward_gate = up[0].at("g")[0]
-        self.sheet.wire(latch.x, up[0].at("g"), down[0].at("g"))
-        self.sheet.wire(latch.x, (start, x_track), (forward_gate, x_track))
-        self.output(up[0], down[0])
-        forward_line = self.line(up[0])
-        if self.has(f"MP{tag}FR"):
-            self.pull_up(f"MP{tag}FR", xb_track)
-        if self.has(f"MP{tag}S") and self.fets[f"MP{tag}S"].d == latch.xb:
-            self.pull_up(f"MP{tag}S", xb_track)
+    def draw_lane(self, lane: Lane) -> None:
+        if lane.way == "loop":
+            return
+        ys = []
+        for fet, side, row in lane.devices:
+            pin = self.sheet.placed[fet.name].at("g")
+            self.sheet.wire(lane.net, pin, (lane.x, pin[1]))
+            ys.append(pin[1])
+        if lane.way == "up":
+            ys.append(self.reset_high)
+        elif lane.way == "down":
+            ys.append(self.reset_low)
+        elif self.band_y(lane.net) is not None:
+            ys.append(self.band_y(lane.net))
+        ys = sorted(set(ys))
+        for start, end in zip(ys, ys[1:]):
+            self.sheet.wire(lane.net, (lane.x, start), (lane.x, end))
 
-        # feedback: clocked inverter, or inverter and gate, NAND PMOS ahead of it
-        clocked = self.has(f"MP{tag}BC")
-        gate_up, gate_down = (f"MP{tag}BC", f"MN{tag}BC") if clocked else (f"MP{tag}G", f"MN{tag}G")
-        reach = NEAR_JOG if clocked else FAR_JOG
-        parallel = None
-        if self.has(f"MP{tag}BR"):
-            x = self.column(BARE_LEFT, TEXT_RIGHT)
-            parallel = self.sheet.place(self.fets[f"MP{tag}BR"], x, PMOS_ROWS[0])
-            self.sheet.to_rail(parallel)
-            self.reset(parallel)
-        x = self.column(reach + 30, TEXT_RIGHT, passes_xb)
-        downs = [gate_down, f"MN{tag}B"] + [f"MN{tag}BR"] * self.has(f"MN{tag}BR")
-        up, down = self.stack(x, passes_xb, [f"MP{tag}B", gate_up], downs)
-        self.gates(up + down)
-        entry = self.jog(up[0], down[1], reach)
-        if not clocked:
-            self.source_loop(up, down)
-        if parallel:
-            self.sheet.wire(parallel.fet.d, parallel.at("d"), (self.line(parallel), P_MIDDLE),
-                            (self.line(up[0]), P_MIDDLE))
-        self.middles(up, down, skip="" if clocked else up[1].fet.s)
-        self.output(up[1], down[0])
-        back_line = self.line(up[1])
+    def draw_tracks(self) -> None:
+        for net, index in self.track.items():
+            y = self.track_y[index]
+            xs = sorted(self.taps[net])
+            if net in PORTS and PIN_DIR[net] == "in":
+                self.sheet.inputs[net] = (y, xs[1])
+                xs = xs[1:]
+            elif net in PORTS and PIN_DIR[net] == "out":
+                self.sheet.outputs[net] = (y, xs[-2])
+                xs = xs[:-1]
+            for start, end in zip(xs, xs[1:]):
+                self.sheet.wire(net, (start, y), (end, y))
 
-        # the two nodes
-        self.sheet.wire(latch.x, (forward_gate, x_track), (back_line, x_track))
-        self.sheet.wire(latch.xb, (forward_line, xb_track), (entry, xb_track))
-        self.label_after(latch.xb, forward_line, xb_track)
-        self.chain = Chain(latch.xb, entry, True) if passes_xb else Chain(latch.x, back_line, False)
+    def draw_reset(self) -> None:
+        riser = max(slot.x for slot in self.slots) + RISER_GAP
+        self.sheet.inputs["RESET_B"] = (self.reset_low, riser)
+        ups = [lane.x for slot in self.slots for lane in slot.lanes if lane.way == "up"]
+        if ups:
+            self.sheet.wire("RESET_B", (riser, self.reset_low), (riser, self.reset_high), (min(ups), self.reset_high))
 
-    def output_stage(self, drive: int) -> None:
-        first = self.inverter_column("MPX", "MNX")
-        self.sheet.wire(self.chain.net, (self.chain.x, CHAIN_Y), (first.at("g")[0], CHAIN_Y))
-        x = self.column(BARE_LEFT, TEXT_RIGHT)
-        fingers = [(self.fets[f"MPO{i}"], self.fets[f"MNO{i}"]) for i in range(drive)]
-        y_out = CHAIN_Y if drive == 1 else CHAIN_Y + 60
-        last = inverter(self.sheet, fingers, x, CHAIN_Y, y_out, (PMOS_ROWS[1], NMOS_ROWS[0]))
-        self.sheet.wire("qb", (self.line(first), CHAIN_Y), (x - 20, CHAIN_Y))
-        self.label_after("qb", self.line(first), CHAIN_Y)
-        self.sheet.outputs["Q"] = (y_out, last + 20)
-
-        # RESET_B rises past the output stage to the pull-ups
-        riser = last + RISER_GAP
-        self.sheet.inputs["RESET_B"] = (RESET_LOW, riser)
-        self.sheet.wire("RESET_B", (riser, RESET_LOW), (riser, RESET_HIGH), (min(self.pull_ups), RESET_HIGH))
+    # net labels
+    def name_nets(self, cell: Cell) -> None:
+        """One label a net, where its text meets no other text and no wire."""
+        wires, _ = drawn_wires(cell)
+        texts = [box for device in self.sheet.placed.values() for box in device_boxes(device)]
+        texts += [label_box(net, point, flip) for net, point, flip in self.sheet.names]
+        texts += [(x, y, x + text_width(text, CAPTION_SIZE), y + text_height(CAPTION_SIZE))
+                  for text, (x, y) in self.sheet.captions]
+        band = (self.track_y[0], self.track_y[-1])
+        nets = [net for net in dict.fromkeys(net for net, _, _ in wires) if net not in PORTS]
+        for net in nets:
+            candidates = []
+            for _, start, end in (wire for wire in wires if wire[0] == net):
+                (x1, y1), (x2, y2) = start, end
+                if y1 == y2:
+                    inside = band[0] <= y1 <= band[1]
+                    for x in range(min(x1, x2), max(x1, x2) + 1, GRID):
+                        candidates += [((0 if inside else 2, x), (x, y1), flip) for flip in (True, False)]
+                else:
+                    # the text sits above its point, so the point goes below the middle
+                    middle = (y1 + y2) // 2 + GRID
+                    for y in range(min(y1, y2), max(y1, y2) + 1, GRID):
+                        candidates += [((1, abs(y - middle)), (x1, y), flip) for flip in (False, True)]
+            others = [(start, end) for other, start, end in wires if other != net]
+            for _, point, flip in sorted(candidates, key=lambda candidate: candidate[0]):
+                if any(on_segment(point, start, end) for start, end in others):
+                    continue
+                box = label_box(net, point, flip)
+                if any(boxes_meet(box, other, MARGIN) for other in texts):
+                    continue
+                if any(wire_meets(box, start, end, WIRE_MARGIN) for _, start, end in wires):
+                    continue
+                self.sheet.name(net, *point, flip)
+                texts.append(box)
+                break
+            else:
+                raise SchematicError(f"{cell.full}: no room for the label of {net}")
 
 
 def sync2(choice: Choice, drive: int) -> Cell:
-    """sync2_1, _2 or _4 drawn from the devices that sync2.circuit builds."""
-    # Imported here because sync2.py itself imports this module.
-    from .sync2 import PORTS, circuit, latches
-
-    fets = circuit(choice, drive)
-    drawing = SyncDrawing(fets)
-    drawing.clock_buffer()
-    stages = latches(choice)
-    following = [drawing.source(stage.name) for stage in stages[1:]] + [drawing.fets["MPX"].g]
-    for stage, net in zip(stages, following):
-        drawing.latch(stage, net)
-    drawing.output_stage(drive)
-    return Cell(f"sync2_{drive}", PORTS, fets, drawing.sheet)
+    """sync2_1, _2 or _4 drawn from the devices that sync2.build makes."""
+    built = build(choice, drive)
+    drawing = SyncDrawing(built.fets, tuple(built.latches))
+    drawing.place_columns()
+    drawing.plan_tracks()
+    drawing.plan_rows()
+    drawing.draw()
+    cell = Cell(f"sync2_{drive}", PORTS, built.fets, drawing.sheet)
+    drawing.name_nets(cell)
+    return cell
 
 
 # ----------------------------------------------------------------------------
@@ -825,12 +1196,33 @@ def port_place(sheet: Sheet, port: str) -> tuple[int, int, int]:
     return sheet.left, y, 1
 
 
-def render(cell: Cell, writer: str = WRITER) -> str:
+def drawn_wires(cell: Cell) -> tuple[list[tuple[str, Point, Point]], list[tuple[str, Point, int]]]:
+    """Every wire of the sheet, pins and body stubs included, and the stub ends."""
     sheet = cell.sheet
     left, right = sheet.left, sheet.right
+    wires = [(net, (left, y), (end, y)) for net, (y, end) in sheet.inputs.items()]
+    wires += [(net, (start, y), (right, y)) for net, (y, start) in sheet.outputs.items()]
+    for net, y in (("VPWR", -sheet.rail), ("VGND", sheet.rail)):
+        if net in cell.ports:
+            wires.append((net, (left, y), (sheet.span()[1] + RAIL_OVERHANG, y)))
+    stubs = []
+    for fet in cell.fets:
+        device = sheet.placed[fet.name]
+        x, y = device.at("b")
+        end = (x - BODY_STUB if device.flip else x + BODY_STUB, y)
+        wires.append((fet.b, (x, y), end))
+        stubs.append((fet.b, end, 0 if device.flip else 1))
+    return wires + sheet.wires, stubs
+
+
+def render(cell: Cell, writer: str = WRITER) -> str:
+    sheet = cell.sheet
+    left = sheet.left
     lines = [XSCHEM_VERSION, "G {}", "K {}", "V {}", "S {}", "E {}"]
     lines.append(f"T {{{cell.full}\nWritten by {writer}}} "
-                 f"{left} {-sheet.rail - TITLE_GAP} 0 0 0.4 0.4 {{}}")
+                 f"{left} {-sheet.rail - sheet.title_gap} 0 0 0.4 0.4 {{}}")
+    for text, (x, y) in sheet.captions:
+        lines.append(f"T {{{text}}} {x} {y} 0 0 {CAPTION_SIZE} {CAPTION_SIZE} {{}}")
     names: list[tuple[str, Point]] = []
     terminals: list[tuple[str, Point]] = []
 
@@ -849,19 +1241,7 @@ def render(cell: Cell, writer: str = WRITER) -> str:
         terminals += [(getattr(fet, terminal), device.at(terminal)) for terminal in "dgsb"]
 
     # wires
-    wires = [(net, (left, y), (end, y)) for net, (y, end) in sheet.inputs.items()]
-    wires += [(net, (start, y), (right, y)) for net, (y, start) in sheet.outputs.items()]
-    for net, y in (("VPWR", -sheet.rail), ("VGND", sheet.rail)):
-        if net in cell.ports:
-            wires.append((net, (left, y), (sheet.span()[1] + RAIL_OVERHANG, y)))
-    stubs = []
-    for fet in cell.fets:
-        device = sheet.placed[fet.name]
-        x, y = device.at("b")
-        end = (x - BODY_STUB if device.flip else x + BODY_STUB, y)
-        wires.append((fet.b, (x, y), end))
-        stubs.append((fet.b, end, 0 if device.flip else 1))
-    wires += sheet.wires
+    wires, stubs = drawn_wires(cell)
     for net, (x1, y1), (x2, y2) in wires:
         lines.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
 
@@ -901,8 +1281,6 @@ def write_all(outdir: Path, sizing: Path, choice: Path | None = None) -> list[Pa
 
 def read_choice(path: Path) -> Choice:
     """The sync2 circuit that the study chose."""
-    from .sync2 import Choice as SyncChoice, CircuitError
-
     try:
         rows = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -910,11 +1288,11 @@ def read_choice(path: Path) -> Choice:
     row = rows.get("sync2")
     if not isinstance(row, dict):
         raise ValueError(f"{path}: no [sync2] table")
-    unknown = set(row) - set(SyncChoice.__dataclass_fields__)
+    unknown = set(row) - set(Choice.__dataclass_fields__)
     if unknown:
         raise ValueError(f"{path}: unknown keys {sorted(unknown)}")
     try:
-        return SyncChoice(**row)
+        return Choice(**row)
     except (TypeError, CircuitError) as error:
         raise ValueError(f"{path}: {error}") from error
 

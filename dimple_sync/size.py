@@ -259,7 +259,7 @@ def draw(candidate, folder):
     try:
         netlist_path = schematics.xschem_netlist(candidate.cell, folder / "schematics", folder / "netlist")
         netlist = read_netlist(netlist_path, candidate.cell)
-        drawn = draw_cell(candidate.cell, recipes.recipe_for(candidate.cell), netlist)
+        drawn = draw_cell(candidate.cell, recipes.recipe_for(candidate.cell, netlist), netlist)
     except (NetlistError, layout.LayoutError, schematics.SchematicError) as error:
         raise SizeError(f"{who}: {error}") from error
     (folder / "mag").mkdir(exist_ok=True)

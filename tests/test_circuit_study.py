@@ -1,5 +1,5 @@
 # ============================================================================
-# test_circuit_study.py: filters and pick of the sync2 circuit study
+# test_circuit_study.py: filters, pick and drawing of the sync2 circuit study
 # ============================================================================
 import math
 from pathlib import Path
@@ -11,25 +11,28 @@ from dimple_sync import sync2
 from dimple_sync.size import SizeError
 
 ROOT   = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "library.limits.toml"
 BOUNDS = study.Bounds("tau_sync2_1", 1.0, "mtbf_sync2_1", 1e9, "area_sync2_1", 55.0528)
+
+CHEAP = sync2.Choice(style="jamb", reset="nand", loop_n=0.42)
+DEAR  = sync2.Choice(style="jamb", reset="nand", loop_n=0.52)
 
 
 def reference():
-    taus = {"m1": 80e-12, "s1": 90e-12}
-    return study.Figures(taus={"tt": dict(taus), "ss": {"m1": 190e-12, "s1": 270e-12}},
-                         mtbf_years=1e-4, energy_fj=190.0, clock_fj=100.0)
+    return study.Figures(taus={"tt": {"m1": 80e-12, "s1": 90e-12}, "ss": {"m1": 190e-12, "s1": 270e-12}},
+                         mtbf_years={"tt": 1e12, "ss": 1e-4}, energy_fj=190.0, clock_fj=100.0)
 
 
-def candidate(energy=100.0, mtbf=1e12, tau_ss=90e-12, reset=1e-10, running=1e-10, sites=48):
+def candidate(energy=100.0, mtbf=1e12, mtbf_tt=1e20, tau_ss=90e-12, reset=1e-10, running=1e-10, sites=48):
     return study.Figures(taus={"tt": {"m1": 50e-12, "s1": 50e-12, "m2": 50e-12, "s2": 50e-12},
                                "ss": {"m1": tau_ss, "s1": 80e-12, "m2": 80e-12, "s2": 80e-12}},
-                         mtbf_years=mtbf, energy_fj=energy, clock_fj=40.0,
+                         mtbf_years={"tt": mtbf_tt, "ss": mtbf}, energy_fj=energy, clock_fj=40.0,
                          reset_a={"tt": running / 10, "ss": reset}, running_a={"tt": running / 10, "ss": running},
-                         devices=57, columns=28, sites=sites)
+                         devices=57, sites=sites)
 
 
-CHEAP = sync2.Choice(style="tg", reset="nand")
-DEAR  = sync2.Choice(style="clocked", reset="device")
+def texts(verdict):
+    return [text for _, text in verdict.misses]
 
 
 # ----------------------------------------------------------------------------
@@ -42,31 +45,46 @@ def test_candidate_within_every_bound_passes():
     assert verdict.energy_ratio == pytest.approx(100 / 190)
 
 
-def test_mtbf_just_short_is_refused():
-    verdict = study.judge(CHEAP, candidate(mtbf=0.999e9), reference(), BOUNDS)
-    assert verdict.misses == ["mtbf_sync2_1 9.99e+08 < 1e+09 years at ss"]
+@pytest.mark.parametrize("corner, figures", [("ss", dict(mtbf=9.9e8)), ("tt", dict(mtbf_tt=9.9e8))])
+def test_mtbf_just_short_at_either_corner_is_refused(corner, figures):
+    assert study.judge(CHEAP, candidate(mtbf=1e9, mtbf_tt=1e9), reference(), BOUNDS).passes
+    verdict = study.judge(CHEAP, candidate(**figures), reference(), BOUNDS)
+    assert texts(verdict) == [f"mtbf_sync2_1 9.9e+08 < 1e+09 years at {corner}"]
 
 
 def test_tau_just_past_the_flop_is_refused():
     verdict = study.judge(CHEAP, candidate(tau_ss=270.3e-12), reference(), BOUNDS)
-    assert verdict.misses == ["tau_sync2_1 1.001 > 1 at ss"]
+    assert texts(verdict) == ["tau_sync2_1 1.001 > 1 at ss"]
 
 
 def test_reset_current_just_past_twice_the_running_current_is_refused():
     assert study.judge(CHEAP, candidate(reset=2.0e-10, running=1e-10), reference(), BOUNDS).passes
     verdict = study.judge(CHEAP, candidate(reset=2.01e-10, running=1e-10), reference(), BOUNDS)
-    assert verdict.misses == ["reset current 201 pA > 2 x 100 pA at ss"]
+    assert texts(verdict) == ["reset current 201 pA > 2 x 100 pA at ss"]
 
 
-def test_area_just_past_fifty_sites_is_refused():
+def test_area_a_site_past_the_row_is_refused():
     assert BOUNDS.sites_max == 50
     assert study.judge(CHEAP, candidate(sites=50), reference(), BOUNDS).passes
-    assert study.judge(CHEAP, candidate(sites=51), reference(), BOUNDS).misses == ["area_sync2_1 51 sites > 50"]
+    verdict = study.judge(CHEAP, candidate(sites=51), reference(), BOUNDS)
+    assert verdict.misses == [("area", "area_sync2_1 51 sites > 50")]
 
 
-def test_missing_mtbf_is_a_miss_not_a_pass():
-    verdict = study.judge(CHEAP, candidate(mtbf=math.nan), reference(), BOUNDS)
-    assert not verdict.passes
+def test_missing_figures_are_misses_not_passes():
+    figures = candidate()
+    figures.mtbf_years = {}
+    figures.energy_fj = math.nan
+    verdict = study.judge(CHEAP, figures, reference(), BOUNDS)
+    assert verdict.kinds == ["MTBF", "measure"]
+
+
+def test_a_candidate_that_cannot_be_drawn_is_listed_with_its_reason():
+    figures = study.Figures(devices=60, undrawn="sync2: the recipe draws one finger a loop or clock device")
+    verdict = study.judge(CHEAP, figures, reference(), BOUNDS)
+    assert verdict.misses == [("drawing", "cannot be drawn: sync2: the recipe draws one finger a loop or clock "
+                                          "device")]
+    rows = study.table_rows([verdict], None)
+    assert rows[0][-1] == "misses drawing"
 
 
 # ----------------------------------------------------------------------------
@@ -80,55 +98,52 @@ def test_pick_takes_the_least_energy_in_either_order(order):
     assert study.pick(verdicts).choice == CHEAP
 
 
-@pytest.mark.parametrize("failing", [dict(mtbf=0.999e9), dict(tau_ss=270.3e-12), dict(reset=2.01e-10)])
+@pytest.mark.parametrize("failing", [dict(mtbf=0.999e9), dict(tau_ss=270.3e-12), dict(reset=2.01e-10),
+                                     dict(sites=51)])
 def test_a_cheaper_candidate_past_a_filter_loses(failing):
     verdicts = [study.judge(CHEAP, candidate(energy=90.0, **failing), reference(), BOUNDS),
                 study.judge(DEAR, candidate(energy=110.0), reference(), BOUNDS)]
     assert study.pick(verdicts).choice == DEAR
 
 
-def test_no_passing_candidate_stops_the_study():
-    verdicts = [study.judge(CHEAP, candidate(mtbf=1.0), reference(), BOUNDS)]
-    with pytest.raises(SizeError, match="none of the 1 candidates"):
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_mtbf_comes_before_the_area_row(order):
+    # one candidate fits the row and misses MTBF, the other meets MTBF a site past the row
+    verdicts = [study.judge(CHEAP, candidate(energy=90.0, mtbf=9.9e8), reference(), BOUNDS),
+                study.judge(DEAR, candidate(energy=110.0, sites=51), reference(), BOUNDS)]
+    verdicts = [verdicts[index] for index in order]
+    winner = study.pick(verdicts)
+    assert winner.choice == DEAR and winner.kinds == ["area"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_energy_among_those_past_the_area_row_alone(order):
+    verdicts = [study.judge(CHEAP, candidate(energy=90.0, sites=56), reference(), BOUNDS),
+                study.judge(DEAR, candidate(energy=110.0, sites=52), reference(), BOUNDS)]
+    verdicts = [verdicts[index] for index in order]
+    assert study.pick(verdicts).choice == CHEAP
+
+
+def test_no_candidate_meeting_mtbf_stops_the_study():
+    verdicts = [study.judge(CHEAP, candidate(mtbf=1.0), reference(), BOUNDS),
+                study.judge(DEAR, candidate(mtbf=1.0, sites=51), reference(), BOUNDS)]
+    with pytest.raises(SizeError, match="none of the 2 candidates"):
         study.pick(verdicts)
 
 
+def test_a_missing_bench_figure_names_the_candidate():
+    done = {"tt": "sync2_1 m1: fit: growth is not exponential", "energy": {"fj": 100.0, "clock_fj": 50.0}}
+    figures = study.figures_of(CHEAP, done, 50)
+    assert figures.unmeasured == "tt: sync2_1 m1: fit: growth is not exponential"
+    verdict = study.judge(CHEAP, figures, reference(), BOUNDS)
+    assert not verdict.passes and "measure" in verdict.kinds
+
+
 # ----------------------------------------------------------------------------
-# Inputs from the drawn cell and the locked limits
+# Limits, candidates and kept figures
 # ----------------------------------------------------------------------------
-NETLIST = """\
-.subckt cell A Y VGND VPWR
-X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Cw0 n1 VGND 1e-16
-Cw1 n1 n2 2e-16
-Cw2 n2 A 4e-16
-Cw3 A VPWR 9e-16
-.ends cell
-"""
-
-
-def test_wiring_is_the_mean_over_internal_nets():
-    # n1: 0.1 + 0.2 fF, n2: 0.2 + 0.4 fF; A and the rails are ports
-    assert study.wiring_capacitance(NETLIST, "cell") == pytest.approx(0.45e-15)
-
-
-@pytest.mark.parametrize("text, message", [
-    ("", "no subcircuit cell"),
-    (".subckt cell A Y\n.ends cell\n", "no capacitance"),
-    (".subckt cell A Y\nCw0 n1 A garbled\n.ends cell\n", "cannot read"),
-])
-def test_wiring_of_a_missing_or_garbled_netlist_fails(text, message):
-    with pytest.raises(SizeError, match=message):
-        study.wiring_capacitance(text, "cell")
-
-
-def test_sites_round_up():
-    assert study.sites_of(28, 12 / 7) == 48
-    assert study.sites_of(7, 12 / 7) == 12
-
-
 def test_bounds_come_from_the_locked_limits():
-    bounds = study.bounds_from(str(ROOT / "signoff" / "library.limits.toml"))
+    bounds = study.bounds_from(str(LIMITS))
     assert (bounds.tau_max, bounds.mtbf_min, bounds.sites_max) == (1.0, 1e9, 50)
 
 
@@ -139,10 +154,15 @@ def test_limits_without_the_rows_fail(tmp_path):
         study.bounds_from(str(path))
 
 
-def test_candidates_are_a_fixed_list():
+def test_candidates_are_a_fixed_list_covering_the_choices():
     listed = study.candidates()
-    assert len(listed) == 48 == len({choice.tag for choice in listed})
+    assert len(listed) == len({choice.tag for choice in listed})
     assert listed == study.candidates()
+    assert {choice.style for choice in listed} == {"clocked", "jamb"}
+    assert {(choice.loop_n, choice.loop_p) for choice in listed} >= {(0.42, 0.42), (0.52, 0.42), (0.52, 0.46)}
+    assert {choice.fingers for choice in listed} == {choice.clock_fingers for choice in listed} == {1, 2}
+    assert {choice.buffer_pmos for choice in listed} == {choice.second_pmos for choice in listed} == set(
+        study.PFET_MODELS)
 
 
 def test_kept_figures_serve_only_their_own_key(tmp_path):
@@ -162,12 +182,25 @@ def test_kept_figures_serve_only_their_own_key(tmp_path):
     assert calls == [1.0, 3.0, 4.0]
 
 
-def test_an_unmeasured_candidate_is_a_miss_and_cannot_win():
-    figures = candidate(energy=50.0, mtbf=math.nan)
-    figures.taus["ss"] = {}
-    figures.unmeasured = "ss: sync2_1 m1: fit: growth is not exponential"
-    unmeasured = study.judge(CHEAP, figures, reference(), BOUNDS)
-    assert unmeasured.misses[0].startswith("tau_sync2_1 not measured: ss:")
-    assert study.miss_kinds(unmeasured.misses) == ["tau not measured", "MTBF"]
-    measured = study.judge(DEAR, candidate(energy=110.0), reference(), BOUNDS)
-    assert study.pick([unmeasured, measured]).choice == DEAR
+# ----------------------------------------------------------------------------
+# Drawing and extraction
+# ----------------------------------------------------------------------------
+def test_sites_are_counted_from_the_recipe():
+    from dimple_sync.netlist import read_netlist
+    netlist = read_netlist(sync2.spice_netlist(study.CELL, sync2.circuit(sync2.Choice(reset="nand"), 1)),
+                           study.CELL)
+    assert study.sites_of_recipe(netlist) == 50
+
+
+def test_a_second_stage_with_reset_devices_cannot_be_drawn(tmp_path):
+    with pytest.raises(study.DrawError, match="recipe device MPM2BR is not in the netlist"):
+        study.draw_candidate(sync2.Choice(style="jamb", reset="device"), tmp_path, str(LIMITS))
+
+
+def test_one_candidate_is_drawn_and_extracted_through_signoff(tmp_path):
+    sites, extracted = study.draw_candidate(CHEAP, tmp_path / "candidate", str(LIMITS))
+    text = extracted.read_text()
+    assert extracted == tmp_path / "candidate" / "build" / "extracted" / f"{study.CELL}.spice"
+    assert f".subckt {study.CELL} CLK D RESET_B Q VGND VNB VPB VPWR" in text
+    assert "MNM1WX" not in text and " m1b " in text
+    assert sites > 50

@@ -71,7 +71,7 @@ def drawn(netlist_dir):
     cells = {}
     for cell in CELLS:
         netlist = read_netlist(netlist_dir / f"{cell}.spice", cell)
-        cells[cell] = (netlist, draw.draw(cell, recipes.recipe_for(cell), netlist))
+        cells[cell] = (netlist, draw.draw(cell, recipes.recipe_for(cell, netlist), netlist))
     return cells
 
 
@@ -249,7 +249,7 @@ def test_layout_refuses_netlist(case, cell, devices):
     name = f"{LIB}__{cell}"
     netlist = read_netlist(CASES / case, name)
     with pytest.raises(layout.LayoutError) as error:
-        draw.draw(name, recipes.recipe_for(name), netlist)
+        draw.draw(name, recipes.recipe_for(name, netlist), netlist)
     for device in devices:
         check_message(error.value, name, device)
 
@@ -418,7 +418,7 @@ def variant_text(netlist_dir, cell, n_width=None, p_width=None, plain_inner=Fals
 def draw_variant(netlist_dir, cell, **changes):
     name = f"{LIB}__{cell}"
     netlist = read_netlist(variant_text(netlist_dir, cell, **changes), name)
-    return netlist, draw.draw(name, recipes.recipe_for(name), netlist)
+    return netlist, draw.draw(name, recipes.recipe_for(name, netlist), netlist)
 
 
 def covered(box, rects):
@@ -533,7 +533,7 @@ def test_pfet_beside_hvt_output_finger(netlist_dir):
     text = variant_text(netlist_dir, "buf_2").replace(f"XMPI0 X ab VPWR VPB {HVT}", f"XMPI0 X ab VPWR VPB {PLAIN}")
     netlist = read_netlist(text, name)
     with pytest.raises(layout.LayoutError) as error:
-        draw.draw(name, recipes.recipe_for(name), netlist)
+        draw.draw(name, recipes.recipe_for(name, netlist), netlist)
     check_message(error.value, name, "MPI0")
     check_message(error.value, name, "MPI1")
 
@@ -611,7 +611,7 @@ def test_hvtp_pieces_reach_the_gds(netlist_dir, tmp_path):
     for cell, text in cells.items():
         name = f"{LIB}__{cell}"
         netlist = read_netlist(text, name)
-        drawn_cell = draw.draw(name, recipes.recipe_for(name), netlist)
+        drawn_cell = draw.draw(name, recipes.recipe_for(name, netlist), netlist)
         boxes = drawn_cell.mask_hints["HVTP"]
         pieces = sorted((x1, x2) for x1, _, x2, _ in boxes)
         assert len(pieces) == (3 if cell == "c2r_1" else 2)

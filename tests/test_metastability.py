@@ -1,5 +1,5 @@
 # ============================================================================
-# test_metastability.py: storage pairs, tau fit, T_w and MTBF
+# test_metastability.py: tau fit, T_w and MTBF
 # ============================================================================
 import math
 from pathlib import Path
@@ -9,50 +9,19 @@ import pytest
 
 from dimple_sync import metastability as ms
 
-CASES     = Path(__file__).parent / "cases" / "metastability"
-EXTRACTED = Path("build/extracted")
-YEAR      = 365.25 * 86400
-
-
-def circuit(case, name):
-    return ms.read_circuit((CASES / f"{case}.spice").read_text(), name)
+CASES = Path(__file__).parent / "cases" / "metastability"
+YEAR  = 365.25 * 86400
 
 
 # ----------------------------------------------------------------------------
 # Storage pairs
 # ----------------------------------------------------------------------------
-def test_pairs_of_a_pass_gate_flop():
-    assert ms.find_latches(circuit("flop_pass_gates", "flop")) == [("x1", "y1"), ("x2", "y2")]
-
-
-def test_pairs_of_the_kit_flop():
-    path = EXTRACTED / f"{ms.FLOP}.spice"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run make extract")
-    pairs = ms.find_latches(ms.read_circuit(path.read_text(), ms.FLOP))
-    # master: the input node and its inverter; slave: the pass-gate node and its NAND
-    assert pairs == [("a_543_47", "a_761_289"), ("a_1108_47", "a_1283_21")]
-
-
-@pytest.mark.parametrize("case, name, message", [
-    ("inverter_chain", "chain", "no cross-coupled pair"),
-    ("one_latch", "latch", "1 latches"),
-    ("two_net_loop", "loop", "more than one net"),
-    ("short_device", "short", "cannot read device line"),
-    ("no_ends", "open", "no .ends"),
-])
-def test_unclear_circuits_are_refused(case, name, message):
-    with pytest.raises(ms.MetastabilityError, match=message):
-        ms.find_latches(circuit(case, name))
-
-
-def test_missing_subcircuit_is_refused():
-    with pytest.raises(ms.MetastabilityError, match="no subcircuit nokit_flop"):
-        circuit("flop_pass_gates", "nokit_flop")
-
-
-def test_latch_names_alternate_master_and_slave():
-    assert ms.latch_names(4) == ["m1", "s1", "m2", "s2"]
+def test_a_storage_error_reaches_the_bench_as_its_own():
+    netlist = (CASES / "one_latch.spice").read_text()
+    with pytest.raises(ms.MetastabilityError, match="1 latches"):
+        ms.setup_for("latch", ms.read_circuit(netlist, "latch"))
+    with pytest.raises(ms.MetastabilityError, match="no subcircuit kit__latch"):
+        ms.setup_of("kit__latch", netlist)
 
 
 # ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ from .clocked import SEARCH_TOUR, TOUR, clocked_of, idle, side, tour
 from .corners import corner as corner_named
 from .corners import model_header
 from .runner import SLEWS, TAIL, TARGET_SLEW, Job, edge_figures, fresh_session, read_waves
-from ..metastability import MetastabilityError, find_latches, read_circuit
+from ..storage import StorageError, find_latches, read_circuit
 
 # Windows of toggles that leave Q alone end after the first stage settles,
 # five times STAGE_SETTLE after the input ramp.  A window that switches Q
@@ -60,7 +60,7 @@ def storage_pairs(netlist, cell, function):
         with open(netlist) as handle:
             circuit = read_circuit(handle.read(), cell)
         pairs = find_latches(circuit, function.data)
-    except (OSError, MetastabilityError) as error:
+    except (OSError, StorageError) as error:
         raise CharacteriseError(f"{cell}: storage nodes: {error}") from None
     if len(pairs) != 2 * function.stages:
         raise CharacteriseError(f"{cell}: {len(pairs)} latches in {netlist}, not {2 * function.stages}")
