@@ -18,7 +18,7 @@ from dataclasses import dataclass
 from . import rules as r
 from . import template as tp
 from .layout import HALF, HVTP_EDGE, HVTP_GAP, Cell, LayoutError, _draw_frame, _nm, _pmos_layer, check_widths
-from .recipes import Cut, Diff, Lane, Post, Rail, Track
+from .recipes import Cut, Diff, Lane, Post, Rail, Tap, Track
 
 # ----------------------------------------------------------------------------
 # Heights, nm
@@ -123,6 +123,7 @@ class _Drawer:
         self.covers = {}            # (station, side) -> y spans that wires add to its li1
         self.vias = {}              # station -> [(side, track)]
         self.railed = set()
+        self.taps = []              # left edges of the body-tie sites
         for wire in recipe.wires:
             if isinstance(wire, Rail):
                 self.railed.update(wire.anchors)
@@ -216,7 +217,7 @@ class _Drawer:
         for row in ("n", "p"):
             island = []
             for station in stations:
-                if isinstance(station, Cut) or (isinstance(station, Diff) and row not in self.rows[station.name]):
+                if isinstance(station, (Cut, Tap)) or (isinstance(station, Diff) and row not in self.rows[station.name]):
                     self._close(row, island)
                     island = []
                 else:
@@ -426,7 +427,22 @@ class _Drawer:
         previous = None
         last_column_x = None
         svt_gates, hvt_gates = [], []
+        last_post_x = None
+        tap_end = None
         for station in self.recipe.stations:
+            if isinstance(station, Tap):
+                # the tap's site keeps every neighbour as far as a cell edge would
+                low = max([s.x2 + {"li": tp.EDGE_LI, "poly": tp.EDGE_POLY}.get(s.layer, 0)
+                           for s in placed if s.layer in ("li", "poly")] + [0])
+                if last_column_x is not None:
+                    low = max(low, last_column_x + HALF + r.LICON_5A + tp.EDGE_DIFF)
+                x = -(-low // 5) * 5
+                self.x[station.name] = x
+                self.taps.append(x)
+                placed += [Shape(sh.layer, sh.x1 + x, sh.y1, sh.x2 + x, sh.y2, sh.net) for sh in tap_shapes()]
+                tap_end = x + tp.SITE_WIDTH
+                previous = station.name
+                continue
             local = self.local_shapes(station)
             if previous is None:
                 lowest = tp.EDGE_POLY + PAD_POLY_X if isinstance(station, Cut) else tp.EDGE_DIFF + r.LICON_5A + HALF
@@ -447,6 +463,9 @@ class _Drawer:
                 lowest = max(lowest, self.x[previous] + tp.GATE_L + r.LICON_11 + HALF)
             if isinstance(station, Diff):
                 lowest = max(lowest, tp.EDGE_DIFF + r.LICON_5A + HALF)
+            if isinstance(before, Tap):
+                lowest = max(lowest, tap_end + (tp.EDGE_DIFF + r.LICON_5A + HALF if isinstance(station, Diff)
+                                                else tp.EDGE_POLY + PAD_POLY_X))
             x = lowest
             for shape in local:
                 for other in placed:
@@ -480,6 +499,52 @@ class _Drawer:
         self.width = -(-right // tp.SITE_WIDTH) * tp.SITE_WIDTH
 
 
+# ----------------------------------------------------------------------------
+# Body ties
+# ----------------------------------------------------------------------------
+# A tap site holds the tap cell's ties, each joined in li1 to a pad of its
+# own: the wells are the body pins VPB and VNB, which the cell keeps apart
+# from VPWR and VGND. The ntap stops a poly space below the reset rail.
+NTAP_TOP = RAIL[0] - r.POLY_2
+
+
+def tap_shapes():
+    centre = tp.SITE_WIDTH // 2
+    left, right = centre - HALF - 10, centre + HALF + 10
+    shapes = []
+    for layer, contact, (y1, y2), net in (("psubdiff", "psubdiffcont", tp.PTAP_SPAN, "VNB"),
+                                          ("nsubdiff", "nsubdiffcont", (tp.NTAP_SPAN[0], NTAP_TOP), "VPB")):
+        shapes.append(Shape(layer, left, y1, right, y2, net))
+        middle = (y1 + y2) // 2 // 5 * 5
+        shapes.append(Shape(contact, centre - HALF, middle - HALF, centre + HALF, middle + HALF, net))
+        shapes.append(Shape("li", centre - HALF, middle - HALF - r.LI_5, centre + HALF, middle + HALF + r.LI_5, net))
+    return shapes
+
+
+def _tap_implants(drawer, cell):
+    """The tap cell's implant bands over each tap site, the logic bands elsewhere."""
+    if not drawer.taps:
+        return
+    for mask in ("NSDM", "PSDM"):
+        kept = []
+        for x1, y1, x2, y2 in cell.mask_hints.get(mask, []):
+            start = x1
+            for tap in sorted(drawer.taps):
+                if tap + tp.SITE_WIDTH <= start or tap >= x2:
+                    continue
+                if tap > start:
+                    kept.append((start, y1, tap, y2))
+                start = tap + tp.SITE_WIDTH
+            if start < x2:
+                kept.append((start, y1, x2, y2))
+        cell.mask_hints[mask] = kept
+    for tap in drawer.taps:
+        right = tap + tp.SITE_WIDTH
+        for mask, band in (("NSDM", tp.TAP_EDGE_NSDM), ("PSDM", tp.TAP_PSDM_BAND), ("NSDM", tp.TAP_NSDM_BAND),
+                           ("PSDM", tp.TAP_EDGE_PSDM)):
+            cell.hint(mask, band[0], band[1], tap, right)
+
+
 # ============================================================================
 # Drawing
 # ============================================================================
@@ -494,6 +559,7 @@ def draw(cell_name, recipe, netlist):
     painter.paint()
     _draw_frame(cell, netlist)
     _bands(drawer, cell)
+    _tap_implants(drawer, cell)
     errors = spacing_errors(drawer.shapes)
     if errors:
         layer, a, b = errors[0]
@@ -516,6 +582,7 @@ class _Painter:
 
     def paint(self):
         self.diffusion()
+        self.taps()
         self.posts()
         self.rail()
         self.wires()
@@ -567,6 +634,13 @@ class _Painter:
                         raise LayoutError(f"{d.name}: pfet_01v8 {station.p} ends {tp.ROW_HEIGHT - high} nm "
                                           f"below VPWR, its HVTP opening would reach the VPWR edge")
                     self.cell.pfet(station.p, layer, x, low, x + tp.GATE_L, high)
+
+    def taps(self):
+        for x in self.d.taps:
+            for shape in tap_shapes():
+                layer = {"li": "locali"}.get(shape.layer, shape.layer)
+                self.add(layer, shape.x1 + x, shape.y1, shape.x2 + x, shape.y2,
+                         shape.net if layer == "locali" else None)
 
     def between(self, a, b):
         lo, hi = sorted((self.d.order.index(a), self.d.order.index(b)))

@@ -109,6 +109,15 @@ class Cut:
 
 
 @dataclass(frozen=True)
+class Tap:
+    """Body ties inside a wide cell: a site whose implants are the tap cell's, with no device."""
+    name: str
+    pin: tuple = ()
+    align: bool = False
+    space: int = 0
+
+
+@dataclass(frozen=True)
 class Lane:
     anchors: tuple           # (station, side): n, p or x for columns, pad for posts and cuts
 
@@ -573,6 +582,10 @@ def sync2(drive, netlist=None):
     fingers = 2 if netlist is not None and "MNM1B1" in netlist.devices else 1
     forward = 1 + sum(1 for name in ("MNM1F1", "MNM1F2") if netlist is not None and name in netlist.devices)
     clock_fingers = 2 if netlist is not None and "MNCN1" in netlist.devices else 1
+    # a cell of two stages with fingered loops is too wide for the taps beside
+    # it alone (LU.2, LU.3: diffusion within 15 um of a tap), so it ties its
+    # own bodies between the x1 inverter and the clock buffer
+    wide = fingers == 2
 
     if jamb:
         stations, anchors = _jamb_stage(netlist, wires)
@@ -616,7 +629,7 @@ def sync2(drive, netlist=None):
         Diff("o0", n=("MNS2F.s", "MNX.s"), p=("MPS2F.s", "MPX.s")),
         Post("X", n="MNX", p="MPX", pad=True),
         Diff("xq", n=("MNX.d",), p=("MPX.d",)),
-        Cut("bcut0"),
+        Tap("btap") if wide else Cut("bcut0"),
     ]
     if clock_fingers == 2:
         # each buffer inverter's two fingers share their output column

@@ -66,20 +66,20 @@ def test_corner_to_corner_counts_as_near():
 # ----------------------------------------------------------------------------
 def test_every_drive_draws(netlists):
     for cell, netlist in netlists.items():
-        cell_drawn = draw.draw(cell, recipes.recipe_for(cell), netlist)
+        cell_drawn = draw.draw(cell, recipes.recipe_for(cell, netlist), netlist)
         assert cell_drawn.width % 460 == 0
 
 
 def test_device_placed_twice_fails(netlists):
     cell = DRIVES[0]
-    recipe = replace(recipes.recipe_for(cell), "M12", p="MPM1IC")
+    recipe = replace(recipes.recipe_for(cell, netlists[cell]), "M12", p="MPM1IC")
     with pytest.raises(LayoutError, match="twice"):
         draw.draw(cell, recipe, netlists[cell])
 
 
 def test_device_left_out_fails(netlists):
     cell = DRIVES[0]
-    recipe = recipes.recipe_for(cell)
+    recipe = recipes.recipe_for(cell, netlists[cell])
     recipe = dataclasses.replace(recipe, stations=[s for s in recipe.stations if s.name != "X"])
     with pytest.raises(LayoutError):
         draw.draw(cell, recipe, netlists[cell])
@@ -87,7 +87,7 @@ def test_device_left_out_fails(netlists):
 
 def test_post_on_two_gates_fails(netlists):
     cell = DRIVES[0]
-    recipe = replace(recipes.recipe_for(cell), "M12", p="MPM1IC")
+    recipe = replace(recipes.recipe_for(cell, netlists[cell]), "M12", p="MPM1IC")
     recipe = replace(recipe, "M13", p=None, n=None)
     with pytest.raises(LayoutError):
         draw.draw(cell, recipe, netlists[cell])
@@ -96,14 +96,14 @@ def test_post_on_two_gates_fails(netlists):
 def test_diffusion_under_an_empty_post_must_keep_its_net(netlists):
     cell = DRIVES[0]
     # M14d's PMOS side is x; naming it the node beyond M15 would run x into bp
-    recipe = replace(recipes.recipe_for(cell), "M14d", p=("MPM1BC.s",))
+    recipe = replace(recipes.recipe_for(cell, netlists[cell]), "M14d", p=("MPM1BC.s",))
     with pytest.raises(LayoutError, match="joins|runs under"):
         draw.draw(cell, recipe, netlists[cell])
 
 
 def test_wire_joining_two_nets_fails(netlists):
     cell = DRIVES[0]
-    recipe = recipes.recipe_for(cell)
+    recipe = recipes.recipe_for(cell, netlists[cell])
     recipe = dataclasses.replace(recipe, wires=recipe.wires + [Track(1, (("M13d", "x"), ("S13d", "x")))])
     with pytest.raises(LayoutError, match="joins nets"):
         draw.draw(cell, recipe, netlists[cell])
@@ -111,7 +111,7 @@ def test_wire_joining_two_nets_fails(netlists):
 
 def test_pin_on_an_inner_net_fails(netlists):
     cell = DRIVES[0]
-    recipe = replace(recipes.recipe_for(cell), "X", pin=(3, 4), align=True)
+    recipe = replace(recipes.recipe_for(cell, netlists[cell]), "X", pin=(3, 4), align=True)
     with pytest.raises(LayoutError, match="not a port"):
         draw.draw(cell, recipe, netlists[cell])
 
@@ -119,7 +119,7 @@ def test_pin_on_an_inner_net_fails(netlists):
 def test_crowded_columns_fail_the_own_check(netlists):
     cell = DRIVES[0]
     # a column forced onto its neighbour's li1 after packing
-    recipe = recipes.recipe_for(cell)
+    recipe = recipes.recipe_for(cell, netlists[cell])
     drawer = clocked._Drawer(cell, recipe, netlists[cell])
     drawer.check_devices()
     drawer.read_rows()
@@ -155,7 +155,7 @@ def test_loop_nodes_carry_the_same_devices_in_every_drive(netlists):
 def test_latch_stations_sit_alike_in_every_drive(netlists):
     placed = {}
     for cell in DRIVES:
-        drawer = clocked._Drawer(cell, recipes.recipe_for(cell), netlists[cell])
+        drawer = clocked._Drawer(cell, recipes.recipe_for(cell, netlists[cell]), netlists[cell])
         drawer.check_devices()
         drawer.read_rows()
         drawer.place()
