@@ -398,7 +398,7 @@ def study(work: Path, extracted: str, limits: str, jobs: int):
 # ----------------------------------------------------------------------------
 # Results
 # ----------------------------------------------------------------------------
-TABLE_HEAD = ("style", "first n/p um", "loop", "late", "edge", "reset", "fingers", "m1/s1 tt ps", "m1/s1 ss ps",
+TABLE_HEAD = ("style", "first n/p um", "loop", "late", "clock", "reset", "fingers", "m1/s1 tt ps", "m1/s1 ss ps",
               "MTBF tt years", "MTBF ss years", "t_cq ss ps", "E fJ", "E held fJ", "E ratio", "reset ratio ss",
               "sites", "result")
 
@@ -426,8 +426,8 @@ def table_rows(verdicts: list[Verdict], winner: Verdict | None) -> list[tuple]:
         running = figures.running_a.get("ss")
         ratio = figures.reset_a["ss"] / running if running else None
         rows.append((choice.style, f"{choice.loop_n:.2f} / {choice.loop_p:.2f}", FLAVOUR_TAG[choice.loop_pmos],
-                     FLAVOUR_TAG[choice.second_pmos], FLAVOUR_TAG[choice.edge_pmos], choice.reset,
-                     f"{choice.fingers} / {choice.clock_fingers}", pair("tt"), pair("ss"),
+                     FLAVOUR_TAG[choice.second_pmos], FLAVOUR_TAG[choice.buffer_pmos], choice.reset,
+                     f"{choice.fingers} / {choice.forward} / {choice.clock_fingers}", pair("tt"), pair("ss"),
                      number(figures.mtbf_years.get("tt"), ".2e"), number(figures.mtbf_years.get("ss"), ".2e"),
                      number(figures.clock_to_output.get("ss", math.nan) * 1e12, ".0f"),
                      number(figures.energy_fj, ".1f"), number(figures.clock_fj, ".1f"),
@@ -449,7 +449,8 @@ def write_table(path: Path, verdicts, reference, bounds, winner, made_by):
              f"(at least {bounds.mtbf_min:g} years at tt and ss), {bounds.tau_name} (at most {bounds.tau_max:g} "
              f"at tt and ss), reset current at most {RESET_FACTOR:g} times the largest supply current with "
              f"RESET_B at 1, and {bounds.area_name} ({bounds.sites_max} sites). Fingers are those of a "
-             f"first-stage loop device and of a clock buffer device.", "",
+             f"first-stage feedback gate, a first-stage forward gate and a clock buffer device; the output "
+             f"stage and x1 inverter are {FLAVOUR_TAG[HVT]} in every candidate.", "",
              rst_table(TABLE_HEAD, table_rows(verdicts, winner)), ""]
     if undrawn:
         parts += ["Candidates that were not drawn, with the drawer's reason:", ""]

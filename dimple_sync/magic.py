@@ -2,6 +2,7 @@
 # magic.py: Magic Tcl for GDS and LEF, and the site LEF
 # ============================================================================
 import os
+import re
 import subprocess
 
 from . import template as tp
@@ -75,3 +76,51 @@ def write_views(cells, mag_dir, gds_dir, lef_dir, work_dir):
         text = handle.read()
     if "Error" in text or "error:" in text:
         raise MagicError(f"Magic reported an error; see {log}")
+    for cell in cells:
+        path = os.path.join(lef_dir, f"{cell}.lef")
+        with open(path) as handle:
+            lef = handle.read()
+        with open(path, "w") as handle:
+            handle.write(body_ties_to_obs(lef, cell))
+
+
+# ----------------------------------------------------------------------------
+# Body pins
+# ----------------------------------------------------------------------------
+# Magic's LEF writer follows a body pin's well through a tie inside a cell
+# and puts the tie's li1 pad into the pin, where a router or the power grid
+# check would take it for a connection to the rail. The pad moves to OBS,
+# and the pin keeps its well.
+BODY_PINS = ("VPB", "VNB")
+
+
+def body_ties_to_obs(lef, cell):
+    moved = []
+    for pin in BODY_PINS:
+        found = re.search(rf"(  PIN {pin}\n.*?  END {pin}\n)", lef, re.S)
+        if not found:
+            continue
+        block = found.group(1)
+        kept, layer = [], None
+        for line in block.splitlines(keepends=True):
+            words = line.split()
+            if words[:1] == ["LAYER"]:
+                layer = words[1]
+                if layer == "li1":
+                    continue
+            if layer == "li1" and words[:1] == ["RECT"]:
+                moved.append(line)
+                continue
+            kept.append(line)
+        lef = lef.replace(block, "".join(kept))
+    if not moved:
+        return lef
+    if "\n  OBS\n" not in lef:
+        raise MagicError(f"{cell}: a body tie's li1 but no OBS in the LEF")
+    head, tail = lef.split("\n  OBS\n", 1)
+    if tail.startswith("      LAYER li1 ;\n"):
+        tail = tail.replace("      LAYER li1 ;\n", "      LAYER li1 ;\n" + "".join(moved), 1)
+    else:
+        tail = "      LAYER li1 ;\n" + "".join(moved) + tail
+    return head + "\n  OBS\n" + tail
+

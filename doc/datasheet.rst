@@ -354,7 +354,8 @@ c2r_4      RESET_B      1.63 (2.42)  1.59 (2.44)
 edges after D was sampled, and RESET_B at 0 clears Q to 0 at any time. Its
 circuit was chosen by the study of section 4.4. The schematics ``sync2_1``,
 ``sync2_2`` and ``sync2_4`` are written by tools/draw_schematics.py from
-schematics/sync2.toml, and the user symbol is symbols/sync2.sym.
+schematics/sync2.toml, each latch drawn as a group, and the user symbol is
+symbols/sync2.sym.
 
 =========  =========  ===============================================
 Pin        Direction  Function
@@ -391,9 +392,15 @@ while open, takes its input from a latch that is held, so in reset no node
 floats and no path fights another. The x1, x2 and x4 cells share every
 device but the output fingers, so they share one tau.
 
-The loops use ``pfet_01v8`` of 0.42 um and ``nfet_01v8`` of 0.42 um, and
-the clock buffer, the x1 inverter and the output stage use
-``pfet_01v8_hvt``. The cell has 58 devices at x1.
+Only the first stage's two latches enter the MTBF sum, so only they are sized
+for tau. Every device of the first stage is ``nfet_01v8`` of 0.52 um or
+``pfet_01v8`` of 0.42 um, because each shares a diffusion island with a loop
+device. Its feedback NAND has two fingers, each a stack of its own, and its
+forward inverter three. The second stage keeps 0.42 um devices with
+``pfet_01v8_hvt``. Each clock buffer inverter has two fingers of
+``nfet_01v8`` 0.52 um and ``pfet_01v8`` 0.46 um, the widest that closes its
+HVTP opening inside the cell, and the x1 inverter and output stage use
+``pfet_01v8_hvt``. The cell has 82 devices at x1, 84 at x2 and 88 at x4.
 
 The layout is drawn by dimple_sync/clocked.py from the recipe ``sync2`` in
 dimple_sync/recipes.py. A clocked inverter takes opposite clock phases in
@@ -402,15 +409,17 @@ Each latch is drawn with its input and feedback crossed. The input's PMOS
 clock device and the feedback's NMOS clock device take the same phase, lie on
 either side of the storage column and meet in poly under it, and the other
 phase is one gate in each row. A post whose device is in one row leaves the
-other row's diffusion running under it. The rows of one latch are listed
-below, left to right, where ``.`` is such a post and ``|`` a cut in both rows.
+other row's diffusion running under it. The rows of one first-stage latch are
+listed below, left to right, where ``.`` is such a post and ``|`` a cut in
+both rows. The second feedback finger mirrors the first about the shared
+VGND and bp column, and the three forward fingers share their output columns.
 
-=========  ==================================================================================
+=========  ==================================================================================================
 Row        Devices and nodes
-=========  ==================================================================================
-NMOS       VGND [a] in [on] x . x [hold] bn . bn [xb] br [RB] VGND | xb [F] VGND
-PMOS       VPWR [a] ip . ip [on] x . x [hold] bp [xb] VPWR [RB] bp | xb [F] VPWR
-=========  ==================================================================================
+=========  ==================================================================================================
+NMOS       VGND [a] in [on] x . x [hold] bn . bn [xb] br [RB] VGND [RB] br' [xb] bn' . bn' [hold] x | xb [F] VGND [F] xb [F] VGND
+PMOS       VPWR [a] ip . ip [on] x . x [hold] bp [xb] VPWR [RB] bp [RB] VPWR [xb] bp [hold] x . x | xb [F] VPWR [F] xb [F] VPWR
+=========  ==================================================================================================
 
 Every PMOS finger starts at the bottom of its row. A ``pfet_01v8`` finger of
 0.42 um ends 0.605 um below VPWR, so the HVTP band opens 0.18 um round each
@@ -418,28 +427,40 @@ such gate and closes above it under a strip 0.425 um high that is whole along
 the VPWR edge. A flipped row therefore always meets whole band (section 4.2).
 With the PMOS fingers low there is room for one row of poly contacts only.
 The gates of RESET_B reach a poly rail above the PMOS row (y = 2.115 to
-2.265), clear of every other gate's end by a poly space, and the five met1
-tracks carry the rest. The met1 tracks of a latch are listed below.
+2.265), clear of every other gate's end by a poly space, which holds every
+PMOS under the rail to 0.42 um. The five met1 tracks carry the rest. The met1
+tracks of a latch are listed below.
 
 =========  =======  ==================================================================
 Track      y um     Net
 =========  =======  ==================================================================
-1          0.51     the forward output xb, from the feedback gate to the inverter
+1          0.51     the forward output xb, from the feedback gates to the inverter
 2          0.85     ``clkp``, along the cell
 3          1.19     ``clkn``, along the cell
 4          1.53     the storage node x to the forward inverter's gate (master), bp (slave)
-5          1.87     the feedback node bp between its two columns (master), x (slave)
+5          1.87     the feedback node bp between its columns (master), x (slave)
 =========  =======  ==================================================================
 
 The forward inverter's output feeds the next latch's input in li1 along the
-poly contact row. The clock buffer sits between the x1 inverter and the
-output stage, so the clock wires end before the output fingers and load the
-buffer alike in every drive, and ``qb`` crosses the buffer on track 1. The
-pins of RESET_B and D (left end) and CLK (beside the output stage) cover
-tracks 2 and 3 beyond the ends of the clock wires, and Q covers tracks 4 and
-5, which are free over the output stage. The drawer packs each column and post against every shape
+poly contact row. The first stage is cut from the second, whose devices are
+narrower. The clock buffer sits between the x1 inverter and the output stage,
+so the clock wires end before the output fingers and load the buffer alike in
+every drive, and ``qb`` crosses the buffer on track 1. The pins of RESET_B and
+D (left end) and CLK (beside the output stage) cover tracks 2 and 3 beyond
+the ends of the clock wires, and Q covers tracks 4 and 5, which are free over
+the output stage. The drawer packs each column and post against every shape
 already placed and then checks the spacing of li1, met1, mcon and poly
 between nets itself, before Magic runs.
+
+The cells are 29.9 to 31.3 um wide, wider than two tap reaches of 15 um
+(LU.2 and LU.3), so one site between the x1 inverter and the clock buffer
+holds body ties: a ptap and an ntap under the tap cell's implant bands, each
+joined in li1 to a pad of its own on VNB and VPB, which the cell keeps apart
+from VGND and VPWR. Magic's LEF writer puts the ntap's pad into PIN VPB,
+where the router and the power grid check of the block would take it for a
+connection to the rail, so the view writer moves both pads into OBS. In the
+block, taps stand 32 um apart in each row (block/tapcell.tcl), which leaves
+room for ``sync2_4`` between two.
 
 The timing of ``sync2_1`` from the committed Liberty of this release is given
 below beside ``dfrtp_1`` of the kit, one flop of the construct. Delays are
@@ -449,35 +470,41 @@ and a recovery or removal is the kit's own figure as its Liberty gives it.
 =====================  ==========  ==========  ==========  ==========
 Figure, ps             sync2_1 tt  dfrtp_1 tt  sync2_1 ss  dfrtp_1 ss
 =====================  ==========  ==========  ==========  ==========
-CLK to Q, rise         625         332         1017        654
-CLK to Q, fall         471         368         773         748
-RESET_B to Q, fall     697         210         1109        427
-setup, D rise          78          57          158         128
-setup, D fall          172         107         260         268
-hold, D rise           -62         -32         -130        -73
-hold, D fall           68          -40         130         -90
-recovery               82          -229        164         -465
-removal                -80         301         -160        621
-CLK high, least        248         154         418         326
-CLK low, least         300         210         490         464
-RESET_B low, least     228         181         348         372
+CLK to Q, rise         527         332         850         654
+CLK to Q, fall         499         368         872         748
+RESET_B to Q, fall     836         210         1466        427
+setup, D rise          132         57          232         128
+setup, D fall          322         107         496         268
+hold, D rise           -116        -32         -200        -73
+hold, D fall           -162        -40         -248        -90
+recovery               136         -229        238         -465
+removal                -132        301         -232        621
+CLK high, least        184         154         286         326
+CLK low, least         316         210         476         464
+RESET_B low, least     292         181         508         372
 =====================  ==========  ==========  ==========  ==========
 
 Clock to Q is slower than the kit's flop. CLK passes two inverters whose
-outputs run along the whole cell (6.3 fF on ``clkn`` and 5.9 fF on ``clkp``
+outputs run along the whole cell (8.2 fF on ``clkn`` and 7.7 fF on ``clkp``
 in the extracted ``sync2_1``), and Q follows the second stage through the x1
 inverter and the output stage. The cleared Q falls through the same two
-gates.
+gates. The setup of D falling is long because the first master's D driver is
+a clocked NAND of 0.52 / 0.42 um devices that pulls ``m1`` up against the
+three-finger forward inverter's gates.
 
-``sync2_1`` is 50 sites wide, ``sync2_2`` 51 and ``sync2_4`` 53, each within
-its area row. Each latch spends about 0.6 um on its cut for the forward
-inverter and on the storage column, which is widened so that its li1 clears
-the poly contact of the clock gate beside it. In a slave latch x takes track
-5 and bp track 4, so that neither contact sits beside the clock contact on
-the next track. A pin strip may lie up to 0.04 um beside its poly contact or
-column, and RESET_B's poly contact sits in a cut at the left edge, over the
-first column's channel, which together keep the three left pins from costing
-a site each.
+``sync2_1`` is 65 sites wide, ``sync2_2`` 66 and ``sync2_4`` 68, past their
+area rows (71.16, 72.26 and 74.45 um2 against 55.05, 57.81 and 63.31), which
+stay in signoff/pending: no candidate of the study within 50 sites meets the
+MTBF row (section 4.4). Against the one-finger cell of 50 sites, the second
+feedback finger and the two extra forward fingers take 2.6 um a first-stage
+latch, the cut between the stages of unlike widths 0.5 um, the clock
+buffer's second fingers 0.9 um and the body ties 0.4 um more than the cut
+they replace. In a slave latch x
+takes track 5 and bp track 4, so that neither contact sits beside the clock
+contact on the next track. A pin strip may lie up to 0.04 um beside its poly
+contact or column, and RESET_B's poly contact sits in a cut at the left edge,
+over the first column's channel, which together keep the three left pins
+from costing a site each.
 
 3.9 Synchroniser figures
 ------------------------
@@ -946,106 +973,110 @@ c2r_4.svt-svt.n520p790  svt     svt    0.52/0.79     17.5168   117.80  0.605    
 ------------------------------
 
 ``python -m dimple_sync size sync2`` chooses the circuit of the synchroniser
-(section 3.8) from a fixed list of 48 candidates. They combine the latch style
-(clocked inverters, or transmission gates as in ``dfrtp_1``), the reset (a
-PMOS on RESET_B for each latch on the node that resets to 1, with RESET_B
-cutting every pull-down that would fight it, or the gate that drives that
-node made a NAND with RESET_B, as in ``dfrtp_1``), the PMOS flavour of the
-regenerative loops, the flavour of the clock buffer and output stage, and the
-loop widths (0.42/0.42, 0.42/0.60 and 0.52/0.79 um). Every candidate buffers
-CLK once for both stages, keeps the wire between the stages inside the cell,
-cuts the first stage's D driver with RESET_B outside the loop, and drives the
-output stage through an x1 inverter.
+(section 3.8) from a fixed list of 22 candidates. Each is written as a SPICE
+netlist by dimple_sync/sync2.py, drawn by the clocked recipe, extracted by
+``signoff extract`` in a folder of its own and measured on that netlist, with
+no wiring allowance. Its width in sites is counted from the recipe's packing
+before it is drawn, and a candidate that the recipe or the drawer cannot draw
+is listed with the drawer's reason. The benches are those of signoff's run:
+the metastability bench (the tau of every latch, T_w, t_cq, t_su and MTBF at
+tt and ss), the clocked energy deck at tt (5 ns cycles into 5 fF, with D
+toggling and held) and the reset deck at tt and ss. The runs go side by side
+on the cores, one ngspice thread each. The filters are an MTBF of at least
+1e9 years at tt and ss, the largest tau of the four latches at most that of
+two ``dfrtp_1`` at tt and ss, a supply current with RESET_B at 0 of at most
+twice the largest with RESET_B at 1, and 50 sites. The winner has the least
+energy with D toggling. If no candidate passes every filter, the winner is
+the least-energy candidate that misses the area row alone.
 
-Each candidate is a SPICE subcircuit written by dimple_sync/sync2.py, with
-junction areas as in a drawn cell (0.215 um of diffusion past a contacted
-gate, 0.14 um where two devices in series share it) and a capacitor on every
-internal net equal to the mean wiring capacitance of the internal nets of the
-extracted ``c2r_1``. It is measured with the metastability bench (the tau of
-all four latches at tt and ss, MTBF at ss), with a clocked energy deck at tt
-(energy per 5 ns cycle into 5 fF, the input charge counted, with D toggling
-every cycle and with D held at 0 and at 1, the larger held figure shown),
-with the supply current at operating points of every D, CLK and stored state
-at tt and ss, and by its gate columns (the longer device row) at the 1.714
-sites a column of the drawn ``c2r_1``. The filters are an MTBF of at least
-1e9 years at ss, tau at most that of two ``dfrtp_1`` at tt and ss, a supply
-current with RESET_B at 0 of at most twice the largest with RESET_B at 1,
-and 50 sites. The winner has the least energy with D toggling.
+The candidates cover the latch style of the first stage (the clocked-inverter
+latch and a jamb latch), its widths (nfet 0.42 and 0.52 um, pfet_01v8 0.42
+and 0.46 um), two fingers of every loop device, three forward fingers, a
+second stage in ``pfet_01v8_hvt``, the clock buffer in both flavours with one
+and two fingers, and a reset device for each latch in place of the NAND. A
+jamb latch holds x and xb with two plain inverters and is written through a
+clocked NMOS pair on each side, and its first stage takes rst and the
+reset-gated data pair from three gates of its own. Every candidate has the
+nand-reset second stage at 0.42 um and the ``pfet_01v8_hvt`` x1 inverter and
+output stage.
 
-The winner uses clocked-inverter latches, NAND reset, ``pfet_01v8`` loops of
-0.42/0.42 um and a ``pfet_01v8_hvt`` clock buffer and output stage. Its tau is
-45.5 ps at tt and 91.7 ps at ss (0.342 of two ``dfrtp_1``), its MTBF 1.30e9
-years at ss, and it takes 109.6 fJ a cycle with D toggling, 0.571 of two
-``dfrtp_1``. Its MTBF clears the bound by only 30 %. The cheapest candidate
-with a wide margin, the same circuit with 0.42/0.60 um loops (2.89e12 years),
-takes 7 % more energy, and the drawn cell's extraction decides between them
-in the next step. Every candidate of the study counts 47 or 50 sites, so the
-clocked ones sit at the area bound.
+The table below was written by that command on 7d81e66 with eight cores, in
+29 minutes beside a characterisation run. It kept the figures of the
+candidates whose netlists, decks and bench source were unchanged from its
+run on 8967849, as the study's job records allow, and measured the others.
+Most of the time went to the jamb candidates with two fingers, whose
+boundary search runs to the end of its bracket. Fingers are given as
+feedback / forward / clock buffer, and the reset ratio is the largest supply
+current at ss with RESET_B at 0 over that with RESET_B at 1.
 
-No candidate with ``pfet_01v8_hvt`` loops reaches the bound (at best 2.2e4
-years), and no transmission-gate candidate does either (at best 4.2e7
-years). In the transmission-gate latch the master's output is joined to the
-open slave's storage node through the slave's pass gate while the master
-resolves, and its first master's tau at ss is 1.40 to 1.67 times that of the
-clocked-inverter latch of the same reset, flavours and widths. Four transmission-gate candidates with full-height
-``pfet_01v8_hvt`` loops could not be measured at ss, because the two decades
-of their kick's growth gave taus 5.1 to 5.3 % apart, past the bench's 5 %. They stand as
-unmeasured, which the study counts as a miss. The table below was written by
-that command on 5abb063 with eight cores in 25 minutes. Reset and run are the
-largest supply currents at ss with RESET_B at 0 and at 1.
+=======  ============  ====  ====  =====  ======  =========  ===========  =============  =============  =============  ==========  =====  =========  =======  ==============  =====  ======================================
+style    first n/p um  loop  late  clock  reset   fingers    m1/s1 tt ps  m1/s1 ss ps    MTBF tt years  MTBF ss years  t_cq ss ps  E fJ   E held fJ  E ratio  reset ratio ss  sites  result
+=======  ============  ====  ====  =====  ======  =========  ===========  =============  =============  =============  ==========  =====  =========  =======  ==============  =====  ======================================
+clocked  0.42 / 0.42   svt   svt   hvt    nand    1 / 1 / 1  57.7 / 58.0  118.9 / 119.6  1.31e+22       1.58e+03       794         177.6  89.6       0.926    0.56            50     misses MTBF
+clocked  0.52 / 0.42   svt   svt   hvt    nand    1 / 1 / 1  57.5 / 56.6  108.5 / 107.4  5.78e+22       1.33e+05       777         182.3  91.4       0.951    0.56            51     misses MTBF, area
+clocked  0.52 / 0.46   svt   svt   hvt    nand    1 / 1 / 1  -            -              -              -              -           -      -          -        -               -      misses drawing
+clocked  0.42 / 0.42   svt   svt   hvt    nand    2 / 2 / 1  47.5 / 47.5  97.2 / 97.6    1.53e+28       3.82e+05       978         216.1  108.6      1.127    0.64            61     misses MTBF, area
+clocked  0.52 / 0.42   svt   svt   hvt    nand    2 / 2 / 1  47.7 / 47.2  89.5 / 88.9    3.10e+28       4.39e+07       955         223.2  110.9      1.164    0.64            62     misses MTBF, area
+clocked  0.52 / 0.42   svt   svt   hvt    nand    2 / 3 / 1  46.5 / 46.1  87.9 / 87.4    1.51e+29       4.98e+07       980         234.5  112.7      1.223    0.76            64     misses MTBF, area
+clocked  0.52 / 0.42   svt   svt   hvt    nand    2 / 3 / 2  46.6 / 46.1  87.9 / 87.4    3.24e+30       6.26e+08       643         246.5  125.0      1.285    0.76            65     misses MTBF, area
+clocked  0.52 / 0.42   svt   svt   svt    nand    2 / 3 / 1  46.5 / 46.1  87.9 / 87.4    2.71e+29       1.31e+08       868         234.2  112.5      1.221    0.80            64     misses MTBF, area
+clocked  0.52 / 0.42   svt   svt   svt    nand    2 / 3 / 2  46.6 / 46.1  87.9 / 87.4    4.37e+30       9.23e+08       582         246.0  124.7      1.283    0.83            65     misses MTBF, area
+clocked  0.52 / 0.42   svt   hvt   svt    nand    2 / 3 / 2  46.6 / 46.2  87.9 / 87.0    3.98e+30       1.06e+09       581         245.2  124.5      1.279    0.89            65     **winner** (area row missed)
+clocked  0.52 / 0.42   svt   svt   hvt    device  2 / 3 / 1  -            -              -              -              -           -      -          -        -               -      misses drawing
+jamb     0.42 / 0.42   svt   svt   hvt    nand    1 / 1 / 1  56.2 / 48.0  120.4 / 99.5   2.47e+23       4.71e+01       986         225.7  78.3       1.177    0.62            56     misses MTBF, area
+jamb     0.52 / 0.42   svt   svt   hvt    nand    1 / 1 / 1  58.1 / 47.8  112.1 / 92.2   2.44e+23       8.27e+03       856         226.0  80.1       1.178    0.62            56     misses MTBF, area
+jamb     0.52 / 0.46   svt   svt   hvt    nand    1 / 1 / 1  -            -              -              -              -           -      -          -        -               -      misses drawing
+jamb     0.42 / 0.42   svt   svt   hvt    nand    2 / 2 / 1  -            -              -              -              -           304.7  502.8      1.589    0.69            62     misses MTBF, area, measure, tau
+jamb     0.52 / 0.42   svt   svt   hvt    nand    2 / 2 / 1  40.8 / 37.8  -              8.84e+25       -              -           469.5  79.6       2.448    -               62     misses MTBF, area, measure, reset, tau
+jamb     0.52 / 0.42   svt   svt   hvt    nand    1 / 1 / 2  58.1 / 47.8  112.2 / 92.2   1.58e+23       5.74e+03       628         233.3  93.2       1.216    0.62            58     misses MTBF, area
+jamb     0.52 / 0.42   svt   svt   svt    nand    1 / 1 / 1  57.1 / 47.8  112.2 / 92.2   4.03e+23       7.62e+03       776         226.4  79.9       1.181    0.69            56     misses MTBF, area
+jamb     0.52 / 0.42   svt   svt   svt    nand    1 / 1 / 2  58.1 / 47.8  112.2 / 92.2   1.39e+23       4.81e+03       583         233.1  93.0       1.216    0.73            58     misses MTBF, area
+jamb     0.52 / 0.42   svt   hvt   svt    nand    1 / 1 / 2  58.1 / 47.8  112.2 / 91.5   1.41e+23       5.60e+03       581         232.4  92.9       1.212    0.78            58     misses MTBF, area
+jamb     0.52 / 0.42   svt   svt   hvt    device  1 / 1 / 1  -            -              -              -              -           -      -          -        -               -      misses drawing
+jamb     0.52 / 0.42   hvt   hvt   hvt    nand    2 / 2 / 1  60.5 / 56.2  180.7 / 159.5  6.21e+16       1.03e-05       1219        316.3  79.4       1.649    0.96            62     misses MTBF, area
+=======  ============  ====  ====  =====  ======  =========  ===========  =============  =============  =============  ==========  =====  =========  =======  ==============  =====  ======================================
 
-=======  ======  ====  ====  ===========  =====  =====  =====  =====  ========  ========  ==========  =====  =========  =======  =================  =======  =====  =============================
-style    reset   loop  edge  loop n/p um  m1 tt  s1 tt  m1 ss  s1 ss  m2/s2 ss  ratio ss  MTBF years  E fJ   E held fJ  E ratio  reset / run pA ss  devices  sites  result
-=======  ======  ====  ====  ===========  =====  =====  =====  =====  ========  ========  ==========  =====  =========  =======  =================  =======  =====  =============================
-clocked  device  svt   hvt   0.42/0.42    45.8   45.8   92.4   92.4   92/92     0.344     8.63e+08    109.4  39.8       0.570    494 / 1124         57       50     misses MTBF
-clocked  device  svt   hvt   0.42/0.60    41.1   41.1   79.6   79.6   80/79     0.297     3.09e+12    116.5  42.5       0.608    3026 / 3025        57       50     passes
-clocked  device  svt   hvt   0.52/0.79    37.7   37.7   65.2   65.2   65/65     0.243     4.53e+17    128.4  46.3       0.669    5143 / 5143        57       50     passes
-clocked  device  svt   svt   0.42/0.42    45.8   45.9   92.3   92.3   92/93     0.348     9.25e+08    109.7  40.0       0.572    2527 / 2662        57       50     misses MTBF
-clocked  device  svt   svt   0.42/0.60    41.1   41.1   79.6   79.6   80/80     0.299     4.26e+12    116.8  42.7       0.609    5059 / 5058        57       50     passes
-clocked  device  svt   svt   0.52/0.79    37.7   37.7   65.1   65.1   65/65     0.244     7.81e+17    128.7  46.5       0.671    7176 / 7176        57       50     passes
-clocked  device  hvt   hvt   0.42/0.42    66.1   66.2   197.9  197.9  198/200   0.747     2.13e-03    107.7  39.3       0.562    17 / 21            57       50     misses MTBF
-clocked  device  hvt   hvt   0.42/0.60    57.9   57.9   140.2  140.2  140/141   0.526     3.80e+01    114.3  41.7       0.596    17 / 21            57       50     misses MTBF
-clocked  device  hvt   hvt   0.52/0.79    54.0   54.0   117.4  117.4  117/118   0.440     1.74e+04    125.3  45.2       0.653    19 / 25            57       50     misses MTBF
-clocked  device  hvt   svt   0.42/0.42    66.2   66.2   197.9  197.9  198/205   0.762     2.05e-03    108.1  39.5       0.563    2050 / 2050        57       50     misses MTBF
-clocked  device  hvt   svt   0.42/0.60    57.9   57.9   140.1  140.1  140/144   0.538     3.89e+01    114.7  41.9       0.598    2050 / 2050        57       50     misses MTBF
-clocked  device  hvt   svt   0.52/0.79    54.0   54.0   117.4  117.4  117/121   0.450     1.79e+04    125.7  45.4       0.655    2052 / 2053        57       50     misses MTBF
-clocked  nand    svt   hvt   0.42/0.42    45.5   45.5   91.7   91.7   92/91     0.342     1.30e+09    109.6  39.8       0.571    494 / 893          58       50     **winner**
-clocked  nand    svt   hvt   0.42/0.60    41.0   41.0   79.6   79.5   80/79     0.297     2.89e+12    117.2  42.5       0.611    3026 / 3247        58       50     passes
-clocked  nand    svt   hvt   0.52/0.79    37.7   37.7   65.4   65.4   65/65     0.244     2.94e+17    129.4  46.3       0.674    5143 / 5143        58       50     passes
-clocked  nand    svt   svt   0.42/0.42    45.5   45.5   91.6   91.6   92/92     0.345     1.51e+09    109.9  40.0       0.573    2527 / 2660        58       50     passes
-clocked  nand    svt   svt   0.42/0.60    41.0   41.0   79.5   79.5   80/80     0.299     4.49e+12    117.4  42.7       0.612    5059 / 5058        58       50     passes
-clocked  nand    svt   svt   0.52/0.79    37.7   37.7   65.4   65.3   65/66     0.245     5.82e+17    129.7  46.5       0.676    7176 / 7176        58       50     passes
-clocked  nand    hvt   hvt   0.42/0.42    65.5   65.5   195.7  195.7  196/198   0.738     2.80e-03    107.8  39.3       0.562    17 / 19            58       50     misses MTBF
-clocked  nand    hvt   hvt   0.42/0.60    57.6   57.6   139.1  139.1  139/140   0.521     5.16e+01    114.7  41.7       0.598    17 / 20            58       50     misses MTBF
-clocked  nand    hvt   hvt   0.52/0.79    53.9   53.9   117.1  117.1  117/118   0.439     1.91e+04    126.1  45.2       0.658    19 / 24            58       50     misses MTBF
-clocked  nand    hvt   svt   0.42/0.42    65.6   65.6   195.7  195.7  196/202   0.753     2.73e-03    108.1  39.5       0.564    2050 / 2050        58       50     misses MTBF
-clocked  nand    hvt   svt   0.42/0.60    57.6   57.6   139.0  139.0  139/143   0.534     5.41e+01    115.1  41.9       0.600    2050 / 2050        58       50     misses MTBF
-clocked  nand    hvt   svt   0.52/0.79    53.9   53.9   117.1  117.1  117/120   0.448     2.23e+04    126.5  45.4       0.659    2052 / 2053        58       50     misses MTBF
-tg       device  svt   hvt   0.42/0.42    62.5   51.5   145.3  131.7  145/130   0.541     2.85e+02    111.4  36.6       0.581    499 / 1220         53       47     misses MTBF
-tg       device  svt   hvt   0.42/0.60    56.5   50.3   125.1  114.2  125/113   0.466     7.72e+04    115.6  36.6       0.603    3032 / 3752        53       47     misses MTBF
-tg       device  svt   hvt   0.52/0.79    51.8   48.3   106.6  99.9   107/99    0.397     4.21e+07    123.1  36.7       0.642    5149 / 5871        53       47     misses MTBF
-tg       device  svt   svt   0.42/0.42    62.5   51.5   145.3  131.8  145/132   0.542     2.55e+02    111.3  36.8       0.580    2533 / 2891        53       47     misses MTBF
-tg       device  svt   svt   0.42/0.60    56.5   50.3   125.1  114.2  125/115   0.466     8.74e+04    115.5  36.8       0.602    5065 / 5424        53       47     misses MTBF
-tg       device  svt   svt   0.52/0.79    51.8   48.3   106.6  99.9   107/101   0.397     3.72e+07    122.9  36.9       0.641    7182 / 7543        53       47     misses MTBF
-tg       device  hvt   hvt   0.42/0.42    88.1   66.1   277.8  224.6  277/226   1.035     5.91e-05    110.3  36.3       0.575    24 / 29            53       47     misses MTBF, tau
-tg       device  hvt   hvt   0.42/0.60    75.6   60.3   212.1  193.8  212/195   0.791     6.37e-03    114.3  36.3       0.596    24 / 30            53       47     misses MTBF
-tg       device  hvt   hvt   0.52/0.79    68.1   56.5   -      -      -/-       nan       nan         121.3  36.3       0.632    26 / 33            53       47     misses tau not measured, MTBF
-tg       device  hvt   svt   0.42/0.42    88.1   66.1   277.8  224.7  278/229   1.035     4.91e-05    110.4  36.5       0.575    2057 / 2058        53       47     misses MTBF, tau
-tg       device  hvt   svt   0.42/0.60    75.6   60.3   212.1  193.8  212/199   0.791     5.38e-03    114.3  36.5       0.596    2057 / 2058        53       47     misses MTBF
-tg       device  hvt   svt   0.52/0.79    68.1   56.5   -      -      -/-       nan       nan         121.2  36.5       0.632    2059 / 2062        53       47     misses tau not measured, MTBF
-tg       nand    svt   hvt   0.42/0.42    62.6   51.6   145.9  131.8  146/130   0.544     2.73e+02    111.8  36.6       0.583    499 / 1340         54       47     misses MTBF
-tg       nand    svt   hvt   0.42/0.60    57.1   50.8   126.7  115.3  127/114   0.472     5.33e+04    116.5  36.6       0.607    3032 / 6405        54       47     misses MTBF
-tg       nand    svt   hvt   0.52/0.79    52.7   49.0   108.8  101.4  109/101   0.406     2.09e+07    124.4  36.7       0.648    5149 / 10639       54       47     misses MTBF
-tg       nand    svt   svt   0.42/0.42    62.6   51.6   145.9  131.8  146/132   0.544     2.48e+02    111.7  36.8       0.582    2533 / 3012        54       47     misses MTBF
-tg       nand    svt   svt   0.42/0.60    57.1   50.8   126.8  115.3  127/116   0.472     5.58e+04    116.3  36.8       0.606    5065 / 7276        54       47     misses MTBF
-tg       nand    svt   svt   0.52/0.79    52.7   49.0   108.9  101.4  109/102   0.406     1.79e+07    124.1  36.9       0.647    7182 / 11510       54       47     misses MTBF
-tg       nand    hvt   hvt   0.42/0.42    88.3   66.1   278.5  224.7  278/226   1.038     5.82e-05    110.7  36.3       0.577    24 / 30            54       47     misses MTBF, tau
-tg       nand    hvt   hvt   0.42/0.60    76.4   60.9   214.8  195.7  215/197   0.801     5.09e-03    115.2  36.3       0.601    24 / 31            54       47     misses MTBF
-tg       nand    hvt   hvt   0.52/0.79    69.2   57.5   -      -      -/-       nan       nan         122.7  36.3       0.640    26 / 35            54       47     misses tau not measured, MTBF
-tg       nand    hvt   svt   0.42/0.42    88.3   66.1   278.5  224.7  278/229   1.038     4.75e-05    110.7  36.5       0.577    2057 / 2059        54       47     misses MTBF, tau
-tg       nand    hvt   svt   0.42/0.60    76.4   60.9   214.8  195.8  215/201   0.802     4.25e-03    115.1  36.5       0.600    2057 / 2060        54       47     misses MTBF
-tg       nand    hvt   svt   0.52/0.79    69.2   57.5   -      -      -/-       nan       nan         122.6  36.5       0.639    2059 / 2063        54       47     misses tau not measured, MTBF
-=======  ======  ====  ====  ===========  =====  =====  =====  =====  ========  ========  ==========  =====  =========  =======  =================  =======  =====  =============================
+Candidates that were not drawn, with the drawer's reason:
+
+- clocked-nand-loopsvt-edgehvt-n520p460: sky130_ds_sc_7t__sync2_1: post m1g reaches within a poly space of the rail
+- clocked-device-loopsvt-edgehvt-n520p420-f2-fw3: sky130_ds_sc_7t__sync2_1: recipe device MPM1IR is not in the netlist
+- jamb-nand-loopsvt-edgehvt-n520p460: sky130_ds_sc_7t__sync2_1: post M1B reaches within a poly space of the rail
+- jamb-device-loopsvt-edgehvt-n520p420: sky130_ds_sc_7t__sync2_1: recipe device MPM2BR is not in the netlist
+
+Candidates with a figure missing, with the bench's reason:
+
+- jamb-nand-loopsvt-edgehvt-n420p420-f2: tt: sync2_1: D 1 ns before CLK was not captured; ss: sync2_1: D 1 ns before CLK was not captured
+- jamb-nand-loopsvt-edgehvt-n520p420-f2: ss: sync2_1: D 1 ns before CLK was not captured; reset_tt: clocked reset bench: stored0_d0_clk0: q1 is at 0.818093 V, not 0, drawing 3.27465e-05 A; reset_ss: clocked reset bench: stored0_d0_clk0: q1 is at 0.769144 V, not 0, drawing 8.41566e-05 A
+
+The winner doubles the first stage's feedback NANDs and triples its forward
+inverters at 0.52 / 0.42 um, buffers CLK with two fingers of ``pfet_01v8``,
+and keeps the second stage at 0.42 um in ``pfet_01v8_hvt``. It is the only
+candidate that meets MTBF (1.06e9 years at ss), at 65 sites against the
+row's 50, so ``area_sync2_1`` stays in signoff/pending. It takes 245.2 fJ a
+cycle with D toggling, 1.279 of two ``dfrtp_1``, past the energy row of 1.25,
+which the study does not filter, and ``energy_sync2_1`` stays in
+signoff/pending too. Its second stage in ``pfet_01v8_hvt`` resolves in 258
+ps at ss, 0.961 of the slower ``dfrtp_1`` latch.
+
+MTBF rests on three figures. Each loop finger added to the first stage
+shortens tau at ss (119 ps with one finger, 97 ps with two at 0.42 um, 89 ps
+at 0.52 um, 88 ps with a third forward finger), but it also loads the clock,
+which lengthens t_cq to 955 to 980 ps. The two-finger clock buffer brings
+t_cq back to 582 to 643 ps, and the ``pfet_01v8`` buffer with 0.52 um NMOS
+is the faster one. A second stage in ``pfet_01v8_hvt`` then lightens ``q1``
+enough to move the first slave from 87.4 to 87.0 ps, which takes MTBF from
+9.2e8 to 1.06e9 years. No first stage with one finger comes within three
+orders of magnitude.
+
+The jamb latches resolve their slave faster (92 ps at ss) but not their
+master (112 ps), because each storage node reaches the next latch's write
+gate across a whole latch of met1 (2.0 to 2.7 fF a node, against 1.3 to 1.4
+fF in the clocked latch). With two loop fingers, the write pair no longer
+overcomes the loop at ss (D 1 ns before CLK is not captured), and the reset
+device no longer clears ``q1`` (0.77 to 0.82 V in reset). A jamb loop in
+``pfet_01v8_hvt`` writes, but resolves in 181 ps. Loop PMOS wider than 0.42
+um cannot be drawn under the reset rail in either style, and a reset device
+per latch has no recipe.
 
 4.5 Metastability
 -----------------

@@ -517,7 +517,72 @@ netlists.
        on each loop node, and its extracted tau is 1.27 times the study's
        at tt and 1.30 times at ss, so its MTBF at ss is 1.58e3 years
        against the study's 1.30e9 (datasheet, section 3.9). The rows
-       ``tau_sync2_1`` (met) and ``mtbf_sync2_1`` (pending) are judged on
-       the extracted netlist in ``signoff run``, and the study is to be run
-       again on drawn, extracted candidates.
+       ``tau_sync2_1`` and ``mtbf_sync2_1`` are judged on the extracted
+       netlist in ``signoff run``. The study now runs on drawn, extracted
+       candidates instead (fifth review, case 1).
 
+
+
+Fifth review
+============
+
+The fifth review measured the drawn ``sync2`` against the figures that chose
+it and read the changed plan with its two work items. Its cases 1, 2 and 4
+concern the choice of ``sync2`` and are covered by this delivery. Cases 3 and
+5 to 8 concern the time of CI and are carried by the throughput work, which
+is not built yet.
+
+.. list-table:: Cases of the fifth review
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - No.
+     - Case
+     - Status
+     - Rule or fix, and what covers it
+   * - 1
+     - The study gave every internal net 0.52 fF of wiring, and the drawn
+       ``sync2_1`` resolved 1.30 times slower at ss, so its MTBF at ss was
+       1.58e3 years against the study's 1.30e9.
+     - fixed
+     - ``python -m dimple_sync size sync2`` now draws each candidate with the
+       clocked recipe, extracts it with ``signoff extract`` in a folder of its
+       own and measures it with the metastability, clocked energy and reset
+       benches at tt and ss (datasheet, section 4.4, run STUDY_RUN). No
+       wiring allowance remains. ``tests/test_circuit_study.py`` draws and
+       extracts one candidate through ``signoff extract``. The drawn
+       ``sync2_1`` reads MTBF_SS years at ss in ``signoff run``
+       (``mtbf_sync2_1``, met) and TAU_RATIO as its tau ratio (``tau_sync2_1``).
+   * - 2
+     - The same allowance put the study's energy at 0.57 of two ``dfrtp_1``
+       against 0.93 for the drawn cell, because ``clkn`` and ``clkp`` run the
+       length of the cell.
+     - fixed
+     - Energy is measured on each drawn candidate, clock wiring included, and
+       the winner is the least with D toggling among those that pass
+       (datasheet, section 4.4). ``energy_sync2_N`` in ``signoff run``
+       judges the drawn cells (datasheet, section 3.9).
+   * - 3
+     - CI takes 30 to 42 minutes on two cores with release 1 drawn, and
+       grows past 60 before release 2.
+     - not built yet
+     - The throughput work.
+   * - 4
+     - No candidate could close both the MTBF row and the area row of
+       ``sync2_1``: one finger of 0.52 um (nfet) or 0.465 um (pfet_01v8) is
+       too narrow, and two fingers widen the cell.
+     - open: area
+     - The study counts each candidate's sites from its recipe before it is
+       drawn, and where no candidate meets both rows the least-energy one that
+       meets MTBF wins. It listed the jamb latch, loop widths and fingers, the
+       second stage in ``pfet_01v8_hvt``, the clock buffer in both flavours
+       and with two fingers. The winner, 65 sites, meets ``mtbf_sync2_1`` and
+       misses ``area_sync2_1``, which stands in signoff/pending with its
+       figure (``tests/test_circuit_study.py``: MTBF before the area row,
+       in both orders).
+   * - 5 to 8
+     - Tests run one at a time; the comparison bound is finer than a
+       bisection step; tests would read build/signoff; pytest-xdist would
+       build fixtures twice.
+     - not built yet
+     - The throughput work.

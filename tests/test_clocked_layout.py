@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from dimple_sync import clocked, draw, recipes
+from dimple_sync import clocked, draw, magic, recipes
 from dimple_sync.layout import LayoutError
 from dimple_sync.netlist import read_netlist
 from dimple_sync.recipes import Track
@@ -192,3 +192,64 @@ def test_extracted_loop_nodes_match_in_every_drive():
             assert mine == theirs, f"{cell}: devices on {net}"
             assert net in capacitance, f"{cell}: no wiring capacitance on {net}"
             assert capacitance[net] == pytest.approx(reference[1][net], rel=0.01), f"{cell}: {net}"
+
+
+# ----------------------------------------------------------------------------
+# Body ties inside the cell
+# ----------------------------------------------------------------------------
+def lef_rects(lef_text, section, layer):
+    block = re.search(rf"^  {section}\b(.*?)^  END\b", lef_text, re.S | re.M)
+    if not block:
+        pytest.fail(f"no {section} in the LEF")
+    rects, current = [], None
+    for line in block.group(1).splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            current = words[1]
+        elif words[:1] == ["RECT"] and current == layer:
+            rects.append(tuple(round(float(value) * 1000) for value in words[1:5]))
+    return rects
+
+
+def tie_pads(drawer):
+    pads = []
+    for x in drawer.taps:
+        pads += [(s.x1 + x, s.y1, s.x2 + x, s.y2) for s in clocked.tap_shapes() if s.layer == "li"]
+    return pads
+
+
+@pytest.mark.parametrize("cell", DRIVES)
+def test_tie_pads_are_obstructions_not_body_pins(netlists, cell):
+    drawer = clocked._Drawer(cell, recipes.recipe_for(cell, netlists[cell]), netlists[cell])
+    drawer.check_devices()
+    drawer.read_rows()
+    drawer.place()
+    pads = tie_pads(drawer)
+    assert len(pads) == 2
+    lef = (ROOT / "lef" / f"{cell}.lef").read_text()
+    for pin in ("VPB", "VNB"):
+        assert lef_rects(lef, f"PIN {pin}", "li1") == [], pin
+    assert set(pads) <= set(lef_rects(lef, "OBS", "li1"))
+
+
+def test_a_body_pin_tie_moves_to_obs():
+    lef = ("  PIN VPB\n    PORT\n      LAYER nwell ;\n        RECT 0.000 1.110 1.000 2.570 ;\n"
+           "      LAYER li1 ;\n        RECT 0.100 1.500 0.270 1.830 ;\n    END\n  END VPB\n"
+           "  OBS\n      LAYER li1 ;\n        RECT 0.500 0.500 0.670 0.800 ;\n  END\nEND cell\n")
+    moved = magic.body_ties_to_obs(lef, "cell")
+    assert lef_rects(moved, "PIN VPB", "li1") == []
+    assert lef_rects(moved, "PIN VPB", "nwell") == [(0, 1110, 1000, 2570)]
+    assert sorted(lef_rects(moved, "OBS", "li1")) == [(100, 1500, 270, 1830), (500, 500, 670, 800)]
+    with pytest.raises(magic.MagicError, match="no OBS"):
+        magic.body_ties_to_obs(lef.split("  OBS")[0], "cell")
+
+
+def test_cells_wider_than_the_tap_reach_tie_their_bodies(netlists):
+    # LU.2 and LU.3: no diffusion more than 15 um from a tap, with tap_1 beside the cell
+    for cell, netlist in netlists.items():
+        drawer = clocked._Drawer(cell, recipes.recipe_for(cell, netlist), netlist)
+        drawer.check_devices()
+        drawer.read_rows()
+        drawer.place()
+        ties = [-230] + [x + 230 for x in drawer.taps] + [drawer.width + 230]
+        assert max(b - a for a, b in zip(ties, ties[1:])) < 30000, cell

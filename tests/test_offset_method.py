@@ -15,9 +15,11 @@ CORNER    = "tt"
 AGREEMENT = 0.30
 
 # Comparisons that miss, kept in as listed misses with the figures of their run.
-# The short-pulse slave run was listed while it ran on the schematic netlist;
-# on the extracted netlist it agrees within 30 % (datasheet, section 4.5).
-LISTED_MISSES = {}
+LISTED_MISSES = {
+    "s1": "on the extracted sync2_1 with two-finger loops and clock buffer, the short-pulse slave run "
+          "gives an offset slope of 23.5 ps against the bench's 46.2 ps at tt (49 %); the one-finger "
+          "cell agreed within 23 %",
+}
 
 
 @pytest.fixture(scope="module")

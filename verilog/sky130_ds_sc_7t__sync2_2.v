@@ -43,14 +43,14 @@ module sky130_ds_sc_7t__sync2_2 (Q, CLK, D, RESET_B);
     buf (Q, IQ2);
 
     specify
-        (posedge CLK => (Q : CLK)) = (0.6387, 0.5095);
-        (negedge RESET_B => (Q +: RESET_B)) = 0.7358;
-        $setuphold (posedge CLK, posedge D, 0.0807, -0.0642, data_notifier, clear_released, clear_released, CLK_delayed, D_delayed);
-        $setuphold (posedge CLK, negedge D, 0.1699, 0.0669, data_notifier, clear_released, clear_released, CLK_delayed, D_delayed);
-        $recrem (posedge RESET_B, posedge CLK, 0.0826, -0.0804, notifier);
-        $width (posedge CLK &&& clear_released, 0.2625, 0, notifier);
-        $width (negedge CLK &&& clear_released, 0.3297, 0, notifier);
-        $width (negedge RESET_B, 0.2505, 0, notifier);
+        (posedge CLK => (Q : CLK)) = (0.5409, 0.5367);
+        (negedge RESET_B => (Q +: RESET_B)) = 0.8739;
+        $setuphold (posedge CLK, posedge D, 0.1380, -0.1218, data_notifier, clear_released, clear_released, CLK_delayed, D_delayed);
+        $setuphold (posedge CLK, negedge D, 0.3238, -0.1651, data_notifier, clear_released, clear_released, CLK_delayed, D_delayed);
+        $recrem (posedge RESET_B, posedge CLK, 0.1396, -0.1357, notifier);
+        $width (posedge CLK &&& clear_released, 0.1936, 0, notifier);
+        $width (negedge CLK &&& clear_released, 0.3384, 0, notifier);
+        $width (negedge RESET_B, 0.3171, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -29,12 +29,12 @@ START       = 0.0           # starting guess of a constraint table
 PULSE_START = 0.2e-9        # and of the pulse widths
 DEGRADE     = 0.10          # growth of the first stage's clock-to-output delay
 
-# Trial timing.  On the extracted sync2_1 at ss the first stage takes
-# 0.8 ns from CLK at 10 ps and 1.3 ns at 1.5 ns, and Q 1.1 ns.
+# Trial timing, with room for the extracted sync2_1 at ss, whose first stage
+# follows CLK by up to 1.3 ns and Q by about 1.1 ns.
 FAST        = 0.01e-9       # slew of every edge that is not timed
 T_RELEASE   = 0.1e-9
 T_DATA      = 0.2e-9
-T_PREPARE   = 0.4e-9        # first preparing clock edge
+T_PREPARE   = 0.6e-9        # first preparing clock edge, 0.4 ns after D (sync2's setup at ss is 0.23 ns)
 PERIOD      = 3.0e-9        # of the preparing edges
 HIGH        = 2.0e-9        # CLK high after the timed edge's ramp
 LOW         = 1.0e-9

@@ -50,8 +50,9 @@ reasons, and CI prints them:
 
 | Row                | Figure and cause |
 |--------------------|------------------|
-| `mtbf_sync2_1`     | 1.58e3 years at ss against at least 1e9; the drawn loops resolve 1.30 times slower than the circuit study assumed, and `sync2` is to be chosen again on drawn, extracted candidates |
 | `area_buf_1`       | 4.3792 um2 (four sites) against 3.7536 |
+| `energy_sync2_1`   | 1.2925 of two dfrtp_1 at ss and 1.2786 at tt against at most 1.25; the only candidate that meets MTBF has wider loops and a two-finger clock buffer |
+| `area_sync2_N`     | 71.16, 72.26 and 74.45 um2 against 55.05, 57.81 and 63.31; no candidate of the circuit study within the row meets `mtbf_sync2_1`, so MTBF decided |
 | area rows marked `tool:` | signoff's spec check reads the bounding box; `python -m dimple_sync area` holds the LEF sizes to the rows |
 | `handshake_ss`     | the block's worst handshake path at ss takes 3.716 ns against the 3.0 ns of block/bridge.sdc |
 
