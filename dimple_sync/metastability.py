@@ -17,7 +17,6 @@ from .characterise.corners import bench_header
 from .characterise.runner import Session
 from .spice import SPICEINIT, SpiceError, signoff_inputs
 from .storage import Circuit, StorageError, find_latches, latch_names, read_circuit
-from .storage import Device, channel_groups  # callers still import these from here
 
 KIT    = "sky130_fd_sc_hd"
 FLOP   = f"{KIT}__dfrtp_1"

@@ -10,7 +10,7 @@ and joins their acknowledges. The request enters the clocked domain through
 ``sync2``, and the joined acknowledge re-enters it through another. Its netlist
 is ``block/bridge.v`` and its flow settings are in ``block/``. It was placed
 and routed by OpenROAD-flow-scripts on the platform that ``make platform``
-assembles. The figures below come from make block on da48823, four cores.
+assembles. The figures below come from make block-report on 6afd887.
 
 1. Figures
 ==========
@@ -23,14 +23,14 @@ length from the centre lines of the DEF's routes.
 ============================  ==========
 Figure                        Value
 ============================  ==========
-Die area                      2563.9 um2
-Core area                     2080.1 um2
-Cell area, taps included      384.27 um2
-Utilisation                   18.5 %
+Die area                      2919.8 um2
+Core area                     2364.8 um2
+Cell area, taps included      475.14 um2
+Utilisation                   20.1 %
 Netlist instances             22
-Clock tree cells              4
-Taps and fills                294
-Wire length                   320 um
+Clock tree cells              3
+Taps and fills                361
+Wire length                   356 um
 Router violations at the end  0
 ============================  ==========
 
@@ -44,7 +44,7 @@ library's own buffers, which the table counts apart.
 ============================  =======  ==========  ======
 Cell                          Netlist  Clock tree  Routed
 ============================  =======  ==========  ======
-``sky130_ds_sc_7t__buf_1``    3        1           4
+``sky130_ds_sc_7t__buf_1``    3        0           3
 ``sky130_ds_sc_7t__buf_2``    1        0           1
 ``sky130_ds_sc_7t__buf_4``    1        3           4
 ``sky130_ds_sc_7t__c2_1``     2        0           2
@@ -53,17 +53,17 @@ Cell                          Netlist  Clock tree  Routed
 ``sky130_ds_sc_7t__c2r_1``    2        0           2
 ``sky130_ds_sc_7t__c2r_2``    1        0           1
 ``sky130_ds_sc_7t__c2r_4``    1        0           1
-``sky130_ds_sc_7t__fill_1``   0        0           37
-``sky130_ds_sc_7t__fill_2``   0        0           30
-``sky130_ds_sc_7t__fill_4``   0        0           29
-``sky130_ds_sc_7t__fill_8``   0        0           167
+``sky130_ds_sc_7t__fill_1``   0        0           44
+``sky130_ds_sc_7t__fill_2``   0        0           23
+``sky130_ds_sc_7t__fill_4``   0        0           33
+``sky130_ds_sc_7t__fill_8``   0        0           188
 ``sky130_ds_sc_7t__inv_1``    1        0           1
 ``sky130_ds_sc_7t__inv_2``    1        0           1
 ``sky130_ds_sc_7t__inv_4``    1        0           1
 ``sky130_ds_sc_7t__sync2_1``  1        0           1
 ``sky130_ds_sc_7t__sync2_2``  1        0           1
 ``sky130_ds_sc_7t__sync2_4``  1        0           1
-``sky130_ds_sc_7t__tap_1``    0        0           31
+``sky130_ds_sc_7t__tap_1``    0        0           73
 ``sky130_ds_sc_7t__tie_1``    1        0           1
 ``sky130_ds_sc_7t__tie_2``    1        0           1
 ``sky130_ds_sc_7t__tie_4``    1        0           1
@@ -85,8 +85,8 @@ The following table gives the skew and the worst slacks at each corner.
 ======  =============  ============  ==============  ==============  =============  =============
 Corner  Setup skew ps  Hold skew ps  Setup slack ns  Setup endpoint  Hold slack ns  Hold endpoint
 ======  =============  ============  ==============  ==============  =============  =============
-tt      4.5            4.5           3.145           ``taken``       0.393          ``u_ack_clk``
-ss      6.5            6.5           2.625           ``taken``       0.635          ``u_ack_clk``
+tt      12.3           12.3          3.203           ``taken``       0.657          ``u_ack_clk``
+ss      17.6           17.6          2.657           ``taken``       1.081          ``u_ack_clk``
 ======  =============  ============  ==============  ==============  =============  =============
 
 4. Worst handshake path
@@ -97,28 +97,28 @@ is held to 3.0 ns. The table column is a lookup of the stage's input
 slew and lumped load in this library's Liberty, as a check of the timer's
 figure.
 
-At tt, the worst path runs from ``req_b`` to ``req_y``. It arrives at 2.265 ns, with 0.735 ns of slack.
+At tt, the worst path runs from ``req_b`` to ``req_y``. It arrives at 2.267 ns, with 0.734 ns of slack.
 
 =========  =====  ======  =======  ==========  ========  ========
 Instance   Cell   Arc     Load fF  Slew in ps  Delay ps  Table ps
 =========  =====  ======  =======  ==========  ========  ========
-u_join_ab  c2_1   B fall  3.8      100         343.4     343.5
-u_join_in  c2_2   A fall  2.8      72          293.0     293.2
-u_stage1   c2r_1  A fall  10.0     60          451.4     451.5
-u_stage2   c2r_2  A fall  5.4      119         494.1     494.0
-u_stage3   c2r_4  A fall  16.9     100         501.1     501.2
-u_req_y    buf_4  A fall  5.9      114         180.9     180.9
+u_join_ab  c2_1   B fall  3.2      100         338.6     338.7
+u_join_in  c2_2   A fall  2.7      69          291.8     291.7
+u_stage1   c2r_1  A fall  10.3     60          453.2     453.2
+u_stage2   c2r_2  A fall  6.2      121         499.0     499.2
+u_stage3   c2r_4  A fall  17.2     102         502.5     502.6
+u_req_y    buf_4  A fall  5.6      114         180.4     180.4
 =========  =====  ======  =======  ==========  ========  ========
 
-At ss, the worst path runs from ``req_b`` to ``req_y``. It arrives at 3.716 ns, with -0.716 ns of slack.
+At ss, the worst path runs from ``req_b`` to ``req_y``. It arrives at 3.719 ns, with -0.719 ns of slack.
 
 =========  =====  ======  =======  ==========  ========  ========
 Instance   Cell   Arc     Load fF  Slew in ps  Delay ps  Table ps
 =========  =====  ======  =======  ==========  ========  ========
-u_join_ab  c2_1   B fall  3.7      100         570.5     570.6
-u_join_in  c2_2   A fall  2.7      114         466.9     467.1
-u_stage1   c2r_1  A fall  9.8      90          761.8     762.0
-u_stage2   c2r_2  A fall  5.3      187         849.9     849.9
-u_stage3   c2r_4  A fall  16.6     158         789.8     790.1
-u_req_y    buf_4  A fall  5.9      168         276.3     276.3
+u_join_ab  c2_1   B fall  3.1      100         563.1     563.1
+u_join_in  c2_2   A fall  2.6      109         464.7     464.4
+u_stage1   c2r_1  A fall  10.1     90          764.6     764.7
+u_stage2   c2r_2  A fall  6.1      190         857.6     858.1
+u_stage3   c2r_4  A fall  16.9     161         792.0     792.2
+u_req_y    buf_4  A fall  5.6      168         275.5     275.6
 =========  =====  ======  =======  ==========  ========  ========

@@ -510,11 +510,11 @@ from costing a site each.
 ------------------------
 
 The figures below come from the energy, reset and metastability benches in
-the run of ``signoff run signoff/library.toml`` on 9073c45, whose logs are
-build/signoff/library/spec/BENCH/CORNER/command.log. Each bench simulates the
-extracted ``sync2`` cells beside two extracted ``sky130_fd_sc_hd__dfrtp_N``
-in series, the first Q driving the second D, in the same run
-(characterisation, sections 8 to 10).
+the run of ``signoff run signoff/library.toml`` in the two-core CI run on
+6afd887, whose logs are build/signoff/library/spec/BENCH/CORNER/command.log.
+Each bench simulates the extracted ``sync2`` cells beside two extracted
+``sky130_fd_sc_hd__dfrtp_N`` in series, the first Q driving the second D, in
+the same run (characterisation, sections 8 to 10).
 
 Energy is taken over whole cycles of a 200 MHz clock with 50 ps ramps and
 5 fF on Q, with the charge into CLK and D counted and the leakage removed.
@@ -526,19 +526,17 @@ of 1.0. The energy per cycle is listed below.
 =======  ======  =============  =============  =====  =============  =============  =====
 Cell     Corner  Toggling fJ    Kit fJ         Ratio  Held fJ        Kit fJ         Ratio
 =======  ======  =============  =============  =====  =============  =============  =====
-sync2_1  tt      177.6          191.8          0.926  89.6           100.4          0.893
-sync2_2  tt      181.4          201.5          0.900  89.6           100.4          0.892
-sync2_4  tt      190.6          226.7          0.841  89.6           100.4          0.892
-sync2_1  ss      141.8          150.8          0.940  71.5           79.5           0.899
-sync2_2  ss      144.7          158.4          0.914  71.5           79.5           0.899
-sync2_4  ss      151.9          177.8          0.854  71.5           79.5           0.899
+ENERGY_ROWS
 =======  ======  =============  =============  =====  =============  =============  =====
 
-Every energy row is met. With D held, CLK moves no latch's data, so the
-three drives draw the same, and the output stage of x2 and x4 adds energy
-only with D toggling. ``clkn`` and ``clkp`` run the length of the cell with
-6.3 and 5.9 fF of wire (section 3.8), which alone take about 40 fJ a cycle at
-tt (C V^2).
+``sync2_1`` misses its row with D toggling at both corners and stays in
+signoff/pending, and every other energy row is met, the held ones by less
+than 1 %. The first stage's fingers and the two-finger clock buffer, which
+MTBF needs (section 4.4), load ``clkn`` and ``clkp`` with 8.2 and 7.7 fF,
+against 6.3 and 5.9 fF in the one-finger cell of the previous release, and
+the three drives draw the same with D held. With D toggling, the output
+stage of x2 and x4 adds energy, and their kit pairs add more, so their
+ratios fall.
 
 The reset bench holds each drive in reset with D and CLK in each of their
 four states, and released with both stored values in each of them, one
@@ -550,19 +548,12 @@ released, and their ratio, are listed below. The rows bound the ratio at 2
 =======  ======  ==============  ===============  =====
 Cell     Corner  Reset pA        Released pA      Ratio
 =======  ======  ==============  ===============  =====
-sync2_1  tt      53.6            79.1             0.677
-sync2_2  tt      55.0            79.1             0.695
-sync2_4  tt      58.0            79.3             0.731
-sync2_1  ss      506.6           904.9            0.560
-sync2_2  ss      506.6           905.8            0.559
-sync2_4  ss      508.7           908.5            0.560
+RESET_ROWS
 =======  ======  ==============  ===============  =====
 
 In reset every node sits at a rail and no stack fights another, so the cell
-draws leakage alone. The ``pfet_01v8`` loops leak about 9.5 times as much at
-ss as at tt. The energy bench's pair of ``dfrtp_1``, whose loops use
-``pfet_01v8_hvt``, draws 18 pA at tt and 26 pA at ss, released with CLK and D
-low, against 54 pA and 506 pA for ``sync2_1``.
+draws leakage alone. The ``pfet_01v8`` first stage and clock buffer leak
+about 9 times as much at ss as at tt.
 
 The metastability figures of ``sync2_1``, whose stages the x2 and x4 cells
 share, are listed below beside the pair of ``dfrtp_1``. MTBF is taken at
@@ -573,50 +564,37 @@ largest tau of ``sync2_1`` over the largest of the pair) at 1.0 and MTBF at
 ========================  ==========  ==========  ==========  ==========
 Figure                    sync2_1 tt  dfrtp_1 tt  sync2_1 ss  dfrtp_1 ss
 ========================  ==========  ==========  ==========  ==========
-tau, first master, ps     57.70       79.24       118.86      189.57
-tau, first slave, ps      57.95       87.93       119.62      268.30
-tau, second master, ps    57.71                   118.88
-tau, second slave, ps     58.04                   118.09
-tau ratio                 0.660                   0.446
-T_w, ps                   1.30        7.83        2.76        13.84
-t_cq, ps                  484.5       321.7       793.8       551.0
-t_su, ps                  76.5        51.5        156.6       108.9
-MTBF, years               1.31e22     1.09e12     1.58e3      1.24e-4
+META_ROWS
 ========================  ==========  ==========  ==========  ==========
 
-The tau row is met at both corners. The MTBF row is met at tt and missed at
-ss by more than five orders of magnitude, and it stays in signoff/pending. The
-four latches share one circuit and one wiring pattern, and their taus lie
-within 1.3 % of each other. T_w is a fifth to a sixth of the pair's at the two
-corners, but t_cq, timed to ``q1`` through the first slave, is 1.44 times
-the pair's at ss, so the first phase leaves 1.71 ns of the 2.5 ns half
-period for the first master to resolve.
+Both rows are met at both corners, and ``mtbf_sync2_1`` has left
+signoff/pending. MTBF at ss clears its bound by 6 %. The largest tau is the
+second stage's, whose ``pfet_01v8_hvt`` loops resolve at 0.96 of the pair's
+slave, and it does not enter the MTBF sum. The first stage resolves in 88 and
+87 ps at ss, and the two-finger clock buffer brings t_cq to 581 ps, which
+leaves 1.92 ns of the 2.5 ns half period to the first master.
 
-The circuit was chosen by the study of section 4.4 on schematic netlists
-with 0.516 fF on each internal net. The drawn cell is compared with the
-study's figures below.
+The cell of the previous release, chosen on schematic netlists with a wiring
+allowance, is compared below with this one, both as drawn and extracted.
 
 =============================  ==============  ==============
-Figure                         Study           Drawn
+Figure                         Release before  This release
 =============================  ==============  ==============
-tau m1 / s1 at tt, ps          45.5 / 45.5     57.7 / 58.0
-tau m1 / s1 at ss, ps          91.7 / 91.7     118.9 / 119.6
-tau m2 / s2 at ss, ps          92 / 91         118.9 / 118.1
-MTBF at ss, years              1.30e9          1.58e3
-energy, D toggling, tt, fJ     109.6           177.6
-energy, D held, tt, fJ         39.8            89.6
-energy ratio, D toggling, tt   0.571           0.926
+tau m1 / s1 at tt, ps          57.7 / 58.0     46.6 / 46.2
+tau m1 / s1 at ss, ps          118.9 / 119.6   87.9 / 87.0
+tau m2 / s2 at ss, ps          118.9 / 118.1   253.4 / 258.0
+t_cq at ss, ps                 793.8           580.9
+MTBF at ss, years              1.58e3          1.06e9
+energy, D toggling, tt, fJ     177.6           245.2
+energy, D held, tt, fJ         89.6            124.5
+sites                          50              65
 =============================  ==============  ==============
 
-In the extracted ``sync2_1`` of the same run, each loop node carries 1.31
-to 1.39 fF (``m1`` 1.31 fF, ``m1b`` 1.34 fF, ``s1`` 1.39 fF, ``q1`` 1.35
-fF), of which 0.26 to 0.43 fF couples to ``clkn`` and ``clkp``, against the
-study's 0.516 fF, and each latch resolves 1.27 times slower at tt and 1.30
-times slower at ss. A coupling to a clock wire acts as capacitance to ground
-while a latch resolves, because the clock is static then. With D held the
-drawn cell takes 2.25 times the study's energy, and ``clkn`` and ``clkp``,
-which the study gave 0.516 fF each, alone take about 40 fJ a cycle of it. The
-study is therefore to be run again on drawn, extracted candidates.
+In the extracted ``sync2_1`` each first-stage loop node carries 2.2 to 2.5
+fF (``m1`` 2.15 fF, ``m1b`` 2.45 fF, ``s1`` 2.20 fF, ``q1`` 2.52 fF), against
+1.31 to 1.39 fF with one finger, and each second-stage node 1.31 to 1.39 fF.
+The fingers more than double each loop's drive while its wiring grows by
+two thirds.
 
 4. Devices and sizing
 =====================
@@ -1125,13 +1103,14 @@ tests/test_offset_method.py runs the same pair on the extracted netlist of
 ``sync2_1`` at tt in CI, the two bisections and the bench's kick in three
 processes side by side, so the second simulation sees the drawn cell's
 wiring. Extraction keeps the labelled ``q1`` that both methods time. In the
-run on 9073c45 the first master's slope was 54.66 ps against the bench's
-57.70 ps (-5.3 %), and the first slave's 44.93 ps against 57.95 ps
-(-22.5 %). Both agree within the test's 30 %, so the slave comparison has
-left the list of misses. On the schematic netlist the slave's slope had read
-36.9 % low (f38573d). The short pulse still mixes the master's resolution
-into the slave's, so the slave's pass is weaker evidence than the master's,
-and the slave's tau rests mainly on the bench's kick.
+run on 6afd887, with the cell of this release, the first master's slope was
+43.24 ps against the bench's 46.56 ps (-7.1 %), within the test's 30 %. The
+first slave's was 23.50 ps against 46.16 ps (-49.1 %), and the slave
+comparison is a listed miss of the test again. On the one-finger cell of
+the previous release it had read 22.5 % low. The waveforms of this cell's
+slave trials were not examined. The short pulse mixes the master's
+resolution into the slave's (paragraph above), and the slave's tau rests on
+the bench's kick.
 
 The run time of CI with ``sync2`` was measured with a clean clone and an
 empty HOME, ``bash .ci/run`` under ``taskset -c 0,1``: 1817 s on b3e2a55 and

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from dimple_sync import metastability as ms
+from dimple_sync.storage import read_circuit
 
 CASES = Path(__file__).parent / "cases" / "metastability"
 YEAR  = 365.25 * 86400
@@ -19,7 +20,7 @@ YEAR  = 365.25 * 86400
 def test_a_storage_error_reaches_the_bench_as_its_own():
     netlist = (CASES / "one_latch.spice").read_text()
     with pytest.raises(ms.MetastabilityError, match="1 latches"):
-        ms.setup_for("latch", ms.read_circuit(netlist, "latch"))
+        ms.setup_for("latch", read_circuit(netlist, "latch"))
     with pytest.raises(ms.MetastabilityError, match="no subcircuit kit__latch"):
         ms.setup_of("kit__latch", netlist)
 

@@ -54,7 +54,7 @@ reasons, and CI prints them:
 | `energy_sync2_1`   | 1.2925 of two dfrtp_1 at ss and 1.2786 at tt against at most 1.25; the only candidate that meets MTBF has wider loops and a two-finger clock buffer |
 | `area_sync2_N`     | 71.16, 72.26 and 74.45 um2 against 55.05, 57.81 and 63.31; no candidate of the circuit study within the row meets `mtbf_sync2_1`, so MTBF decided |
 | area rows marked `tool:` | signoff's spec check reads the bounding box; `python -m dimple_sync area` holds the LEF sizes to the rows |
-| `handshake_ss`     | the block's worst handshake path at ss takes 3.716 ns against the 3.0 ns of block/bridge.sdc |
+| `handshake_ss`     | the block's worst handshake path at ss takes 3.719 ns against the 3.0 ns of block/bridge.sdc |
 
 The other rows of signoff/pending belong to releases 2 and 3 (`sync3`,
 `mhdfrtp`, the ff corner, `c3`, `c4`, `or2` and `drlatch`). The figures of
