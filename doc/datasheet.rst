@@ -526,13 +526,19 @@ of 1.0. The energy per cycle is listed below.
 =======  ======  =============  =============  =====  =============  =============  =====
 Cell     Corner  Toggling fJ    Kit fJ         Ratio  Held fJ        Kit fJ         Ratio
 =======  ======  =============  =============  =====  =============  =============  =====
-ENERGY_ROWS
+sync2_1  tt      245.2          191.8          1.279  124.5          100.4          1.241
+sync2_2  tt      249.0          201.5          1.236  124.5          100.4          1.241
+sync2_4  tt      258.3          226.7          1.140  124.5          100.4          1.241
+sync2_1  ss      195.0          150.8          1.292  99.0           79.5           1.246
+sync2_2  ss      197.9          158.4          1.250  99.0           79.5           1.246
+sync2_4  ss      205.1          177.8          1.154  99.0           79.5           1.246
 =======  ======  =============  =============  =====  =============  =============  =====
 
 ``sync2_1`` misses its row with D toggling at both corners and stays in
-signoff/pending, and every other energy row is met, the held ones by less
-than 1 %. The first stage's fingers and the two-finger clock buffer, which
-MTBF needs (section 4.4), load ``clkn`` and ``clkp`` with 8.2 and 7.7 fF,
+signoff/pending. Every other energy row is met, the held ones by less than
+1 % and ``sync2_2`` at ss by 0.04 % (1.2496). The first stage's fingers and
+the two-finger clock buffer, which MTBF needs (section 4.4), load ``clkn`` and
+``clkp`` with 8.2 and 7.7 fF,
 against 6.3 and 5.9 fF in the one-finger cell of the previous release, and
 the three drives draw the same with D held. With D toggling, the output
 stage of x2 and x4 adds energy, and their kit pairs add more, so their
@@ -548,7 +554,12 @@ released, and their ratio, are listed below. The rows bound the ratio at 2
 =======  ======  ==============  ===============  =====
 Cell     Corner  Reset pA        Released pA      Ratio
 =======  ======  ==============  ===============  =====
-RESET_ROWS
+sync2_1  tt      129.1           139.6            0.925
+sync2_2  tt      130.6           139.6            0.935
+sync2_4  tt      133.5           139.8            0.955
+sync2_1  ss      1213.2          1370.4           0.885
+sync2_2  ss      1213.2          1371.2           0.885
+sync2_4  ss      1215.3          1374.0           0.885
 =======  ======  ==============  ===============  =====
 
 In reset every node sits at a rail and no stack fights another, so the cell
@@ -564,7 +575,15 @@ largest tau of ``sync2_1`` over the largest of the pair) at 1.0 and MTBF at
 ========================  ==========  ==========  ==========  ==========
 Figure                    sync2_1 tt  dfrtp_1 tt  sync2_1 ss  dfrtp_1 ss
 ========================  ==========  ==========  ==========  ==========
-META_ROWS
+tau, first master, ps     46.56       79.24       87.91       189.57
+tau, first slave, ps      46.16       87.93       87.01       268.30
+tau, second master, ps    82.99                   253.41
+tau, second slave, ps     84.46                   257.95
+tau ratio                 0.961                   0.961
+T_w, ps                   2.53        7.83        4.86        13.84
+t_cq, ps                  377.5       321.7       580.9       551.0
+t_su, ps                  129.3       51.5        229.9       108.9
+MTBF, years               3.98e30     1.09e12     1.06e9      1.24e-4
 ========================  ==========  ==========  ==========  ==========
 
 Both rows are met at both corners, and ``mtbf_sync2_1`` has left
@@ -600,10 +619,11 @@ two thirds.
 =====================
 
 NMOS devices are ``sky130_fd_pr__nfet_01v8`` and PMOS devices are
-``sky130_fd_pr__pfet_01v8_hvt`` in every drawn cell of this release. The
-loops of the ``sync2`` schematics use ``sky130_fd_pr__pfet_01v8`` (section 4.4). Every length is
-0.15 um. The output stage is drawn at the full height of its row (NMOS 0.52 um,
-PMOS 0.79 um), and drives x2 and x4 repeat it as 2 and 4 fingers. The inner
+``sky130_fd_pr__pfet_01v8_hvt`` in every drawn cell of this release, but for
+the first stage and the clock buffer of ``sync2``, which use
+``sky130_fd_pr__pfet_01v8`` (section 3.8). Every length is 0.15 um. The
+output stage is drawn at the full height of its row (NMOS 0.52 um, PMOS 0.79
+um), and drives x2 and x4 repeat it as 2 and 4 fingers. The inner
 stage is sized for each drive by the sizing study of section 4.1. It is the
 first inverter of the buffer (MNA, MPA), and in the C-elements the majority
 network with its feedback pair (MNA, MNB, MNQ, MNA2, MNB2 and their PMOS
@@ -1114,49 +1134,50 @@ the bench's kick.
 
 The run time of CI with ``sync2`` was measured with a clean clone and an
 empty HOME, ``bash .ci/run`` under ``taskset -c 0,1``: 1817 s on b3e2a55 and
-2385 s on 927513f, against 841 s on 3cf7c33 before ``sync2``, and 2530 s on
+2385 s on 927513f, against 841 s on 3cf7c33 before ``sync2``, 2530 s on
 9073c45, the first run with the figures of the drawn ``sync2`` in signoff's
-energy, metastability and reset benches. The stages are listed below in
-seconds. The machine's speed varied between the first two runs, which ran
-the same work.
+energy, metastability and reset benches, and 3066 s on 6afd887 with the
+``sync2`` of this release, whose extracted netlists are larger. The stages
+are listed below in seconds. The machine's speed varied between the first
+two runs, which ran the same work.
 
-=================================================  =======  =======  =======
-Stage                                              b3e2a55  927513f  9073c45
-=================================================  =======  =======  =======
-install                                            25       22       21
-views                                              23       25       32
-extraction                                         29       28       30
-characterisation (the block beside it)             882      1046     983
-block                                              182      205      199
-tests                                              408      538      561
-``signoff run``                                    449      724      902
-total                                              1817     2385     2530
-=================================================  =======  =======  =======
+=================================================  =======  =======  =======  =======
+Stage                                              b3e2a55  927513f  9073c45  6afd887
+=================================================  =======  =======  =======  =======
+install                                            25       22       21       15
+views                                              23       25       32       32
+extraction                                         29       28       30       25
+characterisation (the block beside it)             882      1046     983      1251
+block                                              182      205      199      220
+tests                                              408      538      561      659
+``signoff run``                                    449      724      902      1082
+total                                              1817     2385     2530     3066
+=================================================  =======  =======  =======  =======
 
-In the run on 9073c45 the checks of ``signoff run`` took the times below,
-side by side on the two cores. The spec check holds the benches, and the
-metastability bench (``sync2_1`` and the pair of ``dfrtp_1``, one process
-each) is its longest run, about 290 s at each corner, against about 95 s
-for the energy bench and 20 s or less for each other bench.
+In the run on 6afd887 the checks of ``signoff run`` took the times below,
+side by side on the two cores, with those of the run on 9073c45. The spec
+check holds the benches, of which the metastability bench (``sync2_1`` and
+the pair of ``dfrtp_1``, one process each) is the longest.
 
-==========================  =======
-Check                       Seconds
-==========================  =======
-arcs                        615
-logic                       497
-spec                        471
-faults                      284
-abutment                    205
-drc                         48
-routed                      41
-lvs, pex                    28
-original, lef               23
-liberty, rebuilt, lock      4 or less
-==========================  =======
+==========================  =======  =======
+Check                       9073c45  6afd887
+==========================  =======  =======
+arcs                        615      778
+logic                       497      631
+spec                        471      609
+faults                      284      302
+abutment                    205      72
+routed                      41       77
+drc                         48       34
+lvs, pex                    28       27
+original, lef               23       22
+liberty, rebuilt, lock      4        5
+==========================  =======  =======
 
 The block runs beside the first jobs, which are the constraint jobs at tt,
-so those read high. The jobs of ``sync2`` in the two runs are listed below
-in seconds, each one ngspice process.
+so those read high. The jobs of ``sync2`` in the runs on b3e2a55 and
+927513f, with the one-finger cell, are listed below in seconds, each one
+ngspice process.
 
 =================================  =============  =============
 Job                                tt             ss

@@ -548,11 +548,12 @@ is not built yet.
      - ``python -m dimple_sync size sync2`` now draws each candidate with the
        clocked recipe, extracts it with ``signoff extract`` in a folder of its
        own and measures it with the metastability, clocked energy and reset
-       benches at tt and ss (datasheet, section 4.4, run STUDY_RUN). No
+       benches at tt and ss (datasheet, section 4.4, run on 7d81e66). No
        wiring allowance remains. ``tests/test_circuit_study.py`` draws and
        extracts one candidate through ``signoff extract``. The drawn
-       ``sync2_1`` reads MTBF_SS years at ss in ``signoff run``
-       (``mtbf_sync2_1``, met) and TAU_RATIO as its tau ratio (``tau_sync2_1``).
+       ``sync2_1`` reads 1.06e9 years at ss in ``signoff run``
+       (``mtbf_sync2_1``, met) and 0.961 as its tau ratio at both corners
+       (``tau_sync2_1``, met).
    * - 2
      - The same allowance put the study's energy at 0.57 of two ``dfrtp_1``
        against 0.93 for the drawn cell, because ``clkn`` and ``clkp`` run the
@@ -560,8 +561,11 @@ is not built yet.
      - fixed
      - Energy is measured on each drawn candidate, clock wiring included, and
        the winner is the least with D toggling among those that pass
-       (datasheet, section 4.4). ``energy_sync2_N`` in ``signoff run``
-       judges the drawn cells (datasheet, section 3.9).
+       (datasheet, section 4.4); the study's figure for the winner, 245.2 fJ
+       at tt, is the figure of ``signoff run``. ``energy_sync2_N`` in
+       ``signoff run`` judges the drawn cells (datasheet, section 3.9).
+       The only candidate that meets MTBF misses ``energy_sync2_1`` (1.279
+       at tt, 1.292 at ss), which stands in signoff/pending.
    * - 3
      - CI takes 30 to 42 minutes on two cores with release 1 drawn, and
        grows past 60 before release 2.
