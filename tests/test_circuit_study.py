@@ -131,12 +131,15 @@ def test_no_candidate_meeting_mtbf_stops_the_study():
         study.pick(verdicts)
 
 
-def test_a_missing_bench_figure_names_the_candidate():
+def test_a_missing_bench_figure_names_the_candidate(tmp_path):
     done = {"tt": "sync2_1 m1: fit: growth is not exponential", "energy": {"fj": 100.0, "clock_fj": 50.0}}
     figures = study.figures_of(CHEAP, done, 50)
     assert figures.unmeasured == "tt: sync2_1 m1: fit: growth is not exponential"
     verdict = study.judge(CHEAP, figures, reference(), BOUNDS)
     assert not verdict.passes and "measure" in verdict.kinds
+    study.write_table(tmp_path / "sync2.rst", [verdict], reference(), BOUNDS, None, "a test")
+    text = (tmp_path / "sync2.rst").read_text()
+    assert f"- {CHEAP.tag}: tt: sync2_1 m1: fit: growth is not exponential" in text
 
 
 # ----------------------------------------------------------------------------
