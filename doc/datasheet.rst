@@ -84,9 +84,9 @@ Cell                       Function                              Sites  Area um2
 ``c2r_1``                  C-element, Q = 0 while RESET_B = 0    12     13.1376    16.2656    maj3_1 and and2_1 in the loop
 ``c2r_2``                  C-element, Q = 0 while RESET_B = 0    13     14.2324    18.7680    maj3_2 and and2_2 in the loop
 ``c2r_4``                  C-element, Q = 0 while RESET_B = 0    14     15.3272    22.5216    maj3_4 and and2_4 in the loop
-``sync2_1``                two-flop synchroniser                 50     54.7400    55.0528    two dfrtp_1 in series
-``sync2_2``                two-flop synchroniser                 51     55.8348    57.8054    two dfrtp_2 in series
-``sync2_4``                two-flop synchroniser                 53     58.0244    63.3107    two dfrtp_4 in series
+``sync2_1``                two-flop synchroniser                 65     71.1620    55.0528    two dfrtp_1 in series
+``sync2_2``                two-flop synchroniser                 66     72.2568    57.8054    two dfrtp_2 in series
+``sync2_4``                two-flop synchroniser                 68     74.4464    63.3107    two dfrtp_4 in series
 ``tap_1``                  well ties                             1      1.0948     1.2512     tapvpwrvgnd_1
 ``fill_1``                 none                                  1      1.0948     1.2512     fill_1
 ``fill_2``                 none                                  2      2.1896     2.5024     fill_2
@@ -95,7 +95,8 @@ Cell                       Function                              Sites  Area um2
 =========================  ====================================  =====  =========  =========  ================================
 
 ``buf_1`` misses its bound by one site and stands in signoff/pending (section
-3.3). ``c2r_1`` also meets its stretch row of 13.8258 um2.
+3.3), and so do ``sync2_1``, ``sync2_2`` and ``sync2_4``, whose first stage
+was chosen for MTBF before area (sections 3.8 and 4.4). ``c2r_1`` also meets its stretch row of 13.8258 um2.
 
 The stretch row of ``c2_1`` (8.5082 um2, 7 sites) is missed by two sites. The
 feedback device, the two-input stacks and the output stage need the channel
