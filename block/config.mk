@@ -52,8 +52,7 @@ export POST_CTS_TCL = $(BLOCK_DIR)/post_cts.tcl
 # The stock arguments and the tree's buffers, without dummy loads: TritonCTS
 # takes those from any cell (an inverter here), and only buffers may join
 # the tree in the block's netlist check.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
-                  -buf_list "sky130_ds_sc_7t__buf_1 sky130_ds_sc_7t__buf_2 sky130_ds_sc_7t__buf_4"
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -buf_list "$(CTS_BUF_LIST)"
 
 # ----------------------------------------------------------------------------
 # Repeatable runs

@@ -311,31 +311,18 @@ def _latch(name, master, wires, fingers=1, forward=1):
             Post(f"{L}4b", n=f"MN{L}BC1", pad=True),
             Diff(f"{L}3db", n=(f"MN{L}BC1.d",), p=(f"MP{L}BC1.d",)),
         ]
-    if forward == 3:
-        # a third forward finger before the cut's pad, its xb column joined on track 1
-        stations += [
-            Cut(f"{L}f", pad=f"{L}F2"),
-            Diff(f"{L}x2", n=(f"MN{L}F2.d",), p=(f"MP{L}F2.d",)),
-            Post(f"{L}F2", n=f"MN{L}F2", p=f"MP{L}F2"),
-            Diff(f"{L}g", n=(f"MN{L}F2.s", f"MN{L}F1.s"), p=(f"MP{L}F2.s", f"MP{L}F1.s")),
-            Post(f"{L}F1", n=f"MN{L}F1", p=f"MP{L}F1", join=f"{L}F2"),
-            Diff(f"{L}x", n=(f"MN{L}F1.d", f"MN{L}F.d"), p=(f"MP{L}F1.d", f"MP{L}F.d")),
-            Post(f"{L}F", n=f"MN{L}F", p=f"MP{L}F", join=f"{L}F1"),
-        ]
-    elif forward == 2:
-        stations += [
-            Cut(f"{L}f", pad=f"{L}F1"),
-            Diff(f"{L}g", n=(f"MN{L}F1.s",), p=(f"MP{L}F1.s",)),
-            Post(f"{L}F1", n=f"MN{L}F1", p=f"MP{L}F1"),
-            Diff(f"{L}x", n=(f"MN{L}F1.d", f"MN{L}F.d"), p=(f"MP{L}F1.d", f"MP{L}F.d")),
-            Post(f"{L}F", n=f"MN{L}F", p=f"MP{L}F", join=f"{L}F1"),
-        ]
-    else:
-        stations += [
-            Cut(f"{L}f", pad=f"{L}F"),
-            Diff(f"{L}x", n=(f"MN{L}F.d",), p=(f"MP{L}F.d",)),
-            Post(f"{L}F", n=f"MN{L}F", p=f"MP{L}F"),
-        ]
+    # forward fingers from the cut's pad down to F, which feeds the next
+    # latch: F's drain column is x, and the columns alternate source, drain
+    fingers_f = [f"{L}F{number}" if number else f"{L}F" for number in range(forward)][::-1]
+    columns = {0: f"{L}x", 1: f"{L}g", 2: f"{L}x2"}
+    stations.append(Cut(f"{L}f", pad=fingers_f[0]))
+    for index, post in enumerate(fingers_f):
+        number = forward - 1 - index
+        side = "d" if number % 2 == 0 else "s"
+        terms = ([fingers_f[index - 1]] if index else []) + [post]
+        stations.append(Diff(columns[number], n=tuple(f"MN{name}.{side}" for name in terms),
+                             p=tuple(f"MP{name}.{side}" for name in terms)))
+        stations.append(Post(post, n=f"MN{post}", p=f"MP{post}", join=fingers_f[index - 1] if index else None))
     # x and bp swap tracks in a slave, so that neither meets the clock
     # contact beside it on the next track
     x_track, bp_track = (4, 5) if master else (5, 4)
