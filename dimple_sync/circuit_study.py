@@ -175,8 +175,8 @@ def bounds_from(limits_path: str) -> Bounds:
 @dataclass
 class Figures:
     taus: dict = field(default_factory=dict)          # corner: {latch: s}
-    mtbf_years: dict = field(default_factory=dict)    # corner: years
-    tw: dict = field(default_factory=dict)            # corner: s
+    mtbf_years: dict = field(default_factory=dict)    # corner: years, both D edges
+    tw: dict = field(default_factory=dict)            # corner: {D edge: s}
     clock_to_output: dict = field(default_factory=dict)
     setup: dict = field(default_factory=dict)
     energy_fj: float = math.nan                        # D toggling
@@ -282,9 +282,12 @@ def metastability_job(cell: str, netlist: Path, corner: str, folder: Path) -> di
         header, vdd = metastability.corner_header(corner)
         setup = metastability.setup_of(cell, text)
         figures = metastability.measure(setup, header, text, vdd, folder, True)
+        windows = figures.windows
         return {"taus": {name: float(tau) for name, tau in figures.taus.items()},
-                "mtbf_years": float(figures.mtbf_years), "tw": float(figures.tw),
-                "nominal": float(figures.nominal), "setup": float(figures.setup_time)}
+                "mtbf_years": float(figures.mtbf_years),
+                "tw": {edge: float(window.tw) for edge, window in windows.items()},
+                "nominal": {edge: float(window.nominal) for edge, window in windows.items()},
+                "setup": {edge: float(window.setup_time) for edge, window in windows.items()}}
     # the bench's own source is part of the key, so a change of method measures again
     method = Path(metastability.__file__).read_text()
     return cached(Path(folder).parent / f"{Path(folder).name}.figures", key_of(text, corner, "window", method), run)
@@ -399,7 +402,7 @@ def study(work: Path, extracted: str, limits: str, jobs: int):
 # Results
 # ----------------------------------------------------------------------------
 TABLE_HEAD = ("style", "first n/p um", "loop", "late", "clock", "reset", "fingers", "m1/s1 tt ps", "m1/s1 ss ps",
-              "MTBF tt years", "MTBF ss years", "t_cq ss ps", "E fJ", "E held fJ", "E ratio", "reset ratio ss",
+              "MTBF tt years", "MTBF ss years", "T_w ss ps", "t_cq ss ps", "E fJ", "E held fJ", "E ratio", "reset ratio ss",
               "sites", "result")
 
 
@@ -417,6 +420,14 @@ def table_rows(verdicts: list[Verdict], winner: Verdict | None) -> list[tuple]:
         def number(value, form):
             return "-" if value is None or not math.isfinite(value) else format(value, form)
 
+        def edges(figure):
+            # rising and falling D at ss, in ps
+            found = figure.get("ss", {})
+            if not all(edge in found for edge in metastability.EDGES):
+                return "-"
+            return " / ".join(format(found[edge] * 1e12, ".0f" if found[edge] > 10e-12 else ".1f")
+                              for edge in metastability.EDGES)
+
         if verdict is winner:
             result = "**winner**" + (" (area row missed)" if verdict.misses else "")
         elif verdict.misses:
@@ -429,7 +440,7 @@ def table_rows(verdicts: list[Verdict], winner: Verdict | None) -> list[tuple]:
                      FLAVOUR_TAG[choice.second_pmos], FLAVOUR_TAG[choice.buffer_pmos], choice.reset,
                      f"{choice.fingers} / {choice.forward} / {choice.clock_fingers}", pair("tt"), pair("ss"),
                      number(figures.mtbf_years.get("tt"), ".2e"), number(figures.mtbf_years.get("ss"), ".2e"),
-                     number(figures.clock_to_output.get("ss", math.nan) * 1e12, ".0f"),
+                     edges(figures.tw), edges(figures.clock_to_output),
                      number(figures.energy_fj, ".1f"), number(figures.clock_fj, ".1f"),
                      number(verdict.energy_ratio, ".3f"), number(ratio, ".2f"),
                      figures.sites or "-", result))
@@ -448,7 +459,8 @@ def write_table(path: Path, verdicts, reference, bounds, winner, made_by):
              f"toggling ({reference.clock_fj:.1f} fJ with D held) at tt. The filters are {bounds.mtbf_name} "
              f"(at least {bounds.mtbf_min:g} years at tt and ss), {bounds.tau_name} (at most {bounds.tau_max:g} "
              f"at tt and ss), reset current at most {RESET_FACTOR:g} times the largest supply current with "
-             f"RESET_B at 1, and {bounds.area_name} ({bounds.sites_max} sites). Fingers are those of a "
+             f"RESET_B at 1, and {bounds.area_name} ({bounds.sites_max} sites). MTBF counts a rising and a "
+             f"falling D, and T_w and t_cq at ss are given for each, rising first. Fingers are those of a "
              f"first-stage feedback gate, a first-stage forward gate and a clock buffer device; the output "
              f"stage and x1 inverter are {FLAVOUR_TAG[HVT]} in every candidate.", "",
              rst_table(TABLE_HEAD, table_rows(verdicts, winner)), ""]

@@ -43,8 +43,11 @@ DEFAULT      = "option reltol=1e-3 vntol=1e-6 abstol=1e-12 chgtol=1e-14"
 # T_w bisection
 RAMP         = 50e-12
 T_RESET      = 0.5e-9       # RESET_B released here
-T_EDGE       = 2.0e-9       # the sampling edge starts here
+T_STORE      = 1.0e-9       # a CLK pulse stores D's level before its timed edge
+STORE_HIGH   = 1.5e-9
+T_EDGE       = 4.0e-9       # the sampling edge starts here
 SETTLE       = 3.0e-9       # CLK stays high this long after the edge
+EDGES        = ("rise", "fall")
 BRACKET      = (-0.5e-9, 1.0e-9)    # D-to-CLK offset: not captured, captured
 RESOLUTION   = 1e-13
 STEPS        = math.ceil(math.log2((BRACKET[1] - BRACKET[0]) / RESOLUTION))
@@ -269,9 +272,8 @@ def level(value) -> str:
 # Runs
 # ----------------------------------------------------------------------------
 @dataclass
-class Figures:
-    label: str
-    taus: dict[str, float]
+class Window:
+    """Capture window of one D edge, and MTBF as if every transition of D were that edge."""
     nominal: float
     delay: float
     dt: float
@@ -280,17 +282,27 @@ class Figures:
     setup_time: float
     mtbf_years: float
 
+
+@dataclass
+class Figures:
+    label: str
+    taus: dict[str, float]
+    windows: dict[str, Window]      # by D edge; empty when only the taus were measured
+    mtbf_years: float               # both edges
+
     @property
     def tau(self) -> float:
         return max(self.taus.values())
 
     def printed(self) -> list[tuple[str, float]]:
         rows = [(f"{self.label}_tau_{name}_ps", tau * 1e12) for name, tau in self.taus.items()]
-        rows += [(f"{self.label}_tau_ps", self.tau * 1e12),
-                 (f"{self.label}_tw_ps", self.tw * 1e12),
-                 (f"{self.label}_tcq_ps", self.nominal * 1e12),
-                 (f"{self.label}_tsu_ps", self.setup_time * 1e12),
-                 (f"{self.label}_mtbf_years", self.mtbf_years)]
+        rows.append((f"{self.label}_tau_ps", self.tau * 1e12))
+        for edge, window in self.windows.items():
+            rows += [(f"{self.label}_tw_{edge}_ps", window.tw * 1e12),
+                     (f"{self.label}_tcq_{edge}_ps", window.nominal * 1e12),
+                     (f"{self.label}_tsu_{edge}_ps", window.setup_time * 1e12),
+                     (f"{self.label}_mtbf_{edge}_years", window.mtbf_years)]
+        rows.append((f"{self.label}_mtbf_years", self.mtbf_years))
         return rows
 
 
@@ -388,51 +400,63 @@ class Bench:
     # ------------------------------------------------------------------------
     # Capture boundary and T_w
     # ------------------------------------------------------------------------
-    def trial(self, offset: float, pulse: float | None = None, step: float = 5e-12) -> tuple[bool, float]:
-        """Whether the first stage takes D at this D-to-CLK offset, and its delay.
+    def trial(self, offset: float, pulse: float | None = None, step: float = 5e-12,
+              edge: str = "rise") -> tuple[bool, float]:
+        """Whether the first stage takes D's edge at this D-to-CLK offset, and its delay.
 
-        With a pulse, CLK falls again that long after it rose, so that the
-        first stage's slave resolves what its master did not.
+        A CLK pulse first stores D's level before the edge (0 for a rising D,
+        1 for a falling one). With a pulse, CLK falls again that long after
+        the sampling edge rose, so that the first stage's slave resolves what
+        its master did not.
         """
+        if edge not in EDGES:
+            raise MetastabilityError(f"{self.setup.label}: D edge {edge!r} is not one of {', '.join(EDGES)}")
         vdd = self.vdd
         stop = T_EDGE + SETTLE
         start = T_EDGE - offset
-        if start <= T_RESET + RAMP:
-            raise MetastabilityError(f"{self.setup.label}: offset {offset:.3g} s reaches into reset")
-        clock = [(0, 0), (T_EDGE, 0), (T_EDGE + RAMP, vdd)]
+        if start <= T_STORE + STORE_HIGH + RAMP:
+            raise MetastabilityError(f"{self.setup.label}: offset {offset:.3g} s reaches into the storing pulse")
+        clock = [(0, 0), (T_STORE, 0), (T_STORE + RAMP, vdd), (T_STORE + STORE_HIGH, vdd),
+                 (T_STORE + STORE_HIGH + RAMP, 0), (T_EDGE, 0), (T_EDGE + RAMP, vdd)]
         if pulse is not None:
             clock += [(T_EDGE + pulse, vdd), (T_EDGE + pulse + RAMP, 0)]
+        before, after = (0, vdd) if edge == "rise" else (vdd, 0)
         commands = [f"alter @vrb[pwl] = {pwl([(0, 0), (T_RESET, 0), (T_RESET + RAMP, vdd)])}",
                     f"alter @vclk[pwl] = {pwl(clock)}",
-                    f"alter @vd[pwl] = {pwl([(0, 0), (start, 0), (start + RAMP, vdd)])}",
+                    f"alter @vd[pwl] = {pwl([(0, before), (start, before), (start + RAMP, after)])}",
                     f"tran {step / 5:.3e} {stop:.4e} 0 {step:.3e}"]
         output_net = probe_nets(self.setup).get(self.setup.first_output, "q1")
         times, (clock, output) = self.waves(["v(clk)", f"v({output_net})"], commands)
         if times[-1] < stop * (1 - 1e-9):
             raise MetastabilityError(f"{self.setup.label}: the run stopped at {times[-1]:.4g} s")
-        edge = T_EDGE + RAMP / 2
-        captured = output[-1] > vdd / 2
-        if not captured:
-            return False, math.nan
-        after = np.nonzero((times > edge) & (output > vdd / 2))[0]
-        rising = after[0]
-        if rising == 0 or output[rising - 1] > vdd / 2:
-            raise MetastabilityError(f"{self.setup.label}: the first-stage output was high before the edge")
-        share = (vdd / 2 - output[rising - 1]) / (output[rising] - output[rising - 1])
-        crossing = times[rising - 1] + share * (times[rising] - times[rising - 1])
-        return True, crossing - edge
 
-    def boundary(self) -> dict:
+        # the output measured against half the supply in the sense of D's edge
+        sense = output - vdd / 2 if edge == "rise" else vdd / 2 - output
+        sampling = T_EDGE + RAMP / 2
+        held = np.nonzero(times <= sampling)[0]
+        if not held.size or sense[held[-1]] > 0:
+            stored = "1" if edge == "rise" else "0"
+            raise MetastabilityError(f"{self.setup.label}: the first-stage output held {stored} before the "
+                                     f"sampling edge, not the level the storing pulse wrote")
+        if not sense[-1] > 0:
+            return False, math.nan
+        crossed = np.nonzero((times > sampling) & (sense > 0))[0]
+        index = crossed[0]
+        share = -sense[index - 1] / (sense[index] - sense[index - 1])
+        crossing = times[index - 1] + share * (times[index] - times[index - 1])
+        return True, crossing - sampling
+
+    def boundary(self, edge: str = "rise") -> dict:
         late, early = BRACKET
-        captured, nominal = self.trial(early)
+        captured, nominal = self.trial(early, edge=edge)
         if not captured:
-            raise MetastabilityError(f"{self.setup.label}: D {early * 1e9:g} ns before CLK was not captured")
-        if self.trial(late)[0]:
-            raise MetastabilityError(f"{self.setup.label}: D {-late * 1e9:g} ns after CLK was captured")
+            raise MetastabilityError(f"{self.setup.label}: D {edge} {early * 1e9:g} ns before CLK was not captured")
+        if self.trial(late, edge=edge)[0]:
+            raise MetastabilityError(f"{self.setup.label}: D {edge} {-late * 1e9:g} ns after CLK was captured")
         delay = nominal
         for _ in range(STEPS):
             middle = (late + early) / 2
-            taken, when = self.trial(middle)
+            taken, when = self.trial(middle, edge=edge)
             if taken:
                 early, delay = middle, when
             else:
@@ -440,12 +464,12 @@ class Bench:
         # a second point a few bracket widths further out places the boundary
         # inside the final bracket, from the logarithmic law of the two delays
         farther = early + FAR_POINT * (early - late)
-        taken, far_delay = self.trial(farther)
+        taken, far_delay = self.trial(farther, edge=edge)
         if not taken:
-            raise MetastabilityError(f"{self.setup.label}: D {farther * 1e12:.4f} ps before CLK was not captured")
+            raise MetastabilityError(f"{self.setup.label}: D {edge} {farther * 1e12:.4f} ps before CLK was "
+                                     f"not captured")
         return {"nominal": nominal, "near": early, "delay": delay, "far": farther, "far_delay": far_delay,
                 "bracket": early - late}
-
 
     # ------------------------------------------------------------------------
     # Offset method, the second simulation of tau
@@ -491,8 +515,8 @@ class Bench:
         return {"tau": -slope, "boundary": boundary, "points": points, "pulse": pulse}
 
 
-def summarise(label: str, taus: dict[str, float], edge: dict, stages: int) -> Figures:
-    """T_w with the first master's tau, and MTBF over the phases of stages - 1 cycles."""
+def window_of(label: str, taus: dict[str, float], edge: dict, stages: int) -> Window:
+    """T_w of one D edge with the first master's tau, and MTBF over the phases of stages - 1 cycles."""
     if "m1" not in taus:
         raise MetastabilityError(f"{label}: no tau of the first master")
     first_master = taus["m1"]
@@ -506,23 +530,39 @@ def summarise(label: str, taus: dict[str, float], edge: dict, stages: int) -> Fi
     except KeyError as error:
         raise MetastabilityError(f"{label}: no tau of latch {error.args[0]}") from None
     years = mtbf_years(phases(1 / F_CLK, resolving, edge["nominal"], setup_time), tw)
-    return Figures(label, dict(taus), edge["nominal"], edge["delay"], dt, boundary, tw, setup_time, years)
+    return Window(edge["nominal"], edge["delay"], dt, boundary, tw, setup_time, years)
+
+
+def both_edges(years: list[float]) -> float:
+    """MTBF of data whose transitions alternate between the edges: the mean of their failure rates."""
+    if not years or min(years) <= 0:
+        raise MetastabilityError(f"MTBF of both edges: figures {years} must be positive")
+    return len(years) / sum(1 / value for value in years)
+
+
+def summarise(label: str, taus: dict[str, float], edges: dict[str, dict], stages: int) -> Figures:
+    """The window of each D edge, and MTBF with both."""
+    missing = [edge for edge in EDGES if edge not in edges]
+    if missing:
+        raise MetastabilityError(f"{label}: no capture window of D {' or '.join(missing)}")
+    windows = {edge: window_of(label, taus, edges[edge], stages) for edge in EDGES}
+    return Figures(label, dict(taus), windows, both_edges([window.mtbf_years for window in windows.values()]))
 
 
 def measure(setup: Setup, header: str, cells: str, vdd: float, folder: Path, window: bool = True) -> Figures:
-    """Every latch's tau and, with window, T_w and MTBF of the stages."""
+    """Every latch's tau and, with window, T_w of both D edges and MTBF of the stages."""
     bench = Bench(setup, header, cells, vdd, folder)
     try:
         taus = {name: bench.tau(index, vdd if name.startswith("m") else 0.0)
                 for index, name in enumerate(setup.names)}
-        edge = bench.boundary() if window else None
+        edges = {edge: bench.boundary(edge) for edge in EDGES} if window else None
     finally:
         bench.close()
-    if edge is None:
-        return Figures(setup.label, taus, *[math.nan] * 7)
+    if edges is None:
+        return Figures(setup.label, taus, {}, math.nan)
     # two dfrtp_1 in series are two stages, of which the bench sees the first
     stages = len(setup.names) // 2 if setup.first_output else 2
-    return summarise(setup.label, taus, edge, stages)
+    return summarise(setup.label, taus, edges, stages)
 
 
 # ----------------------------------------------------------------------------

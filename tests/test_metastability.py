@@ -145,20 +145,89 @@ def test_tw_uses_the_first_master():
     assert ms.window_tw(1e-13, 700e-12, 300e-12, 80e-12) == pytest.approx(14.8413e-12, rel=1e-4)
     # 20.0 ps with the master's 80 ps, 8.47 ps if the slave's 107 ps were taken
     for master, slave in ((80e-12, 107e-12), (107e-12, 80e-12)):
-        figures = ms.summarise("cell", {"m1": master, "s1": slave}, EDGE, 2)
-        assert figures.tw == pytest.approx(written_out(master, slave)[0], rel=1e-9)
-    assert ms.summarise("cell", {"m1": 80e-12, "s1": 107e-12}, EDGE, 2).tw == pytest.approx(20e-12)
+        window = ms.window_of("cell", {"m1": master, "s1": slave}, EDGE, 2)
+        assert window.tw == pytest.approx(written_out(master, slave)[0], rel=1e-9)
+    assert ms.window_of("cell", {"m1": 80e-12, "s1": 107e-12}, EDGE, 2).tw == pytest.approx(20e-12)
 
 
 def test_mtbf_against_the_formula_in_both_orders():
-    slow_slave = ms.summarise("cell", {"m1": 80e-12, "s1": 107e-12}, EDGE, 2)
-    slow_master = ms.summarise("cell", {"m1": 107e-12, "s1": 80e-12}, EDGE, 2)
+    slow_slave = ms.window_of("cell", {"m1": 80e-12, "s1": 107e-12}, EDGE, 2)
+    slow_master = ms.window_of("cell", {"m1": 107e-12, "s1": 80e-12}, EDGE, 2)
     # 2.687e9 years with the slower slave, 1.467e10 with the slower master
     assert slow_slave.mtbf_years == pytest.approx(written_out(80e-12, 107e-12)[1], rel=1e-9)
     assert slow_master.mtbf_years == pytest.approx(written_out(107e-12, 80e-12)[1], rel=1e-9)
     assert slow_slave.mtbf_years == pytest.approx(2.687e9, rel=1e-3)
     assert slow_master.mtbf_years == pytest.approx(1.467e10, rel=1e-3)
-    assert slow_slave.tau == slow_master.tau == 107e-12
+    taus = {"m1": 80e-12, "s1": 107e-12}
+    assert ms.summarise("cell", taus, {"rise": EDGE, "fall": EDGE}, 2).tau == 107e-12
+
+
+# ----------------------------------------------------------------------------
+# Both D edges
+# ----------------------------------------------------------------------------
+# A falling edge whose window is 15 times that of EDGE: the same boundary
+# and t_cq, with delays that follow t_cq + 80 ps ln(300 ps / dt).
+WIDE_GROWTH_NEAR = 80e-12 * math.log(300e-12 / 6e-14)
+WIDE_GROWTH_FAR = 80e-12 * math.log(300e-12 / (FAR - 50e-12))
+WIDE = {**EDGE, "delay": 300e-12 + WIDE_GROWTH_NEAR, "far_delay": 300e-12 + WIDE_GROWTH_FAR}
+
+
+NARROW_GROWTHS = (GROWTH_NEAR, GROWTH_FAR)
+WIDE_GROWTHS = (WIDE_GROWTH_NEAR, WIDE_GROWTH_FAR)
+
+
+def two_edges_written_out(*growths, master=80e-12, slave=107e-12):
+    """Mean failure rate of alternating edges, each with its own window and setup."""
+    rates = []
+    for near, far in growths:
+        tw = (FAR - NEAR) / (math.exp(-far / master) - math.exp(-near / master))
+        boundary = NEAR - tw * math.exp(-near / master)
+        setup = boundary + tw * math.exp(-0.1 * 300e-12 / master)
+        exponent = (2.5e-9 - 300e-12) / master + (2.5e-9 - setup) / slave
+        rates.append(tw * 200e6 * 20e6 * math.exp(-exponent))
+    return 1 / (sum(rates) / 2) / YEAR
+
+
+@pytest.mark.parametrize("edges", [{"rise": EDGE, "fall": WIDE}, {"rise": WIDE, "fall": EDGE}])
+def test_mtbf_of_both_edges_in_both_orders(edges):
+    taus = {"m1": 80e-12, "s1": 107e-12}
+    figures = ms.summarise("cell", taus, edges, 2)
+    assert {edge: window.tw for edge, window in figures.windows.items()} == {
+        edge: pytest.approx(20e-12 if found is EDGE else 300e-12, rel=1e-9) for edge, found in edges.items()}
+    # 2.687e9 years for the narrow edge alone, 2.97e7 for the wide one
+    # (setup 256 ps against 64 ps), and 2 / (1 / 2.687e9 + 1 / 2.97e7) for both
+    assert figures.mtbf_years == pytest.approx(two_edges_written_out(NARROW_GROWTHS, WIDE_GROWTHS), rel=1e-9)
+    assert figures.mtbf_years == pytest.approx(5.87e7, rel=2e-3)
+    wide, narrow = sorted(window.mtbf_years for window in figures.windows.values())
+    assert narrow == pytest.approx(2.687e9, rel=1e-3)
+    assert wide == pytest.approx(2.97e7, rel=2e-3)
+
+
+def test_equal_edges_give_the_one_edge_figure():
+    taus = {"m1": 80e-12, "s1": 107e-12}
+    figures = ms.summarise("cell", taus, {"rise": EDGE, "fall": EDGE}, 2)
+    assert figures.mtbf_years == pytest.approx(two_edges_written_out(NARROW_GROWTHS, NARROW_GROWTHS), rel=1e-9)
+    assert figures.mtbf_years == pytest.approx(2.687e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("missing", ["rise", "fall"])
+def test_a_missing_edge_fails(missing):
+    edges = {edge: EDGE for edge in ms.EDGES if edge != missing}
+    with pytest.raises(ms.MetastabilityError, match=f"no capture window of D {missing}"):
+        ms.summarise("cell", {"m1": 80e-12, "s1": 107e-12}, edges, 2)
+
+
+def test_an_edge_that_does_not_grow_fails_the_pair():
+    # the falling edge's delay near the boundary is its nominal one
+    flat = {**EDGE, "delay": 300e-12 + 1e-12, "far_delay": 300e-12 + 0.5e-12}
+    with pytest.raises(ms.MetastabilityError):
+        ms.summarise("cell", {"m1": 80e-12, "s1": 107e-12}, {"rise": EDGE, "fall": flat}, 2)
+
+
+@pytest.mark.parametrize("years", [[], [1e9, 0.0], [-1e9, 1e9]])
+def test_both_edges_refuse_empty_or_non_positive_figures(years):
+    with pytest.raises(ms.MetastabilityError):
+        ms.both_edges(years)
 
 
 def test_a_slower_slave_lowers_mtbf_by_its_phase():
@@ -200,7 +269,7 @@ def test_least_growth_is_one_tau(growth, passes):
 
 def test_summary_without_a_master_fails():
     with pytest.raises(ms.MetastabilityError, match="no tau of the first master"):
-        ms.summarise("cell", {"s1": 80e-12}, EDGE, 2)
+        ms.summarise("cell", {"s1": 80e-12}, {"rise": EDGE, "fall": EDGE}, 2)
 
 
 def test_mtbf_refuses_a_zero_window():
@@ -219,6 +288,7 @@ class Scripted(ms.Bench):
         self.text = text
         self.runs = 0
         self.setup = ms.Setup("cell", None, None, [], [])
+        self.vdd = 1.8
 
     def command(self, text):
         for line in text.splitlines():
@@ -236,6 +306,60 @@ class Scripted(ms.Bench):
 def test_missing_or_garbled_ngspice_output_fails(tmp_path, text, message):
     with pytest.raises(ms.MetastabilityError, match=message):
         Scripted(tmp_path, text).waves(["v(a)", "v(b)"], ["tran 1p 1n"])
+
+
+def first_stage_output(first, last, crossing=None):
+    """wrdata text of CLK and q1: q1 from first to last, through half the supply at crossing."""
+    stop = ms.T_EDGE + ms.SETTLE
+    times = np.linspace(0, stop, 20001)
+    output = np.full(times.shape, first)
+    if crossing is not None:
+        ramp = 20e-12
+        share = np.clip((times - crossing) / ramp + 0.5, 0, 1)
+        output = first + (last - first) * share
+    clock = np.where(times > ms.T_EDGE, 1.8, 0.0)
+    return "".join(f"{t:.9e} {c:.4f} {t:.9e} {q:.6f}\n" for t, c, q in zip(times, clock, output))
+
+
+SAMPLING = ms.T_EDGE + ms.RAMP / 2
+
+
+@pytest.mark.parametrize("edge, first, last", [("rise", 0.0, 1.8), ("fall", 1.8, 0.0)])
+def test_trial_times_the_output_in_the_sense_of_its_edge(tmp_path, edge, first, last):
+    bench = Scripted(tmp_path, first_stage_output(first, last, SAMPLING + 300e-12))
+    taken, delay = bench.trial(0.5e-9, edge=edge)
+    assert taken and delay == pytest.approx(300e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("edge, first, last, stored", [("rise", 1.8, 0.0, "1"), ("fall", 0.0, 1.8, "0")])
+def test_an_output_in_the_other_sense_fails(tmp_path, edge, first, last, stored):
+    # the storing pulse left the level of the other edge's end
+    bench = Scripted(tmp_path, first_stage_output(first, last, SAMPLING + 300e-12))
+    with pytest.raises(ms.MetastabilityError, match=f"held {stored} before the sampling edge"):
+        bench.trial(0.5e-9, edge=edge)
+
+
+@pytest.mark.parametrize("edge, level", [("rise", 0.0), ("fall", 1.8)])
+def test_an_output_that_keeps_its_level_is_not_taken(tmp_path, edge, level):
+    taken, delay = Scripted(tmp_path, first_stage_output(level, level)).trial(0.5e-9, edge=edge)
+    assert not taken and math.isnan(delay)
+
+
+def test_an_unknown_edge_fails(tmp_path):
+    with pytest.raises(ms.MetastabilityError, match="not one of rise, fall"):
+        Scripted(tmp_path, first_stage_output(0.0, 0.0)).trial(0.5e-9, edge="both")
+
+
+@pytest.mark.parametrize("room, passes", [(1.01, True), (0.99, False)])
+def test_an_offset_into_the_storing_pulse_fails(tmp_path, room, passes):
+    # D's edge must start after CLK of the storing pulse has fallen
+    offset = ms.T_EDGE - (ms.T_STORE + ms.STORE_HIGH + ms.RAMP) * room
+    bench = Scripted(tmp_path, first_stage_output(0.0, 0.0))
+    if passes:
+        assert bench.trial(offset) == (False, pytest.approx(math.nan, nan_ok=True))
+    else:
+        with pytest.raises(ms.MetastabilityError, match="reaches into the storing pulse"):
+            bench.trial(offset)
 
 
 def test_signoff_command_needs_signoff(monkeypatch):

@@ -1,0 +1,58 @@
+# ============================================================================
+# test_mtbf_row.py: sync2_1 at ss with both D edges against its MTBF row
+# ============================================================================
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from dimple_sync import metastability as ms
+
+ROOT      = Path(__file__).resolve().parent.parent
+LIMITS    = ROOT / "signoff" / "library.limits.toml"
+CELL      = "sky130_ds_sc_7t__sync2_1"
+EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
+CORNER    = "ss"
+ROW       = "mtbf_sync2_1"
+
+# Rows that the drawn cell misses, kept in as listed misses with the figures of their run.
+LISTED_MISSES = {
+    ROW: "the extracted sync2_1 reads 1.38e6 years at ss with both D edges (rising 1.22e9, falling "
+         "6.9e5): a falling D leaves the first master near its balance, T_w 273 ps against 4.1 ps",
+}
+
+
+def row_minimum(name):
+    rows = [spec for spec in tomllib.loads(LIMITS.read_text())["spec"] if spec["name"] == name]
+    assert len(rows) == 1, f"{LIMITS.name} has {len(rows)} rows named {name}"
+    return float(rows[0]["min"])
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} is missing; run make extract")
+    netlist = EXTRACTED.read_text()
+    header, vdd = ms.corner_header(CORNER)
+    setup = ms.setup_of(CELL, netlist)
+    return ms.measure(setup, header, netlist, vdd, tmp_path_factory.mktemp("mtbf"))
+
+
+def test_both_edges_are_measured(figures):
+    assert set(figures.windows) == set(ms.EDGES)
+    rates = [1 / window.mtbf_years for window in figures.windows.values()]
+    assert figures.mtbf_years == pytest.approx(2 / sum(rates), rel=1e-12)
+
+
+def test_mtbf_with_both_edges_meets_its_row(figures):
+    least = row_minimum(ROW)
+    windows = ", ".join(f"{edge} T_w {window.tw * 1e12:.3g} ps, {window.mtbf_years:.3g} years"
+                        for edge, window in figures.windows.items())
+    print(f"{CELL} {CORNER}: MTBF {figures.mtbf_years:.3g} years with both D edges ({windows}); "
+          f"{ROW} needs {least:g}")
+    met = figures.mtbf_years >= least
+    if ROW in LISTED_MISSES:
+        # a listed miss that is now met must leave the list, so the list stays true
+        assert not met, f"{ROW} is met: remove it from LISTED_MISSES"
+        pytest.xfail(LISTED_MISSES[ROW])
+    assert met
