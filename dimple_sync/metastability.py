@@ -43,9 +43,10 @@ DEFAULT      = "option reltol=1e-3 vntol=1e-6 abstol=1e-12 chgtol=1e-14"
 # T_w bisection
 RAMP         = 50e-12
 T_RESET      = 0.5e-9       # RESET_B released here
-T_STORE      = 1.0e-9       # a CLK pulse stores D's level before its timed edge
+T_STORE      = 1.5e-9       # a CLK pulse stores D's level before its timed edge,
+                            # 1 ns after reset, which a jamb master at ss needs to take it
 STORE_HIGH   = 1.5e-9
-T_EDGE       = 4.0e-9       # the sampling edge starts here
+T_EDGE       = 4.5e-9       # the sampling edge starts here
 SETTLE       = 3.0e-9       # CLK stays high this long after the edge
 EDGES        = ("rise", "fall")
 BRACKET      = (-0.5e-9, 1.0e-9)    # D-to-CLK offset: not captured, captured
@@ -549,20 +550,41 @@ def summarise(label: str, taus: dict[str, float], edges: dict[str, dict], stages
     return Figures(label, dict(taus), windows, both_edges([window.mtbf_years for window in windows.values()]))
 
 
-def measure(setup: Setup, header: str, cells: str, vdd: float, folder: Path, window: bool = True) -> Figures:
-    """Every latch's tau and, with window, T_w of both D edges and MTBF of the stages."""
-    bench = Bench(setup, header, cells, vdd, folder)
-    try:
-        taus = {name: bench.tau(index, vdd if name.startswith("m") else 0.0)
-                for index, name in enumerate(setup.names)}
-        edges = {edge: bench.boundary(edge) for edge in EDGES} if window else None
-    finally:
-        bench.close()
+def measure(setup: Setup, header: str, cells: str, vdd: float, folder: Path, window: bool = True,
+            side_by_side: bool = False) -> Figures:
+    """Every latch's tau and, with window, T_w of both D edges and MTBF of the stages.
+
+    side_by_side runs the kicks and each edge's bisection in ngspice processes
+    of their own, each in a folder of its own under folder.
+    """
+    if side_by_side and window:
+        with ThreadPoolExecutor(max_workers=1 + len(EDGES)) as pool:
+            kicks = pool.submit(measure, setup, header, cells, vdd, Path(folder) / "kick", False)
+            started = {edge: pool.submit(bench_boundary, setup, header, cells, vdd, Path(folder) / edge, edge)
+                       for edge in EDGES}
+            taus = kicks.result().taus
+            edges = {edge: future.result() for edge, future in started.items()}
+    else:
+        bench = Bench(setup, header, cells, vdd, folder)
+        try:
+            taus = {name: bench.tau(index, vdd if name.startswith("m") else 0.0)
+                    for index, name in enumerate(setup.names)}
+            edges = {edge: bench.boundary(edge) for edge in EDGES} if window else None
+        finally:
+            bench.close()
     if edges is None:
         return Figures(setup.label, taus, {}, math.nan)
     # two dfrtp_1 in series are two stages, of which the bench sees the first
     stages = len(setup.names) // 2 if setup.first_output else 2
     return summarise(setup.label, taus, edges, stages)
+
+
+def bench_boundary(setup: Setup, header: str, cells: str, vdd: float, folder: Path, edge: str) -> dict:
+    bench = Bench(setup, header, cells, vdd, folder)
+    try:
+        return bench.boundary(edge)
+    finally:
+        bench.close()
 
 
 # ----------------------------------------------------------------------------

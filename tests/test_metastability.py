@@ -325,7 +325,7 @@ SAMPLING = ms.T_EDGE + ms.RAMP / 2
 
 
 @pytest.mark.parametrize("edge, first, last", [("rise", 0.0, 1.8), ("fall", 1.8, 0.0)])
-def test_trial_times_the_output_in_the_sense_of_its_edge(tmp_path, edge, first, last):
+def test_trial_times_its_own_edge(tmp_path, edge, first, last):
     bench = Scripted(tmp_path, first_stage_output(first, last, SAMPLING + 300e-12))
     taken, delay = bench.trial(0.5e-9, edge=edge)
     assert taken and delay == pytest.approx(300e-12, abs=0.3e-12)

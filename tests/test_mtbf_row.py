@@ -35,7 +35,8 @@ def figures(tmp_path_factory):
     netlist = EXTRACTED.read_text()
     header, vdd = ms.corner_header(CORNER)
     setup = ms.setup_of(CELL, netlist)
-    return ms.measure(setup, header, netlist, vdd, tmp_path_factory.mktemp("mtbf"))
+    # the kicks and the two bisections in three processes side by side
+    return ms.measure(setup, header, netlist, vdd, tmp_path_factory.mktemp("mtbf"), side_by_side=True)
 
 
 def test_both_edges_are_measured(figures):
