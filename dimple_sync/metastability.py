@@ -546,7 +546,12 @@ def summarise(label: str, taus: dict[str, float], edges: dict[str, dict], stages
     missing = [edge for edge in EDGES if edge not in edges]
     if missing:
         raise MetastabilityError(f"{label}: no capture window of D {' or '.join(missing)}")
-    windows = {edge: window_of(label, taus, edges[edge], stages) for edge in EDGES}
+    windows = {}
+    for edge in EDGES:
+        try:
+            windows[edge] = window_of(label, taus, edges[edge], stages)
+        except MetastabilityError as error:
+            raise MetastabilityError(f"{label}, D {edge}: {error}") from None
     return Figures(label, dict(taus), windows, both_edges([window.mtbf_years for window in windows.values()]))
 
 

@@ -454,17 +454,24 @@ is also fitted alone, and the fit fails when their taus differ by more than
 than 20 points lie in the window.
 
 T_w comes from a bisection of the D-to-CLK offset, the time from the 50 %
-point of D's rising edge to that of CLK's, with 50 ps ramps. RESET_B is
-released at 0.5 ns and CLK rises at 2 ns and stays high for 3 ns, so the
-first master resolves alone. The bracket runs from -0.5 ns (D after CLK, not
-taken) to 1.0 ns (taken), and 14 steps at the default tolerance bring it below
-0.1 ps. A trial is taken when the first stage's output ends above half the
-supply (Q of the first flop in the construct, the labelled net ``q1`` inside
-``sync2``). Its delay runs from the 50 % point of CLK to the first 50 %
-crossing of that output. The nominal delay t_cq is the delay at 1.0 ns
-offset, and t_d is the delay at the taken end of the final bracket. The bench
-fails when t_d - t_cq is less than one tau of the first master, because the
-output timed is then not the resolving stage's own.
+point of D's edge to that of CLK's, with 50 ps ramps, once for a rising D and
+once for a falling D. RESET_B is released at 0.5 ns, and a CLK pulse from
+1.5 to 3.0 ns stores the level that D holds before its timed edge (0 before
+a rising D, 1 before a falling one). The master has 1 ns after reset to take
+that level, which the jamb candidates of the circuit study need at ss. CLK
+rises again at 4.5 ns and stays high for 3 ns, so the first master resolves
+alone. The bracket runs from -0.5 ns
+(D after CLK, not taken) to 1.0 ns (taken), and 14 steps at the default
+tolerance bring it below 0.1 ps. The timed output is the first stage's own
+(Q of the first flop in the construct, the labelled net ``q1`` inside
+``sync2``). A trial is taken when that output ends past half the supply in
+the sense of D's edge, and the bench fails when the output does not hold
+the stored level at the sampling edge. The delay runs from the 50 % point
+of CLK to the first 50 % crossing of the output. The nominal delay t_cq is
+the delay at 1.0 ns offset, and t_d is the delay at the taken end of the
+final bracket. The bench fails when t_d - t_cq of either edge is less than
+one tau of the first master, because the output timed is then not the
+resolving stage's own.
 
 The taken end lies somewhere within the final bracket of the boundary, so a
 second trial is run four bracket widths farther out. Near the boundary each
@@ -487,36 +494,51 @@ t_cq under the same law, T_w exp(-0.1 t_cq / tau_m1).
 MTBF at f_clk = 200 MHz and f_data = 20 MHz sums one phase for each latch
 that resolves between the sampling edge and the edge that samples the last
 stage. For two stages these are the first master during the high half of the
-cycle, less t_cq, and the first slave during the low half, less t_su:
+cycle, less t_cq, and the first slave during the low half, less t_su. Each D
+edge e has its own T_w, t_cq and t_su, and so its own figure
 
-    MTBF = exp((T/2 - t_cq) / tau_m1 + (T/2 - t_su) / tau_s1) / (T_w f_clk f_data)
+    MTBF_e = exp((T/2 - t_cq,e) / tau_m1 + (T/2 - t_su,e) / tau_s1) / (T_w,e f_clk f_data)
 
-with T = 5 ns, given in years of 365.25 days. The figures are printed for the
-labels ``dfrtp_1`` (the construct) and ``sync2_1``.
+with T = 5 ns, given in years of 365.25 days. The transitions of D at f_data
+alternate between rising and falling, so the failure rate is the mean of the
+two edges' rates, and
 
-=========================  ====================================================================
-Figure                     Definition
-=========================  ====================================================================
-``CELL_tau_m1_ps``,        tau of each latch by the kick (m1, s1 for the construct; m1, s1, m2,
-``CELL_tau_s1_ps``, ...    s2 for ``sync2_1``)
-``CELL_tau_ps``            the largest of them
-``CELL_tw_ps``             T_w
-``CELL_tcq_ps``            t_cq, delay to the first stage's output at 1 ns offset
-``CELL_tsu_ps``            t_su
-``CELL_mtbf_years``        MTBF at 200 MHz and 20 MHz
-``CELL_tau_ratio``         ``CELL_tau_ps`` over ``dfrtp_1_tau_ps`` of the same run (``sync2_1``)
-=========================  ====================================================================
+    MTBF = 2 / (1 / MTBF_rise + 1 / MTBF_fall)
+
+The figures are printed for the labels ``dfrtp_1`` (the construct) and
+``sync2_1``, and the row ``mtbf_sync2_1`` binds the figure of both edges.
+
+=============================  ================================================================
+Figure                         Definition
+=============================  ================================================================
+``CELL_tau_m1_ps``,            tau of each latch by the kick (m1, s1 for the construct; m1, s1,
+``CELL_tau_s1_ps``, ...        m2, s2 for ``sync2_1``)
+``CELL_tau_ps``                the largest of them
+``CELL_tw_EDGE_ps``            T_w of a rising (``rise``) or falling (``fall``) D
+``CELL_tcq_EDGE_ps``           t_cq of that edge, delay to the first stage's output at 1 ns
+                               offset
+``CELL_tsu_EDGE_ps``           t_su of that edge
+``CELL_mtbf_EDGE_years``       MTBF as if every transition of D were that edge
+``CELL_mtbf_years``            MTBF with both edges, at 200 MHz and 20 MHz
+``CELL_tau_ratio``             ``CELL_tau_ps`` over ``dfrtp_1_tau_ps`` of the same run
+                               (``sync2_1``)
+=============================  ================================================================
 
 The offset method is the second simulation of tau (``python -m dimple_sync
-offset`` and tests/test_offset_method.py). It bisects the offset at
+offset`` and tests/test_offset_method.py). It bisects the offset of a rising D at
 ``reltol = 1e-6`` in 28 steps, to within 1e-17 s of the boundary, then takes
 the delay at ten offsets spread evenly in ln over the three decades from
 1e-16 s to 1e-13 s past the boundary. The slope of the delay against ln of
 that distance is the first master's tau. For the first slave, CLK is held high
 only for the first stage's nominal delay t_cq, so that a master near its
 boundary has not resolved when CLK falls, and the same fit is meant to give
-the slave's tau. It reads 30 to 39 % low on ``dfrtp_1`` and 22.5 % low on
+the slave's tau. It reads 30 to 39 % low on ``dfrtp_1`` and 47 % low on
 the extracted ``sync2_1`` at tt (datasheet, section 4.5).
+
+tests/test_mtbf_row.py runs the bench on the extracted ``sync2_1`` at ss in
+CI and holds MTBF with both edges against ``mtbf_sync2_1``. While the cell
+misses the row, the comparison is a listed miss of the test, and the test
+fails once the row is met, so that the list stays true.
 
 11. Tests
 =========
@@ -549,6 +571,13 @@ test_boundary_from_two_delays                        delays of a known boundary 
 test_mtbf_against_the_formula_in_both_orders         T_w and MTBF of master 80 ps and slave 107 ps, and the
                                                      reverse, equal the formulas written out step by step
                                                      (2.687e9 and 1.467e10 years)
+test_mtbf_of_both_edges_in_both_orders               windows of 20 ps and 300 ps, given to either edge, give
+                                                     2 / (1 / 2.687e9 + 1 / 2.97e7) = 5.87e7 years, the
+                                                     formula written out step by step with each edge's own
+                                                     t_su
+test_trial_times_its_own_edge                        an output crossing half the supply 300 ps after CLK is
+                                                     timed at 300 ps by the trial of its own edge, and the
+                                                     trial of the other edge fails on the level it held
 test_first_master_agrees_with_the_offset_slope       the offset slope on ``sync2_1`` at tt is within 30 % of
                                                      the bench's first master
 test_first_slave_agrees_with_a_short_clock_pulse     the slope with a short CLK pulse is within 30 % of the

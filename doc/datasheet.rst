@@ -510,9 +510,11 @@ from costing a site each.
 3.9 Synchroniser figures
 ------------------------
 
-The figures below come from the energy, reset and metastability benches in
-the run of ``signoff run signoff/library.toml`` in the two-core CI run on
-6afd887, whose logs are build/signoff/library/spec/BENCH/CORNER/command.log.
+The figures below come from the energy, reset and metastability benches of
+``signoff run signoff/library.toml``, whose logs are
+build/signoff/library/spec/BENCH/CORNER/command.log. The energy and reset
+figures are those of the two-core CI run on 6afd887, and the metastability
+figures those of the run named with their table.
 Each bench simulates the extracted ``sync2`` cells beside two extracted
 ``sky130_fd_sc_hd__dfrtp_N`` in series, the first Q driving the second D, in
 the same run (characterisation, sections 8 to 10).
@@ -568,47 +570,68 @@ draws leakage alone. The ``pfet_01v8`` first stage and clock buffer leak
 about 9 times as much at ss as at tt.
 
 The metastability figures of ``sync2_1``, whose stages the x2 and x4 cells
-share, are listed below beside the pair of ``dfrtp_1``. MTBF is taken at
-f_clk = 200 MHz and f_data = 20 MHz. Its rows bound the tau ratio (the
-largest tau of ``sync2_1`` over the largest of the pair) at 1.0 and MTBF at
-1e9 years, at every corner.
+share, are listed below beside the pair of ``dfrtp_1``, from the run of
+``signoff run signoff/library.toml`` in ``make check`` on 1344229 with eight
+cores. MTBF is taken at f_clk = 200 MHz and f_data = 20 MHz. Its rows bound
+the tau ratio (the largest tau of ``sync2_1`` over the largest of the pair)
+at 1.0 and MTBF at 1e9 years, at every corner. The bench times a rising and
+a falling D, each with its own window, clock-to-output and setup, and MTBF
+counts both, because the transitions of D alternate (characterisation,
+section 10). The figures of one edge alone are those of a D that made only
+that transition.
 
-========================  ==========  ==========  ==========  ==========
-Figure                    sync2_1 tt  dfrtp_1 tt  sync2_1 ss  dfrtp_1 ss
-========================  ==========  ==========  ==========  ==========
-tau, first master, ps     46.56       79.24       87.91       189.57
-tau, first slave, ps      46.16       87.93       87.01       268.30
-tau, second master, ps    82.99                   253.41
-tau, second slave, ps     84.46                   257.95
-tau ratio                 0.961                   0.961
-T_w, ps                   2.53        7.83        4.86        13.84
-t_cq, ps                  377.5       321.7       580.9       551.0
-t_su, ps                  129.3       51.5        229.9       108.9
-MTBF, years               3.98e30     1.09e12     1.06e9      1.24e-4
-========================  ==========  ==========  ==========  ==========
+==============================  ==========  ==========  ==========  ==========
+Figure                          sync2_1 tt  dfrtp_1 tt  sync2_1 ss  dfrtp_1 ss
+==============================  ==========  ==========  ==========  ==========
+tau, first master, ps           46.56       79.24       87.91       189.57
+tau, first slave, ps            46.16       87.93       87.01       268.30
+tau, second master, ps          82.99                   253.41
+tau, second slave, ps           84.46                   257.95
+tau ratio                       0.961                   0.961
+T_w, rising D, ps               2.13        6.21        4.12        10.29
+T_w, falling D, ps              243.2       10.98       265.9       31.14
+t_cq, rising / falling D, ps    377 / 393   322 / 367   581 / 617   551 / 627
+t_su, rising / falling D, ps    130 / 331   51 / 104    232 / 480   108 / 192
+MTBF, rising D alone, years     4.65e30     1.38e12     1.22e9      1.67e-4
+MTBF, falling D alone, years    3.68e26     2.44e11     7.28e5      2.70e-5
+MTBF, both edges, years         7.37e26     4.15e11     **1.46e6**  4.65e-5
+==============================  ==========  ==========  ==========  ==========
 
-Both rows are met at both corners, and ``mtbf_sync2_1`` has left
-signoff/pending. MTBF at ss clears its bound by 6 %. The largest tau is the
-second stage's, whose ``pfet_01v8_hvt`` loops resolve at 0.96 of the pair's
-slave, and it does not enter the MTBF sum. The first stage resolves in 88 and
-87 ps at ss, and the two-finger clock buffer brings t_cq to 581 ps, which
-leaves 1.92 ns of the 2.5 ns half period to the first master.
+The tau row is met at both corners. The MTBF row is met at tt and missed at
+ss, where ``sync2_1`` reads 1.46e6 years against 1e9, so ``mtbf_sync2_1``
+stands in signoff/pending. The falling D sets the figure. It pulls ``m1`` up
+through two ``pfet_01v8`` of 0.42 um in series, against the gates of the
+three forward fingers, and the first master's clocked inverters close on
+that pull-up only when ``clkp`` rises, after ``clkn`` has turned the
+feedback's pull-up on. ``m1`` is then left near its balance point over a wide
+span of offsets, so the window of a falling D is 65 times that of a rising
+one at ss and 114 times at tt, and its setup 2.1 times as long at ss. The
+rising D alone would read 1.22e9 years at ss.
+
+The largest tau is the second stage's, whose ``pfet_01v8_hvt`` loops
+resolve at 0.96 of the pair's slave, and it does not enter the MTBF sum. The
+first stage resolves in 88 and 87 ps at ss, and the two-finger clock buffer
+brings t_cq to 581 ps for a rising D, which leaves 1.92 ns of the 2.5 ns half
+period to the first master.
 
 The cell of the previous release, chosen on schematic netlists with a wiring
-allowance, is compared below with this one, both as drawn and extracted.
+allowance, is compared below with this one, both as drawn and extracted. Its
+t_cq, T_w and MTBF are those of the first candidate of the circuit study's
+run on 1344229 (section 4.4), which is that cell.
 
-=============================  ==============  ==============
-Figure                         Release before  This release
-=============================  ==============  ==============
-tau m1 / s1 at tt, ps          57.7 / 58.0     46.6 / 46.2
-tau m1 / s1 at ss, ps          118.9 / 119.6   87.9 / 87.0
-tau m2 / s2 at ss, ps          118.9 / 118.1   253.4 / 258.0
-t_cq at ss, ps                 793.8           580.9
-MTBF at ss, years              1.58e3          1.06e9
-energy, D toggling, tt, fJ     177.6           245.2
-energy, D held, tt, fJ         89.6            124.5
-sites                          50              65
-=============================  ==============  ==============
+=======================================  ==============  ==============
+Figure                                   Release before  This release
+=======================================  ==============  ==============
+tau m1 / s1 at tt, ps                    57.7 / 58.0     46.6 / 46.2
+tau m1 / s1 at ss, ps                    118.9 / 119.6   87.9 / 87.0
+tau m2 / s2 at ss, ps                    118.9 / 118.1   253.4 / 258.0
+t_cq at ss, rising / falling D, ps       793 / 490       581 / 617
+T_w at ss, rising / falling D, ps        2.4 / 430       4.1 / 266
+MTBF at ss, both edges, years            1.41e2          1.46e6
+energy, D toggling, tt, fJ               177.6           245.2
+energy, D held, tt, fJ                   89.6            124.5
+sites                                    50              65
+=======================================  ==============  ==============
 
 In the extracted ``sync2_1`` each first-stage loop node carries 2.2 to 2.5
 fF (``m1`` 2.15 fF, ``m1b`` 2.45 fF, ``s1`` 2.20 fF, ``q1`` 2.52 fF), against
@@ -978,15 +1001,16 @@ netlist by dimple_sync/sync2.py, drawn by the clocked recipe, extracted by
 no wiring allowance. Its width in sites is counted from the recipe's packing
 before it is drawn, and a candidate that the recipe or the drawer cannot draw
 is listed with the drawer's reason. The benches are those of signoff's run:
-the metastability bench (the tau of every latch, T_w, t_cq, t_su and MTBF at
-tt and ss), the clocked energy deck at tt (5 ns cycles into 5 fF, with D
+the metastability bench (the tau of every latch, T_w, t_cq and t_su of a
+rising and a falling D, and MTBF with both, at tt and ss), the clocked energy deck at tt (5 ns cycles into 5 fF, with D
 toggling and held) and the reset deck at tt and ss. The runs go side by side
 on the cores, one ngspice thread each. The filters are an MTBF of at least
 1e9 years at tt and ss, the largest tau of the four latches at most that of
 two ``dfrtp_1`` at tt and ss, a supply current with RESET_B at 0 of at most
 twice the largest with RESET_B at 1, and 50 sites. The winner has the least
 energy with D toggling. If no candidate passes every filter, the winner is
-the least-energy candidate that misses the area row alone.
+the least-energy candidate that misses the area row alone. If none does
+either, the study names no winner and writes no schematic.
 
 The candidates cover the latch style of the first stage (the clocked-inverter
 latch and a jamb latch), its widths (nfet 0.42 and 0.52 um, pfet_01v8 0.42
@@ -999,41 +1023,38 @@ reset-gated data pair from three gates of its own. Every candidate has the
 nand-reset second stage at 0.42 um and the ``pfet_01v8_hvt`` x1 inverter and
 output stage.
 
-The table below was written by that command on 7d81e66 with eight cores, in
-29 minutes beside a characterisation run. It kept the figures of the
-candidates whose netlists, decks and bench source were unchanged from its
-run on 8967849, as the study's job records allow, and measured the others.
-Most of the time went to the jamb candidates with two fingers, whose
-boundary search runs to the end of its bracket. Fingers are given as
-feedback / forward / clock buffer, and the reset ratio is the largest supply
-current at ss with RESET_B at 0 over that with RESET_B at 1.
+The table below was written by that command on 1344229 with six jobs, in 34
+minutes beside a run of ``make check``. Fingers are given as feedback /
+forward / clock buffer, T_w and t_cq at ss are given for a rising and a
+falling D, and the reset ratio is the largest supply current at ss with
+RESET_B at 0 over that with RESET_B at 1.
 
-=======  ============  ====  ====  =====  ======  =========  ===========  =============  =============  =============  ==========  =====  =========  =======  ==============  =====  ======================================
-style    first n/p um  loop  late  clock  reset   fingers    m1/s1 tt ps  m1/s1 ss ps    MTBF tt years  MTBF ss years  t_cq ss ps  E fJ   E held fJ  E ratio  reset ratio ss  sites  result
-=======  ============  ====  ====  =====  ======  =========  ===========  =============  =============  =============  ==========  =====  =========  =======  ==============  =====  ======================================
-clocked  0.42 / 0.42   svt   svt   hvt    nand    1 / 1 / 1  57.7 / 58.0  118.9 / 119.6  1.31e+22       1.58e+03       794         177.6  89.6       0.926    0.56            50     misses MTBF
-clocked  0.52 / 0.42   svt   svt   hvt    nand    1 / 1 / 1  57.5 / 56.6  108.5 / 107.4  5.78e+22       1.33e+05       777         182.3  91.4       0.951    0.56            51     misses MTBF, area
-clocked  0.52 / 0.46   svt   svt   hvt    nand    1 / 1 / 1  -            -              -              -              -           -      -          -        -               -      misses drawing
-clocked  0.42 / 0.42   svt   svt   hvt    nand    2 / 2 / 1  47.5 / 47.5  97.2 / 97.6    1.53e+28       3.82e+05       978         216.1  108.6      1.127    0.64            61     misses MTBF, area
-clocked  0.52 / 0.42   svt   svt   hvt    nand    2 / 2 / 1  47.7 / 47.2  89.5 / 88.9    3.10e+28       4.39e+07       955         223.2  110.9      1.164    0.64            62     misses MTBF, area
-clocked  0.52 / 0.42   svt   svt   hvt    nand    2 / 3 / 1  46.5 / 46.1  87.9 / 87.4    1.51e+29       4.98e+07       980         234.5  112.7      1.223    0.76            64     misses MTBF, area
-clocked  0.52 / 0.42   svt   svt   hvt    nand    2 / 3 / 2  46.6 / 46.1  87.9 / 87.4    3.24e+30       6.26e+08       643         246.5  125.0      1.285    0.76            65     misses MTBF, area
-clocked  0.52 / 0.42   svt   svt   svt    nand    2 / 3 / 1  46.5 / 46.1  87.9 / 87.4    2.71e+29       1.31e+08       868         234.2  112.5      1.221    0.80            64     misses MTBF, area
-clocked  0.52 / 0.42   svt   svt   svt    nand    2 / 3 / 2  46.6 / 46.1  87.9 / 87.4    4.37e+30       9.23e+08       582         246.0  124.7      1.283    0.83            65     misses MTBF, area
-clocked  0.52 / 0.42   svt   hvt   svt    nand    2 / 3 / 2  46.6 / 46.2  87.9 / 87.0    3.98e+30       1.06e+09       581         245.2  124.5      1.279    0.89            65     **winner** (area row missed)
-clocked  0.52 / 0.42   svt   svt   hvt    device  2 / 3 / 1  -            -              -              -              -           -      -          -        -               -      misses drawing
-jamb     0.42 / 0.42   svt   svt   hvt    nand    1 / 1 / 1  56.2 / 48.0  120.4 / 99.5   2.47e+23       4.71e+01       986         225.7  78.3       1.177    0.62            56     misses MTBF, area
-jamb     0.52 / 0.42   svt   svt   hvt    nand    1 / 1 / 1  58.1 / 47.8  112.1 / 92.2   2.44e+23       8.27e+03       856         226.0  80.1       1.178    0.62            56     misses MTBF, area
-jamb     0.52 / 0.46   svt   svt   hvt    nand    1 / 1 / 1  -            -              -              -              -           -      -          -        -               -      misses drawing
-jamb     0.42 / 0.42   svt   svt   hvt    nand    2 / 2 / 1  -            -              -              -              -           304.7  502.8      1.589    0.69            62     misses MTBF, area, measure, tau
-jamb     0.52 / 0.42   svt   svt   hvt    nand    2 / 2 / 1  40.8 / 37.8  -              8.84e+25       -              -           469.5  79.6       2.448    -               62     misses MTBF, area, measure, reset, tau
-jamb     0.52 / 0.42   svt   svt   hvt    nand    1 / 1 / 2  58.1 / 47.8  112.2 / 92.2   1.58e+23       5.74e+03       628         233.3  93.2       1.216    0.62            58     misses MTBF, area
-jamb     0.52 / 0.42   svt   svt   svt    nand    1 / 1 / 1  57.1 / 47.8  112.2 / 92.2   4.03e+23       7.62e+03       776         226.4  79.9       1.181    0.69            56     misses MTBF, area
-jamb     0.52 / 0.42   svt   svt   svt    nand    1 / 1 / 2  58.1 / 47.8  112.2 / 92.2   1.39e+23       4.81e+03       583         233.1  93.0       1.216    0.73            58     misses MTBF, area
-jamb     0.52 / 0.42   svt   hvt   svt    nand    1 / 1 / 2  58.1 / 47.8  112.2 / 91.5   1.41e+23       5.60e+03       581         232.4  92.9       1.212    0.78            58     misses MTBF, area
-jamb     0.52 / 0.42   svt   svt   hvt    device  1 / 1 / 1  -            -              -              -              -           -      -          -        -               -      misses drawing
-jamb     0.52 / 0.42   hvt   hvt   hvt    nand    2 / 2 / 1  60.5 / 56.2  180.7 / 159.5  6.21e+16       1.03e-05       1219        316.3  79.4       1.649    0.96            62     misses MTBF, area
-=======  ============  ====  ====  =====  ======  =========  ===========  =============  =============  =============  ==========  =====  =========  =======  ==============  =====  ======================================
+=======  ============  ====  ====  =====  ======  =========  ===========  =============  =============  =============  ==========  ==========  =====  =========  =======  ==============  =====  ======================================
+style    first n/p um  loop  late  clock  reset   fingers    m1/s1 tt ps  m1/s1 ss ps    MTBF tt years  MTBF ss years  T_w ss ps   t_cq ss ps  E fJ   E held fJ  E ratio  reset ratio ss  sites  result
+=======  ============  ====  ====  =====  ======  =========  ===========  =============  =============  =============  ==========  ==========  =====  =========  =======  ==============  =====  ======================================
+clocked  0.42 / 0.42   svt   svt   hvt    nand    1 / 1 / 1  57.7 / 58.0  118.9 / 119.6  1.11e+20       1.41e+02       2.4 / 430   793 / 490   177.6  89.6       0.926    0.56            50     misses MTBF
+clocked  0.52 / 0.42   svt   svt   hvt    nand    1 / 1 / 1  57.5 / 56.6  108.5 / 107.4  3.07e+20       3.76e+03       1.9 / 500   777 / 490   182.3  91.4       0.951    0.56            51     misses MTBF, area
+clocked  0.52 / 0.46   svt   svt   hvt    nand    1 / 1 / 1  -            -              -              -              -           -           -      -          -        -               -      misses drawing
+clocked  0.42 / 0.42   svt   svt   hvt    nand    2 / 2 / 1  47.5 / 47.5  97.2 / 97.6    3.28e+20       1.57e+02       1.9 / 1423  977 / 663   216.1  108.6      1.127    0.64            61     misses MTBF, area
+clocked  0.52 / 0.42   svt   svt   hvt    nand    2 / 2 / 1  47.7 / 47.2  89.5 / 88.9    5.20e+20       1.84e+03       1.5 / 1634  954 / 672   223.2  110.9      1.164    0.64            62     misses MTBF, area
+clocked  0.52 / 0.42   svt   svt   hvt    nand    2 / 3 / 1  -            87.9 / 87.4    -              1.13e+02       1.5 / 2187  979 / 729   234.5  112.7      1.223    0.76            64     misses MTBF, area, measure, tau
+clocked  0.52 / 0.42   svt   svt   hvt    nand    2 / 3 / 2  46.6 / 46.1  87.9 / 87.4    4.90e+26       8.93e+05       3.2 / 358   643 / 644   246.5  125.0      1.285    0.76            65     misses MTBF, area
+clocked  0.52 / 0.42   svt   svt   svt    nand    2 / 3 / 1  -            87.9 / 87.4    -              8.58e+03       1.7 / 1237  868 / 681   234.2  112.5      1.221    0.80            64     misses MTBF, area, measure, tau
+clocked  0.52 / 0.42   svt   svt   svt    nand    2 / 3 / 2  46.6 / 46.1  87.9 / 87.4    7.20e+26       1.27e+06       4.1 / 269   582 / 617   246.0  124.7      1.283    0.83            65     misses MTBF, area
+clocked  0.52 / 0.42   svt   hvt   svt    nand    2 / 3 / 2  46.6 / 46.2  87.9 / 87.0    7.37e+26       1.46e+06       4.1 / 266   581 / 617   245.2  124.5      1.279    0.89            65     misses MTBF, area
+clocked  0.52 / 0.42   svt   svt   hvt    device  2 / 3 / 1  -            -              -              -              -           -           -      -          -        -               -      misses drawing
+jamb     0.42 / 0.42   svt   svt   hvt    nand    1 / 1 / 1  56.2 / 48.0  120.4 / 99.5   4.83e+23       8.86e+01       7.7 / 7.3   987 / 770   225.7  78.3       1.177    0.62            56     misses MTBF, area
+jamb     0.52 / 0.42   svt   svt   hvt    nand    1 / 1 / 1  58.1 / 47.8  112.1 / 92.2   4.79e+23       1.59e+04       7.8 / 6.2   857 / 657   226.0  80.1       1.178    0.62            56     misses MTBF, area
+jamb     0.52 / 0.46   svt   svt   hvt    nand    1 / 1 / 1  -            -              -              -              -           -           -      -          -        -               -      misses drawing
+jamb     0.42 / 0.42   svt   svt   hvt    nand    2 / 2 / 1  -            -              -              -              -           -           304.7  502.8      1.589    0.69            62     misses MTBF, area, measure, tau
+jamb     0.52 / 0.42   svt   svt   hvt    nand    2 / 2 / 1  40.8 / 37.8  -              1.56e+26       -              -           -           469.5  79.6       2.448    -               62     misses MTBF, area, measure, reset, tau
+jamb     0.52 / 0.42   svt   svt   hvt    nand    1 / 1 / 2  58.1 / 47.8  112.2 / 92.2   3.15e+23       1.10e+04       50 / 39     628 / 430   233.3  93.2       1.216    0.62            58     misses MTBF, area
+jamb     0.52 / 0.42   svt   svt   svt    nand    1 / 1 / 1  57.1 / 47.8  112.2 / 92.2   7.92e+23       1.47e+04       14 / 11     776 / 578   226.4  79.9       1.181    0.69            56     misses MTBF, area
+jamb     0.52 / 0.42   svt   svt   svt    nand    1 / 1 / 2  58.1 / 47.8  112.2 / 92.2   2.73e+23       9.29e+03       69 / 55     583 / 385   233.1  93.0       1.216    0.73            58     misses MTBF, area
+jamb     0.52 / 0.42   svt   hvt   svt    nand    1 / 1 / 2  58.1 / 47.8  112.2 / 91.5   2.78e+23       1.08e+04       69 / 54     581 / 384   232.4  92.9       1.212    0.78            58     misses MTBF, area
+jamb     0.52 / 0.42   svt   svt   hvt    device  1 / 1 / 1  -            -              -              -              -           -           -      -          -        -               -      misses drawing
+jamb     0.52 / 0.42   hvt   hvt   hvt    nand    2 / 2 / 1  60.5 / 56.2  180.7 / 159.5  1.21e+17       1.83e-05       17 / 15     1221 / 801  316.3  79.4       1.649    0.96            62     misses MTBF, area
+=======  ============  ====  ====  =====  ======  =========  ===========  =============  =============  =============  ==========  ==========  =====  =========  =======  ==============  =====  ======================================
 
 Candidates that were not drawn, with the drawer's reason:
 
@@ -1044,28 +1065,34 @@ Candidates that were not drawn, with the drawer's reason:
 
 Candidates with a figure missing, with the bench's reason:
 
-- jamb-nand-loopsvt-edgehvt-n420p420-f2: tt: sync2_1: D 1 ns before CLK was not captured; ss: sync2_1: D 1 ns before CLK was not captured
-- jamb-nand-loopsvt-edgehvt-n520p420-f2: ss: sync2_1: D 1 ns before CLK was not captured; reset_tt: clocked reset bench: stored0_d0_clk0: q1 is at 0.818093 V, not 0, drawing 3.27465e-05 A; reset_ss: clocked reset bench: stored0_d0_clk0: q1 is at 0.769144 V, not 0, drawing 8.41566e-05 A
+- clocked-nand-loopsvt-edgehvt-n520p420-f2-fw3: tt: boundary: the delays place the boundary 1.74e-13 s from the near point, outside the final bracket of 9.16e-14 s
+- clocked-nand-loopsvt-edgehvt-n520p420-f2-fw3-clocksvt: tt: boundary: the delays place the boundary 1.39e-13 s from the near point, outside the final bracket of 9.16e-14 s
+- jamb-nand-loopsvt-edgehvt-n420p420-f2: tt: sync2_1: D rise 1 ns before CLK was not captured; ss: sync2_1: D rise 1 ns before CLK was not captured
+- jamb-nand-loopsvt-edgehvt-n520p420-f2: ss: sync2_1: D rise 1 ns before CLK was not captured; reset_tt: clocked reset bench: stored0_d0_clk0: q1 is at 0.818093 V, not 0, drawing 3.27465e-05 A; reset_ss: clocked reset bench: stored0_d0_clk0: q1 is at 0.769144 V, not 0, drawing 8.41566e-05 A
 
-The winner doubles the first stage's feedback NANDs and triples its forward
-inverters at 0.52 / 0.42 um, buffers CLK with two fingers of ``pfet_01v8``,
-and keeps the second stage at 0.42 um in ``pfet_01v8_hvt``. It is the only
-candidate that meets MTBF (1.06e9 years at ss), at 65 sites against the
-row's 50, so ``area_sync2_1`` stays in signoff/pending. It takes 245.2 fJ a
-cycle with D toggling, 1.279 of two ``dfrtp_1``, past the energy row of 1.25,
-which the study does not filter, and ``energy_sync2_1`` stays in
-signoff/pending too. Its second stage in ``pfet_01v8_hvt`` resolves in 258
-ps at ss, 0.961 of the slower ``dfrtp_1`` latch.
+With both D edges counted, no candidate meets ``mtbf_sync2_1`` at ss, so the
+study names no winner. The cell of this release keeps the circuit that the
+study chose in its run on 7d81e66, when the bench timed a rising D alone. It
+doubles the first stage's feedback NANDs and triples its forward inverters
+at 0.52 / 0.42 um, buffers CLK with two fingers of ``pfet_01v8``, and keeps
+the second stage at 0.42 um in ``pfet_01v8_hvt``. Its 1.46e6 years at ss are
+the most of the list, at 65 sites against the row's 50, and
+``mtbf_sync2_1`` and ``area_sync2_1`` stay in signoff/pending. It takes
+245.2 fJ a cycle with D toggling, 1.279 of two ``dfrtp_1``, past the energy
+row of 1.25, which the study does not filter, and ``energy_sync2_1`` stays
+in signoff/pending too. Its second stage in ``pfet_01v8_hvt`` resolves in
+258 ps at ss, 0.961 of the slower ``dfrtp_1`` latch.
 
-MTBF rests on three figures. Each loop finger added to the first stage
-shortens tau at ss (119 ps with one finger, 97 ps with two at 0.42 um, 89 ps
-at 0.52 um, 88 ps with a third forward finger), but it also loads the clock,
-which lengthens t_cq to 955 to 980 ps. The two-finger clock buffer brings
-t_cq back to 582 to 643 ps, and the ``pfet_01v8`` buffer with 0.52 um NMOS
-is the faster one. A second stage in ``pfet_01v8_hvt`` then lightens ``q1``
-enough to move the first slave from 87.4 to 87.0 ps, which takes MTBF from
-9.2e8 to 1.06e9 years. No first stage with one finger comes within three
-orders of magnitude.
+Each loop finger added to the first stage shortens tau at ss (119 ps with
+one finger, 97 ps with two at 0.42 um, 89 ps at 0.52 um, 88 ps with a third
+forward finger), but it also loads the clock, which lengthens t_cq of a
+rising D to 954 to 979 ps. The two-finger clock buffer brings it back to
+581 to 643 ps, and the ``pfet_01v8`` buffer with 0.52 um NMOS is the faster
+one. The window of a falling D follows the clock buffer too. It is 1.2 to
+2.2 ns in the fingered first stages with one buffer finger, 358 ps with two
+fingers of ``pfet_01v8_hvt`` and 266 to 269 ps with two of ``pfet_01v8``,
+against 1.5 to 4.1 ps for a rising D in every clocked candidate (section 3.9
+gives the cause).
 
 The jamb latches resolve their slave faster (92 ps at ss) but not their
 master (112 ps), because each storage node reaches the next latch's write
@@ -1073,7 +1100,10 @@ gate across a whole latch of met1 (2.0 to 2.7 fF a node, against 1.3 to 1.4
 fF in the clocked latch). With two loop fingers, the write pair no longer
 overcomes the loop at ss (D 1 ns before CLK is not captured), and the reset
 device no longer clears ``q1`` (0.77 to 0.82 V in reset). A jamb loop in
-``pfet_01v8_hvt`` writes, but resolves in 181 ps. Loop PMOS wider than 0.42
+``pfet_01v8_hvt`` writes, but resolves in 181 ps. The jamb windows are
+nearly even (6.2 to 69 ps for either edge at ss), because each side is
+written by one clocked NMOS pair on one phase, but no jamb candidate reaches
+2e4 years at ss. Loop PMOS wider than 0.42
 um cannot be drawn under the reset rail in either style, and a reset device
 per latch has no recipe.
 
@@ -1123,11 +1153,11 @@ measures each latch alone at its balance point and is not subject to it.
 tests/test_offset_method.py runs the same pair on the extracted netlist of
 ``sync2_1`` at tt in CI, the two bisections and the bench's kick in three
 processes side by side, so the second simulation sees the drawn cell's
-wiring. Extraction keeps the labelled ``q1`` that both methods time. In the
-run on 6afd887, with the cell of this release, the first master's slope was
-43.24 ps against the bench's 46.56 ps (-7.1 %), within the test's 30 %. The
-first slave's was 23.50 ps against 46.16 ps (-49.1 %), and the slave
-comparison is a listed miss of the test again. On the one-finger cell of
+wiring. Extraction keeps the labelled ``q1`` that both methods time. In a
+run of the test on 1344229, with the cell and the bench of this release, the
+first master's slope was 44.60 ps against the bench's 46.56 ps (-4.2 %),
+within the test's 30 %. The first slave's was 24.47 ps against 46.16 ps
+(-47.0 %), and the slave comparison is a listed miss of the test again. On the one-finger cell of
 the previous release it had read 22.5 % low. The waveforms of this cell's
 slave trials were not examined. The short pulse mixes the master's
 resolution into the slave's (paragraph above), and the slave's tau rests on

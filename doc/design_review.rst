@@ -217,9 +217,9 @@ architecture now contains its fix.
        at least 1e9 years at ss, and every candidate with
        ``pfet_01v8_hvt`` loops misses it (datasheet, section 4.4). The
        drawn ``sync2_1``, with ``pfet_01v8`` loops, is judged by the row
-       ``mtbf_sync2_1`` in ``signoff run`` at tt and ss: 1.31e22 years at
-       tt and 1.58e3 years at ss, so the row stays pending at ss
-       (datasheet, section 3.9). A ``pfet_01v8`` finger at the template's full height cannot
+       ``mtbf_sync2_1`` in ``signoff run`` at tt and ss with both D edges:
+       7.37e26 years at tt and 1.46e6 years at ss, so the row stays pending
+       at ss (datasheet, section 3.9). A ``pfet_01v8`` finger at the template's full height cannot
        be drawn so that it abuts every neighbour (datasheet, section 4.2),
        so the loops of the drawn ``sync2`` need fingers that end at least
        0.56 um below VPWR.
@@ -288,7 +288,8 @@ description and the case's key goes on signoff's pending list.
        (``test_delay_that_does_not_grow_fails``, and
        ``test_least_growth_is_one_tau`` at 0.99 and 1.01 tau). On the drawn
        ``sync2_1`` the bench times the labelled ``q1`` of its extracted
-       netlist in ``signoff run`` (T_w 1.30 ps at tt, 2.76 ps at ss).
+       netlist in ``signoff run`` (T_w of a rising D 2.13 ps at tt and 4.12
+       ps at ss, of a falling D 243 ps and 266 ps).
    * - 3
      - Taps placed under the rails are covered by the neighbouring row's
        implant band, so the ptap also gets NSDM and the ntap also gets PSDM.
@@ -548,12 +549,12 @@ is not built yet.
      - ``python -m dimple_sync size sync2`` now draws each candidate with the
        clocked recipe, extracts it with ``signoff extract`` in a folder of its
        own and measures it with the metastability, clocked energy and reset
-       benches at tt and ss (datasheet, section 4.4, run on 7d81e66). No
+       benches at tt and ss (datasheet, section 4.4, run on 1344229). No
        wiring allowance remains. ``tests/test_circuit_study.py`` draws and
        extracts one candidate through ``signoff extract``. The drawn
-       ``sync2_1`` reads 1.06e9 years at ss in ``signoff run``
-       (``mtbf_sync2_1``, met) and 0.961 as its tau ratio at both corners
-       (``tau_sync2_1``, met).
+       ``sync2_1`` reads 0.961 as its tau ratio at both corners
+       (``tau_sync2_1``, met) and 1.46e6 years at ss with both D edges in
+       ``signoff run`` (``mtbf_sync2_1``, open, case 9).
    * - 2
      - The same allowance put the study's energy at 0.57 of two ``dfrtp_1``
        against 0.93 for the drawn cell, because ``clkn`` and ``clkp`` run the
@@ -564,8 +565,8 @@ is not built yet.
        (datasheet, section 4.4); the study's figure for the winner, 245.2 fJ
        at tt, is the figure of ``signoff run``. ``energy_sync2_N`` in
        ``signoff run`` judges the drawn cells (datasheet, section 3.9).
-       The only candidate that meets MTBF misses ``energy_sync2_1`` (1.279
-       at tt, 1.292 at ss), which stands in signoff/pending.
+       The cell chosen for MTBF misses ``energy_sync2_1`` (1.279 at tt,
+       1.292 at ss), which stands in signoff/pending.
    * - 3
      - CI takes 30 to 42 minutes on two cores with release 1 drawn, and
        grows past 60 before release 2.
@@ -580,13 +581,20 @@ is not built yet.
        drawn, and where no candidate meets both rows the least-energy one that
        meets MTBF wins. It listed the jamb latch, loop widths and fingers, the
        second stage in ``pfet_01v8_hvt``, the clock buffer in both flavours
-       and with two fingers. The winner, 65 sites, meets ``mtbf_sync2_1`` and
-       misses ``area_sync2_1``, which stands in signoff/pending with its
-       figure (``tests/test_circuit_study.py``: MTBF before the area row,
-       in both orders).
+       and with two fingers. Its winner on 7d81e66, 65 sites, met
+       ``mtbf_sync2_1`` with a rising D alone and misses ``area_sync2_1``,
+       which stands in signoff/pending with its figure
+       (``tests/test_circuit_study.py``: MTBF before the area row, in both
+       orders). With both D edges no candidate meets MTBF (case 9).
    * - 5 to 8
      - Tests run one at a time; the comparison bound is finer than a
        bisection step; tests would read build/signoff; pytest-xdist would
        build fixtures twice.
      - not built yet
      - The throughput work.
+   * - 9
+     - Found later: the bench timed a rising D alone. At ss a falling D's
+       window is 65 times wider, so ``sync2_1`` reaches 1.46e6 years.
+     - open: MTBF
+     - Both edges timed (``tests/test_mtbf_row.py``); ``mtbf_sync2_1`` in
+       signoff/pending.

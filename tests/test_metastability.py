@@ -220,8 +220,9 @@ def test_a_missing_edge_fails(missing):
 def test_an_edge_that_does_not_grow_fails_the_pair():
     # the falling edge's delay near the boundary is its nominal one
     flat = {**EDGE, "delay": 300e-12 + 1e-12, "far_delay": 300e-12 + 0.5e-12}
-    with pytest.raises(ms.MetastabilityError):
-        ms.summarise("cell", {"m1": 80e-12, "s1": 107e-12}, {"rise": EDGE, "fall": flat}, 2)
+    for edges, named in (({"rise": EDGE, "fall": flat}, "fall"), ({"rise": flat, "fall": EDGE}, "rise")):
+        with pytest.raises(ms.MetastabilityError, match=f"cell, D {named}: "):
+            ms.summarise("cell", {"m1": 80e-12, "s1": 107e-12}, edges, 2)
 
 
 @pytest.mark.parametrize("years", [[], [1e9, 0.0], [-1e9, 1e9]])

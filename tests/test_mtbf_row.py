@@ -17,8 +17,8 @@ ROW       = "mtbf_sync2_1"
 
 # Rows that the drawn cell misses, kept in as listed misses with the figures of their run.
 LISTED_MISSES = {
-    ROW: "the extracted sync2_1 reads 1.38e6 years at ss with both D edges (rising 1.22e9, falling "
-         "6.9e5): a falling D leaves the first master near its balance, T_w 273 ps against 4.1 ps",
+    ROW: "the extracted sync2_1 reads 1.46e6 years at ss with both D edges (rising 1.22e9, falling "
+         "7.3e5): a falling D leaves the first master near its balance, T_w 266 ps against 4.1 ps",
 }
 
 

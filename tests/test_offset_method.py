@@ -17,7 +17,7 @@ AGREEMENT = 0.30
 # Comparisons that miss, kept in as listed misses with the figures of their run.
 LISTED_MISSES = {
     "s1": "on the extracted sync2_1 with two-finger loops and clock buffer, the short-pulse slave run "
-          "gives an offset slope of 23.5 ps against the bench's 46.2 ps at tt (49 %); the one-finger "
+          "gives an offset slope of 24.5 ps against the bench's 46.2 ps at tt (47 %); the one-finger "
           "cell agreed within 23 %",
 }
 

@@ -28,8 +28,8 @@ doc/block.rst.
 | `make block` | assembles the flow platform in build/platform and places and routes block/bridge.v into build/block |
 | `make block-report MADE_BY="..."` | writes doc/block.rst from the routed block, naming the run given |
 | `python -m dimple_sync size FUNCTION --made-by "..."` | runs the sizing study of `inv`, `buf`, `c2` or `c2r`, writes the winners to schematics/sizing.toml and the schematics, and its tables to build/size |
-| `python -m dimple_sync size sync2 --made-by "..."` | runs the circuit study of `sync2` on 48 candidates, writes the winner to schematics/sync2.toml and the schematics of `sync2_1`, `_2` and `_4`, and its table to build/size/sync2 |
-| `python -m dimple_sync offset CELL --netlist FILE [--pulse-ps N]` | tau of the first master (or, with a short CLK pulse, the first slave) by the offset method |
+| `python -m dimple_sync size sync2 --made-by "..."` | runs the circuit study of `sync2` on 22 candidates, writes the winner to schematics/sync2.toml and the schematics of `sync2_1`, `_2` and `_4`, and its table to build/size/sync2 |
+| `python -m dimple_sync offset CELL --netlist FILE [--slave]` | tau of the first master (or, with CLK high for the first stage's nominal delay, the first slave) by the offset method |
 | `python -m dimple_sync energy-bench` | writes benches/energy.sp and benches/energy_sync2.sp |
 | `python -m dimple_sync energy`, `sync-reset CELL ...`, `metastability CELL ...` | the energy, synchroniser reset and metastability benches, run by signoff |
 
@@ -51,7 +51,8 @@ reasons, and CI prints them:
 | Row                | Figure and cause |
 |--------------------|------------------|
 | `area_buf_1`       | 4.3792 um2 (four sites) against 3.7536 |
-| `energy_sync2_1`   | 1.2925 of two dfrtp_1 at ss and 1.2786 at tt against at most 1.25; the only candidate that meets MTBF has wider loops and a two-finger clock buffer |
+| `mtbf_sync2_1`     | 1.46e6 years at ss with both D edges against at least 1e9; the window of a falling D is 266 ps against 4.1 ps for a rising one |
+| `energy_sync2_1`   | 1.2925 of two dfrtp_1 at ss and 1.2786 at tt against at most 1.25; the candidate chosen for MTBF has wider loops and a two-finger clock buffer |
 | `area_sync2_N`     | 71.16, 72.26 and 74.45 um2 against 55.05, 57.81 and 63.31; no candidate of the circuit study within the row meets `mtbf_sync2_1`, so MTBF decided |
 | area rows marked `tool:` | signoff's spec check reads the bounding box; `python -m dimple_sync area` holds the LEF sizes to the rows |
 | `handshake_ss`     | the block's worst handshake path at ss takes 3.719 ns against the 3.0 ns of block/bridge.sdc |
