@@ -572,7 +572,7 @@ about 9 times as much at ss as at tt.
 The metastability figures of ``sync2_1``, whose stages the x2 and x4 cells
 share, are listed below beside the pair of ``dfrtp_1``, from the run of
 ``signoff run signoff/library.toml`` in ``make check`` on 1344229 with eight
-cores. MTBF is taken at f_clk = 200 MHz and f_data = 20 MHz. Its rows bound
+cores, and the two-core CI run on 6466ab5 gave the same figures. MTBF is taken at f_clk = 200 MHz and f_data = 20 MHz. Its rows bound
 the tau ratio (the largest tau of ``sync2_1`` over the largest of the pair)
 at 1.0 and MTBF at 1e9 years, at every corner. The bench times a rising and
 a falling D, each with its own window, clock-to-output and setup, and MTBF
@@ -1167,43 +1167,47 @@ The run time of CI with ``sync2`` was measured with a clean clone and an
 empty HOME, ``bash .ci/run`` under ``taskset -c 0,1``: 1817 s on b3e2a55 and
 2385 s on 927513f, against 841 s on 3cf7c33 before ``sync2``, 2530 s on
 9073c45, the first run with the figures of the drawn ``sync2`` in signoff's
-energy, metastability and reset benches, and 3066 s on 6afd887 with the
-``sync2`` of this release, whose extracted netlists are larger. The stages
-are listed below in seconds. The machine's speed varied between the first
-two runs, which ran the same work.
+energy, metastability and reset benches, 3066 s on 6afd887 with the
+``sync2`` of this release, whose extracted netlists are larger, and 2749 s on
+6466ab5, whose metastability bench times both D edges and whose tests hold
+``sync2_1`` at ss against its MTBF row. The stages are listed below in
+seconds. The machine's speed varied between the first two runs, which ran
+the same work, and between the last two, whose characterisation ran the same
+jobs in 1251 s and 1016 s. At the speed of the run on 6afd887 the run on
+6466ab5 would take about 3400 s.
 
-=================================================  =======  =======  =======  =======
-Stage                                              b3e2a55  927513f  9073c45  6afd887
-=================================================  =======  =======  =======  =======
-install                                            25       22       21       15
-views                                              23       25       32       32
-extraction                                         29       28       30       25
-characterisation (the block beside it)             882      1046     983      1251
-block                                              182      205      199      220
-tests                                              408      538      561      659
-``signoff run``                                    449      724      902      1082
-total                                              1817     2385     2530     3066
-=================================================  =======  =======  =======  =======
+=================================================  =======  =======  =======  =======  =======
+Stage                                              b3e2a55  927513f  9073c45  6afd887  6466ab5
+=================================================  =======  =======  =======  =======  =======
+install                                            25       22       21       15       18
+views                                              23       25       32       32       18
+extraction                                         29       28       30       25       23
+characterisation (the block beside it)             882      1046     983      1251     1016
+block                                              182      205      199      220      185
+tests                                              408      538      561      659      830
+``signoff run``                                    449      724      902      1082     843
+total                                              1817     2385     2530     3066     2749
+=================================================  =======  =======  =======  =======  =======
 
-In the run on 6afd887 the checks of ``signoff run`` took the times below,
-side by side on the two cores, with those of the run on 9073c45. The spec
-check holds the benches, of which the metastability bench (``sync2_1`` and
-the pair of ``dfrtp_1``, one process each) is the longest.
+In the runs on 6afd887 and 6466ab5 the checks of ``signoff run`` took the
+times below, side by side on the two cores, with those of the run on
+9073c45. The spec check holds the benches, of which the metastability bench
+(``sync2_1`` and the pair of ``dfrtp_1``, one process each) is the longest.
 
-==========================  =======  =======
-Check                       9073c45  6afd887
-==========================  =======  =======
-arcs                        615      778
-logic                       497      631
-spec                        471      609
-faults                      284      302
-abutment                    205      72
-routed                      41       77
-drc                         48       34
-lvs, pex                    28       27
-original, lef               23       22
-liberty, rebuilt, lock      4        5
-==========================  =======  =======
+==========================  =======  =======  =======
+Check                       9073c45  6afd887  6466ab5
+==========================  =======  =======  =======
+arcs                        615      778      603
+logic                       497      631      493
+spec                        471      609      476
+faults                      284      302      237
+abutment                    205      72       78
+routed                      41       77       105
+drc                         48       34       102
+lvs, pex                    28       27       22
+original, lef               23       22       18
+liberty, rebuilt, lock      4        5        4
+==========================  =======  =======  =======
 
 The block runs beside the first jobs, which are the constraint jobs at tt,
 so those read high. The jobs of ``sync2`` in the runs on b3e2a55 and
