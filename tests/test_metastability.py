@@ -108,10 +108,10 @@ EDGE = {"nominal": 300e-12, "near": NEAR, "delay": 300e-12 + GROWTH_NEAR, "far":
         "far_delay": 300e-12 + GROWTH_FAR, "bracket": BRACKET}
 
 
-def written_out(master, slave):
+def written_out(master, slave, near=GROWTH_NEAR, far=GROWTH_FAR):
     """The formulas worked step by step for two stages at 200 MHz and 20 MHz."""
-    tw = (FAR - NEAR) / (math.exp(-GROWTH_FAR / master) - math.exp(-GROWTH_NEAR / master))
-    boundary = NEAR - tw * math.exp(-GROWTH_NEAR / master)
+    tw = (FAR - NEAR) / (math.exp(-far / master) - math.exp(-near / master))
+    boundary = NEAR - tw * math.exp(-near / master)
     setup = boundary + tw * math.exp(-0.1 * 300e-12 / master)
     exponent = (2.5e-9 - 300e-12) / master + (2.5e-9 - setup) / slave
     return tw, math.exp(exponent) / (tw * 200e6 * 20e6) / YEAR
@@ -178,14 +178,8 @@ WIDE_GROWTHS = (WIDE_GROWTH_NEAR, WIDE_GROWTH_FAR)
 
 def two_edges_written_out(*growths, master=80e-12, slave=107e-12):
     """Mean failure rate of alternating edges, each with its own window and setup."""
-    rates = []
-    for near, far in growths:
-        tw = (FAR - NEAR) / (math.exp(-far / master) - math.exp(-near / master))
-        boundary = NEAR - tw * math.exp(-near / master)
-        setup = boundary + tw * math.exp(-0.1 * 300e-12 / master)
-        exponent = (2.5e-9 - 300e-12) / master + (2.5e-9 - setup) / slave
-        rates.append(tw * 200e6 * 20e6 * math.exp(-exponent))
-    return 1 / (sum(rates) / 2) / YEAR
+    rates = [1 / written_out(master, slave, near, far)[1] for near, far in growths]
+    return 1 / (sum(rates) / 2)
 
 
 @pytest.mark.parametrize("edges", [{"rise": EDGE, "fall": WIDE}, {"rise": WIDE, "fall": EDGE}])

@@ -1,11 +1,11 @@
 # ============================================================================
 # test_mtbf_row.py: sync2_1 at ss with both D edges against its MTBF row
 # ============================================================================
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from dimple_sync import circuit_study
 from dimple_sync import metastability as ms
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -13,19 +13,14 @@ LIMITS    = ROOT / "signoff" / "library.limits.toml"
 CELL      = "sky130_ds_sc_7t__sync2_1"
 EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
 CORNER    = "ss"
-ROW       = "mtbf_sync2_1"
+BOUNDS    = circuit_study.bounds_from(str(LIMITS))
+ROW       = BOUNDS.mtbf_name
 
 # Rows that the drawn cell misses, kept in as listed misses with the figures of their run.
 LISTED_MISSES = {
-    ROW: "the extracted sync2_1 reads 1.46e6 years at ss with both D edges (rising 1.22e9, falling "
+    "mtbf_sync2_1": "the extracted sync2_1 reads 1.46e6 years at ss with both D edges (rising 1.22e9, falling "
          "7.3e5): a falling D leaves the first master near its balance, T_w 266 ps against 4.1 ps",
 }
-
-
-def row_minimum(name):
-    rows = [spec for spec in tomllib.loads(LIMITS.read_text())["spec"] if spec["name"] == name]
-    assert len(rows) == 1, f"{LIMITS.name} has {len(rows)} rows named {name}"
-    return float(rows[0]["min"])
 
 
 @pytest.fixture(scope="module")
@@ -46,7 +41,7 @@ def test_both_edges_are_measured(figures):
 
 
 def test_mtbf_with_both_edges_meets_its_row(figures):
-    least = row_minimum(ROW)
+    least = BOUNDS.mtbf_min
     windows = ", ".join(f"{edge} T_w {window.tw * 1e12:.3g} ps, {window.mtbf_years:.3g} years"
                         for edge, window in figures.windows.items())
     print(f"{CELL} {CORNER}: MTBF {figures.mtbf_years:.3g} years with both D edges ({windows}); "
