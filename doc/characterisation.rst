@@ -44,6 +44,8 @@ tt      tt       1.80 V  25 C         sky130_ds_sc_7t__tt_025C_1v80.lib
 ss      ss       1.60 V  100 C        sky130_ds_sc_7t__ss_100C_1v60.lib
 ======  =======  ======  ===========  ==================================
 
+No range between the corners is characterised.
+
 3. Stimulus and thresholds
 ==========================
 

@@ -572,10 +572,11 @@ about 9 times as much at ss as at tt.
 The metastability figures of ``sync2_1``, whose stages the x2 and x4 cells
 share, are listed below beside the pair of ``dfrtp_1``, from the run of
 ``signoff run signoff/library.toml`` in ``make check`` on 1344229 with eight
-cores, and the two-core CI run on 6466ab5 gave the same figures. MTBF is taken at f_clk = 200 MHz and f_data = 20 MHz. Its rows bound
-the tau ratio (the largest tau of ``sync2_1`` over the largest of the pair)
-at 1.0 and MTBF at 1e9 years, at every corner. The bench times a rising and
-a falling D, each with its own window, clock-to-output and setup, and MTBF
+cores, and the two-core CI run on 6466ab5 gave the same figures. MTBF is
+taken at f_clk = 200 MHz and f_data = 20 MHz. Its rows bound the tau ratio
+(the largest tau of ``sync2_1`` over the largest of the pair) at 1.0 and MTBF
+at 1e9 years, at the tt and ss corners. The bench times a rising and a
+falling D, each with its own window, clock-to-output and setup, and MTBF
 counts both, because the transitions of D alternate (characterisation,
 section 10). The figures of one edge alone are those of a D that made only
 that transition.
@@ -599,14 +600,17 @@ MTBF, both edges, years         7.37e26     4.15e11     **1.46e6**  4.65e-5
 
 The tau row is met at both corners. The MTBF row is met at tt and missed at
 ss, where ``sync2_1`` reads 1.46e6 years against 1e9, so ``mtbf_sync2_1``
-stands in signoff/pending. The falling D sets the figure. It pulls ``m1`` up
-through two ``pfet_01v8`` of 0.42 um in series, against the gates of the
-three forward fingers, and the first master's clocked inverters close on
-that pull-up only when ``clkp`` rises, after ``clkn`` has turned the
-feedback's pull-up on. ``m1`` is then left near its balance point over a wide
-span of offsets, so the window of a falling D is 65 times that of a rising
-one at ss and 114 times at tt, and its setup 2.1 times as long at ss. The
-rising D alone would read 1.22e9 years at ss.
+stands in signoff/pending. These figures hold at the two corners only. On
+slow silicon at 1.6 V and 25 C, between them, the first stage resolves more
+slowly than at 100 C and MTBF fails the 1e9 years of its row. At tt and ss
+the falling D sets MTBF. It pulls ``m1`` up through two ``pfet_01v8`` of
+0.42 um in series, against the gates of the three forward fingers, and the
+first master's clocked inverters close on that pull-up only when ``clkp``
+rises, after ``clkn`` has turned the feedback's pull-up on. ``m1`` is then
+left near its balance point over a wide span of offsets, so the window of a
+falling D is 65 times that of a rising one at ss and 114 times at tt, and its
+setup 2.1 times as long at ss. The rising D alone would read 1.22e9 years at
+ss.
 
 The largest tau is the second stage's, whose ``pfet_01v8_hvt`` loops
 resolve at 0.96 of the pair's slave, and it does not enter the MTBF sum. The
