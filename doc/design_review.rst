@@ -599,8 +599,9 @@ is not built yet.
      - Both edges timed (``tests/test_mtbf_row.py``); ``mtbf_sync2_1`` in
        signoff/pending.
    * - 10
-     - The datasheet said the metastability rows held at every corner. On
-       slow silicon at 1.6 V and 25 C, between the corners, MTBF fails.
+     - Found later: the datasheet said the metastability rows held at every
+       corner. On slow silicon at 1.6 V and 25 C, between the corners, MTBF
+       fails.
      - fixed
      - Datasheet, section 3.9, and characterisation, section 2, name the two
        corners only.
